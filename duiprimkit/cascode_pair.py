@@ -1,0 +1,54 @@
+"""An sg13_lv_nmos array under an sg13_hv_nmos array sharing one middle strap."""
+
+import gdstk
+
+from .nmos_array import nmos_array, strap_height, strap_via_array
+from .primitive import Port, Primitive
+from .shapes import snap
+
+
+def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
+    """lv and hv are (w, l, ng). The LV drain strap is the HV source strap, drawn once in Metal2 and
+    Metal3, so the middle net runs on the shortest and widest metal there is."""
+    height = strap_height(current_ma / 2)
+    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv", strap=height,
+                        strap_vias=("s",))
+    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", strap=height,
+                        strap_vias=("d",))
+
+    # HV source strap onto the LV drain strap, Activ centres aligned
+    lower_centre = (lower.geometry["activ"][0] + lower.geometry["activ"][2]) / 2
+    upper_centre = (upper.geometry["activ"][0] + upper.geometry["activ"][2]) / 2
+    dx = snap(lower_centre - upper_centre)
+    dy = snap(lower.geometry["drain_strap"][1] - upper.geometry["source_strap"][1])
+
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(lower.cell))
+    cell.add(gdstk.Reference(upper.cell, (dx, dy)))
+    cell.flatten()
+
+    def moved(box):
+        return (snap(box[0] + dx), snap(box[1] + dy), snap(box[2] + dx), snap(box[3] + dy))
+
+    middle = lower.geometry["drain_strap"]
+    upper_middle = moved(upper.geometry["source_strap"])
+    middle = (min(middle[0], upper_middle[0]), middle[1], max(middle[2], upper_middle[2]), middle[3])
+    strap_via_array(cell, middle)
+    ports = [Port("IN", p.layer, p.box) for p in lower.port("g")]
+    ports += [Port("CG", p.layer, moved(p.box)) for p in upper.port("g")]
+    ports += [Port("MID", lower.port("d")[0].layer, middle),
+              Port("OUT", upper.port("d")[0].layer, moved(upper.geometry["drain_strap"])),
+              Port("VSS", lower.port("s")[0].layer, lower.geometry["source_strap"])]
+
+    lv_line = lower.subcircuit.splitlines()[1].split(None, 5)[5]
+    hv_line = upper.subcircuit.splitlines()[1].split(None, 5)[5]
+    subcircuit = (f".subckt {name} IN MID CG OUT VSS\n"
+                  f"XLV MID IN VSS VSS {lv_line}\n"
+                  f"XHV OUT CG MID VSS {hv_line}\n"
+                  f".ends {name}\n")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    geometry = {"bbox": (x0, y0, x1, y1), "lv": lower.geometry, "hv": upper.geometry, "hv_offset": (dx, dy),
+                "lv_gate_bar": lower.geometry["gate_bar"], "hv_gate_bar": moved(upper.geometry["gate_bar"]),
+                "source_strap": lower.geometry["source_strap"], "middle_strap": middle,
+                "drain_strap": moved(upper.geometry["drain_strap"]), "strap_height": height}
+    return Primitive(cell, ports, subcircuit, geometry)

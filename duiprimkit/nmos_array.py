@@ -1,0 +1,171 @@
+"""Multi-finger sg13_lv_nmos and sg13_hv_nmos arrays with gate, source and drain straps.
+
+The fingers are vertical and share diffusion. Every source and drain line carries Metal1 over its
+contacts and Metal2 over Via1, and the lines end in a source strap below and a drain strap above,
+each of Metal2 and Metal3. Poly gate straps run at both ends of the fingers and are joined by a
+Metal1 bar on the left. Line and strap widths follow from the array's average drain current.
+"""
+
+import math
+
+import gdstk
+
+from . import rules
+from .primitive import Port, Primitive, format_um
+from .shapes import rect, snap, square_array, square_column, square_row
+
+STRAP_MIN = 1.0         # least strap height, our choice
+GATE_BAR = 0.36         # Metal1 bar joining the gate straps
+LINE_WMAX = 2.0         # widest finger line we draw before asking for more fingers
+
+
+def _round_up(value, step=0.01):
+    return math.ceil(value / step - 1e-6) * step
+
+
+def finger_line_width(line_current_ma):
+    """Least width of a Metal1 plus Metal2 finger line that carries line_current_ma at 125 C."""
+    width = 0.21
+    while width <= LINE_WMAX + 1e-9:
+        capacity = rules.line_capacity_ma(rules.METAL1, width) + rules.line_capacity_ma(rules.METAL2, width)
+        if capacity >= line_current_ma:
+            return round(width, 2)
+        width += 0.01
+    raise ValueError(f"a finger line would need more than {LINE_WMAX} um for {line_current_ma:.3f} mA; use more fingers")
+
+
+def strap_height(lateral_current_ma):
+    """Least height of a Metal2 plus Metal3 strap that carries lateral_current_ma at 125 C."""
+    per_um = 2 * rules.DERATE_125C * rules.JMAXMN
+    return max(STRAP_MIN, _round_up(lateral_current_ma / per_um))
+
+
+def strap_via_array(cell, box):
+    """Via2 over a whole Metal2 and Metal3 strap."""
+    inside = (box[0] + rules.VN_C1, box[1] + rules.VN_C1, box[2] - rules.VN_C1, box[3] - rules.VN_C1)
+    return square_array(cell, rules.VIA2, inside, rules.VN_A, rules.VN_B1)
+
+
+def check_parameters(device, w, l, ng):
+    if device not in rules.DEVICES:
+        raise ValueError(f"unknown device kind {device!r}; known: {', '.join(rules.DEVICES)}")
+    if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
+        raise ValueError(f"finger count ng must be a whole number of at least 1, not {ng!r}")
+    lmin = rules.DEVICES[device]["lmin"]
+    if not l >= lmin - 1e-9:
+        raise ValueError(f"{device} needs l of at least {lmin} um, not {l}")
+    if not rules.on_grid(l):
+        raise ValueError(f"l = {l} um is off the {rules.GRID} um grid")
+    finger = w / ng
+    least = rules.CNT_A + 2 * rules.CNT_C
+    if not finger >= least - 1e-9:
+        raise ValueError(f"finger width {finger:.4f} um is below {least} um, the least that takes a contact")
+    if not rules.on_grid(finger):
+        raise ValueError(f"finger width w/ng = {finger} um is off the {rules.GRID} um grid")
+    if finger > rules.FINGER_WMAX + 1e-9:
+        raise ValueError(f"finger width {finger} um is above our bound of {rules.FINGER_WMAX} um")
+    return finger
+
+
+def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vias=("s", "d")):
+    """Draw an array of total width w (um), length l and ng fingers.
+
+    current_ma is the largest average drain current over all corners. The straps are sized for half
+    of it flowing along them, so the level above must tap them at their middle or along their length.
+    """
+    finger = check_parameters(device, w, l, ng)
+    if current_ma < 0:
+        raise ValueError(f"current must not be negative, not {current_ma}")
+    name = name or f"{device}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+    cell = gdstk.Cell(name)
+
+    # finger lines
+    finger_current = current_ma / ng
+    line_width = finger_line_width(2 * finger_current)
+    m1_space = rules.M1_E if line_width > 0.3 else rules.M1_B
+    m2_space = rules.MN_E if line_width > 0.39 else rules.MN_B
+    inner = max(2 * rules.CNT_F + rules.CNT_A, line_width + max(m1_space, m2_space) - l)
+    inner = _round_up(inner)
+    outer = _round_up(max(rules.CNT_C + rules.CNT_A + rules.CNT_F, inner / 2 + rules.CNT_A / 2 + rules.CNT_C), rules.GRID)
+    pitch = l + inner
+    activ_x1 = snap(2 * outer + ng * l + (ng - 1) * inner)
+    gates = [snap(outer + i * pitch) for i in range(ng)]
+    centres = [snap(gates[0] - inner / 2)]
+    centres += [snap(gates[i] + l + inner / 2) for i in range(ng)]
+
+    # Activ and thick oxide
+    rect(cell, rules.ACTIV, 0, 0, activ_x1, finger)
+
+    # Metal1 line ends; a line is lengthened past a short finger so one Via1 fits
+    line_y0 = min(rules.CNT_C - rules.M1_C1, finger / 2 - rules.V1_A / 2 - rules.V1_C1)
+    line_y0 = math.floor(line_y0 / rules.GRID + 1e-6) * rules.GRID
+    line_y1 = snap(finger - line_y0)
+
+    # gate straps above and below
+    contact_offset = max(rules.M1_E + rules.M1_C1, rules.CNT_E + (finger - line_y1))
+    top_contact = snap(line_y1 + contact_offset)
+    bottom_contact = snap(line_y0 - contact_offset - rules.CNT_A)
+    poly_x0 = gates[0]
+    poly_x1 = gates[-1] + l
+    least_strap = rules.CNT_A + 2 * rules.CNT_D
+    if poly_x1 - poly_x0 < least_strap:
+        middle = (poly_x0 + poly_x1) / 2
+        poly_x0, poly_x1 = snap(middle - least_strap / 2), snap(middle + least_strap / 2)
+    bar_x1 = snap(min(0.0, centres[0] - line_width / 2, poly_x0) - rules.M1_E)
+    bar_x0 = snap(bar_x1 - GATE_BAR)
+    gate_straps = []
+    for contact_y in (bottom_contact, top_contact):
+        rect(cell, rules.GATPOLY, poly_x0, contact_y - rules.CNT_D, poly_x1, contact_y + rules.CNT_A + rules.CNT_D)
+        square_row(cell, rules.CONT, contact_y + rules.CNT_A / 2, poly_x0 + rules.CNT_D, poly_x1 - rules.CNT_D,
+                   rules.CNT_A, rules.CNT_B)
+        gate_straps.append(rect(cell, rules.METAL1, bar_x0, contact_y - rules.M1_C1, poly_x1,
+                                contact_y + rules.CNT_A + rules.M1_C1))
+    poly_y0 = bottom_contact - rules.CNT_D
+    poly_y1 = top_contact + rules.CNT_A + rules.CNT_D
+    for x in gates:
+        rect(cell, rules.GATPOLY, x, poly_y0, x + l, poly_y1)
+    bar = rect(cell, rules.METAL1, bar_x0, gate_straps[0][1], bar_x1, gate_straps[1][3])
+
+    # source and drain straps
+    x_low = bar_x0
+    x_high = max(activ_x1, centres[-1] + line_width / 2, poly_x1)
+    height = strap if strap is not None else strap_height(current_ma / 2)
+    if height < strap_height(current_ma / 2) - 1e-9:
+        raise ValueError(f"strap of {height} um is below the {strap_height(current_ma / 2)} um that the current needs")
+    drain_y0 = gate_straps[1][3] + rules.MN_E
+    source_y1 = gate_straps[0][1] - rules.MN_E
+    drain_box = (snap(x_low), snap(drain_y0), snap(x_high), snap(drain_y0 + height))
+    source_box = (snap(x_low), snap(source_y1 - height), snap(x_high), snap(source_y1))
+    for terminal, box in (("d", drain_box), ("s", source_box)):
+        rect(cell, rules.METAL2, *box)
+        rect(cell, rules.METAL3, *box)
+        if terminal in strap_vias:
+            strap_via_array(cell, box)
+
+    # contacts, Metal1, Via1 and Metal2 on every line
+    for index, x in enumerate(centres):
+        half = line_width / 2
+        square_column(cell, rules.CONT, x, rules.CNT_C, finger - rules.CNT_C, rules.CNT_A, rules.CNT_B)
+        rect(cell, rules.METAL1, x - half, line_y0, x + half, line_y1)
+        square_column(cell, rules.VIA1, x, line_y0 + rules.V1_C1, line_y1 - rules.V1_C1, rules.V1_A, rules.V1_B)
+        if index % 2 == 0:
+            rect(cell, rules.METAL2, x - half, source_box[3] - rules.GRID, x + half, line_y1)
+        else:
+            rect(cell, rules.METAL2, x - half, line_y0, x + half, drain_box[1] + rules.GRID)
+
+    if rules.DEVICES[device]["thick"]:
+        grow = max(rules.TGO_A, rules.TGO_C)
+        rect(cell, rules.THICKGATEOX, min(0, poly_x0) - grow, poly_y0 - grow,
+             max(activ_x1, poly_x1) + grow, poly_y1 + grow)
+
+    subcircuit = (f".subckt {name} d g s b\n"
+                  f"XM1 d g s b {device} w={format_um(w)} l={format_um(l)} ng={ng}\n"
+                  f".ends {name}\n")
+    ports = [Port("d", rules.METAL2, drain_box), Port("s", rules.METAL2, source_box),
+             Port("g", rules.METAL1, gate_straps[0]), Port("g", rules.METAL1, gate_straps[1]),
+             Port("g", rules.METAL1, bar)]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    geometry = {"activ": (0.0, 0.0, activ_x1, finger), "drain_strap": drain_box, "source_strap": source_box,
+                "gate_bar": bar, "bbox": (x0, y0, x1, y1), "line_width": line_width, "pitch": snap(pitch),
+                "finger": finger, "finger_current_ma": finger_current, "strap_height": height}
+    return Primitive(cell, ports, subcircuit, geometry)

@@ -1,0 +1,129 @@
+"""Guard ring check for NMOS arrays.
+
+Every NMOS array of the flattened top cell must lie in the hole of a closed p+ ring whose contacts
+are covered by Metal1 on a net labelled VSS. Run as python3 -m duiprimkit.ring_check FILE.gds [CELL].
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+from duiprimkit import rules
+
+# Channels closer than twice this distance belong to one array
+ARRAY_MERGE = 1.0
+
+METALS = [rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3]
+
+
+def fail(message):
+    sys.exit(f"ring check: FAIL, {message}")
+
+
+def load(path, cell_name):
+    if not os.path.isfile(path):
+        fail(f"no such file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        fail(f"cannot read {path}: {error}")
+
+    if cell_name:
+        top = layout.cell(cell_name)
+        if top is None:
+            fail(f"no cell named {cell_name} in {path}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(cell.name for cell in tops) or "none"
+            fail(f"{path} needs exactly one top cell or a cell name, it has {len(tops)} ({names})")
+        top = tops[0]
+    top.flatten(True)
+    return layout, top
+
+
+def region(layout, top, layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
+def vss_nets(layout, top):
+    """Net extraction over Metal1 to Metal3, returning the extractor and the cluster ids of VSS nets."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = [extractor.make_layer(layout.layer(*layer), f"{layer[0]}_{layer[1]}") for layer in METALS]
+    for lower, upper in zip(layers, layers[1:]):
+        extractor.connect(lower, upper)
+    for conductor in layers:
+        extractor.connect(conductor)
+    extractor.extract_netlist()
+
+    # A VSS label counts only where it lies on its own metal
+    vss = set()
+    for metal in (rules.METAL1, rules.METAL2, rules.METAL3):
+        conductor = layers[METALS.index(metal)]
+        for text in db.Texts(top.begin_shapes_rec(layout.layer(*rules.TEXT_OF[metal]))).each():
+            if text.string == "VSS":
+                net = extractor.probe_net(conductor, text.position())
+                if net is not None:
+                    vss.add(net.cluster_id)
+    return extractor, layers[0], vss
+
+
+def ring_fault(ring, contacts, metal1, extractor, metal1_layer, vss):
+    """Reason why a ring is not tied to VSS, or None when it is."""
+    ring_contacts = contacts.interacting(ring)
+    if ring_contacts.is_empty():
+        return "ring has no contact"
+    if not (ring_contacts - metal1).is_empty():
+        return "ring contacts not covered by Metal1"
+    for contact in ring_contacts.each():
+        net = extractor.probe_net(metal1_layer, contact.bbox().center())
+        if net is None or net.cluster_id not in vss:
+            return "ring Metal1 not connected to a VSS label"
+    return None
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        sys.exit("usage: python3 -m duiprimkit.ring_check FILE.gds [CELL]")
+    layout, top = load(argv[0], argv[1] if len(argv) == 2 else None)
+
+    # NMOS channels and their arrays
+    channels = (region(layout, top, rules.GATPOLY) & region(layout, top, rules.ACTIV)) - region(layout, top, rules.PSD)
+    merge = round(ARRAY_MERGE / layout.dbu)
+    clusters = sorted(channels.sized(merge).merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    if not clusters:
+        fail(f"no NMOS array in cell {top.name}, nothing to judge")
+    arrays = [channels.interacting(db.Region(cluster)) for cluster in clusters]
+
+    # p+ rings, smallest first so that the innermost ring is judged first
+    p_plus = (region(layout, top, rules.ACTIV) & region(layout, top, rules.PSD)).merged()
+    rings = sorted((p for p in p_plus.each() if p.holes() > 0), key=lambda p: p.area())
+    contacts = region(layout, top, rules.CONT)
+    metal1 = region(layout, top, rules.METAL1)
+    extractor, metal1_layer, vss = vss_nets(layout, top)
+
+    failures = 0
+    for number, array in enumerate(arrays, 1):
+        reason = "no closed p+ ring around it"
+        for ring in rings:
+            holes = [db.Region(db.Polygon(list(ring.each_point_hole(h)))) for h in range(ring.holes())]
+            if not any((array - hole).is_empty() for hole in holes):
+                continue
+            reason = ring_fault(db.Region(ring), contacts, metal1, extractor, metal1_layer, vss)
+            if reason is None:
+                break
+        centre = array.bbox().center().to_dtype(layout.dbu)
+        print(f"array {number} at ({centre.x:.3f}, {centre.y:.3f}): {reason or 'ring ok'}")
+        failures += reason is not None
+
+    if failures:
+        print(f"ring check: FAIL ({failures} of {len(arrays)} arrays)")
+        return 1
+    print("ring check: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
