@@ -13,8 +13,8 @@ LV_LENGTH = 0.13
 HV_LENGTH = 0.45
 UNIT_FINGERS = 4                # fingers for one count of the ratio, in both devices
 
-# Largest average drain current per um of LV width over all corners, from the current density study
-# in the design notes, rounded up.
+# Design current of the straps per um of LV width. It is an estimate, not a measurement, and the
+# design notes show its arithmetic. The power bench is to measure it.
 CURRENT_DENSITY_MA_PER_UM = 0.05
 
 
