@@ -1,9 +1,10 @@
 """Multi-finger sg13_lv_nmos and sg13_hv_nmos arrays with gate, source and drain straps.
 
 The fingers are vertical and share diffusion. Every source and drain line carries Metal1 over its
-contacts and Metal2 over Via1, and the lines end in a source strap below and a drain strap above,
-each of Metal2 and Metal3. Poly gate straps run at both ends of the fingers and are joined by a
-Metal1 bar on the left. Line and strap widths follow from the array's average drain current.
+contacts and Metal2 and Metal3 over stacked Via1 and Via2, and the lines end in a source strap below
+and a drain strap above, each of Metal2 and Metal3. Poly gate straps run at both ends of the fingers
+and are joined by a Metal1 bar on the left. Line widths, strap heights and via counts follow from
+the array's average drain current.
 """
 
 import math
@@ -23,12 +24,35 @@ def _round_up(value, step=0.01):
     return math.ceil(value / step - 1e-6) * step
 
 
+# A finger line is Metal1, Metal2 and Metal3 in parallel over the finger. Metal1 stops short of the
+# strap, where the gate strap lies between them, so Metal2 and Metal3 alone carry the gap.
+LINE_SECTIONS = ((rules.METAL1, rules.METAL2, rules.METAL3), (rules.METAL2, rules.METAL3))
+
+
+def worst_shares(layers):
+    """Greatest share of a current that each of parallel lines of one width takes.
+
+    Each layer is taken at its least sheet resistance and the others at their greatest.
+    """
+    shares = {}
+    for layer in layers:
+        own = 1 / rules.SHEET_RESISTANCE[layer][0]
+        others = sum(1 / rules.SHEET_RESISTANCE[other][1] for other in layers if other != layer)
+        shares[layer] = own / (own + others)
+    return shares
+
+
+def finger_line_capacity_ma(width):
+    """Current that a finger line of this width carries at 125 C, in its weakest layer and section."""
+    return min(rules.line_capacity_ma(layer, width) / share
+               for section in LINE_SECTIONS for layer, share in worst_shares(section).items())
+
+
 def finger_line_width(line_current_ma):
-    """Least width of a Metal1 plus Metal2 finger line that carries line_current_ma at 125 C."""
+    """Least width of a finger line that carries line_current_ma at 125 C."""
     width = 0.21
     while width <= LINE_WMAX + 1e-9:
-        capacity = rules.line_capacity_ma(rules.METAL1, width) + rules.line_capacity_ma(rules.METAL2, width)
-        if capacity >= line_current_ma:
+        if finger_line_capacity_ma(width) >= line_current_ma - 1e-12:
             return round(width, 2)
         width += 0.01
     raise ValueError(f"a finger line would need more than {LINE_WMAX} um for {line_current_ma:.3f} mA; use more fingers")
@@ -59,11 +83,11 @@ def check_parameters(device, w, l, ng):
     finger = w / ng
     least = rules.CNT_A + 2 * rules.CNT_C
     if not finger >= least - 1e-9:
-        raise ValueError(f"finger width {finger:.4f} um is below {least} um, the least that takes a contact")
+        raise ValueError(f"finger width {finger:.4f} um is below {least:.2f} um, the least that takes a contact")
     if not rules.on_grid(finger):
-        raise ValueError(f"finger width w/ng = {finger} um is off the {rules.GRID} um grid")
+        raise ValueError(f"finger width w/ng = {finger:.6g} um is off the {rules.GRID} um grid")
     if finger > rules.FINGER_WMAX + 1e-9:
-        raise ValueError(f"finger width {finger} um is above our bound of {rules.FINGER_WMAX} um")
+        raise ValueError(f"finger width {finger:.6g} um is above our bound of {rules.FINGER_WMAX} um")
     return finger
 
 
@@ -81,7 +105,8 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
 
     # finger lines
     finger_current = current_ma / ng
-    line_width = finger_line_width(2 * finger_current)
+    line_current = 2 * finger_current
+    line_width = finger_line_width(line_current)
     m1_space = rules.M1_E if line_width > 0.3 else rules.M1_B
     m2_space = rules.MN_E if line_width > 0.39 else rules.MN_B
     inner = max(2 * rules.CNT_F + rules.CNT_A, line_width + max(m1_space, m2_space) - l)
@@ -142,16 +167,28 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
         if terminal in strap_vias:
             strap_via_array(cell, box)
 
-    # contacts, Metal1, Via1 and Metal2 on every line
+    # contacts, Metal1, Via1, Metal2, Via2 and Metal3 on every line
     for index, x in enumerate(centres):
         half = line_width / 2
-        square_column(cell, rules.CONT, x, rules.CNT_C, finger - rules.CNT_C, rules.CNT_A, rules.CNT_B)
+        counts = {
+            "contact": square_column(cell, rules.CONT, x, rules.CNT_C, finger - rules.CNT_C, rules.CNT_A, rules.CNT_B),
+            "Via1": square_column(cell, rules.VIA1, x, line_y0 + rules.V1_C1, line_y1 - rules.V1_C1,
+                                  rules.V1_A, rules.V1_B),
+            "Via2": square_column(cell, rules.VIA2, x, line_y0 + rules.VN_C1, line_y1 - rules.VN_C1,
+                                  rules.VN_A, rules.VN_B),
+        }
+        for kind, count in counts.items():
+            capacity = count * rules.DERATE_125C * rules.CUT_LIMIT[kind]
+            if capacity < line_current - 1e-9:
+                raise ValueError(f"a finger line has {count} {kind} cuts for {line_current:.3f} mA, which carry "
+                                 f"{capacity:.3f} mA at 125 C; use wider or more fingers")
         rect(cell, rules.METAL1, x - half, line_y0, x + half, line_y1)
-        square_column(cell, rules.VIA1, x, line_y0 + rules.V1_C1, line_y1 - rules.V1_C1, rules.V1_A, rules.V1_B)
         if index % 2 == 0:
-            rect(cell, rules.METAL2, x - half, source_box[3] - rules.GRID, x + half, line_y1)
+            line_box = (x - half, source_box[3] - rules.GRID, x + half, line_y1)
         else:
-            rect(cell, rules.METAL2, x - half, line_y0, x + half, drain_box[1] + rules.GRID)
+            line_box = (x - half, line_y0, x + half, drain_box[1] + rules.GRID)
+        rect(cell, rules.METAL2, *line_box)
+        rect(cell, rules.METAL3, *line_box)
 
     if rules.DEVICES[device]["thick"]:
         grow = max(rules.TGO_A, rules.TGO_C)

@@ -25,7 +25,7 @@ def power_cell(name, lv, hv, current_ma):
     x0, y0, x1, y1 = ring.geometry["outer"]
     width = ring.geometry["width"]
     source = pair.geometry["source_strap"]
-    rect(cell, rules.METAL2, x0, source[1], x1, source[3])
+    tie = rect(cell, rules.METAL2, x0, source[1], x1, source[3])
     for x in (x0 + width / 2, x1 - width / 2):
         square_column(cell, rules.VIA1, x, source[1] + rules.MN_C1, source[3] - rules.MN_C1, rules.V1_A, rules.V1_B)
 
@@ -34,7 +34,7 @@ def power_cell(name, lv, hv, current_ma):
             "MID": (rules.METAL2, pair.geometry["middle_strap"]),
             "CG": (rules.METAL1, pair.geometry["hv_gate_bar"]),
             "OUT": (rules.METAL2, pair.geometry["drain_strap"]),
-            "VSS": (rules.METAL1, ring.geometry["sides"][0])}
+            "VSS": (rules.METAL2, tie)}
     ports = []
     for pin, (layer, box) in pins.items():
         x, y = _centre(box)

@@ -75,6 +75,7 @@ MN_C = 0.005    # Mn.c   min Metal(n) enclosure of Via(n-1)
 MN_C1 = 0.05    # Mn.c1  min Metal(n) endcap enclosure of Via(n-1)
 MN_E = 0.24     # Mn.e   min space where a line is wide
 VN_A = 0.19     # Vn.a   Via(n) width
+VN_B = 0.22     # Vn.b   min Via(n) space
 VN_B1 = 0.29    # Vn.b1  min space in an array of more than 3 by 3
 VN_C = 0.005    # Vn.c   min Metal(n) enclosure of Via(n)
 VN_C1 = 0.05    # Vn.c1  min Metal(n) endcap enclosure of Via(n)
@@ -89,6 +90,10 @@ IMAXMN = 0.6    # Metal2 to Metal5 line of 0.2 to 0.3 um
 JMAXMN = 2.0    # Metal2 to Metal5 wider than 0.3 um
 JMAXCNT = 0.3   # per Cont
 JMAXVIA = 0.4   # per Via1 to Via4
+CUT_LIMIT = {"contact": JMAXCNT, "Via1": JMAXVIA, "Via2": JMAXVIA}
+
+# Least and greatest sheet resistance of the SG13G2 Process Specification, section 2.13 (ohm/sq)
+SHEET_RESISTANCE = {METAL1: (0.085, 0.135), METAL2: (0.073, 0.103), METAL3: (0.073, 0.103)}
 
 # The limits above hold at 105 C and our range reaches 125 C. By Black's equation with n = 2 and an
 # activation energy of 0.9 eV, lifetime at 125 C falls by about 4, so we allow half the current.

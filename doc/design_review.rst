@@ -1,0 +1,169 @@
+Design review findings
+======================
+
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, with one case of our own, G1, from duiprimkit architecture, section 6.
+The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
+Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - At the first point of the stability sweep the input port sees an open behind the on-chip DC block, so mu there is rounding noise.
+       A lossless output network also keeps mu just below the specification's limit over decades.
+     - serious
+     - Each bench network ends at its 50 ohm port in a shunt inductor with its DC resistance.
+       mu is computed in the deck in double precision, and a point where ``1 - |S11|^2`` or ``1 - |S22|^2`` is below 1e-9 fails the bench.
+       Two unit cases go with it, a DC-blocked port that must fail and a lossy unilateral two-port whose mu is ``1/|S22|``.
+     - Not covered yet.
+       The stability bench and its unit cases do not exist, so the case is held by ``pa_stage:spec:stability``.
+   * - R2
+     - The fault fingers_removed_300 runs the ladder on a faulted layout.
+       The first plan read the stress peaks in the same deck from inner cell nets, which signoff does not allow under a fault, so the run would stop with an error and the fault could never be caught.
+     - serious
+     - Stress has its own bench, and the ladder reads only RFOUT and the supply.
+       Each fault is run once by hand before its pending row is removed.
+     - ``unbuilt:fault:fingers_removed_300`` until the patch exists, and ``pa_stage:spec:pout_monotonic*`` until the ladder bench exists.
+   * - R3
+     - A choke whose Q is modelled as one series resistor carries the whole drain current, and its DC drop takes the headroom of code 111 at the slow corner.
+     - serious
+     - Every bench inductor is L with a series ``Rs = w0 L / (3 Q)`` and a parallel Rp, chosen for Q = 10 at 2.4 GHz.
+       Its DC resistance is then a third of its loss at frequency.
+     - ``pa_stage:spec:p1db_111``, until the power bench exists.
+   * - R4
+     - A stage with a negative input resistance at the fast corner passed the mu row only through the loss of the bench's inductors.
+     - serious
+     - The stage must be stable through its own on-chip network.
+       The stretch row stability_bare judges the bare extracted stage between ideal bias tees.
+       It is not binding, because the specification judges stability with the stated-Q networks.
+     - ``unbuilt:row:stability_bare`` and ``pa_stage:spec:stability``, until the stability bench and the stage's network exist.
+   * - R5
+     - In a reduced stage only class AB bias reached the P1dB row at the slow corner, and the same bias overstressed the LV drain and an off cell's HV device at the fast corner.
+     - serious
+     - The sizing study runs before the stage is laid out and judges the slow P1dB and the fast stress together.
+       The way a cell is switched is left to the study.
+       If no point meets both, the design notes give the numbers and the stress rows stay pending with the attempts recorded.
+     - ``unbuilt:study:sizing``, with ``pa_stage:spec:p1db_111``, ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+   * - R6
+     - The first HV stress limit lay above the HV model card's safe-operating limits, so an overstressed off HV device in code 110 at the fast corner could pass.
+       The process specification's higher rating holds only for longer gates.
+     - serious
+     - Both stress rows take the model cards' limits, 1.6 V for the LV device and 3.0 V for the HV device.
+     - signoff's lock check, item lock of ``signoff run signoff/pa_stage.toml``, which holds signoff/pa_stage.limits.toml equal to the locked specification.
+       The stress bench that judges the rows is held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+   * - R7
+     - A whole sign-off run on the stage at the size that the power rows need, extracted with rc pieces, overran the CI time budget, mostly in the power bench.
+     - serious
+     - Mismatch runs code 111 alone in the power_mc bench.
+       The power sweep takes about 12 steps, each held for the measured settling of the networks.
+       The unit fingers are fewer and wider, and each change that adds a bench measures its real time on the extracted netlist.
+     - The fewer, wider fingers are drawn in blocks/pa_stage/power_cells.py, four to each count of the ratio, and these cells go through drc, lvs and pex in ``make test``.
+       No bench time has been measured yet.
+       Each bench's time is held by the pending row of the spec row it judges, for example ``pa_stage:spec:p1db_111`` for the power bench and ``pa_stage:spec:p1db_111_mismatch*`` for power_mc.
+   * - M1
+     - The locked pending row ``p1db_111*`` matched p1db_111_mismatch as well, so one row held both.
+     - minor
+     - The locked pending list uses exact keys.
+     - signoff's lock check with the locked pending list, where ``pa_stage:spec:p1db_111`` is an exact key.
+   * - M2
+     - The rated drive is a number fixed in the ladder and stress benches, and a layout change can move the real compression point away from it.
+     - minor
+     - A ``[[goal]]`` ties the fixed drive to the input P1dB that the power bench measures at tt.
+       S3 makes the goal one-sided.
+     - No goal exists yet.
+       Held by ``pa_stage:spec:pout_monotonic*``, ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``, whose benches use the rated drive.
+   * - M3
+     - With 20 points a decade a narrow notch in mu can fall between points.
+     - minor
+     - The stability sweep takes 100 points a decade above 100 MHz.
+     - ``pa_stage:spec:stability``.
+   * - M4
+     - Code 000, the off state, had no stability run.
+     - minor
+     - The stability and stress benches run all eight codes.
+     - ``pa_stage:spec:stability``, ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+   * - M5
+     - A power sweep whose end is set by code 111's compression stops before code 001 compresses, so code 001 gets no P1dB.
+     - minor
+     - Each code's sweep ends past its own compression, and a sweep in which the gain never falls 1 dB fails the bench.
+     - ``pa_stage:spec:p1db_001*``.
+   * - M6
+     - The monitor's rppd-set currents move widely across corners, and a long diode can leave weak-inversion saturation at the hot, fast corner.
+     - minor
+     - The monitor rows stay stretch goals, and the design notes show the spread.
+     - ``unbuilt:cell:monitor``, ``unbuilt:row:monitor_error``, ``unbuilt:row:monitor_error_mismatch`` and ``unbuilt:row:process_error``.
+   * - M7
+     - With rc extraction a stress probe reads the labelled piece of each net, not each finger.
+     - minor
+     - No change to the bench is made, since the limit is inherent to the probe.
+       The datasheet states it.
+     - ``unbuilt:doc:datasheet``.
+   * - M8
+     - The cascode gate decoupling may need more cap_cmim area than the stage's area goal leaves.
+     - minor
+     - MOS capacitance from the array primitive and banks shared between cells are studied as well.
+     - ``unbuilt:primitive:cmim_bank`` and ``unbuilt:row:area_stage``.
+   * - M9
+     - The current densities of the SG13G2 Process Specification, section 2.15, hold at 105 C, below our upper temperature.
+       A Metal1 finger line at the minimum contacted pitch would carry more than it may in the 400 cell at the fast corner.
+     - minor
+     - Every source and drain finger line carries Metal2 and Metal3 over stacked Via1 and Via2 beside its Metal1, and every limit is halved for 125 C.
+       The line width takes the greatest share of the current that each metal can take within its sheet resistance range, and the generator refuses a line with too few contacts, Via1 or Via2.
+       The design notes work out the numbers by hand.
+     - test_every_line_has_second_metal, test_worst_shares_against_hand_calculation and test_line_contacts_limit_current in tests/test_primitives.py, and the hand arithmetic in the design notes.
+       The design current behind the straps is still an estimate, see C1.
+   * - M10
+     - The HV card's drain-to-bulk limit lies below the drain's own DC level, so it cannot be meant for this use.
+     - minor
+     - Drain-to-bulk is left out of both stress rows, and duiprimkit architecture, section 3, gives the reason.
+     - signoff's lock check, since the locked stress rows name only ``|Vds|``, ``|Vgs|`` and ``|Vgd|``.
+       The stress bench is held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+   * - S1
+     - The only feasible point needs a cascode bias near VDD at the slow corner and well below it at the fast corner.
+       A plain rppd divider keeps one ratio, so it either overstresses the LV device at the fast corner or costs P1dB headroom at the slow corner.
+     - serious
+     - The cascode bias is a small circuit whose output falls as VDD rises.
+       The sizing study simulates that circuit in the schematic and never uses bias sources set per corner.
+     - ``unbuilt:study:sizing`` and ``unbuilt:primitive:rppd_divider``.
+   * - S2
+     - A cascode gate tied to VDD on slow silicon lifts the LV peak over its limit at the highest supply, a case that neither the CI corners nor the first crossings ran.
+     - serious
+     - The locked stress rows run at the highest supply at both temperature limits in every process corner.
+       The crossings run the power, ladder, stress and stability benches and add ss and ff at the highest supply at both temperature limits.
+     - signoff's lock check, for the stress rows' key ``at = {vdd = [1.98], temp = [-40, 125]}``.
+       The stress bench is held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``, and the crossings by ``unbuilt:study:corner_crossings``.
+   * - S3
+     - The two-sided goal of M2 lets the stress benches drive below the true rated drive, where the LV peak can read under its limit although the true drive would take it over.
+     - serious
+     - The goal is one-sided, so the fixed drive lies between 0 and 1 dB above the power bench's pin_p1db_111_dbm at tt.
+     - No goal exists yet.
+       Held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``, and by ``pa_stage:spec:p1db_111`` for the power bench that the goal reads.
+   * - C1
+     - The layout script sized every strap for a design current per um of LV width that it credited to a current-density study which did not exist.
+       At the specification's PAE and the expected slow-corner P1dB, code 111 may draw enough current to leave the straps under-sized by more than two times.
+     - serious
+     - The power bench prints idd_max_ma_per_um, and a ``[[goal]]`` keeps the layout's constant at or above it.
+       Until the bench exists, the constant is an estimate, and the layout script says so beside it.
+     - ``unbuilt:study:current_density``, and ``pa_stage:spec:p1db_111`` for the power bench.
+   * - G1
+     - One power cell is drawn without its guard ring.
+       The kit's latch-up rule LU.b, at most 20 um from N+ Activ to a substrate tie, can still pass, because the ring of a neighbouring cell may lie within that distance.
+     - serious
+     - Our own ring check requires a closed p+ ring tied to VSS around every NMOS array.
+     - tests/test_ring_check.py, among them test_one_of_two_arrays_ringed for an array without a ring beside a ringed one.
+       ``make ring-check`` runs the check on the three power cells in ``make test``.
+       The fault guard_ring_removed removes one cell's ring with tests/faults/guard_ring_removed.patch, and its ``[[fault]]`` in signoff/pa_stage.toml runs ``make ring-check``.
+
+Open cases
+----------
+
+No check fails when the whole CI run exceeds its time budget.
+The budget rests on each bench's measured time, taken when that bench is added.
+
+The ring check runs on each power cell alone, so the neighbouring-ring case of G1 is shown only by the unit test until the stage is drawn, which ``unbuilt:cell:pa_stage`` holds.

@@ -1,0 +1,273 @@
+import itertools
+import math
+
+import numpy
+import pytest
+
+from cases import primitive_cases as cases
+from duiprimkit import rules
+from duiprimkit.cascode_pair import cascode_pair
+from duiprimkit.guard_ring import guard_ring
+from duiprimkit.nmos_array import (LINE_SECTIONS, LINE_WMAX, STRAP_MIN, finger_line_capacity_ma, finger_line_width,
+                                   nmos_array, strap_height, worst_shares)
+
+power_cells = cases.load_power_cells()
+
+CELLS = ["pa_cell_400", "pa_cell_300", "pa_cell_175"]
+RATIO = {"pa_cell_400": 16, "pa_cell_300": 12, "pa_cell_175": 7}
+ARRAYS = [("sg13_lv_nmos", 25.0, 0.13, 4, 1.25), ("sg13_hv_nmos", 15.0, 0.45, 3, 1.25)]
+PINS = ["IN", "MID", "CG", "OUT", "VSS"]
+
+
+@pytest.fixture(scope="module")
+def built():
+    return {name: power_cells.build(name, 1.0, 2.5) for name in CELLS}
+
+
+def strap_capacity(height):
+    return sum(rules.line_capacity_ma(layer, height) for layer in (rules.METAL2, rules.METAL3))
+
+
+# Parameter checks
+
+@pytest.mark.parametrize("device, w, l, ng, options, message", [
+    ("nokit", 10.0, 0.13, 4, {}, "unknown device kind 'nokit'"),
+    ("sg13_lv_nmos", 10.0, 0.125, 4, {}, "sg13_lv_nmos needs l of at least 0.13 um"),
+    ("sg13_hv_nmos", 10.0, 0.445, 4, {}, "sg13_hv_nmos needs l of at least 0.45 um"),
+    ("sg13_lv_nmos", 0.295 * 4, 0.13, 4, {}, "the least that takes a contact"),
+    ("sg13_lv_nmos", 4.008, 0.13, 4, {}, "off the 0.005 um grid"),
+    ("sg13_lv_nmos", 20.005 * 4, 0.13, 4, {}, "above our bound"),
+    ("sg13_lv_nmos", 10.0, 0.13, 0, {}, "whole number of at least 1"),
+    ("sg13_lv_nmos", 10.0, 0.13, -2, {}, "whole number of at least 1"),
+    ("sg13_lv_nmos", 10.0, 0.13, 2.5, {}, "whole number of at least 1"),
+    ("sg13_lv_nmos", 10.0, 0.13, True, {}, "whole number of at least 1"),
+    ("sg13_lv_nmos", 10.0, 0.13, 4, {"current_ma": -0.1}, "current must not be negative"),
+])
+def test_illegal_parameters_refused(device, w, l, ng, options, message):
+    with pytest.raises(ValueError, match=message):
+        nmos_array(device, w, l, ng, **options)
+
+
+def test_narrow_finger_message_quotes_least_width_as_written():
+    with pytest.raises(ValueError, match=r"below 0\.30 um, the least"):
+        nmos_array("sg13_lv_nmos", 0.295 * 4, 0.13, 4)
+
+
+@pytest.mark.parametrize("device, w, l, ng", [
+    ("sg13_lv_nmos", 10.0, rules.GAT_A1, 4),
+    ("sg13_hv_nmos", 10.0, rules.GAT_A3, 4),
+    ("sg13_lv_nmos", 0.30 * 4, 0.13, 4),
+    ("sg13_hv_nmos", 0.30 * 3, 0.45, 3),
+    ("sg13_lv_nmos", rules.FINGER_WMAX * 2, 0.13, 2),
+])
+def test_least_and_largest_sizes_accepted(device, w, l, ng):
+    array = nmos_array(device, w, l, ng, current_ma=0.02 * w)
+    assert array.geometry["finger"] == pytest.approx(w / ng)
+
+
+# Grid
+
+def assert_on_grid(cell):
+    points = numpy.concatenate([polygon.points for polygon in cell.get_polygons()]
+                               + [numpy.array([label.origin]) for label in cell.get_labels()])
+    steps = points / rules.GRID
+    assert numpy.abs(steps - numpy.round(steps)).max() < 1e-6
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_power_cell_on_grid(built, name):
+    assert_on_grid(built[name].cell)
+
+
+# The lengths of 0.455 and 0.175 um are off the 10 nm grid, so half a pitch needs snapping.
+@pytest.mark.parametrize("device, w, l, ng, current", [("sg13_hv_nmos", 15.0, 0.455, 3, 1.25),
+                                                       ("sg13_lv_nmos", 7.0, 0.175, 7, 1.0)])
+def test_odd_finger_array_on_grid(device, w, l, ng, current):
+    assert_on_grid(nmos_array(device, w, l, ng, current_ma=current).cell)
+
+
+# Subcircuits
+
+@pytest.mark.parametrize("device, w, l, ng, current", ARRAYS)
+def test_array_subcircuit_uses_kit_device(device, w, l, ng, current):
+    subcircuit = nmos_array(device, w, l, ng, current_ma=current).subcircuit
+    [(nets, model, parameters)] = cases.devices(subcircuit).values()
+    assert model == device
+    assert nets == ("d", "g", "s", "b")
+    assert parameters == {"w": cases.spice_value(f"{w}u"), "l": cases.spice_value(f"{l}u"), "ng": ng}
+    assert f" w={w:g}u l={l:g}u ng={ng}\n" in subcircuit
+    assert "m=" not in subcircuit.lower()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_power_cell_subcircuit_matches_schematic(built, name):
+    schematic = (cases.PA_STAGE / f"{name}.spice").read_text()
+    assert cases.devices(built[name].subcircuit) == cases.devices(schematic)
+    assert len(cases.devices(schematic)) == 2
+
+
+@pytest.mark.parametrize("instance", ["XLV", "XHV"])
+@pytest.mark.parametrize("parameter", ["w", "ng"])
+def test_power_cells_keep_ratio(built, instance, parameter):
+    per_count = {cases.devices(built[name].subcircuit)[instance][2][parameter] / RATIO[name] for name in CELLS}
+    assert len(per_count) == 1
+
+
+# Finger lines
+
+@pytest.mark.parametrize("device, w, l, ng, current", ARRAYS + [("sg13_hv_nmos", 0.9, 0.45, 3, 0.1)])
+def test_every_line_has_second_metal(device, w, l, ng, current):
+    cell = nmos_array(device, w, l, ng, current_ma=current).cell
+    metal1 = cases.region(cell, rules.METAL1).merged()
+    metal2 = cases.region(cell, rules.METAL2).merged()
+    metal3 = cases.region(cell, rules.METAL3).merged()
+    via1 = cases.region(cell, rules.VIA1)
+    via2 = cases.region(cell, rules.VIA2)
+    contacts = cases.region(cell, rules.CONT).interacting(cases.region(cell, rules.ACTIV))
+    columns = cases.contact_columns(contacts)
+    assert len(columns) == ng + 1
+    for column in columns:
+        assert (column - metal1).is_empty() and (column - metal2).is_empty() and (column - metal3).is_empty()
+        line = metal1.interacting(column)
+        assert line.count() == 1
+        assert not via1.inside(line & metal2).is_empty()
+        assert not via2.inside(line & metal2 & metal3).is_empty()
+
+
+# Hand calculation from the sheet resistance of section 2.13: Metal1 at 85 mohm/sq against Metal2
+# and Metal3 at 103 takes (1/85) / (1/85 + 2/103) = 0.3773, and Metal2 at 73 against Metal3 at 103
+# in the gap takes (1/73) / (1/73 + 1/103) = 0.5852.
+def test_worst_shares_against_hand_calculation():
+    over_finger = worst_shares(LINE_SECTIONS[0])
+    in_gap = worst_shares(LINE_SECTIONS[1])
+    assert over_finger[rules.METAL1] == pytest.approx(0.3773, abs=1e-4)
+    assert over_finger[rules.METAL2] == pytest.approx((1 / 73) / (1 / 73 + 1 / 135 + 1 / 103), abs=1e-4)
+    assert in_gap[rules.METAL2] == in_gap[rules.METAL3] == pytest.approx(0.5852, abs=1e-4)
+
+
+def test_worst_shares_independent_of_order():
+    forward = worst_shares((rules.METAL1, rules.METAL2, rules.METAL3))
+    backward = worst_shares((rules.METAL3, rules.METAL2, rules.METAL1))
+    assert forward == pytest.approx(backward)
+
+
+# A 0.8 um LV finger takes two contacts of 0.15 mA at 125 C, so a line carries 0.3 mA and a
+# finger 0.15 mA. Via1 and Via2 allow more.
+@pytest.mark.parametrize("finger_current, refused", [(0.1495, False), (0.1505, True)])
+def test_line_contacts_limit_current(finger_current, refused):
+    ng = 4
+    arguments = ("sg13_lv_nmos", 0.8 * ng, 0.13, ng)
+    if refused:
+        with pytest.raises(ValueError, match="2 contact cuts for 0.301 mA"):
+            nmos_array(*arguments, current_ma=finger_current * ng)
+    else:
+        nmos_array(*arguments, current_ma=finger_current * ng)
+
+
+# Guard ring
+
+@pytest.mark.parametrize("inner_box", [(0, 0, 10.0, 5.0), (0, 0, 3.33, 2.17), (0, 0, 1.005, 0.5),
+                                       (-2.3, 1.1, 7.77, 4.445)])
+def test_ring_corner_contacts_keep_cnt_b(inner_box):
+    ring = guard_ring(inner_box)
+    contacts = [polygon.bounding_box() for polygon in ring.cell.get_polygons(layer=rules.CONT[0],
+                                                                            datatype=rules.CONT[1])]
+    for ((ax0, ay0), (ax1, ay1)), ((bx0, by0), (bx1, by1)) in itertools.combinations(contacts, 2):
+        distance = math.hypot(max(0, bx0 - ax1, ax0 - bx1), max(0, by0 - ay1, ay0 - by1))
+        assert distance >= rules.CNT_B - 1e-9, ((ax0, ay0), (bx0, by0))
+
+
+@pytest.mark.parametrize("inner_box", [(0, 0, 10.0, 5.0), (0, 0, 1.005, 0.5)])
+def test_ring_activ_closed_under_psd(inner_box):
+    ring = guard_ring(inner_box)
+    activ = cases.region(ring.cell, rules.ACTIV).merged()
+    psd = cases.region(ring.cell, rules.PSD)
+    assert activ.count() == 1 and next(iter(activ.each())).holes() == 1
+    assert (activ.sized(round(rules.PSD_C1 / cases.DBU)) - psd).is_empty()
+
+
+# Strap and line sizing
+
+@pytest.mark.parametrize("height", [1.0, 1.5, 2.37])
+def test_strap_height_grows_past_capacity(height):
+    carried = strap_capacity(height)
+    assert strap_height(carried) == pytest.approx(height)
+    assert strap_height(carried + 1e-3) > height
+
+
+def test_explicit_strap_below_need_refused():
+    needed = strap_height(6.0 / 2)
+    assert needed > STRAP_MIN
+    with pytest.raises(ValueError, match="below the .* um that the current needs"):
+        nmos_array("sg13_lv_nmos", 40.0, 0.13, 8, current_ma=6.0, strap=needed - rules.GRID)
+
+
+def test_explicit_strap_at_need_drawn():
+    needed = strap_height(6.0 / 2)
+    array = nmos_array("sg13_lv_nmos", 40.0, 0.13, 8, current_ma=6.0, strap=needed)
+    for terminal in ("s", "d"):
+        [port] = array.port(terminal)
+        assert port.box[3] - port.box[1] == pytest.approx(needed)
+        assert cases.covers(cases.region(array.cell, rules.METAL2), port.box)
+
+
+def test_finger_line_widens_past_capacity():
+    assert finger_line_width(finger_line_capacity_ma(0.5)) == pytest.approx(0.5)
+    assert finger_line_width(finger_line_capacity_ma(0.5) + 1e-3) > 0.5
+
+
+def test_finger_line_beyond_widest_refused():
+    with pytest.raises(ValueError, match="use more fingers"):
+        finger_line_width(finger_line_capacity_ma(LINE_WMAX) + 1e-3)
+
+
+# Gates
+
+@pytest.mark.parametrize("device, w, l, ng, current", ARRAYS)
+def test_gate_straps_at_both_ends(device, w, l, ng, current):
+    array = nmos_array(device, w, l, ng, current_ma=current)
+    activ = cases.region(array.cell, rules.ACTIV)
+    gatpoly = cases.region(array.cell, rules.GATPOLY)
+    gate_contacts = cases.region(array.cell, rules.CONT).inside(gatpoly)
+    *straps, bar = [port.box for port in array.port("g")]
+    straps.sort(key=lambda strap: strap[1])
+    assert straps[0][3] < array.geometry["activ"][1] and straps[1][1] > array.geometry["activ"][3]
+    for strap in straps:
+        assert not gate_contacts.interacting(cases.box_region(strap)).is_empty()
+        assert bar[0] < strap[2] and strap[0] < bar[2] and bar[1] <= strap[1] and strap[3] <= bar[3]
+    assert (activ & gatpoly).merged().count() == ng
+    [poly] = gatpoly.merged().each()
+    assert poly.holes() == ng - 1
+
+
+# Cascode pair and power cell
+
+def test_cascode_middle_strap_joins_arrays():
+    pair = cascode_pair((25.0, 0.13, 4), (62.5, 0.45, 4), 1.25)
+    dx, dy = pair.geometry["hv_offset"]
+    lv_drain = pair.geometry["lv"]["drain_strap"]
+    x0, y0, x1, y1 = pair.geometry["hv"]["source_strap"]
+    hv_source = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+    [middle] = pair.port("MID")
+    metal2 = cases.region(pair.cell, rules.METAL2)
+    for strap in (lv_drain, hv_source):
+        assert cases.box(strap).inside(cases.box(middle.box))
+    assert cases.covers(metal2, middle.box)
+
+    thick = cases.region(pair.cell, rules.THICKGATEOX)
+    activ = cases.region(pair.cell, rules.ACTIV)
+    lower, upper = activ.not_interacting(thick), activ.interacting(thick)
+    assert lower.count() == 1 and upper.count() == 1
+    assert lower.bbox().top <= cases.box(middle.box).bottom < cases.box(middle.box).top <= upper.bbox().bottom
+
+
+@pytest.mark.parametrize("pin", PINS)
+def test_power_cell_pin_labelled_inside_port(built, pin):
+    cell = built["pa_cell_175"]
+    [port] = cell.port(pin)
+    text_layer = rules.TEXT_OF[port.layer]
+    [label] = [label for label in cell.cell.labels if label.text == pin]
+    assert (label.layer, label.texttype) == text_layer
+    x, y = label.origin
+    assert port.box[0] <= x <= port.box[2] and port.box[1] <= y <= port.box[3]
+    assert cases.covers_point(cases.region(cell.cell, port.layer), label.origin)
