@@ -28,7 +28,7 @@ Each row names the test, run or check that covers the case now, or else the key 
        The first plan read the stress peaks in the same deck from inner cell nets, which signoff does not allow under a fault, so the run would stop with an error and the fault could never be caught.
      - serious
      - Stress has its own bench, and the ladder reads only RFOUT and the supply.
-       Each fault is run once by hand before its pending row is removed.
+       Each fault is run once outside CI before its pending row is removed.
      - ``unbuilt:fault:fingers_removed_300`` until the patch exists, and ``pa_stage:spec:pout_monotonic*`` until the ladder bench exists.
    * - R3
      - A choke whose Q is modelled as one series resistor carries the whole drain current, and its DC drop takes the headroom of code 111 at the slow corner.
@@ -115,8 +115,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - minor
      - Every source and drain finger line carries Metal2 and Metal3 over stacked Via1 and Via2 beside its Metal1, and every limit is halved for 125 C.
        The line width takes the greatest share of the current that each metal can take within its sheet resistance range, and the generator refuses a line with too few contacts, Via1 or Via2.
-       The design notes work out the numbers by hand.
-     - test_every_line_has_second_metal, test_worst_shares_against_hand_calculation and test_line_contacts_limit_current in tests/test_primitives.py, and the hand arithmetic in the design notes.
+       The design notes give the arithmetic.
+     - test_every_line_has_second_metal, test_worst_shares_against_hand_calculation and test_line_contacts_limit_current in tests/test_primitives.py, and the arithmetic in the design notes.
        The design current behind the straps is still an estimate, see C1.
    * - M10
      - The HV card's drain-to-bulk limit lies below the drain's own DC level, so it cannot be meant for this use.
