@@ -161,11 +161,12 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     source_y1 = gate_straps[0][1] - rules.MN_E
     drain_box = (snap(x_low), snap(drain_y0), snap(x_high), snap(drain_y0 + height))
     source_box = (snap(x_low), snap(source_y1 - height), snap(x_high), snap(source_y1))
+    strap_via2 = {}
     for terminal, box in (("d", drain_box), ("s", source_box)):
         rect(cell, rules.METAL2, *box)
         rect(cell, rules.METAL3, *box)
         if terminal in strap_vias:
-            strap_via_array(cell, box)
+            strap_via2[terminal] = strap_via_array(cell, box)
 
     # contacts, Metal1, Via1, Metal2, Via2 and Metal3 on every line
     for index, x in enumerate(centres):
@@ -204,5 +205,6 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     (x0, y0), (x1, y1) = cell.bounding_box()
     geometry = {"activ": (0.0, 0.0, activ_x1, finger), "drain_strap": drain_box, "source_strap": source_box,
                 "gate_bar": bar, "bbox": (x0, y0, x1, y1), "line_width": line_width, "pitch": snap(pitch),
-                "finger": finger, "finger_current_ma": finger_current, "strap_height": height}
+                "finger": finger, "finger_current_ma": finger_current, "strap_height": height,
+                "line_cuts": counts, "strap_via2": strap_via2}
     return Primitive(cell, ports, subcircuit, geometry)

@@ -6,7 +6,7 @@ from . import rules
 from .cascode_pair import cascode_pair
 from .guard_ring import guard_ring
 from .primitive import Port, Primitive
-from .shapes import rect, snap, square_column
+from .shapes import label, rect, square_column
 
 
 def _centre(box):
@@ -37,9 +37,7 @@ def power_cell(name, lv, hv, current_ma):
             "VSS": (rules.METAL2, tie)}
     ports = []
     for pin, (layer, box) in pins.items():
-        x, y = _centre(box)
-        cell.add(gdstk.Label(pin, (snap(x), snap(y)), layer=rules.TEXT_OF[layer][0],
-                             texttype=rules.TEXT_OF[layer][1]))
+        label(cell, layer, pin, *_centre(box))
         ports.append(Port(pin, layer, box))
 
     subcircuit = pair.subcircuit.replace(f"{name}_pair", name)

@@ -12,6 +12,7 @@ LV_WIDTH_PER_COUNT = 25.0       # um of LV gate width for one count of the ratio
 LV_LENGTH = 0.13
 HV_LENGTH = 0.45
 UNIT_FINGERS = 4                # fingers for one count of the ratio, in both devices
+STRAP_NAMES = {"s": "source", "d": "drain"}
 
 # Design current of the straps per um of LV width. It is an estimate, not a measurement, and the
 # design notes show its arithmetic. The power bench is to measure it.
@@ -48,6 +49,13 @@ def main():
         (spice_folder / f"{name}.spice").write_text(cell.subcircuit)
         print(f"{name}: {cell.geometry['bbox'][2] - cell.geometry['bbox'][0]:.3f} x "
               f"{cell.geometry['bbox'][3] - cell.geometry['bbox'][1]:.3f} um, {cell.geometry['area_um2']:.1f} um2")
+        for device in ("lv", "hv"):
+            array = cell.geometry[device]
+            cuts = ", ".join(f"{count} {kind}" for kind, count in array["line_cuts"].items())
+            straps = ", ".join(f"{count} Via2 in the {STRAP_NAMES[terminal]} strap"
+                               for terminal, count in array["strap_via2"].items())
+            print(f"  {device}: line {array['line_width']:.2f} um with {cuts}, strap {array['strap_height']:.2f} um, "
+                  f"{straps}")
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ Metal1 stops at the end of the finger, because the gate strap's Metal1 lies betw
 
 ### Worst case
 
-Every cell carries the same current per finger and draws the same line, so the lines and their cuts are alike in all three. The strap current is largest in the 400 cell, which is therefore worked here. The geometry was read from the dictionaries that the generators return at s = 1 and k = 2.5, and the cuts were counted in the drawn arrays.
+Every cell carries the same current per finger and draws the same line, so the lines and their cuts are alike in all three. The strap current is largest in the 400 cell, which is therefore worked here. The line widths, strap heights and cut counts are those that `make cells` printed at s = 1 and k = 2.5 in the run of .ci/run on a clean clone of the commit that adds this sentence.
 
 At the design current the 400 cell carries 0.05 mA/um x 400 um = 20 mA, or 20 mA / 64 = 0.3125 mA per finger. A line between two fingers collects the current of both, 0.625 mA, and nmos_array draws the least width that carries it, 0.48 um. The generator also refuses a line whose contacts, Via1 or Via2 would carry less than the line current at the derated limits, taking the cuts of a line to share its current evenly. An LV line holds 18 contacts, 15 Via1 and 15 Via2. An HV line carries the same current over 46 contacts, 38 Via1 and 38 Via2 and is not the worst.
 
@@ -93,7 +93,7 @@ The design current stays an estimate until the power bench prints the largest dr
 
 ## Area
 
-The signoff run of this checkout, `signoff run signoff/pa_stage.toml` as started by `make test`, passed drc, lvs and pex with rc on all three cells and gave the areas below. The bounding boxes are those that blocks/pa_stage/power_cells.py prints. The goals are the specification's stretch goals (duiprimkit architecture, section 3).
+In the same run of .ci/run, `signoff run signoff/pa_stage.toml` passed drc, lvs and pex with rc on all three cells and gave the areas below. The bounding boxes are those that `make cells` printed. The goals are the specification's stretch goals (duiprimkit architecture, section 3).
 
 | Cell | Bounding box | Area | Stretch goal | Result |
 |---|---|---|---|---|
