@@ -1,30 +1,46 @@
-# Layouts, netlists, unit tests and sign-off of the duiprimkit power cells
+# Layouts, netlists, unit tests and sign-off of the duiprimkit power cells and the primitive sweep
 
 PYTHON ?= python3
 CELLS = pa_cell_400 pa_cell_300 pa_cell_175
+PRIMITIVE_SIZES = tests/cases/primitive_sizes.toml
+SEED ?= 1
+COUNT ?= 12
 
 # The package is run from the tree, never installed, so that a fault copy of the project builds
 # from its own sources.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install cells ring-check unit test clean
+.PHONY: all install cells primitives ring-check unit test draw clean
 
-all: install cells
+all: install cells primitives
 
 install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk>=1.0" numpy klayout pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk>=1.0" numpy klayout pytest \
+		"tomli; python_version < '3.11'"
 
 cells:
 	$(PYTHON) blocks/pa_stage/power_cells.py --out build
 
-ring-check: cells
+primitives:
+	$(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --out build/primitives
+
+# Only the cascode pairs of the sweep are ring-checked. A lone array's ring is its bulk pin B, not
+# VSS, and the check asks for a ring on a net labelled VSS.
+ring-check: cells primitives
 	for cell in $(CELLS); do $(PYTHON) -m duiprimkit.ring_check build/gds/$$cell.gds || exit 1; done
+	pairs=$$($(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --names cascode_pair) || exit 1; \
+	[ -n "$$pairs" ] || { echo "no cascode pair in $(PRIMITIVE_SIZES) to check" >&2; exit 1; }; \
+	for cell in $$pairs; do $(PYTHON) -m duiprimkit.ring_check build/primitives/gds/$$cell.gds || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 test: unit ring-check
 	signoff run signoff/pa_stage.toml
+	signoff run signoff/primitives.toml
+
+draw:
+	$(PYTHON) blocks/primitives/draw.py --seed $(SEED) --count $(COUNT) --out build/draw
 
 clean:
 	rm -rf build

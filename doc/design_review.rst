@@ -113,11 +113,11 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The current densities of the SG13G2 Process Specification, section 2.15, hold at 105 C, below our upper temperature.
        A Metal1 finger line at the minimum contacted pitch would carry more than it may in the 400 cell at the fast corner.
      - minor
-     - Every source and drain finger line carries Metal2 and Metal3 over stacked Via1 and Via2 beside its Metal1, and every limit is halved for 125 C.
-       The line width takes the greatest share of the current that each metal can take within its sheet resistance range, and the generator refuses a line with too few contacts, Via1 or Via2.
+     - Every source and drain finger line carries Metal2 to Metal5 over stacked Via1 to Via4 beside its Metal1, and every limit is halved for 125 C.
+       The line width takes the greatest share of the current that each metal can take within its sheet resistance range, and the generator refuses a line with too few contacts or vias.
        The design notes give the arithmetic.
-     - test_every_line_has_second_metal, test_worst_shares_against_hand_calculation and test_line_contacts_limit_current in tests/test_primitives.py, and the arithmetic in the design notes.
-       The design current behind the straps is still an estimate, see C1.
+     - test_every_line_has_upper_metals, test_worst_shares_against_hand_calculation, test_finger_line_capacity_against_hand_calculation and test_line_contacts_limit_current in tests/test_primitives.py, and the arithmetic in the design notes.
+       The design current behind the lines and straps is still an estimate, see C1.
    * - M10
      - The HV card's drain-to-bulk limit lies below the drain's own DC level, so it cannot be meant for this use.
      - minor
@@ -137,6 +137,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The locked stress rows run at the highest supply at both temperature limits in every process corner.
        The crossings run the power, ladder, stress and stability benches and add ss and ff at the highest supply at both temperature limits.
      - signoff's lock check, for the stress rows' key ``at = {vdd = [1.98], temp = [-40, 125]}``.
+       The CI time table of the design notes counts six stress points for each code.
        The stress bench is held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``, and the crossings by ``unbuilt:study:corner_crossings``.
    * - S3
      - The two-sided goal of M2 lets the stress benches drive below the true rated drive, where the LV peak can read under its limit although the true drive would take it over.
@@ -150,7 +151,9 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - The power bench prints idd_max_ma_per_um, and a ``[[goal]]`` keeps the layout's constant at or above it.
        Until the bench exists, the constant is an estimate, and the layout script says so beside it.
-     - ``unbuilt:study:current_density``, and ``pa_stage:spec:p1db_111`` for the power bench.
+       The estimate is 0.15 mA/um, the largest supply current per um that the PAE row allows at the known P1dB and the least supply, worked out in the design notes, and the cells are drawn for it.
+     - test_design_current_against_strap_height and test_middle_strap_current_against_hand_calculation in tests/test_primitives.py for the straps that the constant sizes.
+       The measurement is held by ``unbuilt:study:current_density``, and the power bench by ``pa_stage:spec:p1db_111``.
    * - G1
      - One power cell is drawn without its guard ring.
        The kit's latch-up rule LU.b, at most 20 um from N+ Activ to a substrate tie, can still pass, because the ring of a neighbouring cell may lie within that distance.

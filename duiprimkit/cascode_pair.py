@@ -2,26 +2,37 @@
 
 import gdstk
 
-from .nmos_array import nmos_array, strap_height, strap_via_array
+from .nmos_array import draw_strap, lateral_current, nmos_array
 from .primitive import Port, Primitive
 from .shapes import snap
 
 
-def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
-    """lv and hv are (w, l, ng). The LV drain strap is the HV source strap, drawn once in Metal2 and
-    Metal3, so the middle net runs on the shortest and widest metal there is."""
-    height = strap_height(current_ma / 2)
-    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv", strap=height,
-                        strap_vias=("s",))
-    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", strap=height,
-                        strap_vias=("d",))
+def middle_current(lower, upper, dx):
+    """Largest current along the middle strap, from the LV drain lines into the HV source lines."""
+    feeds = [(x, current) for x, terminal, current in lower.geometry["lines"] if terminal == "d"]
+    feeds += [(x + dx, -current) for x, terminal, current in upper.geometry["lines"] if terminal == "s"]
+    return lateral_current(feeds)
 
-    # HV source strap onto the LV drain strap, Activ centres aligned
+
+def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
+    """lv and hv are (w, l, ng). The LV drain strap is the HV source strap, drawn once in Metal2 to
+    Metal5, so the middle net runs on the shortest and widest metal there is."""
+
+    # The middle strap carries only what flows between the LV drain lines and the HV source lines
+    # beside them, so it is sized from the line positions once both arrays are placed.
+    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv")
+    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv")
     lower_centre = (lower.geometry["activ"][0] + lower.geometry["activ"][2]) / 2
     upper_centre = (upper.geometry["activ"][0] + upper.geometry["activ"][2]) / 2
     dx = snap(lower_centre - upper_centre)
-    dy = snap(lower.geometry["drain_strap"][1] - upper.geometry["source_strap"][1])
+    along_middle = middle_current(lower, upper, dx)
+    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv", strap_vias=("s",),
+                       strap_current={"d": along_middle})
+    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", strap_vias=("d",),
+                       strap_current={"s": along_middle})
 
+    # HV source strap onto the LV drain strap
+    dy = snap(lower.geometry["drain_strap"][1] - upper.geometry["source_strap"][1])
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(lower.cell))
     cell.add(gdstk.Reference(upper.cell, (dx, dy)))
@@ -33,7 +44,7 @@ def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
     middle = lower.geometry["drain_strap"]
     upper_middle = moved(upper.geometry["source_strap"])
     middle = (min(middle[0], upper_middle[0]), middle[1], max(middle[2], upper_middle[2]), middle[3])
-    strap_via_array(cell, middle)
+    middle_cuts = draw_strap(cell, middle)
     ports = [Port("IN", p.layer, p.box) for p in lower.port("g")]
     ports += [Port("CG", p.layer, moved(p.box)) for p in upper.port("g")]
     ports += [Port("MID", lower.port("d")[0].layer, middle),
@@ -50,5 +61,8 @@ def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
     geometry = {"bbox": (x0, y0, x1, y1), "lv": lower.geometry, "hv": upper.geometry, "hv_offset": (dx, dy),
                 "lv_gate_bar": lower.geometry["gate_bar"], "hv_gate_bar": moved(upper.geometry["gate_bar"]),
                 "source_strap": lower.geometry["source_strap"], "middle_strap": middle,
-                "drain_strap": moved(upper.geometry["drain_strap"]), "strap_height": height}
+                "drain_strap": moved(upper.geometry["drain_strap"]), "strap_heights": {"source": lower.geometry["strap_heights"]["s"],
+                                  "middle": lower.geometry["strap_heights"]["d"],
+                                  "drain": upper.geometry["strap_heights"]["d"]}, "middle_current_ma": along_middle,
+                "middle_cuts": middle_cuts}
     return Primitive(cell, ports, subcircuit, geometry)

@@ -1,8 +1,8 @@
 """Multi-finger sg13_lv_nmos and sg13_hv_nmos arrays with gate, source and drain straps.
 
 The fingers are vertical and share diffusion. Every source and drain line carries Metal1 over its
-contacts and Metal2 and Metal3 over stacked Via1 and Via2, and the lines end in a source strap below
-and a drain strap above, each of Metal2 and Metal3. Poly gate straps run at both ends of the fingers
+contacts and Metal2 to Metal5 over stacked Via1 to Via4, and the lines end in a source strap below
+and a drain strap above, each of Metal2 to Metal5. Poly gate straps run at both ends of the fingers
 and are joined by a Metal1 bar on the left. Line widths, strap heights and via counts follow from
 the array's average drain current.
 """
@@ -24,9 +24,14 @@ def _round_up(value, step=0.01):
     return math.ceil(value / step - 1e-6) * step
 
 
-# A finger line is Metal1, Metal2 and Metal3 in parallel over the finger. Metal1 stops short of the
-# strap, where the gate strap lies between them, so Metal2 and Metal3 alone carry the gap.
-LINE_SECTIONS = ((rules.METAL1, rules.METAL2, rules.METAL3), (rules.METAL2, rules.METAL3))
+# Metals of a strap and of a finger line above Metal1, with the cut under each
+STRAP_METALS = (rules.METAL2, rules.METAL3, rules.METAL4, rules.METAL5)
+LINE_CUTS = (("Via1", rules.VIA1), ("Via2", rules.VIA2), ("Via3", rules.VIA3), ("Via4", rules.VIA4))
+STRAP_CUTS = LINE_CUTS[1:]
+
+# A finger line is Metal1 to Metal5 in parallel over the finger. Metal1 stops short of the strap,
+# where the gate strap lies between them, so Metal2 to Metal5 alone carry the gap.
+LINE_SECTIONS = ((rules.METAL1,) + STRAP_METALS, STRAP_METALS)
 
 
 def worst_shares(layers):
@@ -59,15 +64,33 @@ def finger_line_width(line_current_ma):
 
 
 def strap_height(lateral_current_ma):
-    """Least height of a Metal2 plus Metal3 strap that carries lateral_current_ma at 125 C."""
-    per_um = 2 * rules.DERATE_125C * rules.JMAXMN
+    """Least height of a strap of Metal2 to Metal5 that carries lateral_current_ma at 125 C."""
+    per_um = len(STRAP_METALS) * rules.DERATE_125C * rules.JMAXMN
     return max(STRAP_MIN, _round_up(lateral_current_ma / per_um))
 
 
-def strap_via_array(cell, box):
-    """Via2 over a whole Metal2 and Metal3 strap."""
+def lateral_current(feeds):
+    """Largest current along a strap fed at points (x, current in) whose sum is zero."""
+    if not feeds:
+        raise ValueError("a strap needs at least one feed")
+    total = 0.0
+    largest = 0.0
+    for x, current in sorted(feeds):
+        total += current
+        largest = max(largest, abs(total))
+    if abs(total) > 1e-9 * max(1.0, largest):
+        raise ValueError(f"the feeds of a strap must sum to zero, not {total:.6g} mA")
+    return largest
+
+
+def draw_strap(cell, box, vias=True):
+    """Metal2 to Metal5 over box, with Via2 to Via4 over the whole of it; returns the cut counts."""
+    for layer in STRAP_METALS:
+        rect(cell, layer, *box)
+    if not vias:
+        return {}
     inside = (box[0] + rules.VN_C1, box[1] + rules.VN_C1, box[2] - rules.VN_C1, box[3] - rules.VN_C1)
-    return square_array(cell, rules.VIA2, inside, rules.VN_A, rules.VN_B1)
+    return {kind: square_array(cell, layer, inside, rules.VN_A, rules.VN_B1) for kind, layer in STRAP_CUTS}
 
 
 def check_parameters(device, w, l, ng):
@@ -91,14 +114,17 @@ def check_parameters(device, w, l, ng):
     return finger
 
 
-def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vias=("s", "d")):
+def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vias=("s", "d"), strap_current=None):
     """Draw an array of total width w (um), length l and ng fingers.
 
     current_ma is the largest average drain current over all corners. The straps are sized for half
-    of it flowing along them, so the level above must tap them at their middle or along their length.
+    of it flowing along them, so the level above must tap them at their middle, at both ends or
+    along their length, and take the current from all four metals. strap_current gives another
+    current along a strap as {"s": mA, "d": mA}. strap gives other heights, as one number or in the
+    same form, and a height below what the strap's current needs is refused.
     """
     finger = check_parameters(device, w, l, ng)
-    if current_ma < 0:
+    if not current_ma >= 0:
         raise ValueError(f"current must not be negative, not {current_ma}")
     name = name or f"{device}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
     cell = gdstk.Cell(name)
@@ -121,8 +147,10 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     # Activ and thick oxide
     rect(cell, rules.ACTIV, 0, 0, activ_x1, finger)
 
-    # Metal1 line ends; a line is lengthened past a short finger so one Via1 fits
-    line_y0 = min(rules.CNT_C - rules.M1_C1, finger / 2 - rules.V1_A / 2 - rules.V1_C1)
+    # Metal1 line ends; a line is lengthened past a short finger so that one Via1 fits and the line
+    # keeps the least Metal1 area
+    line_y0 = min(rules.CNT_C - rules.M1_C1, finger / 2 - rules.V1_A / 2 - rules.V1_C1,
+                  (finger - rules.M1_D / line_width) / 2)
     line_y0 = math.floor(line_y0 / rules.GRID + 1e-6) * rules.GRID
     line_y1 = snap(finger - line_y0)
 
@@ -152,44 +180,53 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     bar = rect(cell, rules.METAL1, bar_x0, gate_straps[0][1], bar_x1, gate_straps[1][3])
 
     # source and drain straps
+    along = {"s": current_ma / 2, "d": current_ma / 2}
+    along.update(strap_current or {})
+    heights = strap if isinstance(strap, dict) else {"s": strap, "d": strap}
+    for terminal in ("s", "d"):
+        needed = strap_height(along[terminal])
+        if heights.get(terminal) is None:
+            heights[terminal] = needed
+        elif heights[terminal] < needed - 1e-9:
+            raise ValueError(f"strap of {heights[terminal]} um is below the {needed} um that its "
+                             f"{along[terminal]:.3f} mA needs")
     x_low = bar_x0
     x_high = max(activ_x1, centres[-1] + line_width / 2, poly_x1)
-    height = strap if strap is not None else strap_height(current_ma / 2)
-    if height < strap_height(current_ma / 2) - 1e-9:
-        raise ValueError(f"strap of {height} um is below the {strap_height(current_ma / 2)} um that the current needs")
     drain_y0 = gate_straps[1][3] + rules.MN_E
     source_y1 = gate_straps[0][1] - rules.MN_E
-    drain_box = (snap(x_low), snap(drain_y0), snap(x_high), snap(drain_y0 + height))
-    source_box = (snap(x_low), snap(source_y1 - height), snap(x_high), snap(source_y1))
-    strap_via2 = {}
+    drain_box = (snap(x_low), snap(drain_y0), snap(x_high), snap(drain_y0 + heights["d"]))
+    source_box = (snap(x_low), snap(source_y1 - heights["s"]), snap(x_high), snap(source_y1))
+    strap_cuts = {}
     for terminal, box in (("d", drain_box), ("s", source_box)):
-        rect(cell, rules.METAL2, *box)
-        rect(cell, rules.METAL3, *box)
-        if terminal in strap_vias:
-            strap_via2[terminal] = strap_via_array(cell, box)
+        cuts = draw_strap(cell, box, vias=terminal in strap_vias)
+        if cuts:
+            strap_cuts[terminal] = cuts
 
-    # contacts, Metal1, Via1, Metal2, Via2 and Metal3 on every line
+    # contacts, Metal1 and the stacked vias and metals of every line
+    lines = []
     for index, x in enumerate(centres):
         half = line_width / 2
-        counts = {
-            "contact": square_column(cell, rules.CONT, x, rules.CNT_C, finger - rules.CNT_C, rules.CNT_A, rules.CNT_B),
-            "Via1": square_column(cell, rules.VIA1, x, line_y0 + rules.V1_C1, line_y1 - rules.V1_C1,
-                                  rules.V1_A, rules.V1_B),
-            "Via2": square_column(cell, rules.VIA2, x, line_y0 + rules.VN_C1, line_y1 - rules.VN_C1,
-                                  rules.VN_A, rules.VN_B),
-        }
+        counts = {"contact": square_column(cell, rules.CONT, x, rules.CNT_C, finger - rules.CNT_C, rules.CNT_A,
+                                           rules.CNT_B)}
+        for kind, layer in LINE_CUTS:
+            size, space, endcap = (rules.V1_A, rules.V1_B, rules.V1_C1) if layer == rules.VIA1 else \
+                (rules.VN_A, rules.VN_B, rules.VN_C1)
+            counts[kind] = square_column(cell, layer, x, line_y0 + endcap, line_y1 - endcap, size, space)
         for kind, count in counts.items():
             capacity = count * rules.DERATE_125C * rules.CUT_LIMIT[kind]
             if capacity < line_current - 1e-9:
                 raise ValueError(f"a finger line has {count} {kind} cuts for {line_current:.3f} mA, which carry "
                                  f"{capacity:.3f} mA at 125 C; use wider or more fingers")
         rect(cell, rules.METAL1, x - half, line_y0, x + half, line_y1)
-        if index % 2 == 0:
+        terminal = "s" if index % 2 == 0 else "d"
+        if terminal == "s":
             line_box = (x - half, source_box[3] - rules.GRID, x + half, line_y1)
         else:
             line_box = (x - half, line_y0, x + half, drain_box[1] + rules.GRID)
-        rect(cell, rules.METAL2, *line_box)
-        rect(cell, rules.METAL3, *line_box)
+        for layer in STRAP_METALS:
+            rect(cell, layer, *line_box)
+        fingers_on_line = (index > 0) + (index < ng)
+        lines.append((x, terminal, fingers_on_line * finger_current))
 
     if rules.DEVICES[device]["thick"]:
         grow = max(rules.TGO_A, rules.TGO_C)
@@ -205,6 +242,6 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     (x0, y0), (x1, y1) = cell.bounding_box()
     geometry = {"activ": (0.0, 0.0, activ_x1, finger), "drain_strap": drain_box, "source_strap": source_box,
                 "gate_bar": bar, "bbox": (x0, y0, x1, y1), "line_width": line_width, "pitch": snap(pitch),
-                "finger": finger, "finger_current_ma": finger_current, "strap_height": height,
-                "line_cuts": counts, "strap_via2": strap_via2}
+                "finger": finger, "finger_current_ma": finger_current, "strap_heights": heights,
+                "line_cuts": counts, "strap_cuts": strap_cuts, "lines": lines}
     return Primitive(cell, ports, subcircuit, geometry)

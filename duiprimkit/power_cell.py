@@ -5,8 +5,9 @@ import gdstk
 from . import rules
 from .cascode_pair import cascode_pair
 from .guard_ring import guard_ring
+from .nmos_array import draw_strap
 from .primitive import Port, Primitive
-from .shapes import label, rect, square_column
+from .shapes import label, square_column
 
 
 def _centre(box):
@@ -21,11 +22,12 @@ def power_cell(name, lv, hv, current_ma):
     cell.add(gdstk.Reference(ring.cell))
     cell.flatten()
 
-    # source strap out to both sides of the ring, with Via1 in the ring's Metal1
+    # source strap out to both sides of the ring in all its metals, with Via1 in the ring's Metal1
     x0, y0, x1, y1 = ring.geometry["outer"]
     width = ring.geometry["width"]
     source = pair.geometry["source_strap"]
-    tie = rect(cell, rules.METAL2, x0, source[1], x1, source[3])
+    tie = (x0, source[1], x1, source[3])
+    draw_strap(cell, tie, vias=False)
     for x in (x0 + width / 2, x1 - width / 2):
         square_column(cell, rules.VIA1, x, source[1] + rules.MN_C1, source[3] - rules.MN_C1, rules.V1_A, rules.V1_B)
 

@@ -21,8 +21,15 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_TEXT = (30, 25)
 THICKGATEOX = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_TEXT = (50, 25)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+METAL5_TEXT = (67, 25)
 
-TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT}
+TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
+           METAL5: METAL5_TEXT}
 
 # Activ
 ACT_A = 0.15    # Act.a  min width
@@ -61,6 +68,7 @@ CNT_F = 0.11    # Cnt.f  min space of Cont on Activ to GatPoly
 M1_A = 0.16     # M1.a   min width
 M1_B = 0.18     # M1.b   min space
 M1_C1 = 0.05    # M1.c1  min endcap enclosure of Cont
+M1_D = 0.09     # M1.d   min Metal1 area (um2)
 M1_E = 0.22     # M1.e   min space where a line is wider than 0.3 um
 
 # Via1 and Metal(n)
@@ -90,10 +98,11 @@ IMAXMN = 0.6    # Metal2 to Metal5 line of 0.2 to 0.3 um
 JMAXMN = 2.0    # Metal2 to Metal5 wider than 0.3 um
 JMAXCNT = 0.3   # per Cont
 JMAXVIA = 0.4   # per Via1 to Via4
-CUT_LIMIT = {"contact": JMAXCNT, "Via1": JMAXVIA, "Via2": JMAXVIA}
+CUT_LIMIT = {"contact": JMAXCNT, "Via1": JMAXVIA, "Via2": JMAXVIA, "Via3": JMAXVIA, "Via4": JMAXVIA}
 
 # Least and greatest sheet resistance of the SG13G2 Process Specification, section 2.13 (ohm/sq)
-SHEET_RESISTANCE = {METAL1: (0.085, 0.135), METAL2: (0.073, 0.103), METAL3: (0.073, 0.103)}
+SHEET_RESISTANCE = {METAL1: (0.085, 0.135), METAL2: (0.073, 0.103), METAL3: (0.073, 0.103),
+                    METAL4: (0.073, 0.103), METAL5: (0.073, 0.103)}
 
 # The limits above hold at 105 C and our range reaches 125 C. By Black's equation with n = 2 and an
 # activation energy of 0.9 eV, lifetime at 125 C falls by about 4, so we allow half the current.

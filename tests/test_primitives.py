@@ -1,5 +1,8 @@
 import itertools
 import math
+import os
+import subprocess
+import sys
 
 import numpy
 import pytest
@@ -8,8 +11,8 @@ from cases import primitive_cases as cases
 from duiprimkit import rules
 from duiprimkit.cascode_pair import cascode_pair
 from duiprimkit.guard_ring import guard_ring
-from duiprimkit.nmos_array import (LINE_SECTIONS, LINE_WMAX, STRAP_MIN, finger_line_capacity_ma, finger_line_width,
-                                   nmos_array, strap_height, worst_shares)
+from duiprimkit.nmos_array import (LINE_SECTIONS, LINE_WMAX, STRAP_METALS, STRAP_MIN, finger_line_capacity_ma,
+                                   finger_line_width, lateral_current, nmos_array, strap_height, worst_shares)
 
 power_cells = cases.load_power_cells()
 
@@ -25,7 +28,7 @@ def built():
 
 
 def strap_capacity(height):
-    return sum(rules.line_capacity_ma(layer, height) for layer in (rules.METAL2, rules.METAL3))
+    return sum(rules.line_capacity_ma(layer, height) for layer in STRAP_METALS)
 
 
 # Parameter checks
@@ -116,39 +119,44 @@ def test_power_cells_keep_ratio(built, instance, parameter):
 # Finger lines
 
 @pytest.mark.parametrize("device, w, l, ng, current", ARRAYS + [("sg13_hv_nmos", 0.9, 0.45, 3, 0.1)])
-def test_every_line_has_second_metal(device, w, l, ng, current):
+def test_every_line_has_upper_metals(device, w, l, ng, current):
     cell = nmos_array(device, w, l, ng, current_ma=current).cell
     metal1 = cases.region(cell, rules.METAL1).merged()
-    metal2 = cases.region(cell, rules.METAL2).merged()
-    metal3 = cases.region(cell, rules.METAL3).merged()
-    via1 = cases.region(cell, rules.VIA1)
-    via2 = cases.region(cell, rules.VIA2)
+    metals = [cases.region(cell, layer).merged() for layer in STRAP_METALS]
+    cuts = [cases.region(cell, layer) for layer in (rules.VIA1, rules.VIA2, rules.VIA3, rules.VIA4)]
     contacts = cases.region(cell, rules.CONT).interacting(cases.region(cell, rules.ACTIV))
     columns = cases.contact_columns(contacts)
     assert len(columns) == ng + 1
     for column in columns:
-        assert (column - metal1).is_empty() and (column - metal2).is_empty() and (column - metal3).is_empty()
+        assert all((column - metal).is_empty() for metal in [metal1] + metals)
         line = metal1.interacting(column)
         assert line.count() == 1
-        assert not via1.inside(line & metal2).is_empty()
-        assert not via2.inside(line & metal2 & metal3).is_empty()
+        below = line
+        for cut, metal in zip(cuts, metals):
+            assert not cut.inside(below & metal).is_empty()
+            below = below & metal
 
 
-# Hand calculation from the sheet resistance of section 2.13: Metal1 at 85 mohm/sq against Metal2
-# and Metal3 at 103 takes (1/85) / (1/85 + 2/103) = 0.3773, and Metal2 at 73 against Metal3 at 103
-# in the gap takes (1/73) / (1/73 + 1/103) = 0.5852.
+# Hand calculation from the sheet resistance of section 2.13: Metal1 at 85 mohm/sq against four
+# upper metals at 103 takes (1/85) / (1/85 + 4/103) = 0.2325. Metal2 at 73 against Metal1 at 135 and
+# three upper metals at 103 takes 0.2727, and in the gap, against three at 103, 0.3199.
 def test_worst_shares_against_hand_calculation():
     over_finger = worst_shares(LINE_SECTIONS[0])
     in_gap = worst_shares(LINE_SECTIONS[1])
-    assert over_finger[rules.METAL1] == pytest.approx(0.3773, abs=1e-4)
-    assert over_finger[rules.METAL2] == pytest.approx((1 / 73) / (1 / 73 + 1 / 135 + 1 / 103), abs=1e-4)
-    assert in_gap[rules.METAL2] == in_gap[rules.METAL3] == pytest.approx(0.5852, abs=1e-4)
+    assert over_finger[rules.METAL1] == pytest.approx(0.2325, abs=1e-4)
+    assert over_finger[rules.METAL2] == over_finger[rules.METAL5] == pytest.approx(0.2727, abs=1e-4)
+    assert in_gap[rules.METAL2] == in_gap[rules.METAL4] == pytest.approx(0.3199, abs=1e-4)
 
 
 def test_worst_shares_independent_of_order():
     forward = worst_shares((rules.METAL1, rules.METAL2, rules.METAL3))
     backward = worst_shares((rules.METAL3, rules.METAL2, rules.METAL1))
     assert forward == pytest.approx(backward)
+
+
+# A 0.88 um line is bound by Metal1 over the finger, 0.5 x 1 mA/um x 0.88 um / 0.2325 = 1.892 mA.
+def test_finger_line_capacity_against_hand_calculation():
+    assert finger_line_capacity_ma(0.88) == pytest.approx(1.892, abs=2e-3)
 
 
 # A 0.8 um LV finger takes two contacts of 0.15 mA at 125 C, so a line carries 0.3 mA and a
@@ -196,19 +204,54 @@ def test_strap_height_grows_past_capacity(height):
 
 
 def test_explicit_strap_below_need_refused():
-    needed = strap_height(6.0 / 2)
+    needed = strap_height(12.0 / 2)
     assert needed > STRAP_MIN
-    with pytest.raises(ValueError, match="below the .* um that the current needs"):
-        nmos_array("sg13_lv_nmos", 40.0, 0.13, 8, current_ma=6.0, strap=needed - rules.GRID)
+    with pytest.raises(ValueError, match="below the .* um that its 6.000 mA needs"):
+        nmos_array("sg13_lv_nmos", 80.0, 0.13, 16, current_ma=12.0, strap=needed - rules.GRID)
 
 
 def test_explicit_strap_at_need_drawn():
-    needed = strap_height(6.0 / 2)
-    array = nmos_array("sg13_lv_nmos", 40.0, 0.13, 8, current_ma=6.0, strap=needed)
+    needed = strap_height(12.0 / 2)
+    array = nmos_array("sg13_lv_nmos", 80.0, 0.13, 16, current_ma=12.0, strap=needed)
     for terminal in ("s", "d"):
         [port] = array.port(terminal)
         assert port.box[3] - port.box[1] == pytest.approx(needed)
-        assert cases.covers(cases.region(array.cell, rules.METAL2), port.box)
+        for layer in STRAP_METALS:
+            assert cases.covers(cases.region(array.cell, layer), port.box)
+
+
+# A strap of 2 um in four metals carries 4 x 0.5 x 2 mA/um x 2 um = 8 mA, and takes half the
+# design current, so 16 mA is the most that it holds.
+@pytest.mark.parametrize("design_current, refused", [(15.99, False), (16.01, True)])
+def test_design_current_against_strap_height(design_current, refused):
+    arguments = ("sg13_lv_nmos", 80.0, 0.13, 16)
+    if refused:
+        with pytest.raises(ValueError, match="strap of 2.0 um is below"):
+            nmos_array(*arguments, current_ma=design_current, strap=2.0)
+    else:
+        array = nmos_array(*arguments, current_ma=design_current, strap=2.0)
+        assert array.geometry["strap_heights"] == {"s": 2.0, "d": 2.0}
+
+
+# Lateral current along a strap
+
+# Hand calculation: feeds of +3, -1, +2 and -4 mA from the left give running sums of 3, 2, 4 and 0,
+# so the largest lies at the right. Its mirror image has it at the left, and +5, -4, +1, -2 gives
+# 5, 1, 2 and 0 with a smaller peak after the largest.
+@pytest.mark.parametrize("feeds, largest", [
+    ([(0.0, 3.0), (1.0, -1.0), (2.0, 2.0), (3.0, -4.0)], 4.0),
+    ([(0.0, -4.0), (1.0, 2.0), (2.0, -1.0), (3.0, 3.0)], 4.0),
+    ([(0.0, 5.0), (1.0, -4.0), (2.0, 1.0), (3.0, -2.0)], 5.0),
+    ([(3.0, -4.0), (0.0, 3.0), (2.0, 2.0), (1.0, -1.0)], 4.0),
+])
+def test_lateral_current_against_hand_calculation(feeds, largest):
+    assert lateral_current(feeds) == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("feeds, message", [([(0.0, 1.0), (1.0, -0.9)], "sum to zero"), ([], "at least one feed")])
+def test_lateral_current_bad_feeds_refused(feeds, message):
+    with pytest.raises(ValueError, match=message):
+        lateral_current(feeds)
 
 
 def test_finger_line_widens_past_capacity():
@@ -271,3 +314,44 @@ def test_power_cell_pin_labelled_inside_port(built, pin):
     x, y = label.origin
     assert port.box[0] <= x <= port.box[2] and port.box[1] <= y <= port.box[3]
     assert cases.covers_point(cases.region(cell.cell, port.layer), label.origin)
+
+
+# In the power cells the LV drain lines and the HV source lines share one pitch and interleave, so
+# the middle strap carries at most the current of one finger, 0.15 mA/um x 6.25 um = 0.9375 mA.
+@pytest.mark.parametrize("name", CELLS)
+def test_middle_strap_current_against_hand_calculation(built, name):
+    geometry = built[name].geometry
+    assert geometry["lv"]["pitch"] == geometry["hv"]["pitch"]
+    assert geometry["middle_current_ma"] == pytest.approx(power_cells.CURRENT_DENSITY_MA_PER_UM * 6.25)
+    assert geometry["strap_heights"]["middle"] == strap_height(geometry["middle_current_ma"])
+
+
+# With unequal pitches the HV source lines run past the LV drain lines, and the middle strap
+# carries more than one finger's current from the ends inwards.
+def test_middle_strap_grows_with_unequal_pitch():
+    pair = cascode_pair((24.0, 0.13, 16), (60.0, 0.45, 16), 1.6)
+    assert pair.geometry["lv"]["pitch"] < pair.geometry["hv"]["pitch"]
+    assert pair.geometry["middle_current_ma"] > 1.6 / 16 + 1e-6
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_source_tie_in_every_strap_metal(built, name):
+    [port] = built[name].port("VSS")
+    ring = built[name].geometry["ring"]
+    assert port.box[0] == ring[0] and port.box[2] == ring[2]
+    for layer in STRAP_METALS:
+        assert cases.covers(cases.region(built[name].cell, layer), port.box)
+
+
+# Refused sizes of the power cells
+
+@pytest.mark.parametrize("option, message", [(("--s", "1.001"), "off the 0.005 um grid"),
+                                             (("--k", "0.005"), "the least that takes a contact")])
+def test_power_cells_refused_write_nothing(tmp_path, option, message):
+    out = tmp_path / "out"
+    environment = dict(os.environ, PYTHONPATH=str(cases.PA_STAGE.parents[1]))
+    result = subprocess.run([sys.executable, str(cases.PA_STAGE / "power_cells.py"), *option, "--out", str(out)],
+                            capture_output=True, text=True, timeout=120, env=environment)
+    assert result.returncode != 0
+    assert "power cells refused" in result.stderr and message in result.stderr
+    assert not out.exists()

@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import sys
 
 import gdstk
 
@@ -12,11 +13,11 @@ LV_WIDTH_PER_COUNT = 25.0       # um of LV gate width for one count of the ratio
 LV_LENGTH = 0.13
 HV_LENGTH = 0.45
 UNIT_FINGERS = 4                # fingers for one count of the ratio, in both devices
-STRAP_NAMES = {"s": "source", "d": "drain"}
 
-# Design current of the straps per um of LV width. It is an estimate, not a measurement, and the
-# design notes show its arithmetic. The power bench is to measure it.
-CURRENT_DENSITY_MA_PER_UM = 0.05
+# Design current per um of LV width, which sizes the finger lines, their cuts and the straps. It is
+# an estimate from the power rows of the specification, worked out in the design notes, until the
+# power bench measures the supply current at the 1 dB point of code 111.
+CURRENT_DENSITY_MA_PER_UM = 0.15
 
 
 def cell_sizes(name, s, k):
@@ -37,12 +38,18 @@ def main():
     parser.add_argument("--k", type=float, default=2.5, help="HV to LV width ratio")
     parser.add_argument("--out", default="build")
     arguments = parser.parse_args()
+
+    # All three cells are built before any is written, so that a refused size leaves nothing behind.
+    try:
+        cells = {name: build(name, arguments.s, arguments.k) for name in RATIO}
+    except ValueError as error:
+        sys.exit(f"power cells refused: {error}")
+
     gds_folder = pathlib.Path(arguments.out) / "gds"
     spice_folder = pathlib.Path(arguments.out) / "spice"
     gds_folder.mkdir(parents=True, exist_ok=True)
     spice_folder.mkdir(parents=True, exist_ok=True)
-    for name in RATIO:
-        cell = build(name, arguments.s, arguments.k)
+    for name, cell in cells.items():
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(cell.cell)
         library.write_gds(gds_folder / f"{name}.gds")
@@ -52,11 +59,12 @@ def main():
         for device in ("lv", "hv"):
             array = cell.geometry[device]
             cuts = ", ".join(f"{count} {kind}" for kind, count in array["line_cuts"].items())
-            straps = ", ".join(f"{count} Via2 in the {STRAP_NAMES[terminal]} strap"
-                               for terminal, count in array["strap_via2"].items())
-            print(f"  {device}: line {array['line_width']:.2f} um with {cuts}, strap {array['strap_height']:.2f} um, "
-                  f"{straps}")
-
+            print(f"  {device} line: {array['line_width']:.2f} um with {cuts}")
+        straps = ", ".join(f"{strap} {height:.2f} um" for strap, height in cell.geometry["strap_heights"].items())
+        print(f"  straps: {straps}, {cell.geometry['middle_current_ma']:.3f} mA along the middle strap")
+        via2 = {"source": cell.geometry["lv"]["strap_cuts"]["s"]["Via2"], "middle": cell.geometry["middle_cuts"]["Via2"],
+                "drain": cell.geometry["hv"]["strap_cuts"]["d"]["Via2"]}
+        print("  Via2, Via3 and Via4 in each strap: " + ", ".join(f"{strap} {count}" for strap, count in via2.items()))
 
 if __name__ == "__main__":
     main()

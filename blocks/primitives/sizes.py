@@ -1,0 +1,234 @@
+"""Draws each size of the primitive sweep in its own guard ring, with its generated schematic.
+
+Every entry of the sizes file is either an NMOS array of one kit device alone in a ring, with pins
+D G S B, or a cascode pair drawn by the power cell code, with pins IN MID CG OUT VSS. All cells are
+built in memory first, and nothing is written when any entry is refused.
+"""
+
+import argparse
+import pathlib
+import re
+import sys
+
+try:
+    import tomllib
+except ModuleNotFoundError:
+    import tomli as tomllib
+
+import gdstk
+
+from duiprimkit import rules
+from duiprimkit.guard_ring import guard_ring
+from duiprimkit.nmos_array import nmos_array
+from duiprimkit.power_cell import power_cell
+from duiprimkit.primitive import Port, Primitive, format_um
+from duiprimkit.shapes import label
+
+SCRIPT = "blocks/primitives/sizes.py"
+PAIR = "cascode_pair"
+KINDS = list(rules.DEVICES) + [PAIR]
+PORTS = {"array": "D G S B", "pair": "IN MID CG OUT VSS"}
+ARRAY_KEYS = ("name", "kind", "w", "l", "ng", "current_ma")
+PAIR_KEYS = ("name", "kind", "lv", "hv", "current_ma")
+SIZE_KEYS = ("w", "l", "ng")
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+class Refused(ValueError):
+    pass
+
+
+def ports_of(kind):
+    return PORTS["pair"] if kind == PAIR else PORTS["array"]
+
+
+def _number(entry, where, key, whole=False):
+    value = entry[key]
+    kinds = (int,) if whole else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds):
+        wanted = "a whole number" if whole else "a number"
+        raise Refused(f"{where}: {key} must be {wanted}, not {value!r}")
+    return value
+
+
+def _keys(entry, where, keys):
+    missing = [key for key in keys if key not in entry]
+    unknown = [key for key in entry if key not in keys]
+    if missing:
+        raise Refused(f"{where}: missing {', '.join(missing)}")
+    if unknown:
+        raise Refused(f"{where}: unknown key {', '.join(unknown)}")
+
+
+def check_entry(entry, index):
+    """The entry with its keys and types checked. The ranges of the sizes are left to the library."""
+    if not isinstance(entry, dict):
+        raise Refused(f"entry {index}: not a table")
+    name = entry.get("name")
+    if not isinstance(name, str) or not NAME.match(name):
+        raise Refused(f"entry {index}: name must be letters, digits and underscores starting with a letter, "
+                      f"not {name!r}")
+    kind = entry.get("kind")
+    if kind not in KINDS:
+        raise Refused(f"{name}: unknown kind {kind!r}; known: {', '.join(KINDS)}")
+    if kind == PAIR:
+        _keys(entry, name, PAIR_KEYS)
+        sizes = {}
+        for device in ("lv", "hv"):
+            if not isinstance(entry[device], dict):
+                raise Refused(f"{name}: {device} must be a table of {', '.join(SIZE_KEYS)}")
+            _keys(entry[device], f"{name} {device}", SIZE_KEYS)
+            sizes[device] = tuple(_number(entry[device], f"{name} {device}", key, whole=key == "ng")
+                                  for key in SIZE_KEYS)
+        return {"name": name, "kind": kind, **sizes, "current_ma": _number(entry, name, "current_ma")}
+    _keys(entry, name, ARRAY_KEYS)
+    checked = {key: _number(entry, name, key, whole=key == "ng") for key in ARRAY_KEYS[2:]}
+    return {"name": name, "kind": kind, **checked}
+
+
+def load(path):
+    """The checked entries of a sizes file."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, "rb") as stream:
+            content = tomllib.load(stream)
+    except OSError as error:
+        raise Refused(f"cannot read {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise Refused(f"{path} is not valid TOML: {error}")
+    unknown = [key for key in content if key != "cell"]
+    if unknown:
+        raise Refused(f"{path}: unknown key {', '.join(unknown)}; each size is a [[cell]] table")
+    entries = content.get("cell")
+    if not isinstance(entries, list) or not entries:
+        raise Refused(f"{path} has no [[cell]] entry")
+    checked = [check_entry(entry, index) for index, entry in enumerate(entries, 1)]
+    names = [entry["name"] for entry in checked]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise Refused(f"{path}: cell name given twice: {', '.join(repeated)}")
+    return checked
+
+
+def _centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def array_cell(name, device, w, l, ng, current_ma):
+    """An NMOS array alone in a guard ring whose Metal1 is the bulk."""
+    array = nmos_array(device, w, l, ng, current_ma=current_ma, name=f"{name}_array")
+    ring = guard_ring(array.geometry["bbox"], name=f"{name}_ring")
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(array.cell))
+    cell.add(gdstk.Reference(ring.cell))
+    cell.flatten()
+
+    # pins, the gate on its bar and the bulk on the ring's left side
+    gate_bar = max(array.port("g"), key=lambda port: port.box[3] - port.box[1])
+    left_side = min(ring.port("VSS"), key=lambda port: (port.box[0], -(port.box[3] - port.box[1])))
+    pins = {"D": array.port("d")[0], "G": gate_bar, "S": array.port("s")[0], "B": left_side}
+    ports = []
+    for pin, port in pins.items():
+        label(cell, port.layer, pin, *_centre(port.box))
+        ports.append(Port(pin, port.layer, port.box))
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    geometry = {"array": array.geometry, "ring": ring.geometry["outer"], "bbox": (x0, y0, x1, y1),
+                "area_um2": (x1 - x0) * (y1 - y0)}
+    return Primitive(cell, ports, array.subcircuit, geometry)
+
+
+def schematic(name, subcircuit):
+    """The primitive's device lines under the cell's name, its ports in capitals."""
+    header, *body, _ = subcircuit.strip().splitlines()
+    ports = header.split()[2:]
+    nets = {port: port.upper() for port in ports}
+    lines = [f"* Generated by {SCRIPT} from the sizes of {name}",
+             f".subckt {name} {' '.join(nets[port] for port in ports)}"]
+    for line in body:
+        words = line.split()
+        lines.append(" ".join(words[:1] + [nets.get(word, word) for word in words[1:]]))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def describe(entry):
+    """The entry's sizes on one line."""
+    def array_text(device, w, l, ng):
+        return f"{device} w={format_um(w)} l={format_um(l)} ng={ng}"
+
+    if entry["kind"] == PAIR:
+        text = f"{array_text('sg13_lv_nmos', *entry['lv'])} under {array_text('sg13_hv_nmos', *entry['hv'])}"
+    else:
+        text = array_text(entry["kind"], entry["w"], entry["l"], entry["ng"])
+    return f"{text}, {entry['current_ma']:g} mA"
+
+
+def build(entry):
+    """The cell of one checked entry, with its schematic as the subcircuit."""
+    name = entry["name"]
+    try:
+        if entry["kind"] == PAIR:
+            cell = power_cell(name, entry["lv"], entry["hv"], entry["current_ma"])
+        else:
+            cell = array_cell(name, entry["kind"], entry["w"], entry["l"], entry["ng"], entry["current_ma"])
+    except ValueError as error:
+        raise Refused(f"{name}: {error}") from None
+    cell.subcircuit = schematic(name, cell.subcircuit)
+    return cell
+
+
+def write(cells, out):
+    gds_folder = pathlib.Path(out) / "gds"
+    spice_folder = pathlib.Path(out) / "spice"
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    spice_folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library.add(cell.cell)
+        library.write_gds(gds_folder / f"{cell.cell.name}.gds")
+        (spice_folder / f"{cell.cell.name}.spice").write_text(cell.subcircuit)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draws the primitive sweep.")
+    parser.add_argument("--sizes", default="tests/cases/primitive_sizes.toml")
+    parser.add_argument("--out", default="build/primitives")
+    parser.add_argument("--names", metavar="KIND", help="print the names of the entries of one kind and stop")
+    arguments = parser.parse_args(argv)
+
+    try:
+        entries = load(arguments.sizes)
+    except Refused as error:
+        print(f"{SCRIPT}: {error}", file=sys.stderr)
+        print(f"{SCRIPT}: nothing written", file=sys.stderr)
+        return 1
+    if arguments.names:
+        if arguments.names not in KINDS:
+            print(f"{SCRIPT}: unknown kind {arguments.names!r}; known: {', '.join(KINDS)}", file=sys.stderr)
+            return 1
+        print("\n".join(entry["name"] for entry in entries if entry["kind"] == arguments.names))
+        return 0
+
+    # every cell in memory before any file is written
+    cells, refusals = [], []
+    for entry in entries:
+        try:
+            cells.append(build(entry))
+        except Refused as error:
+            refusals.append(str(error))
+    if refusals:
+        for refusal in refusals:
+            print(f"{SCRIPT}: refused {refusal}", file=sys.stderr)
+        print(f"{SCRIPT}: nothing written, {len(refusals)} of {len(entries)} entries refused", file=sys.stderr)
+        return 1
+
+    write(cells, arguments.out)
+    for entry, cell in zip(entries, cells):
+        x0, y0, x1, y1 = cell.geometry["bbox"]
+        print(f"{entry['name']}: {describe(entry)}, {x1 - x0:.3f} x {y1 - y0:.3f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

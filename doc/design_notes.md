@@ -26,7 +26,7 @@ Each pin is a label on the text datatype of its layer, placed at the centre of i
 
 ### Finger lines
 
-The fingers are vertical and share diffusion, so an array of n fingers has n + 1 lines, alternately source and drain from a source line on the left. Every source and drain line carries a column of contacts under Metal1 and a column of Via1 with Via2 stacked on it under Metal2 and Metal3, so the three metals run in parallel along the finger. The Metal2 and Metal3 of a source line continue down into the source strap, and those of a drain line up into the drain strap. The line width is set by the current and is worked out below. The finger pitch is 0.72 um in the LV array and 0.83 um in the HV array.
+The fingers are vertical and share diffusion, so an array of n fingers has n + 1 lines, alternately source and drain from a source line on the left. Every source and drain line carries a column of contacts under Metal1 and columns of Via1, Via2, Via3 and Via4 stacked over it, so Metal1 to Metal5 run in parallel along the finger. Metal2 to Metal5 of a source line continue down into the source strap, and those of a drain line up into the drain strap. The line width is set by the current and is worked out below. At the design current both arrays are drawn at one finger pitch of 1.12 um, set by the line width and the metal spacing.
 
 ### Gates
 
@@ -34,62 +34,74 @@ Poly gate straps run across both ends of the fingers, each with a row of contact
 
 ### Source and drain straps
 
-The source strap, the middle strap and the HV drain strap are each drawn in Metal2 and Metal3 of the same outline and filled with Via2. The strap height is set by the current and is worked out below.
+The source strap, the middle strap and the HV drain strap are each drawn in Metal2 to Metal5 of one outline and filled with Via2, Via3 and Via4. The source and drain straps carry the cell current out of the cell and are sized for half of it, so the stage must tap them at both ends, at their middle or along their length, and take the current from all four metals through a via stack. The middle strap carries no current out of the cell. It only passes the current of each LV drain line to the HV source lines beside it, so it is sized from the largest running sum of the line currents along it, which cascode_pair computes from the drawn line positions. Because both arrays share one pitch, their lines interleave and the middle strap carries at most the current of one finger.
 
 ### Guard ring
 
-The ring is p+ Activ with a row of contacts and a closed Metal1 loop over it. A Metal2 tie strap of the source strap's height carries the source strap out to both sides of the ring, where a column of Via1 on each side lands on the ring's Metal1. This ties the LV source to the substrate. The VSS pin is on the tie strap, so the stage takes the source current from Metal2 and the ring carries none of it.
+The ring is p+ Activ with a row of contacts and a closed Metal1 loop over it. A tie strap of the source strap's height, in Metal2 to Metal5, carries the source strap out to both sides of the ring, where a column of Via1 on each side lands on the ring's Metal1. This ties the LV source to the substrate. The VSS pin is on the tie strap's Metal2, so the stage takes the source current from the tie and the ring carries none of it.
 
 ## Current density
 
 ### Design current
 
-The generators size the finger lines, their cuts and the straps from CURRENT_DENSITY_MA_PER_UM in blocks/pa_stage/power_cells.py, 0.05 mA per um of LV width, meant as the largest average drain current over all corners. This value is an estimate and not a measurement (Design review of the plan, finding C1). No power bench exists yet to measure it, and this section holds only the arithmetic that the constant drives.
+The generators size the finger lines, their cuts and the straps from CURRENT_DENSITY_MA_PER_UM in blocks/pa_stage/power_cells.py, the largest average supply current per um of LV width. No bench has measured it yet, so it is taken from the power rows of the specification (Design review of the plan, finding C1).
+
+The rows bound the supply current only through the power-added efficiency at the 1 dB point of code 111. PAE is (Pout - Pin) / Pdc and must be at least 7.1 %, so Pdc is at most Pout / 0.071, and the input power only lowers it. The one feasible point known, from the probe in duiprimkit architecture, section 1, gave 11.6 dBm at the slow corner. That is 14.45 mW and allows at most 203.6 mW of supply power.
+
+| Supply | Largest supply current of code 111 | Per um of LV width over 875 um |
+|---|---|---|
+| 1.62 V | 125.7 mA | 0.144 mA/um |
+| 1.8 V | 113.1 mA | 0.129 mA/um |
+| 1.98 V | 102.8 mA | 0.118 mA/um |
+
+The least supply gives the largest current, so we take 0.15 mA/um, which holds a P1dB of up to 11.8 dBm at the least PAE and the least supply. The cells share it in proportion to their LV width, since all three have one bias. The reduced model of the sizing notes reached 0.1 mA/um at tt at the largest drive of its sweep, which is under the constant.
+
+The constant stays an estimate until the power bench prints idd_max_ma_per_um, the supply current at the 1 dB point of code 111 divided by the enabled LV width, and a goal holds the constant at or above it at every corner (duiprimkit architecture, section 6). The pending row unbuilt:study:current_density holds this open.
 
 ### Limits
 
-The limits are the specification's, from the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C. A Metal1 line wider than 0.36 um may carry 1 mA per um, and a Metal2 or Metal3 line wider than 0.3 um 2 mA per um. A contact may carry 0.3 mA and a Via1 or Via2 0.4 mA.
+The limits are the specification's, from the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), for 11 years at 105 C. A Metal1 line wider than 0.36 um may carry 1 mA per um, and a line of Metal2 to Metal5 wider than 0.3 um 2 mA per um. A contact may carry 0.3 mA and a via of Via1 to Via4 0.4 mA.
 
 Our temperature range reaches 125 C, so rules.DERATE_125C = 0.5 halves every limit. By Black's equation with an activation energy of 0.9 eV, the lifetime at 125 C is shorter by exp((0.9 eV / k_B) (1 / 378.15 K - 1 / 398.15 K)) = 4.0, and with a current exponent of n = 2 half the current restores it.
 
 ### Sharing between the metals of a line
 
-The three metals of a finger line are in parallel, so each takes a share of the line current set by its sheet resistance. The shares are not known exactly, since each layer's sheet resistance varies on its own within the range of the SG13G2 Process Specification, section 2.13. We take each layer at its least sheet resistance and the others at their greatest, which gives the greatest share that layer can take. The function worst_shares in nmos_array.py does this, and a unit test compares it with the hand calculation below.
+The five metals of a finger line are in parallel, so each takes a share of the line current set by its sheet resistance. The shares are not known exactly, since each layer's sheet resistance varies on its own within the range of the SG13G2 Process Specification, section 2.13. We take each layer at its least sheet resistance and the others at their greatest, which gives the greatest share that layer can take. The function worst_shares in nmos_array.py does this, and a unit test compares it with the hand calculation below.
 
-| Section of the line | Metals in parallel | Worst share of Metal1 | Worst share of Metal2 or Metal3 |
+| Section of the line | Metals in parallel | Worst share of Metal1 | Worst share of each of Metal2 to Metal5 |
 |---|---|---|---|
-| Over the finger | Metal1, Metal2, Metal3 | 0.377 | 0.445 |
-| Gap between the finger and the strap | Metal2, Metal3 | none | 0.585 |
+| Over the finger | Metal1 to Metal5 | 0.2325 | 0.2727 |
+| Gap between the finger and the strap | Metal2 to Metal5 | none | 0.3199 |
 
-Metal1 stops at the end of the finger, because the gate strap's Metal1 lies between it and the strap. Over the gap of about 0.86 um in the LV array, Metal2 and Metal3 carry the whole line current, which is why that section is listed apart. A line may carry the least, over both sections and all its metals, of the layer's derated limit divided by its worst share. For a 0.48 um line that is Metal1 over the finger, 0.5 x 1 mA/um x 0.48 um / 0.377 = 0.636 mA. The gap allows 0.82 mA and is not the bound.
+Metal1 stops at the end of the finger, because the gate strap's Metal1 lies between it and the strap. Over the gap of about 0.86 um in the LV array, Metal2 to Metal5 carry the whole line current, which is why that section is listed apart. A line may carry the least, over both sections and all its metals, of the layer's derated limit divided by its worst share. For a 0.88 um line that is Metal1 over the finger, 0.5 x 1 mA/um x 0.88 um / 0.2325 = 1.892 mA. The gap allows 2.751 mA and is not the bound.
+
+With Metal2 and Metal3 alone beside Metal1, Metal1's worst share would be 0.377, and the line would need 1.42 um. We draw Metal4 and Metal5 as well, which brings the line to 0.88 um and the finger pitch from 1.66 um to 1.12 um.
 
 ### Worst case
 
-Every cell carries the same current per finger and draws the same line, so the lines and their cuts are alike in all three. The strap current is largest in the 400 cell, which is therefore worked here. The line widths, strap heights and cut counts are those that `make cells` printed at s = 1 and k = 2.5 in the run of .ci/run on a clean clone of the commit that adds this sentence.
+Every cell carries the same current per finger and draws the same line, so the lines and their cuts are alike in all three. The current along the source and drain straps is largest in the 400 cell, which is therefore worked here. The line widths, strap heights and cut counts are those that `make cells` printed at s = 1 and k = 2.5 in the run of .ci/run on a clean clone of the commit that adds this sentence.
 
-At the design current the 400 cell carries 0.05 mA/um x 400 um = 20 mA, or 20 mA / 64 = 0.3125 mA per finger. A line between two fingers collects the current of both, 0.625 mA, and nmos_array draws the least width that carries it, 0.48 um. The generator also refuses a line whose contacts, Via1 or Via2 would carry less than the line current at the derated limits, taking the cuts of a line to share its current evenly. An LV line holds 18 contacts, 15 Via1 and 15 Via2. An HV line carries the same current over 46 contacts, 38 Via1 and 38 Via2 and is not the worst.
+The 400 cell carries 0.15 mA/um x 400 um = 60 mA, or 0.9375 mA per finger. A line between two fingers collects the current of both, 1.875 mA, and nmos_array draws the least width that carries it, 0.88 um. The generator also refuses a line whose contacts or vias would carry less than the line current at the derated limits, taking the cuts of a line to share its current evenly. An LV line holds 18 contacts and 15 of each via. An HV line carries the same current over 46 contacts and 38 of each via and is not the worst.
 
-nmos_array sizes each strap for half the cell current, as its docstring states, so the stage must tap the straps at their middle or along their length. Half of the 400 cell's current is 10 mA. A strap 5.0 um tall in Metal2 and Metal3 may carry 2 x 0.5 x 2 mA/um x 5.0 um = 10 mA, which meets it with no margin. For Via2 the whole cell current is taken to cross the 980 Via2 of the LV source strap, as if the stage tapped Metal3 alone.
+The source and drain straps each carry half of the cell current, 30 mA, along their length. A strap 7.5 um tall in four metals may carry 4 x 0.5 x 2 mA/um x 7.5 um = 30 mA, which meets it with no margin, and the tie strap to the ring has the same height and metals. For the strap vias the whole cell current is taken to cross one via layer, as if the stage tapped a single metal of the strap.
 
-The power rows of the specification allow a higher current. At the specification's PAE of 7.1 % and a P1dB near 11.6 dBm at the slow corner, code 111 may draw about 110 mA over 875 um of LV width, about 0.13 mA per um (Design review of the plan, finding C1). The 400 cell takes 110 mA x 400 / 875 = 50.3 mA of it, or 0.786 mA per finger and 1.57 mA on the worst line.
+The table gives each element of the 400 cell at the design current. The margin is the derated limit over the current, and a margin below 1 is over the limit.
 
-The table gives each element of the 400 cell at both currents. The margin is the derated limit over the current, and a margin below 1 is over the limit.
+| Element | Count or size | Derated limit | Current | Margin |
+|---|---|---|---|---|
+| Finger line, Metal1 over the finger | 0.88 um | 1.892 mA per line | 1.875 mA | 1.01 |
+| Finger line, Metal2 to Metal5 in the gap | 0.88 um | 2.751 mA per line | 1.875 mA | 1.47 |
+| Source or drain strap, and the tie strap | 7.5 um | 30 mA | 30 mA | 1.00 |
+| Middle strap | 1.0 um | 4 mA | 0.9375 mA | 4.3 |
+| Contacts on one LV line | 18 | 0.15 mA each | 0.104 mA each | 1.44 |
+| Each via layer on one LV line | 15 | 0.2 mA each | 0.125 mA each | 1.60 |
+| Each via layer of the source strap | 2432 | 0.2 mA each | 0.025 mA each | 8.1 |
 
-| Element | Count or width | Derated limit | Current at the design current | Margin | Current at the power rows' worst case | Margin |
-|---|---|---|---|---|---|---|
-| Finger line, Metal1 over the finger | 0.48 um | 0.636 mA per line | 0.625 mA | 1.02 | 1.57 mA | 0.40 |
-| Finger line, Metal2 and Metal3 in the gap | 0.48 um | 0.820 mA per line | 0.625 mA | 1.31 | 1.57 mA | 0.52 |
-| Strap, Metal2 and Metal3 | 5.0 um | 10 mA | 10 mA | 1.00 | 25.1 mA | 0.40 |
-| Contacts on one LV line | 18 | 0.15 mA each | 0.035 mA each | 4.3 | 0.087 mA each | 1.7 |
-| Via1 on one LV line | 15 | 0.2 mA each | 0.042 mA each | 4.8 | 0.105 mA each | 1.9 |
-| Via2 on one LV line | 15 | 0.2 mA each | 0.042 mA each | 4.8 | 0.105 mA each | 1.9 |
-| Via2 on the LV source strap | 980 | 0.2 mA each | 0.020 mA each | 9.8 | 0.051 mA each | 3.9 |
+Every element is within its derated limit. The lines and the outer straps have the least margin, since they are drawn at the least size that carries the design current. The contacts set a ceiling for this finger whatever the metal, since 18 contacts at 0.15 mA carry 2.7 mA, or 0.216 mA per um of LV gate width.
 
-At the design current every element is within its derated limit, the lines and the straps with little margin. At the power rows' worst case the finger lines and the straps would exceed their limits at the present drawn sizes, while the contacts and vias would stay under them. The contacts set a ceiling for this finger whatever the metal, since 18 contacts at 0.15 mA carry 2.7 mA, or about 0.22 mA per um of LV gate width.
+The vias of the source strap are the one element that is not worst in the 400 cell. The source strap of the 175 cell holds 476 of each via for 0.15 mA/um x 175 um = 26.25 mA, or 0.055 mA each, with a margin of 3.6.
 
-Via2 on the strap is the one element that is not worst in the 400 cell. The LV source strap of the 175 cell holds 176 Via2 for 0.05 mA/um x 175 um = 8.75 mA, or 0.050 mA each, and 0.125 mA each at the power rows' worst case. Both are under the derated limit.
-
-The design current stays an estimate until the power bench prints the largest drain current per um and a goal holds the constant at or above it at every corner (duiprimkit architecture, section 6). The pending row unbuilt:study:current_density holds this open. The arithmetic here is from the drawn geometry. Signoff runs no current-density check, and no bench has simulated these currents.
+The arithmetic here is from the drawn geometry. Signoff runs no current-density check, and no bench has simulated these currents.
 
 ## Area
 
@@ -97,8 +109,34 @@ In the same run of .ci/run, `signoff run signoff/pa_stage.toml` passed drc, lvs 
 
 | Cell | Bounding box | Area | Stretch goal | Result |
 |---|---|---|---|---|
-| pa_cell_400 | 56.110 x 41.355 um | 2320.4 um2 | at most 2000 um2 | missed |
-| pa_cell_300 | 42.830 x 37.605 um | 1610.6 um2 | at most 1500 um2 | missed |
-| pa_cell_175 | 26.230 x 32.925 um | 863.6 um2 | at most 875 um2 | met |
+| pa_cell_400 | 74.870 x 42.355 um | 3171.1 um2 | at most 2000 um2 | missed |
+| pa_cell_300 | 56.950 x 38.615 um | 2199.1 um2 | at most 1500 um2 | missed |
+| pa_cell_175 | 34.550 x 33.935 um | 1172.5 um2 | at most 875 um2 | missed |
 
-The 400 and 300 cells miss their stretch area goals and stand in signoff/pending as unbuilt:row:area_cell_400 and unbuilt:row:area_cell_300. Most of the height is the two arrays' fingers, 6.25 um and 15.625 um, and the three straps. Wider lines or taller straps for a higher design current would make every cell larger.
+All three cells miss their stretch area goals and stand in signoff/pending as unbuilt:row:area_cell_400, unbuilt:row:area_cell_300 and unbuilt:row:area_cell_175. At the first estimate of 0.05 mA/um the cells were 2320.4, 1610.6 and 863.6 um2. Three times the current makes the finger pitch 1.12 um instead of 0.72 um in the LV array and 0.83 um in the HV array, and the outer straps 7.5 um instead of 5.0 um tall. The next lever is the outer straps. A TopMetal1 strap may carry 7.5 mA per um at 125 C, so outer straps in TopMetal1 over the via stack would be about half as tall, and the stage's output already runs on TopMetal1.
+
+## Primitive size sweep
+
+The library is meant for other radio teams, so every primitive is signed off over its parameter range and not only at the stage's sizes. tests/cases/primitive_sizes.toml lists 15 cells, NMOS arrays of both kinds alone in a guard ring and cascode pairs in the power cell's ring. Between them they take the least finger width of 0.30 um and the greatest of 20 um, one finger and up to 24, the least gate length of each device and lengths of 1 and 2 um, no current and a current just under what the finger line accepts, and odd and even finger counts. blocks/primitives/sizes.py draws them with the same functions that draw the power cells and writes each schematic from the cell's parameters. signoff/primitives.toml signs them off with drc, lvs and pex in `make test`.
+
+`make draw SEED=N COUNT=M` draws M cells of random legal sizes from a fixed seed and prints each size with its DRC and LVS verdict. It is a score and gates nothing. Its first run, with seed 1, found two sizes whose Metal1 finger lines were shorter than the Metal1 area rule M1.d allows, since a 0.21 um line on a finger under about 0.47 um covers less than 0.09 um2. The same fault showed in five cells of the fixed sweep. nmos_array now lengthens such a line past the finger, both sizes were added to the fixed sweep, and seeds 1 and 3 then drew 12 of 12 cells clean.
+
+## CI time
+
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7). The first rows are from the run of .ci/run named above, which took 43.4 s in all. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
+
+| Step | Runs | Time |
+|---|---|---|
+| unit tests | 124 cases | 8.5 s |
+| drc, lvs and pex with rc of the power cells | 3 cells | 10 s, 2 s and 7 s |
+| guard ring fault | 1 patch | 7 s |
+| drc, lvs and pex of the primitive size sweep | 15 cells | 8 s, 2 s and 3 s |
+| power | 2 codes x 3 corners, about 96 cycles each | 19 min, estimated |
+| power_mc | 5 samples, about 96 cycles each | 16 min, estimated |
+| ladder | 7 codes x 3 corners, about 12 cycles each | 8 min, estimated |
+| stress | 8 codes x 6 points, about 12 cycles each | 19 min, estimated |
+| stability | 8 codes x 3 corners, and bare, AC only | 2 min, estimated |
+| monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
+| faults | the ladder once more for fingers_removed_300 | 9 min, estimated |
+
+The estimates come to about 74 minutes on one thread, or about 37 minutes on two cores, before the bias, decoupling and stability network add their own devices. The extra metals give the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made by hand on this machine and its deck is not committed. It is 2.3 s a cycle against the 2.0 s of the first cells, so the bench estimates grow by about 13 %, and each bench still measures its real time when it is added.
