@@ -182,7 +182,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     # source and drain straps
     along = {"s": current_ma / 2, "d": current_ma / 2}
     along.update(strap_current or {})
-    heights = strap if isinstance(strap, dict) else {"s": strap, "d": strap}
+    heights = dict(strap) if isinstance(strap, dict) else {"s": strap, "d": strap}
     for terminal in ("s", "d"):
         needed = strap_height(along[terminal])
         if heights.get(terminal) is None:

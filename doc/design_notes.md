@@ -123,11 +123,11 @@ The library is meant for other radio teams, so every primitive is signed off ove
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7). The first rows are from the run of .ci/run named above, which took 43.4 s in all. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7). The first rows are from the run of .ci/run named above, which took 39.5 s in all. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 124 cases | 8.5 s |
+| unit tests | 124 cases | 6.9 s |
 | drc, lvs and pex with rc of the power cells | 3 cells | 10 s, 2 s and 7 s |
 | guard ring fault | 1 patch | 7 s |
 | drc, lvs and pex of the primitive size sweep | 15 cells | 8 s, 2 s and 3 s |
@@ -139,4 +139,4 @@ CI must end within 60 minutes on a machine of two cores (duiprimkit architecture
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
 | faults | the ladder once more for fingers_removed_300 | 9 min, estimated |
 
-The estimates come to about 74 minutes on one thread, or about 37 minutes on two cores, before the bias, decoupling and stability network add their own devices. The extra metals give the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made by hand on this machine and its deck is not committed. It is 2.3 s a cycle against the 2.0 s of the first cells, so the bench estimates grow by about 13 %, and each bench still measures its real time when it is added.
+The estimates come to about 74 minutes on one thread, or about 37 minutes on two cores, before the bias, decoupling and stability network add their own devices. The extra metals give the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed. It is 2.3 s a cycle against the 2.0 s of the first cells, so the bench estimates grow by about 13 %, and each bench still measures its real time when it is added.
