@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, with one case of our own, G1, from duiprimkit architecture, section 6.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, with two cases of our own, G1 from duiprimkit architecture, section 6, and D1 from the first random draw of the primitives.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -160,8 +160,15 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - Our own ring check requires a closed p+ ring tied to VSS around every NMOS array.
      - tests/test_ring_check.py, among them test_one_of_two_arrays_ringed for an array without a ring beside a ringed one.
-       ``make ring-check`` runs the check on the three power cells in ``make test``.
+       ``make ring-check`` runs the check on the three power cells and the cascode pairs of the primitive sweep in ``make test``.
        The fault guard_ring_removed removes one cell's ring with tests/faults/guard_ring_removed.patch, and its ``[[fault]]`` in signoff/pa_stage.toml runs ``make ring-check``.
+   * - D1
+     - A finger narrower than about 0.47 um got a 0.21 um Metal1 line shorter than the Metal1 area rule M1.d allows.
+       The first ``make draw SEED=1 COUNT=12`` found it in two cells, and the fixed sweep then showed it in five more.
+     - serious
+     - nmos_array lengthens a short line past its finger until it reaches the least Metal1 area.
+       Both drawn sizes were added to the fixed sweep.
+     - The drc check of ``signoff run signoff/primitives.toml`` in ``make test``, on lv_least_finger, hv_least_finger, lv_many_fingers, hv_many_fingers, pair_least, lv_draw_seed1_04 and hv_draw_seed1_11.
 
 Open cases
 ----------
@@ -170,3 +177,5 @@ No check fails when the whole CI run exceeds its time budget.
 The budget rests on each bench's measured time, taken when that bench is added.
 
 The ring check runs on each power cell alone, so the neighbouring-ring case of G1 is shown only by the unit test until the stage is drawn, which ``unbuilt:cell:pa_stage`` holds.
+
+The lone arrays of the primitive sweep are not ring-checked, since their ring is the bulk pin B and the check asks for a ring on a net labelled VSS.
