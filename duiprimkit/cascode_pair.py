@@ -58,11 +58,11 @@ def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
                   f"XHV OUT CG MID VSS {hv_line}\n"
                   f".ends {name}\n")
     (x0, y0), (x1, y1) = cell.bounding_box()
+    heights = {"source": lower.geometry["strap_heights"]["s"], "middle": lower.geometry["strap_heights"]["d"],
+               "drain": upper.geometry["strap_heights"]["d"]}
     geometry = {"bbox": (x0, y0, x1, y1), "lv": lower.geometry, "hv": upper.geometry, "hv_offset": (dx, dy),
                 "lv_gate_bar": lower.geometry["gate_bar"], "hv_gate_bar": moved(upper.geometry["gate_bar"]),
                 "source_strap": lower.geometry["source_strap"], "middle_strap": middle,
-                "drain_strap": moved(upper.geometry["drain_strap"]), "strap_heights": {"source": lower.geometry["strap_heights"]["s"],
-                                  "middle": lower.geometry["strap_heights"]["d"],
-                                  "drain": upper.geometry["strap_heights"]["d"]}, "middle_current_ma": along_middle,
-                "middle_cuts": middle_cuts}
+                "drain_strap": moved(upper.geometry["drain_strap"]), "strap_heights": heights,
+                "middle_current_ma": along_middle, "middle_cuts": middle_cuts}
     return Primitive(cell, ports, subcircuit, geometry)

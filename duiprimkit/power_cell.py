@@ -7,11 +7,7 @@ from .cascode_pair import cascode_pair
 from .guard_ring import guard_ring
 from .nmos_array import draw_strap
 from .primitive import Port, Primitive
-from .shapes import label, square_column
-
-
-def _centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+from .shapes import centre, label, square_column
 
 
 def power_cell(name, lv, hv, current_ma):
@@ -39,7 +35,7 @@ def power_cell(name, lv, hv, current_ma):
             "VSS": (rules.METAL2, tie)}
     ports = []
     for pin, (layer, box) in pins.items():
-        label(cell, layer, pin, *_centre(box))
+        label(cell, layer, pin, *centre(box))
         ports.append(Port(pin, layer, box))
 
     subcircuit = pair.subcircuit.replace(f"{name}_pair", name)

@@ -66,6 +66,10 @@ def square_array(cell, layer, box, size, space):
     return len(xs) * len(ys)
 
 
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
 def label(cell, layer, text, x, y):
     text_layer = rules.TEXT_OF[layer]
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))

@@ -22,7 +22,7 @@ from duiprimkit.guard_ring import guard_ring
 from duiprimkit.nmos_array import nmos_array
 from duiprimkit.power_cell import power_cell
 from duiprimkit.primitive import Port, Primitive, format_um
-from duiprimkit.shapes import label
+from duiprimkit.shapes import centre, label
 
 SCRIPT = "blocks/primitives/sizes.py"
 PAIR = "cascode_pair"
@@ -110,10 +110,6 @@ def load(path):
     return checked
 
 
-def _centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
 def array_cell(name, device, w, l, ng, current_ma):
     """An NMOS array alone in a guard ring whose Metal1 is the bulk."""
     array = nmos_array(device, w, l, ng, current_ma=current_ma, name=f"{name}_array")
@@ -129,7 +125,7 @@ def array_cell(name, device, w, l, ng, current_ma):
     pins = {"D": array.port("d")[0], "G": gate_bar, "S": array.port("s")[0], "B": left_side}
     ports = []
     for pin, port in pins.items():
-        label(cell, port.layer, pin, *_centre(port.box))
+        label(cell, port.layer, pin, *centre(port.box))
         ports.append(Port(pin, port.layer, port.box))
 
     (x0, y0), (x1, y1) = cell.bounding_box()
