@@ -1,4 +1,4 @@
-# Layouts, netlists, unit tests and sign-off of the duiprimkit power cells and the primitive sweep
+# Layouts, netlists, unit tests and sign-off of the duiprimkit power cells, passive test cells and primitive sweep
 
 PYTHON ?= python3
 CELLS = pa_cell_400 pa_cell_300 pa_cell_175
@@ -10,7 +10,7 @@ COUNT ?= 12
 # from its own sources.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install cells primitives ring-check unit test draw clean
+.PHONY: all install cells primitives ring-check unit test draw pcell-xor pcell-xor-check clean
 
 all: install cells primitives
 
@@ -20,6 +20,7 @@ install:
 
 cells:
 	$(PYTHON) blocks/pa_stage/power_cells.py --out build
+	$(PYTHON) blocks/pa_stage/passive_cells.py --out build
 
 primitives:
 	$(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --out build/primitives
@@ -35,12 +36,20 @@ ring-check: cells primitives
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit ring-check
+test: unit ring-check pcell-xor-check
 	signoff run signoff/pa_stage.toml
 	signoff run signoff/primitives.toml
 
 draw:
 	$(PYTHON) blocks/primitives/draw.py --seed $(SEED) --count $(COUNT) --out build/draw
+
+# Our arrays against the kit's nmos and nmosHV PCells, which need the kit under PDK_ROOT
+
+pcell-xor:
+	$(PYTHON) -m duiprimkit.pcell_xor --sizes blocks/primitives/pcell_xor.toml --out build/pcell_xor --report doc/pcell_xor.md
+
+pcell-xor-check:
+	$(PYTHON) -m duiprimkit.pcell_xor --sizes blocks/primitives/pcell_xor.toml --out build/pcell_xor --check doc/pcell_xor.md
 
 clean:
 	rm -rf build

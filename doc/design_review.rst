@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, with two cases of our own, G1 from duiprimkit architecture, section 6, and D1 from the first random draw of the primitives.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, with three cases of our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives and P1 from the passive primitives.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -108,7 +108,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The cascode gate decoupling may need more cap_cmim area than the stage's area goal leaves.
      - minor
      - MOS capacitance from the array primitive and banks shared between cells are studied as well.
-     - ``unbuilt:primitive:cmim_bank`` and ``unbuilt:row:area_stage``.
+     - The cap_cmim bank exists, and its large test cell gives 1.34 fF per um2 of its own area, so about 30 pF would take about 22400 um2 (design notes, section Passive primitives).
+       The choice between MOS capacitance and shared banks is held by ``unbuilt:study:sizing`` and ``unbuilt:row:area_stage``.
    * - M9
      - The current densities of the SG13G2 Process Specification, section 2.15, hold at 105 C, below our upper temperature.
        A Metal1 finger line at the minimum contacted pitch would carry more than it may in the 400 cell at the fast corner.
@@ -130,7 +131,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - The cascode bias is a small circuit whose output falls as VDD rises.
        The sizing study simulates that circuit in the schematic and never uses bias sources set per corner.
-     - ``unbuilt:study:sizing`` and ``unbuilt:primitive:rppd_divider``.
+     - test_divider_ratio_holds_at_the_resistor_corners in tests/test_passives.py simulates an rppd divider at res_wcs and res_bcs, where its current moves by the sheet resistance and its taps stay at 0.2500 and 0.6250 of the top.
+       The bias circuit and the study that uses it are held by ``unbuilt:study:sizing``.
    * - S2
      - A cascode gate tied to VDD on slow silicon lifts the LV peak over its limit at the highest supply, a case that neither the CI corners nor the first crossings ran.
      - serious
@@ -169,6 +171,12 @@ Each row names the test, run or check that covers the case now, or else the key 
      - nmos_array lengthens a short line past its finger until it reaches the least Metal1 area.
        Both drawn sizes were added to the fixed sweep.
      - The drc check of ``signoff run signoff/primitives.toml`` in ``make test``, on lv_least_finger, hv_least_finger, lv_many_fingers, hv_many_fingers, pair_least, lv_draw_seed1_04 and hv_draw_seed1_11.
+   * - P1
+     - A cap_cmim bank of one least unit, 1.14 um across, would get a TopMetal1 top plate 1.26 um wide, under the 1.64 um of TM1.a.
+       It was found by reading the rule against the least unit before that size was drawn.
+     - serious
+     - cmim_bank widens the top plate to TM1.a where the array is narrower.
+     - test_top_plate_meets_topmetal1_width in tests/test_passives.py, and the drc check of ``signoff run signoff/primitives.toml`` on bank_least_unit.
 
 Open cases
 ----------

@@ -17,6 +17,7 @@ METAL2 = (10, 0)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
+SALBLOCK = (28, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_TEXT = (30, 25)
@@ -27,9 +28,16 @@ METAL4_TEXT = (50, 25)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
 METAL5_TEXT = (67, 25)
+MIM = (36, 0)
+EXTBLOCK = (111, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_TEXT = (126, 25)
+POLYRES = (128, 0)
+VMIM = (129, 0)
 
 TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
-           METAL5: METAL5_TEXT}
+           METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT}
 
 # Activ
 ACT_A = 0.15    # Act.a  min width
@@ -87,6 +95,32 @@ VN_B = 0.22     # Vn.b   min Via(n) space
 VN_B1 = 0.29    # Vn.b1  min space in an array of more than 3 by 3
 VN_C = 0.005    # Vn.c   min Metal(n) enclosure of Via(n)
 VN_C1 = 0.05    # Vn.c1  min Metal(n) endcap enclosure of Via(n)
+
+# TopVia1 and TopMetal1
+TV1_A = 0.42    # TV1.a  width
+TV1_B = 0.42    # TV1.b  min space
+TV1_C = 0.10    # TV1.c  min Metal5 enclosure
+TV1_D = 0.42    # TV1.d  min TopMetal1 enclosure
+TM1_A = 1.64    # TM1.a  min width
+TM1_B = 1.64    # TM1.b  min space
+
+# MIM
+MIM_A = 1.14    # MIM.a  min width
+MIM_B = 0.60    # MIM.b  min space
+MIM_C = 0.60    # MIM.c  min Metal5 enclosure
+MIM_D = 0.36    # MIM.d  min enclosure of TopVia1
+MIM_E = 0.60    # MIM.e  min TopMetal1 space to MIM
+MIM_F = 1.30    # MIM.f  min area of one device (um2)
+MIM_G = 5625.0  # MIM.g  max area of one device (um2)
+
+# Rppd, SalBlock and EXTBlock
+RPPD_A = 0.50   # Rppd.a min GatPoly width
+RPPD_B = 0.18   # Rppd.b min pSD enclosure of GatPoly
+RPPD_C = 0.20   # Rppd.c min and max SalBlock space to Cont
+RPPD_D = 0.18   # Rppd.d min EXTBlock enclosure of GatPoly
+RPPD_E = 0.50   # Rppd.e min SalBlock length
+SAL_C = 0.20    # Sal.c  min extension over Activ or GatPoly
+EXTB_C = 0.31   # EXTB.c min space to pSD
 
 # Latch-up
 LU_B = 20.0     # LU.b   max space from N+Activ in PWell to a substrate tie

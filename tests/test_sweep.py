@@ -1,6 +1,7 @@
 import pytest
 
 from cases import sweep_cases as cases
+from duiprimkit.tables import tomllib
 
 sizes = cases.load("sizes")
 draw = cases.load("draw")
@@ -33,6 +34,11 @@ def refused(tmp_path, capsys, text, message):
     (cases.array(kind="nokit"), "unknown kind 'nokit'"),
     (cases.pair(hv=(5.0, 0.445, 2)), "sg13_hv_nmos needs l of at least 0.45 um"),
     (cases.pair(lv=(0.295, 0.13, 1)), "below 0.30 um, the least that takes a contact"),
+    (cases.bank(w=1.135), "unit w = 1.135 um is below 1.14 um"),
+    (cases.bank(rows=-1), "rows must be a whole number of at least 1"),
+    (cases.divider(l=0.495), "body l = 0.495 um is below 0.5 um"),
+    (cases.divider(bodies=-4), "the body count must be a whole number of at least 1"),
+    (cases.divider(taps="{tap = 0.3}"), "no whole number of the 4 bodies makes the ratio 0.3"),
 ])
 def test_size_refused_and_nothing_written(tmp_path, capsys, entry, message):
     refused(tmp_path, capsys, cases.array(name="good") + "\n" + entry, message)
@@ -52,6 +58,9 @@ def test_missing_file(tmp_path, capsys):
     (cases.array(ng='"four"'), "ng must be a whole number"),
     (cases.array() + "\n" + cases.array(), "cell name given twice"),
     (cases.array().replace("current_ma", "current"), "missing current_ma"),
+    (cases.bank().replace("rows", "row"), "missing rows"),
+    (cases.divider(taps="0.25"), "taps must be a table of tap names and ratios"),
+    (cases.divider(taps='{tap = "0.25"}'), "tap must be a number"),
 ])
 def test_unreadable_sizes(tmp_path, capsys, text, message):
     refused(tmp_path, capsys, text, message)
@@ -70,14 +79,26 @@ def test_schematics_generated_from_sizes(tmp_path):
     assert (out / "gds" / "lone.gds").stat().st_size > 0 and (out / "gds" / "cascode.gds").stat().st_size > 0
 
 
+def test_passive_schematics_generated_from_sizes(tmp_path):
+    code, out = run(tmp_path, cases.bank(name="bank", columns=2, rows=2) + "\n" + cases.divider(name="divider"))
+    assert code == 0
+    bank = (out / "spice" / "bank.spice").read_text().splitlines()
+    assert bank[1] == ".subckt bank TOP BOTTOM"
+    assert bank[2:6] == [f"XC{index} TOP BOTTOM cap_cmim w=5u l=5u" for index in range(1, 5)]
+    divider = (out / "spice" / "divider.spice").read_text().splitlines()
+    assert divider[1:] == [".subckt divider TOP TAP BOTTOM B", "XR1 TAP BOTTOM B rppd w=1u l=2u",
+                           "XR2 n2 TAP B rppd w=1u l=2u", "XR3 n3 n2 B rppd w=1u l=2u",
+                           "XR4 TOP n3 B rppd w=1u l=2u", ".ends divider"]
+
+
 # The sweep and its configuration
 
 def test_sweep_names_agree_with_configuration():
     entries = sizes.load(cases.SIZES)
-    configuration = sizes.tomllib.loads(cases.CONFIGURATION.read_text())
+    configuration = tomllib.loads(cases.CONFIGURATION.read_text())
     assert [entry["name"] for entry in entries] == [cell["name"] for cell in configuration["cell"]]
     for entry, cell in zip(entries, configuration["cell"]):
-        assert cell["ports"] == sizes.ports_of(entry["kind"])
+        assert cell["ports"] == sizes.ports_of(entry["kind"], entry.get("taps"))
 
 
 # The draw's reading of the report
@@ -90,3 +111,56 @@ def test_draw_reads_items_of_each_cell():
     assert found["a", "drc"] == "pass" and found["b", "drc"] == "fail (M1.d)" and found["b", "lvs"] == "pass"
     with pytest.raises(KeyError, match="drc has no item for c"):
         draw.verdicts(report, ["a", "c"])
+
+
+# The draw's sizes and configuration
+
+@pytest.fixture(scope="module")
+def drawn():
+    chance = draw.random.Random(3)
+    return [sizes.check_entry(draw.draw_entry(chance, f"draw_{index:02d}"), index) for index in range(1, 41)]
+
+
+def test_draw_of_a_seed_repeats(drawn):
+    chance = draw.random.Random(3)
+    again = [sizes.check_entry(draw.draw_entry(chance, f"draw_{index:02d}"), index) for index in range(1, 41)]
+    assert again == drawn
+    assert {entry["kind"] for entry in drawn} == set(draw.DRAWN_KINDS)
+
+
+def test_drawn_passives_are_built(tmp_path):
+    chance = draw.random.Random(11)
+    entries = [draw.draw_bank(chance, f"bank_{index}") for index in range(200)]
+    entries += [draw.draw_divider(chance, f"divider_{index}") for index in range(200)]
+    path = cases.write(tmp_path / "sizes.toml", draw.sizes_text(entries))
+    loaded = sizes.load(path)
+    assert loaded == entries
+    for entry in loaded:
+        sizes.build(entry)
+    for entry in loaded[:200]:
+        assert draw.rules.MIM_A <= min(entry["w"], entry["l"]) and max(entry["w"], entry["l"]) <= draw.UNIT_MAX
+        assert 1 <= min(entry["columns"], entry["rows"]) and max(entry["columns"], entry["rows"]) <= draw.UNITS_MAX
+
+
+def test_drawn_taps_are_legal_ratios():
+    chance = draw.random.Random(11)
+    counts = set()
+    for index in range(200):
+        entry = draw.draw_divider(chance, f"divider_{index}")
+        nodes = [ratio * entry["bodies"] for ratio in entry["taps"].values()]
+        assert all(abs(node - round(node)) < 1e-9 and 1 <= round(node) < entry["bodies"] for node in nodes)
+        assert len({round(node) for node in nodes}) == len(nodes) <= draw.TAPS_MAX
+        counts.add(len(nodes))
+    assert counts == {0, 1, 2}
+
+
+def test_draw_configuration_ports_and_parasitics(drawn):
+    text = draw.configuration(3, "build/draw", drawn)
+    cells = tomllib.loads(text)["cell"]
+    assert [cell["name"] for cell in cells] == [entry["name"] for entry in drawn]
+    for entry, cell in zip(drawn, cells):
+        assert cell["ports"] == sizes.ports_of(entry["kind"], entry.get("taps"))
+        if entry["kind"] in (sizes.BANK, sizes.DIVIDER):
+            assert cell["parasitics"] == "c"
+        else:
+            assert "parasitics" not in cell

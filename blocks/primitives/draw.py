@@ -15,13 +15,24 @@ import sys
 
 import sizes
 from duiprimkit import rules
+from duiprimkit.cmim_bank import check_parameters as check_bank
 from duiprimkit.nmos_array import nmos_array
 
 CHECKS = ("drc", "lvs")
+PASSIVE_KINDS = [sizes.BANK, sizes.DIVIDER]
+DRAWN_KINDS = sizes.KINDS + PASSIVE_KINDS
 FINGERS_MAX = 16        # our bound, as the library sets none
 LENGTH_MAX = 2.0        # um, our bound, as the library sets none
 CURRENT_CEILING = 1e4   # mA, surely above what any array takes
 FINGER_LEAST = rules.CNT_A + 2 * rules.CNT_C
+
+# Our bounds for the passive kinds, well inside the library's own
+UNIT_MAX = 40.0         # um, a side of one cap_cmim unit
+UNITS_MAX = 4           # columns and rows of a bank
+BODY_WIDTH_MAX = 5.0    # um
+BODY_LENGTH_MAX = 40.0  # um
+BODIES_MAX = 12
+TAPS_MAX = 2
 
 
 def on_grid(value):
@@ -62,8 +73,37 @@ def largest_current(device, size):
     return math.floor(low * 100) / 100
 
 
+def draw_bank(chance, name):
+    # The unit is drawn again until the library takes it, as a clamp would pile sizes on one edge.
+    # Within our bounds only MIM.f refuses, for units near the least side of 1.14 um in both w and l.
+    while True:
+        w = log_uniform(chance, rules.MIM_A, UNIT_MAX)
+        l = log_uniform(chance, rules.MIM_A, UNIT_MAX)
+        try:
+            check_bank(w, l, 1, 1)
+        except ValueError:
+            continue
+        break
+    return {"name": name, "kind": sizes.BANK, "w": w, "l": l,
+            "columns": chance.randint(1, UNITS_MAX), "rows": chance.randint(1, UNITS_MAX)}
+
+
+def draw_divider(chance, name):
+    w = log_uniform(chance, rules.RPPD_A, BODY_WIDTH_MAX)
+    l = log_uniform(chance, rules.RPPD_E, BODY_LENGTH_MAX)
+    bodies = chance.randint(1, BODIES_MAX)
+    count = min(chance.randint(0, TAPS_MAX), bodies - 1)
+    nodes = sorted(chance.sample(range(1, bodies), count))
+    taps = {f"tap{index}": node / bodies for index, node in enumerate(nodes, 1)}
+    return {"name": name, "kind": sizes.DIVIDER, "w": w, "l": l, "bodies": bodies, "taps": taps}
+
+
 def draw_entry(chance, name):
-    kind = chance.choice(sizes.KINDS)
+    kind = chance.choice(DRAWN_KINDS)
+    if kind == sizes.BANK:
+        return draw_bank(chance, name)
+    if kind == sizes.DIVIDER:
+        return draw_divider(chance, name)
     if kind == sizes.PAIR:
         arrays = {"lv": ("sg13_lv_nmos", draw_size(chance, "sg13_lv_nmos")),
                   "hv": ("sg13_hv_nmos", draw_size(chance, "sg13_hv_nmos"))}
@@ -85,14 +125,20 @@ def sizes_text(entries):
     lines = []
     for entry in entries:
         lines += ["[[cell]]", f'name = "{entry["name"]}"', f'kind = "{entry["kind"]}"']
-        for key in ("w", "l", "ng"):
+        for key in ("w", "l", "ng", "columns", "rows", "bodies"):
             if key in entry:
                 lines.append(f"{key} = {entry[key]}")
+        if "taps" in entry:
+            # Ratios are written in full, as the library takes k/bodies only to within 1e-9
+            taps = ", ".join(f"{tap} = {ratio!r}" for tap, ratio in entry["taps"].items())
+            lines.append(f"taps = {{{taps}}}")
         for key in ("lv", "hv"):
             if key in entry:
                 w, l, ng = entry[key]
                 lines.append(f"{key} = {{w = {w}, l = {l}, ng = {ng}}}")
-        lines += [f"current_ma = {entry['current_ma']}", ""]
+        if "current_ma" in entry:
+            lines.append(f"current_ma = {entry['current_ma']}")
+        lines.append("")
     return "\n".join(lines)
 
 
@@ -100,7 +146,12 @@ def configuration(seed, out, cells):
     lines = [f"# Random draw of seed {seed}, written by blocks/primitives/draw.py", 'kind = "analog"', 'kit = "ihp-sg13g2"',
              "", "[library]", f'layout = "{out}/gds/{{cell}}.gds"', f'schematic = "{out}/spice/{{cell}}.spice"']
     for cell in cells:
-        lines += ["", "[[cell]]", f'name = "{cell["name"]}"', f'ports = "{sizes.ports_of(cell["kind"])}"']
+        lines += ["", "[[cell]]", f'name = "{cell["name"]}"',
+                  f'ports = "{sizes.ports_of(cell["kind"], cell.get("taps"))}"']
+
+        # passive cells hold no MOS, so their wiring is extracted as capacitance only
+        if cell["kind"] in PASSIVE_KINDS:
+            lines.append('parasitics = "c"')
     return "\n".join(lines) + "\n"
 
 

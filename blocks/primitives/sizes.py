@@ -1,8 +1,9 @@
-"""Draws each size of the primitive sweep in its own guard ring, with its generated schematic.
+"""Draws each size of the primitive sweep with its generated schematic.
 
-Every entry of the sizes file is either an NMOS array of one kit device alone in a ring, with pins
-D G S B, or a cascode pair drawn by the power cell code, with pins IN MID CG OUT VSS. All cells are
-built in memory first, and nothing is written when any entry is refused.
+Every entry of the sizes file is an NMOS array of one kit device alone in a ring, with pins D G S B,
+a cascode pair drawn by the power cell code, with pins IN MID CG OUT VSS, a cap_cmim bank with pins
+TOP BOTTOM, or an rppd divider in a ring with pins TOP, its taps, BOTTOM and B. All cells are built
+in memory first, and nothing is written when any entry is refused.
 """
 
 import argparse
@@ -10,26 +11,28 @@ import pathlib
 import re
 import sys
 
-try:
-    import tomllib
-except ModuleNotFoundError:
-    import tomli as tomllib
-
 import gdstk
 
 from duiprimkit import rules
 from duiprimkit.guard_ring import guard_ring
 from duiprimkit.nmos_array import nmos_array
+from duiprimkit.passive_cell import bank_cell, divider_cell
 from duiprimkit.power_cell import power_cell
 from duiprimkit.primitive import Port, Primitive, format_um
 from duiprimkit.shapes import centre, label
+from duiprimkit.tables import read_tables, repeated
 
 SCRIPT = "blocks/primitives/sizes.py"
 PAIR = "cascode_pair"
+BANK = "cmim_bank"
+DIVIDER = "rppd_divider"
 KINDS = list(rules.DEVICES) + [PAIR]
+KNOWN_KINDS = KINDS + [BANK, DIVIDER]
 PORTS = {"array": "D G S B", "pair": "IN MID CG OUT VSS"}
 ARRAY_KEYS = ("name", "kind", "w", "l", "ng", "current_ma")
 PAIR_KEYS = ("name", "kind", "lv", "hv", "current_ma")
+BANK_KEYS = ("name", "kind", "w", "l", "columns", "rows")
+DIVIDER_KEYS = ("name", "kind", "w", "l", "bodies", "taps")
 SIZE_KEYS = ("w", "l", "ng")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 
@@ -38,7 +41,11 @@ class Refused(ValueError):
     pass
 
 
-def ports_of(kind):
+def ports_of(kind, taps=None):
+    if kind == BANK:
+        return "TOP BOTTOM"
+    if kind == DIVIDER:
+        return " ".join(["TOP"] + [tap.upper() for tap in taps or {}] + ["BOTTOM", "B"])
     return PORTS["pair"] if kind == PAIR else PORTS["array"]
 
 
@@ -69,8 +76,8 @@ def check_entry(entry, index):
         raise Refused(f"entry {index}: name must be letters, digits and underscores starting with a letter, "
                       f"not {name!r}")
     kind = entry.get("kind")
-    if kind not in KINDS:
-        raise Refused(f"{name}: unknown kind {kind!r}; known: {', '.join(KINDS)}")
+    if kind not in KNOWN_KINDS:
+        raise Refused(f"{name}: unknown kind {kind!r}; known: {', '.join(KNOWN_KINDS)}")
     if kind == PAIR:
         _keys(entry, name, PAIR_KEYS)
         sizes = {}
@@ -81,6 +88,18 @@ def check_entry(entry, index):
             sizes[device] = tuple(_number(entry[device], f"{name} {device}", key, whole=key == "ng")
                                   for key in SIZE_KEYS)
         return {"name": name, "kind": kind, **sizes, "current_ma": _number(entry, name, "current_ma")}
+    if kind == BANK:
+        _keys(entry, name, BANK_KEYS)
+        return {"name": name, "kind": kind,
+                **{key: _number(entry, name, key, whole=key in ("columns", "rows")) for key in BANK_KEYS[2:]}}
+    if kind == DIVIDER:
+        _keys(entry, name, DIVIDER_KEYS)
+        taps = entry["taps"]
+        if not isinstance(taps, dict):
+            raise Refused(f"{name}: taps must be a table of tap names and ratios")
+        checked = {key: _number(entry, name, key, whole=key == "bodies") for key in DIVIDER_KEYS[2:5]}
+        return {"name": name, "kind": kind, **checked,
+                "taps": {tap: _number(taps, f"{name} taps", tap) for tap in taps}}
     _keys(entry, name, ARRAY_KEYS)
     checked = {key: _number(entry, name, key, whole=key == "ng") for key in ARRAY_KEYS[2:]}
     return {"name": name, "kind": kind, **checked}
@@ -88,25 +107,11 @@ def check_entry(entry, index):
 
 def load(path):
     """The checked entries of a sizes file."""
-    path = pathlib.Path(path)
-    try:
-        with open(path, "rb") as stream:
-            content = tomllib.load(stream)
-    except OSError as error:
-        raise Refused(f"cannot read {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise Refused(f"{path} is not valid TOML: {error}")
-    unknown = [key for key in content if key != "cell"]
-    if unknown:
-        raise Refused(f"{path}: unknown key {', '.join(unknown)}; each size is a [[cell]] table")
-    entries = content.get("cell")
-    if not isinstance(entries, list) or not entries:
-        raise Refused(f"{path} has no [[cell]] entry")
+    entries = read_tables(path, "cell", Refused)
     checked = [check_entry(entry, index) for index, entry in enumerate(entries, 1)]
-    names = [entry["name"] for entry in checked]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise Refused(f"{path}: cell name given twice: {', '.join(repeated)}")
+    twice = repeated([entry["name"] for entry in checked])
+    if twice:
+        raise Refused(f"{path}: cell name given twice: {', '.join(twice)}")
     return checked
 
 
@@ -153,6 +158,12 @@ def describe(entry):
     def array_text(device, w, l, ng):
         return f"{device} w={format_um(w)} l={format_um(l)} ng={ng}"
 
+    if entry["kind"] == BANK:
+        return f"{entry['columns']} x {entry['rows']} cap_cmim w={format_um(entry['w'])} l={format_um(entry['l'])}"
+    if entry["kind"] == DIVIDER:
+        taps = ", ".join(f"{tap} at {ratio:g}" for tap, ratio in entry["taps"].items())
+        return (f"{entry['bodies']} rppd w={format_um(entry['w'])} l={format_um(entry['l'])}"
+                + (f", taps {taps}" if taps else ""))
     if entry["kind"] == PAIR:
         text = f"{array_text('sg13_lv_nmos', *entry['lv'])} under {array_text('sg13_hv_nmos', *entry['hv'])}"
     else:
@@ -164,7 +175,11 @@ def build(entry):
     """The cell of one checked entry, with its schematic as the subcircuit."""
     name = entry["name"]
     try:
-        if entry["kind"] == PAIR:
+        if entry["kind"] == BANK:
+            cell = bank_cell(name, entry["w"], entry["l"], entry["columns"], entry["rows"])
+        elif entry["kind"] == DIVIDER:
+            cell = divider_cell(name, entry["w"], entry["l"], entry["bodies"], entry["taps"])
+        elif entry["kind"] == PAIR:
             cell = power_cell(name, entry["lv"], entry["hv"], entry["current_ma"])
         else:
             cell = array_cell(name, entry["kind"], entry["w"], entry["l"], entry["ng"], entry["current_ma"])
@@ -200,8 +215,8 @@ def main(argv=None):
         print(f"{SCRIPT}: nothing written", file=sys.stderr)
         return 1
     if arguments.names:
-        if arguments.names not in KINDS:
-            print(f"{SCRIPT}: unknown kind {arguments.names!r}; known: {', '.join(KINDS)}", file=sys.stderr)
+        if arguments.names not in KNOWN_KINDS:
+            print(f"{SCRIPT}: unknown kind {arguments.names!r}; known: {', '.join(KNOWN_KINDS)}", file=sys.stderr)
             return 1
         print("\n".join(entry["name"] for entry in entries if entry["kind"] == arguments.names))
         return 0

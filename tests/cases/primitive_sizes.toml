@@ -119,3 +119,54 @@ w = 5.16
 l = 1.21
 ng = 12
 current_ma = 0.09
+
+# cap_cmim banks: the least unit, whose top plate is held at TM1.a, the largest unit under the kit's
+# 8 pF, and a row of narrow units
+[[cell]]
+name = "bank_least_unit"
+kind = "cmim_bank"
+w = 1.14
+l = 1.145
+columns = 1
+rows = 1
+
+[[cell]]
+name = "bank_largest_unit"
+kind = "cmim_bank"
+w = 72.95
+l = 73.0
+columns = 1
+rows = 1
+
+[[cell]]
+name = "bank_narrow_row"
+kind = "cmim_bank"
+w = 1.2
+l = 8.0
+columns = 6
+rows = 1
+
+# rppd dividers: one least body, an odd string of long bodies with two taps, and short wide bodies
+[[cell]]
+name = "divider_least_body"
+kind = "rppd_divider"
+w = 0.5
+l = 0.5
+bodies = 1
+taps = {}
+
+[[cell]]
+name = "divider_odd_string"
+kind = "rppd_divider"
+w = 2.0
+l = 20.0
+bodies = 5
+taps = {low = 0.2, high = 0.6}
+
+[[cell]]
+name = "divider_wide_body"
+kind = "rppd_divider"
+w = 5.0
+l = 0.5
+bodies = 3
+taps = {tap = 0.3333333333333333}

@@ -33,3 +33,11 @@ def pair(name="pair", lv=(2.0, 0.13, 2), hv=(5.0, 0.45, 2), current_ma=0.1):
 def write(path, *entries):
     path.write_text("\n".join(entries))
     return path
+
+
+def bank(name="bank", w=5.0, l=5.0, columns=2, rows=1):
+    return f'[[cell]]\nname = "{name}"\nkind = "cmim_bank"\nw = {w}\nl = {l}\ncolumns = {columns}\nrows = {rows}\n'
+
+
+def divider(name="divider", w=1.0, l=2.0, bodies=4, taps="{tap = 0.25}"):
+    return f'[[cell]]\nname = "{name}"\nkind = "rppd_divider"\nw = {w}\nl = {l}\nbodies = {bodies}\ntaps = {taps}\n'

@@ -1,0 +1,42 @@
+"""The passive primitives as cells with labelled pins, the rppd divider in its own guard ring."""
+
+import gdstk
+
+from .cmim_bank import cmim_bank
+from .guard_ring import guard_ring
+from .primitive import Port, Primitive
+from .rppd_divider import rppd_divider
+from .shapes import centre, label
+
+
+def bank_cell(name, w, l, columns, rows):
+    """A cap_cmim bank with pins TOP on the top plate and BOTTOM on the left tab of the bottom plate."""
+    bank = cmim_bank(w, l, columns, rows, name=name)
+    pins = {"TOP": bank.port("top")[0], "BOTTOM": bank.port("bottom")[0]}
+    for pin, port in pins.items():
+        label(bank.cell, port.layer, pin, *centre(port.box))
+    x0, y0, x1, y1 = bank.geometry["bbox"]
+    bank.geometry["area_um2"] = (x1 - x0) * (y1 - y0)
+    bank.ports = [Port(pin, port.layer, port.box) for pin, port in pins.items()]
+    return bank
+
+
+def divider_cell(name, w, l, bodies, taps, bulk="B"):
+    """An rppd divider with its node pins in capitals, in a p+ ring that is the bodies' substrate pin."""
+    divider = rppd_divider(w, l, bodies, taps, name=f"{name}_string")
+    ring = guard_ring(divider.geometry["bbox"], name=f"{name}_ring")
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(divider.cell))
+    cell.add(gdstk.Reference(ring.cell))
+    cell.flatten()
+
+    left_side = min(ring.port("VSS"), key=lambda port: (port.box[0], -(port.box[3] - port.box[1])))
+    ports = [Port(port.name.upper(), port.layer, port.box) for port in divider.ports]
+    ports.append(Port(bulk, left_side.layer, left_side.box))
+    for port in ports:
+        label(cell, port.layer, port.name, *centre(port.box))
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    geometry = dict(divider.geometry, ring=ring.geometry["outer"], bbox=(x0, y0, x1, y1),
+                    area_um2=(x1 - x0) * (y1 - y0))
+    return Primitive(cell, ports, divider.subcircuit, geometry)

@@ -2,10 +2,10 @@
 
 ```
 make         # installs the Python dependencies and builds every layout and netlist into build/
-make test    # runs the unit tests, the ring check, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
+make test    # runs the unit tests, the ring check, the XOR against the kit's PCells, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
 ```
 
-duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair and guard ring primitives and the stage's three power cells.
+duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells and a test cell for each passive primitive.
 
 ## Tools
 
@@ -17,19 +17,21 @@ Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` 
 
 | Folder | Contents |
 |---|---|
-| duiprimkit/ | layer and rule values, the primitives, and the ring check |
-| blocks/pa_stage/ | layout script and hand-written schematics of the power cells |
-| blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, and the random draw |
+| duiprimkit/ | layer and rule values, the primitives, the ring check and the XOR against the kit's PCells |
+| blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells |
+| blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, the random draw, and the sizes of the XOR |
 | signoff/ | the sign-off configurations of the stage and the primitive sweep, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and fault patches in tests/faults/ |
-| doc/ | design notes and the review table of the plan |
+| doc/ | design notes, the review table of the plan and the XOR report |
 
 ## Other targets
 
 | Target | What it does |
 |---|---|
-| `make cells` | draws the three power cells into build/gds and their subcircuits into build/spice |
+| `make cells` | draws the three power cells and the passive test cells into build/gds, and the power cells' subcircuits into build/spice |
 | `make primitives` | draws every size of the primitive sweep into build/primitives/gds and its schematic into build/primitives/spice |
 | `make ring-check` | requires a closed p+ ring tied to VSS around every NMOS array of each power cell and each cascode pair of the sweep |
 | `make unit` | runs the unit tests alone |
+| `make pcell-xor` | draws each size of blocks/primitives/pcell_xor.toml with nmos_array and with the kit's PCell, XORs them and writes doc/pcell_xor.md |
+| `make pcell-xor-check` | recomputes that report and fails if a channel differs or a table has changed |
 | `make draw SEED=N COUNT=M` | draws M cells of random legal sizes from seed N into build/draw and prints each size with its DRC and LVS verdict, as a score that gates nothing |

@@ -1,8 +1,8 @@
-# Design notes for the power cells
+# Design notes for the power cells and the primitives
 
 ## The cells
 
-Each power cell of the stage is an sg13_lv_nmos common-source array under an sg13_hv_nmos cascode array. The LV array has l = 0.13 um and the HV array l = 0.45 um on thick gate oxide. The LV drain strap and the HV source strap are one strap, the middle net, drawn once in Metal2 and Metal3. The two arrays are centred on each other, and each cell sits in its own closed p+ guard ring.
+Each power cell of the stage is an sg13_lv_nmos common-source array under an sg13_hv_nmos cascode array. The LV array has l = 0.13 um and the HV array l = 0.45 um on thick gate oxide. The LV drain strap and the HV source strap are one strap, the middle net, drawn once in Metal2 to Metal5. The two arrays are centred on each other, and each cell sits in its own closed p+ guard ring.
 
 The LV widths are in the ratio 16 : 12 : 7 at 25 um of LV width per count times the scale s, and each count takes 4 fingers in both devices. The HV widths are k times the LV widths. The cells are drawn at s = 1 and k = 2.5, and the hand-written schematics in blocks/pa_stage carry the same sizes.
 
@@ -117,9 +117,45 @@ All three cells miss their stretch area goals and stand in signoff/pending as un
 
 ## Primitive size sweep
 
-The library is meant for other radio teams, so every primitive is signed off over its parameter range and not only at the stage's sizes. tests/cases/primitive_sizes.toml lists 15 cells, NMOS arrays of both kinds alone in a guard ring and cascode pairs in the power cell's ring. Between them they take the least finger width of 0.30 um and the greatest of 20 um, one finger and up to 24, the least gate length of each device and lengths of 1 and 2 um, no current and a current just under what the finger line accepts, and odd and even finger counts. blocks/primitives/sizes.py draws them with the same functions that draw the power cells and writes each schematic from the cell's parameters. signoff/primitives.toml signs them off with drc, lvs and pex in `make test`.
+The library is meant for other radio teams, so every primitive is signed off over its parameter range and not only at the stage's sizes. tests/cases/primitive_sizes.toml lists 21 cells. Fifteen are NMOS arrays of both kinds alone in a guard ring and cascode pairs in the power cell's ring. Between them they take the least finger width of 0.30 um and the greatest of 20 um, one finger and up to 24, the least gate length of each device and lengths of 1 and 2 um, no current and a current just under what the finger line accepts, and odd and even finger counts. Three are cap_cmim banks, with the least unit of 1.14 x 1.145 um, the largest unit under the kit's 8 pF, 72.95 x 73 um, and a row of six narrow units. Three are rppd dividers in a guard ring, with one least body of 0.5 x 0.5 um, five bodies of 2 x 20 um with taps at 1/5 and 3/5, and three short bodies of 5 x 0.5 um with a tap at 1/3. blocks/primitives/sizes.py draws them with the same functions that draw the power cells and the passive test cells and writes each schematic from the cell's parameters. signoff/primitives.toml signs them off with drc, lvs and pex in `make test`, the passive cells with capacitance only.
 
-`make draw SEED=N COUNT=M` draws M cells of random legal sizes from a fixed seed and prints each size with its DRC and LVS verdict. It is a score and gates nothing. Its first run, with seed 1, found two sizes whose Metal1 finger lines were shorter than the Metal1 area rule M1.d allows, since a 0.21 um line on a finger under about 0.47 um covers less than 0.09 um2. The same fault showed in five cells of the fixed sweep. nmos_array now lengthens such a line past the finger, both sizes were added to the fixed sweep, and seeds 1 and 3 then drew 12 of 12 cells clean.
+When the least bank unit was added to the sweep, reading TM1.a against it showed that a top plate 0.06 um past the MIM on each side would be 1.26 um wide, under the 1.64 um that TM1.a requires. cmim_bank widens the top plate to TM1.a where the array is that small, before any layout of that size was drawn, and bank_least_unit is signed off with it.
+
+`make draw SEED=N COUNT=M` draws M cells of random legal sizes from a fixed seed and prints each size with its DRC and LVS verdict. It is a score and gates nothing. Its first run, with seed 1, found two sizes whose Metal1 finger lines were shorter than the Metal1 area rule M1.d allows, since a 0.21 um line on a finger under about 0.47 um covers less than 0.09 um2. The same fault showed in five cells of the fixed sweep. nmos_array now lengthens such a line past the finger, both sizes were added to the fixed sweep, and seeds 1 and 3 then drew 12 of 12 cells clean. The draw now chooses among the five kinds, the banks and dividers included, so an old seed draws other cells than before. Seed 1 then drew 4 banks and 2 dividers among its 12 cells, seed 5 drew 1 bank and 3 dividers, and both drew 12 of 12 cells clean.
+
+## Comparison with the kit's PCells
+
+Our transistors must be the kit's transistors, so duiprimkit/pcell_xor.py draws each size of blocks/primitives/pcell_xor.toml twice, once with nmos_array and once with the kit's nmos or nmosHV PCell, and XORs the two layer by layer. The report it writes, Our NMOS arrays against the kit's PCells (doc/pcell_xor.md), gives the XOR area of every layer at every size with the reason for each difference. At all 14 sizes, which take in the least finger of each device, a 5 um finger, the power cells' unit fingers at 1, 2, 3 and 4 fingers and a longer gate of each device, the channels agree exactly. `make test` recomputes the report and fails if a channel differs or a table has changed.
+
+## Passive primitives
+
+### cap_cmim bank
+
+cmim_bank draws rows and columns of equal MIM units at the least MIM space of 0.6 um. Each unit carries its own array of Vmim cuts at the spacing of the kit's cmim PCell, and one TopMetal1 plate covers the whole array, so that no TopMetal1 edge faces a MIM inside the bank. One Metal5 plate encloses every unit and runs out 2 um on each side as a tab, where the level above lands a via stack clear of the top plate. The subcircuit repeats one cap_cmim per unit with the top plate first.
+
+A unit narrower than 1.14 um, smaller than 1.3 um2 or above the 8 pF of the kit's cmim PCell is refused. The capacitance limit binds before the area limit of MIM.g, at about 73 um square. The hand value of a unit is the kit's area term of 1.5 fF/um2 times w l plus its perimeter term of 0.04 fF/um times 2 (w + l), at cap_typ.
+
+### rppd divider
+
+rppd_divider draws a string of equal, straight rppd bodies side by side at the least GatPoly space, joined head to head in Metal1, alternately at the top and at the bottom. Each body has the layers of the kit's rppd PCell, which are the GatPoly body and heads, the PolyRes marker, SalBlock over the body and pSD and EXTBlock over the whole string, with the head contacts 0.2 um from SalBlock as Rppd.c requires. A tap is given as a ratio of the top voltage and sits on the Metal1 of its node. A ratio that no whole number of the bodies makes is refused, with the nearest that is made. Since the bodies are equal and each carries its own heads, a tap at node k of n bodies sits at k / n whatever the sheet and head resistance. The corners move the divider's current but not its ratio, which only mismatch between the bodies moves. The bodies' substrate pin is drawn by the level above, which in the test cell is a p+ guard ring.
+
+The hand value of a body is the sheet resistance times l / (w + 0.012 um) plus 35 ohm um / w for its two heads. The kit's rppd subcircuit adds 0.006 um to the width and its model card adds 0.006 um more. The sheet resistance is 260 ohm at res_typ, 234 ohm at res_bcs and 286 ohm at res_wcs.
+
+No dummy bodies are drawn at the ends of the string. The end bodies see a different neighbourhood from the inner ones, and the ratio error that this gives has not been measured.
+
+### Test cells
+
+blocks/pa_stage/passive_cells.py draws three test cells, and signoff/pa_stage.toml signs them off with drc, lvs and pex beside the power cells. They hold no MOS device, where Magic's resistance extraction can fail, so their wiring is extracted as capacitance only. The banks have no substrate tie, so the extracted netlist joins their plates' capacitance to the substrate at a node of its own, untied_substrate.
+
+| Cell | Contents | Hand value at typical | Bounding box | Area |
+|---|---|---|---|---|
+| cmim_bank_small | 2 units of 5 x 5 um | 76.6 fF | 15.800 x 6.200 um | 98.0 um2 |
+| cmim_bank_large | 16 units of 20 x 20 um | 9.651 pF | 87.000 x 83.000 um | 7221.0 um2 |
+| rppd_divider_taps | 8 bodies of 1 x 5 um, taps TAP1 at 2/8 and TAP2 at 5/8, in a guard ring | 10.84 kohm | 11.340 x 7.900 um | 89.6 um2 |
+
+The large bank gives 1.34 fF per um2 of its own area. The cascode gate decoupling of about 30 pF that the review expects would take about 22400 um2 in such banks (Design review of the plan, minor findings).
+
+The unit tests in tests/test_passives.py simulate each subcircuit in ngspice with the kit's models and compare it with the hand value. A bank of 2 x 3 units of 5 x 4 um gave 184.32 fF at 1 MHz against 184.32 fF by hand, and the divider of the test cell gave 10836.7 ohm against 10836.7 ohm by hand, with its taps at 0.2500 and 0.6250 of the top voltage. The tests allow 0.5 %, which a missing head or perimeter term would exceed.
 
 ## CI time
 
