@@ -19,7 +19,7 @@ import klayout.db as db
 from duiprimkit import rules
 from duiprimkit.nmos_array import nmos_array
 from duiprimkit.primitive import format_um
-from duiprimkit.tables import read_tables, repeated
+from duiprimkit.tables import check_keys, number, read_tables, repeated
 
 SCRIPT = "duiprimkit/pcell_xor.py"
 KIT = "ihp-sg13g2"
@@ -102,22 +102,14 @@ def size_name(size):
 
 
 def check_size(entry, index):
+    where = f"size {index}"
     if not isinstance(entry, dict):
-        raise XorError(f"size {index}: not a table")
-    missing = [key for key in SIZE_KEYS if key not in entry]
-    unknown = [key for key in entry if key not in SIZE_KEYS]
-    if missing:
-        raise XorError(f"size {index}: missing {', '.join(missing)}")
-    if unknown:
-        raise XorError(f"size {index}: unknown key {', '.join(unknown)}")
+        raise XorError(f"{where}: not a table")
+    check_keys(entry, where, SIZE_KEYS, XorError)
     if entry["device"] not in PCELLS:
-        raise XorError(f"size {index}: unknown device {entry['device']!r}; known: {', '.join(PCELLS)}")
+        raise XorError(f"{where}: unknown device {entry['device']!r}; known: {', '.join(PCELLS)}")
     for key in ("w", "l", "ng"):
-        value = entry[key]
-        kinds = (int,) if key == "ng" else (int, float)
-        if isinstance(value, bool) or not isinstance(value, kinds):
-            raise XorError(f"size {index}: {key} must be {'a whole number' if key == 'ng' else 'a number'}, "
-                           f"not {value!r}")
+        number(entry, where, key, XorError, whole=key == "ng")
     return dict(entry)
 
 

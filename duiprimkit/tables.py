@@ -29,3 +29,21 @@ def read_tables(path, key, error):
 
 def repeated(names):
     return sorted({name for name in names if names.count(name) > 1})
+
+
+def check_keys(entry, where, keys, error):
+    missing = [key for key in keys if key not in entry]
+    unknown = [key for key in entry if key not in keys]
+    if missing:
+        raise error(f"{where}: missing {', '.join(missing)}")
+    if unknown:
+        raise error(f"{where}: unknown key {', '.join(unknown)}")
+
+
+def number(entry, where, key, error, whole=False):
+    value = entry[key]
+    kinds = (int,) if whole else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds):
+        wanted = "a whole number" if whole else "a number"
+        raise error(f"{where}: {key} must be {wanted}, not {value!r}")
+    return value

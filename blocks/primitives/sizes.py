@@ -20,7 +20,7 @@ from duiprimkit.passive_cell import bank_cell, divider_cell
 from duiprimkit.power_cell import power_cell
 from duiprimkit.primitive import Port, Primitive, format_um
 from duiprimkit.shapes import centre, label
-from duiprimkit.tables import read_tables, repeated
+from duiprimkit.tables import check_keys, number, read_tables, repeated
 
 SCRIPT = "blocks/primitives/sizes.py"
 PAIR = "cascode_pair"
@@ -50,21 +50,11 @@ def ports_of(kind, taps=None):
 
 
 def _number(entry, where, key, whole=False):
-    value = entry[key]
-    kinds = (int,) if whole else (int, float)
-    if isinstance(value, bool) or not isinstance(value, kinds):
-        wanted = "a whole number" if whole else "a number"
-        raise Refused(f"{where}: {key} must be {wanted}, not {value!r}")
-    return value
+    return number(entry, where, key, Refused, whole)
 
 
 def _keys(entry, where, keys):
-    missing = [key for key in keys if key not in entry]
-    unknown = [key for key in entry if key not in keys]
-    if missing:
-        raise Refused(f"{where}: missing {', '.join(missing)}")
-    if unknown:
-        raise Refused(f"{where}: unknown key {', '.join(unknown)}")
+    check_keys(entry, where, keys, Refused)
 
 
 def check_entry(entry, index):

@@ -147,6 +147,8 @@ No dummy bodies are drawn at the ends of the string. The end bodies see a differ
 
 blocks/pa_stage/passive_cells.py draws three test cells, and signoff/pa_stage.toml signs them off with drc, lvs and pex beside the power cells. They hold no MOS device, where Magic's resistance extraction can fail, so their wiring is extracted as capacitance only. The banks have no substrate tie, so the extracted netlist joins their plates' capacitance to the substrate at a node of its own, untied_substrate.
 
+The bounding boxes are those that `make cells` printed, and the areas are those that signoff's lvs gave, in the run of .ci/run on d3e6e98 named under CI time.
+
 | Cell | Contents | Hand value at typical | Bounding box | Area |
 |---|---|---|---|---|
 | cmim_bank_small | 2 units of 5 x 5 um | 76.6 fF | 15.800 x 6.200 um | 98.0 um2 |
@@ -159,14 +161,15 @@ The unit tests in tests/test_passives.py simulate each subcircuit in ngspice wit
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7). The first rows are from the run of .ci/run named above, which took 39.5 s in all. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7). The first rows are from the run of .ci/run on a clean clone of the commit that adds the passive primitives and the XOR, d3e6e98, which took 39.9 s in all. The XOR's time is from `make pcell-xor-check` in the working tree of that commit. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 124 cases | 6.9 s |
-| drc, lvs and pex with rc of the power cells | 3 cells | 10 s, 2 s and 7 s |
-| guard ring fault | 1 patch | 7 s |
-| drc, lvs and pex of the primitive size sweep | 15 cells | 8 s, 2 s and 3 s |
+| unit tests | 226 cases | 10.7 s |
+| XOR against the kit's PCells | 14 sizes | 0.7 s |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 10 s, 2 s and 6 s |
+| guard ring fault | 1 patch | 6 s |
+| drc, lvs and pex of the primitive size sweep | 21 cells | 7 s, 3 s and 3 s |
 | power | 2 codes x 3 corners, about 96 cycles each | 19 min, estimated |
 | power_mc | 5 samples, about 96 cycles each | 16 min, estimated |
 | ladder | 7 codes x 3 corners, about 12 cycles each | 8 min, estimated |
