@@ -47,3 +47,14 @@ def guard_ring(inner_box, name="guard_ring"):
 
     ports = [Port("VSS", rules.METAL1, side) for side in sides]
     return Primitive(cell, ports, "", {"outer": (x0, y0, x1, y1), "width": width, "sides": sides})
+
+
+def ringed(name, inner):
+    """A flat cell of the primitive inner in its own ring, with the ring's left side for the bulk pin."""
+    ring = guard_ring(inner.geometry["bbox"], name=f"{name}_ring")
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(inner.cell))
+    cell.add(gdstk.Reference(ring.cell))
+    cell.flatten()
+    left_side = min(ring.port("VSS"), key=lambda port: (port.box[0], -(port.box[3] - port.box[1])))
+    return cell, ring, left_side

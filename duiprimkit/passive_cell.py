@@ -1,9 +1,7 @@
 """The passive primitives as cells with labelled pins, the rppd divider in its own guard ring."""
 
-import gdstk
-
 from .cmim_bank import cmim_bank
-from .guard_ring import guard_ring
+from .guard_ring import ringed
 from .primitive import Port, Primitive
 from .rppd_divider import rppd_divider
 from .shapes import centre, label
@@ -24,13 +22,7 @@ def bank_cell(name, w, l, columns, rows):
 def divider_cell(name, w, l, bodies, taps, bulk="B"):
     """An rppd divider with its node pins in capitals, in a p+ ring that is the bodies' substrate pin."""
     divider = rppd_divider(w, l, bodies, taps, name=f"{name}_string")
-    ring = guard_ring(divider.geometry["bbox"], name=f"{name}_ring")
-    cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(divider.cell))
-    cell.add(gdstk.Reference(ring.cell))
-    cell.flatten()
-
-    left_side = min(ring.port("VSS"), key=lambda port: (port.box[0], -(port.box[3] - port.box[1])))
+    cell, ring, left_side = ringed(name, divider)
     ports = [Port(port.name.upper(), port.layer, port.box) for port in divider.ports]
     ports.append(Port(bulk, left_side.layer, left_side.box))
     for port in ports:

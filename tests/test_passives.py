@@ -10,18 +10,7 @@ from duiprimkit.cmim_bank import UNIT_CMAX, cmim_bank, unit_capacitance_ff
 from duiprimkit.passive_cell import bank_cell, divider_cell
 from duiprimkit.rppd_divider import HEAD, SHEET_AT_CORNER, body_resistance, rppd_divider, tap_nodes
 
-PASSIVE_CELLS = cases.PA_STAGE / "passive_cells.py"
-
-
-def load_passive_cells():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("passive_cells", PASSIVE_CELLS)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-passive_cells = load_passive_cells()
+passive_cells = cases.load_block("passive_cells")
 
 
 # cap_cmim bank parameters

@@ -14,7 +14,7 @@ import sys
 import gdstk
 
 from duiprimkit import rules
-from duiprimkit.guard_ring import guard_ring
+from duiprimkit.guard_ring import ringed
 from duiprimkit.nmos_array import nmos_array
 from duiprimkit.passive_cell import bank_cell, divider_cell
 from duiprimkit.power_cell import power_cell
@@ -108,15 +108,10 @@ def load(path):
 def array_cell(name, device, w, l, ng, current_ma):
     """An NMOS array alone in a guard ring whose Metal1 is the bulk."""
     array = nmos_array(device, w, l, ng, current_ma=current_ma, name=f"{name}_array")
-    ring = guard_ring(array.geometry["bbox"], name=f"{name}_ring")
-    cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(array.cell))
-    cell.add(gdstk.Reference(ring.cell))
-    cell.flatten()
+    cell, ring, left_side = ringed(name, array)
 
     # pins, the gate on its bar and the bulk on the ring's left side
     gate_bar = max(array.port("g"), key=lambda port: port.box[3] - port.box[1])
-    left_side = min(ring.port("VSS"), key=lambda port: (port.box[0], -(port.box[3] - port.box[1])))
     pins = {"D": array.port("d")[0], "G": gate_bar, "S": array.port("s")[0], "B": left_side}
     ports = []
     for pin, port in pins.items():

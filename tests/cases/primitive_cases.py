@@ -12,7 +12,12 @@ SCALE = {"": 1, "m": Fraction(1, 10**3), "u": Fraction(1, 10**6), "n": Fraction(
 
 
 def load_power_cells():
-    spec = importlib.util.spec_from_file_location("power_cells", PA_STAGE / "power_cells.py")
+    return load_block("power_cells")
+
+
+def load_block(name):
+    """A script of blocks/pa_stage as a module."""
+    spec = importlib.util.spec_from_file_location(name, PA_STAGE / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
