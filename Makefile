@@ -10,7 +10,11 @@ COUNT ?= 12
 # from its own sources.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install cells primitives ring-check unit test draw pcell-xor pcell-xor-check clean
+# One thread a run. numpy's thread pool alone costs about 0.9 s of CPU at each import.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: all install cells primitives primitives-config ring-check unit test draw pcell-xor pcell-xor-check clean
 
 all: install cells primitives
 
@@ -24,16 +28,32 @@ cells:
 
 primitives:
 	$(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --out build/primitives
+	$(PYTHON) blocks/primitives/benches.py --sizes $(PRIMITIVE_SIZES) --out build/primitives/benches \
+		--check signoff/primitives.toml
 
-# Only the cascode pairs of the sweep are ring-checked. A lone array's ring is its bulk pin B, not
-# VSS, and the check asks for a ring on a net labelled VSS.
+# Rewrites the sweep's configuration after a change of its sizes or of the locked corners
+primitives-config:
+	$(PYTHON) blocks/primitives/benches.py --sizes $(PRIMITIVE_SIZES) --out build/primitives/benches \
+		--config signoff/primitives.toml
+
+# The power cells and the sweep's cascode pairs tie their rings to VSS. A lone array of the sweep ties
+# its ring to its bulk pin B, so its arrays are checked with --net B. The rppd dividers hold no NMOS
+# and are left out, since the check fails a cell without an array.
 ring-check: cells primitives
 	for cell in $(CELLS); do $(PYTHON) -m duiprimkit.ring_check build/gds/$$cell.gds || exit 1; done
 	pairs=$$($(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --names cascode_pair) || exit 1; \
 	[ -n "$$pairs" ] || { echo "no cascode pair in $(PRIMITIVE_SIZES) to check" >&2; exit 1; }; \
 	for cell in $$pairs; do $(PYTHON) -m duiprimkit.ring_check build/primitives/gds/$$cell.gds || exit 1; done
+	for kind in sg13_lv_nmos sg13_hv_nmos; do \
+		arrays=$$($(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --names $$kind) || exit 1; \
+		[ -n "$$arrays" ] || { echo "no $$kind array in $(PRIMITIVE_SIZES) to check" >&2; exit 1; }; \
+		for cell in $$arrays; do \
+			$(PYTHON) -m duiprimkit.ring_check build/primitives/gds/$$cell.gds --net B || exit 1; \
+		done; \
+	done
 
-unit:
+# Some tests simulate the sweep's benches on its extracted cells, so they need the build
+unit: cells primitives
 	$(PYTHON) -m pytest -q tests
 
 test: unit ring-check pcell-xor-check

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, with three cases of our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives and P1 from the passive primitives.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, and of the five findings W1 to W5 of the review of the work up to e6f7806. Five cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, and A1 and P2 from the sweep's rows.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -162,7 +162,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - Our own ring check requires a closed p+ ring tied to VSS around every NMOS array.
      - tests/test_ring_check.py, among them test_one_of_two_arrays_ringed for an array without a ring beside a ringed one.
-       ``make ring-check`` runs the check on the three power cells and the cascode pairs of the primitive sweep in ``make test``.
+       ``make ring-check`` runs the check on the three power cells and on every NMOS array and cascode pair of the primitive sweep in ``make test``.
        The fault guard_ring_removed removes one cell's ring with tests/faults/guard_ring_removed.patch, and its ``[[fault]]`` in signoff/pa_stage.toml runs ``make ring-check``.
    * - D1
      - A finger narrower than about 0.47 um got a 0.21 um Metal1 line shorter than the Metal1 area rule M1.d allows.
@@ -177,13 +177,52 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - cmim_bank widens the top plate to TM1.a where the array is narrower.
      - test_top_plate_meets_topmetal1_width in tests/test_passives.py, and the drc check of ``signoff run signoff/primitives.toml`` on bank_least_unit.
+   * - W1
+     - The pending row primitives:spec gave a 'tool:' reason, but signoff's analog kind asks for a specification table by design, so the reason was untrue and the sweep had no rows a user of the library could read.
+     - serious
+     - The sweep has 25 rows over four benches at the three locked corners, one for each array, pair and bank and one for each divider and each of its taps, each against bare kit devices in the same deck.
+       blocks/primitives/benches.py writes the decks and signoff/primitives.toml from the sizes, and the tool row is gone.
+     - The spec check of ``signoff run signoff/primitives.toml`` in ``make test``, and tests/test_primitive_benches.py, with a hand or second-simulation check of each kind of figure.
+   * - W2
+     - .ci/run had no time limit, so a run past the specification's 60 minutes still passed.
+     - serious
+     - .ci/run runs ``make`` and ``make test`` under ``timeout`` with a limit of 3600 s, and prints ``CI: FAIL, stopped at the time limit`` when the limit ends them.
+       CI_LIMIT_SECONDS may only shorten the limit.
+     - test_run_past_the_limit_is_stopped in tests/test_ci_limit.py, which stops a stand-in build after 2 s.
+   * - W3
+     - numpy's thread pool cost about 0.9 s of CPU at each import, three times the CPU of drawing the three power cells.
+     - minor
+     - The Makefile exports OPENBLAS_NUM_THREADS=1 and OMP_NUM_THREADS=1.
+     - The Makefile, for every target that ``make`` and ``make test`` run.
+   * - W4
+     - The lone NMOS arrays of the sweep were not ring-checked, because the check asked for a ring on a net labelled VSS and a lone array's ring is its bulk pin B.
+     - serious
+     - The ring check takes the net that the ring must be tied to as ``--net``, and ``make ring-check`` checks every lone array with ``--net B``.
+     - The tests of ``--net`` in tests/test_ring_check.py, among them a lone array drawn by blocks/primitives/sizes.py, and ``make ring-check`` on 12 lone arrays in ``make test``.
+   * - W5
+     - The README had no example of the library in use.
+     - minor
+     - The README shows a short example that draws an NMOS array and writes its GDS and subcircuit.
+     - test_readme_example_writes_layout_and_subcircuit in tests/test_readme.py, which runs the README's example.
+   * - A1
+     - At 1.2 V on gate and drain, lv_large_current lost 5.9 % of the bare device's 104 mA at the fast corner in its wiring, over the sweep's 5 %, because each finger line had one column of contacts and one of each via.
+     - serious
+     - nmos_array fills each line with up to four columns of contacts and three of each via, as many as the line and its diffusion hold below the array spacings of Cnt.b1 and V1.b1.
+       The loss fell to 3.9 %.
+     - test_cut_columns_of_a_line and test_contacts_keep_clear_of_gates_and_inside_activ in tests/test_primitives.py, and the row lv_large_current_current.
+   * - P2
+     - The tap of divider_wide_body, three bodies of 38 ohm, sat 0.0013 of the top voltage below 1/3, over the sweep's 0.001, because its end pins sat on their heads while a tap sits midway along a join.
+     - serious
+     - rppd_divider runs each end node's Metal1 on to a pin half a gap past its head, so that each segment from pin to pin holds one body and two half joins.
+       The error fell to 3e-5.
+     - test_divider_pins_lie_half_a_gap_past_their_heads in tests/test_passives.py, and the row divider_wide_body_tap.
 
 Open cases
 ----------
 
-No check fails when the whole CI run exceeds its time budget.
-The budget rests on each bench's measured time, taken when that bench is added.
+The time limit of .ci/run ends a run that has already taken an hour, so the budget of each bench still rests on its measured time, taken when that bench is added.
 
 The ring check runs on each power cell alone, so the neighbouring-ring case of G1 is shown only by the unit test until the stage is drawn, which ``unbuilt:cell:pa_stage`` holds.
 
-The lone arrays of the primitive sweep are not ring-checked, since their ring is the bulk pin B and the check asks for a ring on a net labelled VSS.
+The bank of one least unit, bank_least_unit, adds 13 % to its unit's capacitance, because TM1.a and MIM.c fix its plates.
+Its row is a stretch row, so it is printed and gates nothing (Design notes for the power cells and the primitives, section Primitive rows).

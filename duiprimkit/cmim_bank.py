@@ -75,10 +75,12 @@ def cmim_bank(w, l, columns, rows, name=None):
 
     # plates; TopMetal1 reaches TV1.d past the vias nearest the MIM edge, and at least TM1.a across
     grow = [rules.TV1_D - rules.MIM_D] * 2
+    widened = False
     for axis in (0, 1):
         short = rules.TM1_A - (array[axis + 2] - array[axis] + 2 * grow[axis])
         if short > 0:
             grow[axis] += math.ceil(short / 2 / rules.GRID - 1e-6) * rules.GRID
+            widened = True
     top = rect(cell, rules.TOPMETAL1, array[0] - grow[0], array[1] - grow[1], array[2] + grow[0], array[3] + grow[1])
     bottom = rect(cell, rules.METAL5, array[0] - rules.MIM_C - TAB, array[1] - rules.MIM_C,
                   array[2] + rules.MIM_C + TAB, array[3] + rules.MIM_C)
@@ -90,5 +92,5 @@ def cmim_bank(w, l, columns, rows, name=None):
     ports = [Port("top", rules.TOPMETAL1, top)] + [Port("bottom", rules.METAL5, tab) for tab in tabs]
     (x0, y0), (x1, y1) = cell.bounding_box()
     geometry = {"units": units, "top_plate": top, "bottom_plate": bottom, "tabs": tabs, "vias_per_unit": vias // len(units),
-                "capacitance_ff": len(units) * unit_capacitance_ff(w, l), "bbox": (x0, y0, x1, y1)}
+                "top_plate_widened": widened, "capacitance_ff": len(units) * unit_capacitance_ff(w, l), "bbox": (x0, y0, x1, y1)}
     return Primitive(cell, ports, "\n".join(lines) + "\n", geometry)

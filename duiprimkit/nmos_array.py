@@ -13,11 +13,16 @@ import gdstk
 
 from . import rules
 from .primitive import Port, Primitive, format_um
-from .shapes import rect, snap, square_array, square_column, square_row
+from .shapes import rect, snap, square_array, square_columns, square_row
 
 STRAP_MIN = 1.0         # least strap height, our choice
 GATE_BAR = 0.36         # Metal1 bar joining the gate straps
 LINE_WMAX = 2.0         # widest finger line we draw before asking for more fingers
+
+# Cut columns of a finger line, as many as fit up to these counts. More would need the wider
+# spacing of Cnt.b1 and V1.b1, which hold in arrays of more than 4 and 3 columns.
+CONTACT_COLUMNS = 4
+VIA_COLUMNS = 3
 
 
 def _round_up(value, step=0.01):
@@ -206,12 +211,15 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     lines = []
     for index, x in enumerate(centres):
         half = line_width / 2
-        counts = {"contact": square_column(cell, rules.CONT, x, rules.CNT_C, finger - rules.CNT_C, rules.CNT_A,
-                                           rules.CNT_B)}
+        low = rules.CNT_C if index == 0 else gates[index - 1] + l + rules.CNT_F
+        high = activ_x1 - rules.CNT_C if index == ng else gates[index] - rules.CNT_F
+        counts = {"contact": square_columns(cell, rules.CONT, max(low, x - half), min(high, x + half), rules.CNT_C,
+                                            finger - rules.CNT_C, rules.CNT_A, rules.CNT_B, CONTACT_COLUMNS)}
         for kind, layer in LINE_CUTS:
-            size, space, endcap = (rules.V1_A, rules.V1_B, rules.V1_C1) if layer == rules.VIA1 else \
-                (rules.VN_A, rules.VN_B, rules.VN_C1)
-            counts[kind] = square_column(cell, layer, x, line_y0 + endcap, line_y1 - endcap, size, space)
+            size, space, side, endcap = (rules.V1_A, rules.V1_B, rules.V1_C, rules.V1_C1) if layer == rules.VIA1 \
+                else (rules.VN_A, rules.VN_B, rules.VN_C, rules.VN_C1)
+            counts[kind] = square_columns(cell, layer, x - half + side, x + half - side, line_y0 + endcap,
+                                          line_y1 - endcap, size, space, VIA_COLUMNS)
         for kind, count in counts.items():
             capacity = count * rules.DERATE_125C * rules.CUT_LIMIT[kind]
             if capacity < line_current - 1e-9:

@@ -1,9 +1,11 @@
 """Guard ring check for NMOS arrays.
 
 Every NMOS array of the flattened top cell must lie in the hole of a closed p+ ring whose contacts
-are covered by Metal1 on a net labelled VSS. Run as python3 -m duiprimkit.ring_check FILE.gds [CELL].
+are covered by Metal1 on a net with a given label, VSS unless --net names another. Run as
+python3 -m duiprimkit.ring_check FILE.gds [CELL] [--net NAME].
 """
 
+import argparse
 import os
 import sys
 
@@ -48,8 +50,8 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
 
 
-def vss_nets(layout, top):
-    """Net extraction over Metal1 to Metal3, returning the extractor and the cluster ids of VSS nets."""
+def labelled_nets(layout, top, net):
+    """Net extraction over Metal1 to Metal3, returning the extractor and the cluster ids of nets labelled net."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = [extractor.make_layer(layout.layer(*layer), f"{layer[0]}_{layer[1]}") for layer in METALS]
     for lower, upper in zip(layers, layers[1:]):
@@ -58,36 +60,42 @@ def vss_nets(layout, top):
         extractor.connect(conductor)
     extractor.extract_netlist()
 
-    # A VSS label counts only where it lies on its own metal
-    vss = set()
+    # A label counts only where it lies on its own metal
+    labelled = set()
     for metal in (rules.METAL1, rules.METAL2, rules.METAL3):
         conductor = layers[METALS.index(metal)]
         for text in db.Texts(top.begin_shapes_rec(layout.layer(*rules.TEXT_OF[metal]))).each():
-            if text.string == "VSS":
-                net = extractor.probe_net(conductor, text.position())
-                if net is not None:
-                    vss.add(net.cluster_id)
-    return extractor, layers[0], vss
+            if text.string == net:
+                found = extractor.probe_net(conductor, text.position())
+                if found is not None:
+                    labelled.add(found.cluster_id)
+    return extractor, layers[0], labelled
 
 
-def ring_fault(ring, contacts, metal1, extractor, metal1_layer, vss):
-    """Reason why a ring is not tied to VSS, or None when it is."""
+def ring_fault(ring, contacts, metal1, extractor, metal1_layer, labelled, net):
+    """Reason why a ring is not tied to the net, or None when it is."""
     ring_contacts = contacts.interacting(ring)
     if ring_contacts.is_empty():
         return "ring has no contact"
     if not (ring_contacts - metal1).is_empty():
         return "ring contacts not covered by Metal1"
     for contact in ring_contacts.each():
-        net = extractor.probe_net(metal1_layer, contact.bbox().center())
-        if net is None or net.cluster_id not in vss:
-            return "ring Metal1 not connected to a VSS label"
+        found = extractor.probe_net(metal1_layer, contact.bbox().center())
+        if found is None or found.cluster_id not in labelled:
+            return f"ring Metal1 not connected to a {net} label"
     return None
 
 
 def main(argv):
-    if len(argv) not in (1, 2):
-        sys.exit("usage: python3 -m duiprimkit.ring_check FILE.gds [CELL]")
-    layout, top = load(argv[0], argv[1] if len(argv) == 2 else None)
+    parser = argparse.ArgumentParser(prog="python3 -m duiprimkit.ring_check",
+                                     description="Checks that every NMOS array lies in a tied p+ ring.")
+    parser.add_argument("file", metavar="FILE.gds")
+    parser.add_argument("cell", metavar="CELL", nargs="?", help="cell to check, the only top cell by default")
+    parser.add_argument("--net", default="VSS", metavar="NAME", help="label of the ring's net, VSS by default")
+    arguments = parser.parse_args(argv)
+    if not arguments.net.strip():
+        fail("empty net name, give the ring's net label with --net NAME")
+    layout, top = load(arguments.file, arguments.cell)
 
     # NMOS channels and their arrays
     channels = (region(layout, top, rules.GATPOLY) & region(layout, top, rules.ACTIV)) - region(layout, top, rules.PSD)
@@ -102,7 +110,7 @@ def main(argv):
     rings = sorted((p for p in p_plus.each() if p.holes() > 0), key=lambda p: p.area())
     contacts = region(layout, top, rules.CONT)
     metal1 = region(layout, top, rules.METAL1)
-    extractor, metal1_layer, vss = vss_nets(layout, top)
+    extractor, metal1_layer, labelled = labelled_nets(layout, top, arguments.net)
 
     failures = 0
     for number, array in enumerate(arrays, 1):
@@ -111,7 +119,8 @@ def main(argv):
             holes = [db.Region(db.Polygon(list(ring.each_point_hole(h)))) for h in range(ring.holes())]
             if not any((array - hole).is_empty() for hole in holes):
                 continue
-            reason = ring_fault(db.Region(ring), contacts, metal1, extractor, metal1_layer, vss)
+            reason = ring_fault(db.Region(ring), contacts, metal1, extractor, metal1_layer, labelled,
+                                arguments.net)
             if reason is None:
                 break
         centre = array.bbox().center().to_dtype(layout.dbu)

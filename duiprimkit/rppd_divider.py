@@ -105,17 +105,28 @@ def rppd_divider(w, l, bodies, taps=None, name=None):
     rect(cell, rules.EXTBLOCK, -rules.SAL_C, implant[1], x_end + rules.SAL_C, implant[3])
 
     # Metal1 of each node. Node k joins body k - 1 and body k, at the top for odd k and at the
-    # bottom for even k; the two ends of the string stand alone.
+    # bottom for even k, and its pin lies midway, GAP / 2 past each head.
     pad = rules.CNT_D + rules.CNT_A + rules.CNT_D
 
     def head_metal(first, last, side):
         y0 = -HEAD if side == "bottom" else l + HEAD - pad
         return rect(cell, rules.METAL1, first * pitch + HEAD_INSET, y0, last * pitch + w - HEAD_INSET, y0 + pad)
 
-    nodes = [head_metal(0, 0, "bottom")]
+    # An end node runs on past its head to a pin GAP / 2 out, as far as a tap's pin lies from each
+    # head. Every segment from pin to pin then holds one body and the Metal1 of two half joins, so
+    # a tap keeps its ratio where the joins are not small beside the bodies.
+    def end_metal(body, side, outward):
+        y0 = -HEAD if side == "bottom" else l + HEAD - pad
+        pin = snap(body * pitch - GAP / 2) if outward < 0 else snap(body * pitch + w + GAP / 2)
+        x0, x1 = (pin - pad / 2, body * pitch + w - HEAD_INSET) if outward < 0 else \
+            (body * pitch + HEAD_INSET, pin + pad / 2)
+        rect(cell, rules.METAL1, x0, y0, x1, y0 + pad)
+        return (snap(pin - pad / 2), snap(y0), snap(pin + pad / 2), snap(y0 + pad))
+
+    nodes = [end_metal(0, "bottom", -1)]
     for node in range(1, bodies):
         nodes.append(head_metal(node - 1, node, "top" if node % 2 else "bottom"))
-    nodes.append(head_metal(bodies - 1, bodies - 1, "bottom" if bodies % 2 == 0 else "top"))
+    nodes.append(end_metal(bodies - 1, "bottom" if bodies % 2 == 0 else "top", +1))
 
     # subcircuit, one rppd per body from the bottom up
     names = {0: "bottom", bodies: "top"}

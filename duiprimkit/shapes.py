@@ -47,6 +47,21 @@ def square_column(cell, layer, x_centre, y_low, y_high, size, space):
     return len(starts)
 
 
+def square_columns(cell, layer, x_low, x_high, y_low, y_high, size, space, most):
+    """Up to most columns of squares centred between x_low and x_high; returns the count."""
+    columns = min(most, row_count(x_high - x_low, size, space))
+    if columns == 0:
+        raise ValueError(f"no column of {size} um squares fits between x = {x_low:.3f} and {x_high:.3f} um")
+    used = columns * size + (columns - 1) * space
+    first = snap_down(x_low + (x_high - x_low - used) / 2)
+    rows = centred_starts(y_low, y_high, size, space)
+    for column in range(columns):
+        x0 = snap(first + column * (size + space))
+        for y in rows:
+            rect(cell, layer, x0, y, x0 + size, y + size)
+    return columns * len(rows)
+
+
 def square_row(cell, layer, y_centre, x_low, x_high, size, space):
     y0 = snap_down(y_centre - size / 2)
     starts = centred_starts(x_low, x_high, size, space)

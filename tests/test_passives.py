@@ -171,13 +171,25 @@ def test_divider_ports_sit_on_their_nodes():
     metal = cases.region(divider.cell, rules.METAL1)
     contacts = cases.region(divider.cell, rules.CONT)
     expected_contacts = {"bottom": 1, "low": 2, "high": 2, "top": 1}
+    per_head = contacts.count() // 16
     for name, heads in expected_contacts.items():
         [port] = divider.port(name)
         assert cases.covers(metal, port.box)
-        per_head = contacts.count() // 16
-        assert contacts.interacting(cases.box_region(port.box)).count() == heads * per_head
+        node = metal.merged().interacting(cases.box_region(port.box))
+        assert contacts.interacting(node).count() == heads * per_head
     # node 2 joins bodies 1 and 2 at the bottom, node 5 bodies 4 and 5 at the top
     assert divider.port("low")[0].box[3] < 0 < divider.port("high")[0].box[1]
+
+
+def test_divider_pins_lie_half_a_gap_past_their_heads():
+    divider = rppd_divider(1.0, 5.0, 8, {"low": 0.25, "high": 0.625})
+    pitch = divider.geometry["pitch"]
+    gap = pitch - 1.0
+    middles = {name: (port.box[0] + port.box[2]) / 2 for port in divider.ports for name in [port.name]}
+    assert middles["bottom"] == pytest.approx(-gap / 2)
+    assert middles["low"] == pytest.approx(pitch + 1.0 + gap / 2)
+    assert middles["high"] == pytest.approx(4 * pitch + 1.0 + gap / 2)
+    assert middles["top"] == pytest.approx(7 * pitch + 1.0 + gap / 2)
 
 
 def test_divider_nodes_do_not_touch():

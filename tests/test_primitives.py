@@ -172,6 +172,34 @@ def test_line_contacts_limit_current(finger_current, refused):
         nmos_array(*arguments, current_ma=finger_current * ng)
 
 
+# A line of 1.98 um over 2.09 um of diffusion takes the most columns that keep Cnt.b and V1.b,
+# four of contacts and three of each via. A least line takes one of each.
+@pytest.mark.parametrize("arguments, contact_columns, via_columns", [
+    (("sg13_lv_nmos", 160.0, 0.13, 8, 17.0), 4, 3),
+    (("sg13_lv_nmos", 0.3, 0.13, 1, 0.0), 1, 1),
+])
+def test_cut_columns_of_a_line(arguments, contact_columns, via_columns):
+    *sizes, current = arguments
+    array = nmos_array(*sizes, current_ma=current)
+    half = array.geometry["line_width"] / 2
+    for layer, columns in ((rules.CONT, contact_columns), (rules.VIA1, via_columns), (rules.VIA4, via_columns)):
+        cuts = cases.region(array.cell, layer)
+        for index, (x, _, _) in enumerate(array.geometry["lines"]):
+            if 0 < index < len(array.geometry["lines"]) - 1:
+                finger = array.geometry["finger"]
+                line = cuts.interacting(cases.box_region((x - half, 0.0, x + half, finger)))
+                assert len({cut.bbox().left for cut in line.each()}) == columns
+
+
+def test_contacts_keep_clear_of_gates_and_inside_activ():
+    array = nmos_array("sg13_lv_nmos", 160.0, 0.13, 8, current_ma=17.0)
+    contacts = cases.region(array.cell, rules.CONT)
+    gates = cases.region(array.cell, rules.GATPOLY) & cases.region(array.cell, rules.ACTIV)
+    on_activ = contacts.interacting(cases.region(array.cell, rules.ACTIV))
+    assert (on_activ - cases.region(array.cell, rules.ACTIV).sized(-round(rules.CNT_C / cases.DBU))).is_empty()
+    assert on_activ.separation_check(gates, round(rules.CNT_F / cases.DBU)).is_empty()
+
+
 # Guard ring
 
 @pytest.mark.parametrize("inner_box", [(0, 0, 10.0, 5.0), (0, 0, 3.33, 2.17), (0, 0, 1.005, 0.5),

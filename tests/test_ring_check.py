@@ -66,6 +66,24 @@ def test_named_cell(tmp_path):
     passes(ring_cases.two_tops(tmp_path / "tops.gds"), "top")
 
 
+# Rings tied to another net
+
+def test_ring_on_named_net(tmp_path):
+    out = passes(ring_cases.good_ring(tmp_path / "bulk.gds", label="B"), "--net", "B")
+    assert out.splitlines()[0] == "array 1 at (1.665, 1.000): ring ok"
+
+
+def test_named_net_with_named_cell(tmp_path):
+    passes(ring_cases.two_tops(tmp_path / "tops.gds"), "top", "--net", "VSS")
+
+
+@pytest.mark.parametrize("device, w, l, ng", [("sg13_lv_nmos", 2.0, 0.13, 2), ("sg13_hv_nmos", 5.0, 0.45, 2)])
+def test_lone_array_of_sweep(tmp_path, device, w, l, ng):
+    path = ring_cases.lone_array(tmp_path / "lone.gds", device, w, l, ng)
+    passes(path, "--net", "B")
+    assert "not connected to a VSS label" in fails(path)
+
+
 # Array grouping at the merge distance
 
 def test_channels_just_inside_merge_distance(tmp_path):
@@ -98,6 +116,16 @@ def test_n_plus_ring(tmp_path):
 def test_ring_without_vss_label(tmp_path, label):
     out = fails(ring_cases.good_ring(tmp_path / "label.gds", label=label))
     assert "not connected to a VSS label" in out
+
+
+def test_bulk_ring_checked_for_vss(tmp_path):
+    assert "not connected to a VSS label" in fails(ring_cases.good_ring(tmp_path / "bulk.gds", label="B"))
+
+
+def test_vss_ring_checked_for_bulk(tmp_path):
+    out = fails(ring_cases.good_ring(tmp_path / "vss.gds"), "--net", "B")
+    assert "not connected to a B label" in out
+    assert "ring check: FAIL (1 of 1 arrays)" in out
 
 
 def test_vss_label_off_metal(tmp_path):
@@ -141,6 +169,15 @@ def test_missing_file(tmp_path):
 @pytest.mark.parametrize("spoil", [ring_cases.garbled, ring_cases.truncated])
 def test_unreadable_file(tmp_path, spoil):
     assert "cannot read" in fails(spoil(tmp_path / "spoilt.gds"))
+
+
+@pytest.mark.parametrize("net", ["", " "])
+def test_empty_net(tmp_path, net):
+    assert "empty net name" in fails(ring_cases.good_ring(tmp_path / "good.gds"), "--net", net)
+
+
+def test_missing_net(tmp_path):
+    assert "--net: expected one argument" in fails(ring_cases.good_ring(tmp_path / "good.gds"), "--net")
 
 
 def test_no_array(tmp_path):

@@ -2,6 +2,7 @@
 
 import gdstk
 
+from cases import sweep_cases
 from duiprimkit import rules
 
 FINGER_PITCH = 0.8
@@ -153,6 +154,12 @@ def hierarchy(path, both_ringed=True):
     else:
         ring(top, box)
     return write(path, top, child)
+
+
+def lone_array(path, device, w, l, ng, current_ma=0.1):
+    """A lone array of the sweep, drawn by blocks/primitives/sizes.py with its ring on the bulk pin B."""
+    sizes = sweep_cases.load("sizes")
+    return write(path, sizes.array_cell("lone", device, w, l, ng, current_ma).cell)
 
 
 def no_array(path):

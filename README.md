@@ -7,11 +7,28 @@ make test    # runs the unit tests, the ring check, the XOR against the kit's PC
 
 duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells and a test cell for each passive primitive.
 
+## Using the library
+
+Each primitive is a function of its sizes that returns the drawn gdstk cell, its ports and its SPICE subcircuit. The example below draws an sg13_lv_nmos array of eight fingers whose lines and straps carry 4 mA, and writes its layout and subcircuit. It is run by tests/test_readme.py.
+
+```python
+import gdstk
+
+from duiprimkit.nmos_array import nmos_array
+
+array = nmos_array("sg13_lv_nmos", w=40.0, l=0.13, ng=8, current_ma=4.0, name="lv_array")
+library = gdstk.Library(unit=1e-6, precision=5e-9)
+library.add(array.cell)
+library.write_gds("lv_array.gds")
+with open("lv_array.spice", "w") as netlist:
+    netlist.write(array.subcircuit)
+```
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, with the ihp-sg13g2 kit under `$PDK_ROOT`. It runs the kit's DRC, LVS and extraction, compares the specification with its locked copy and plants the faults listed in `signoff/pa_stage.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
-Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` installs them with pip. The package is run from the tree with `PYTHONPATH` set by the Makefile, never installed.
+Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` installs them with pip. The package is run from the tree with `PYTHONPATH` set by the Makefile, never installed. `.ci/run` runs `make` and `make test` and stops them with a failure when they pass the specification's 60 minutes.
 
 ## Layout
 
@@ -19,7 +36,7 @@ Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` 
 |---|---|
 | duiprimkit/ | layer and rule values, the primitives, the ring check and the XOR against the kit's PCells |
 | blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells |
-| blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, the random draw, and the sizes of the XOR |
+| blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, the writer of the sweep's bench decks and sign-off configuration, the random draw, and the sizes of the XOR |
 | signoff/ | the sign-off configurations of the stage and the primitive sweep, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and fault patches in tests/faults/ |
 | doc/ | design notes, the review table of the plan and the XOR report |
@@ -29,8 +46,9 @@ Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` 
 | Target | What it does |
 |---|---|
 | `make cells` | draws the three power cells and the passive test cells into build/gds, and the power cells' subcircuits into build/spice |
-| `make primitives` | draws every size of the primitive sweep into build/primitives/gds and its schematic into build/primitives/spice |
-| `make ring-check` | requires a closed p+ ring tied to VSS around every NMOS array of each power cell and each cascode pair of the sweep |
+| `make primitives` | draws every size of the primitive sweep into build/primitives/gds, its schematic into build/primitives/spice and its bench decks into build/primitives/benches, and fails if signoff/primitives.toml is not the one that the sizes give |
+| `make primitives-config` | rewrites signoff/primitives.toml from the sizes and the locked corners |
+| `make ring-check` | requires a closed p+ ring around every NMOS array of each power cell and each cascode pair of the sweep, tied to VSS, and of each lone array of the sweep, tied to its bulk pin B |
 | `make unit` | runs the unit tests alone |
 | `make pcell-xor` | draws each size of blocks/primitives/pcell_xor.toml with nmos_array and with the kit's PCell, XORs them and writes doc/pcell_xor.md |
 | `make pcell-xor-check` | recomputes that report and fails if a channel differs or a table has changed |

@@ -26,7 +26,7 @@ Each pin is a label on the text datatype of its layer, placed at the centre of i
 
 ### Finger lines
 
-The fingers are vertical and share diffusion, so an array of n fingers has n + 1 lines, alternately source and drain from a source line on the left. Every source and drain line carries a column of contacts under Metal1 and columns of Via1, Via2, Via3 and Via4 stacked over it, so Metal1 to Metal5 run in parallel along the finger. Metal2 to Metal5 of a source line continue down into the source strap, and those of a drain line up into the drain strap. The line width is set by the current and is worked out below. At the design current both arrays are drawn at one finger pitch of 1.12 um, set by the line width and the metal spacing.
+The fingers are vertical and share diffusion, so an array of n fingers has n + 1 lines, alternately source and drain from a source line on the left. Every source and drain line carries contacts under Metal1 and Via1, Via2, Via3 and Via4 stacked over it, so Metal1 to Metal5 run in parallel along the finger. A line takes as many columns of contacts as its width and its diffusion hold, up to four, and as many columns of each via as its width holds, up to three. More columns would need the wider array spacings of Cnt.b1 and V1.b1. A least line of 0.21 um takes one column of each. The power cells' lines of 0.88 um take two columns of each via and, between two gates, two columns of contacts. Metal2 to Metal5 of a source line continue down into the source strap, and those of a drain line up into the drain strap. The line width is set by the current and is worked out below. At the design current both arrays are drawn at one finger pitch of 1.12 um, set by the line width and the metal spacing.
 
 ### Gates
 
@@ -117,11 +117,76 @@ All three cells miss their stretch area goals and stand in signoff/pending as un
 
 ## Primitive size sweep
 
-The library is meant for other radio teams, so every primitive is signed off over its parameter range and not only at the stage's sizes. tests/cases/primitive_sizes.toml lists 21 cells. Fifteen are NMOS arrays of both kinds alone in a guard ring and cascode pairs in the power cell's ring. Between them they take the least finger width of 0.30 um and the greatest of 20 um, one finger and up to 24, the least gate length of each device and lengths of 1 and 2 um, no current and a current just under what the finger line accepts, and odd and even finger counts. Three are cap_cmim banks, with the least unit of 1.14 x 1.145 um, the largest unit under the kit's 8 pF, 72.95 x 73 um, and a row of six narrow units. Three are rppd dividers in a guard ring, with one least body of 0.5 x 0.5 um, five bodies of 2 x 20 um with taps at 1/5 and 3/5, and three short bodies of 5 x 0.5 um with a tap at 1/3. blocks/primitives/sizes.py draws them with the same functions that draw the power cells and the passive test cells and writes each schematic from the cell's parameters. signoff/primitives.toml signs them off with drc, lvs and pex in `make test`, the passive cells with capacitance only.
+The library is meant for other radio teams, so every primitive is signed off over its parameter range and not only at the stage's sizes. tests/cases/primitive_sizes.toml lists 21 cells. Fifteen are NMOS arrays of both kinds alone in a guard ring and cascode pairs in the power cell's ring. Between them they take the least finger width of 0.30 um and the greatest of 20 um, one finger and up to 24, the least gate length of each device and lengths of 1 and 2 um, no current and a current just under what the finger line accepts, and odd and even finger counts. Three are cap_cmim banks, with the least unit of 1.14 x 1.145 um, the largest unit under the kit's 8 pF, 72.95 x 73 um, and a row of six narrow units. Three are rppd dividers in a guard ring, with one least body of 0.5 x 0.5 um, five bodies of 2 x 20 um with taps at 1/5 and 3/5, and three short bodies of 5 x 0.5 um with a tap at 1/3. blocks/primitives/sizes.py draws them with the same functions that draw the power cells and the passive test cells and writes each schematic from the cell's parameters. signoff/primitives.toml signs them off with drc, lvs, pex with rc and the rows of the next section in `make test`. The passive cells hold no MOS, where signoff warns that Magic's resistance extraction can fail, but all six passed pex with rc, and the divider's taps need the resistance of its Metal1.
 
 When the least bank unit was added to the sweep, reading TM1.a against it showed that a top plate 0.06 um past the MIM on each side would be 1.26 um wide, under the 1.64 um that TM1.a requires. cmim_bank widens the top plate to TM1.a where the array is that small, before any layout of that size was drawn, and bank_least_unit is signed off with it.
 
 `make draw SEED=N COUNT=M` draws M cells of random legal sizes from a fixed seed and prints each size with its DRC and LVS verdict. It is a score and gates nothing. Its first run, with seed 1, found two sizes whose Metal1 finger lines were shorter than the Metal1 area rule M1.d allows, since a 0.21 um line on a finger under about 0.47 um covers less than 0.09 um2. The same fault showed in five cells of the fixed sweep. nmos_array now lengthens such a line past the finger, both sizes were added to the fixed sweep, and seeds 1 and 3 then drew 12 of 12 cells clean. The draw now chooses among the five kinds, the banks and dividers included, so an old seed draws other cells than before. Seed 1 then drew 4 banks and 2 dividers among its 12 cells, seed 5 drew 1 bank and 3 dividers, and both drew 12 of 12 cells clean.
+
+## Primitive rows
+
+A user of the library needs to know what our drawing changes against the kit's own device. Each cell of the sweep is therefore simulated on its rc-extracted netlist beside bare kit devices of the same sizes in the same deck, at the three corners of the stage's specification, tt, slow and fast. blocks/primitives/benches.py writes the four decks into build/primitives/benches and writes signoff/primitives.toml from the sizes and the locked corners. `make primitives` fails if the committed configuration is not the one that it writes, and `make primitives-config` rewrites it.
+
+| Bench | Cells | Bias | Figure |
+|---|---|---|---|
+| arrays | 12 NMOS arrays | gate and drain at the device's nominal supply, 1.2 V for sg13_lv_nmos and 3.3 V for sg13_hv_nmos (the kit's README, technology description) | drain current over that of the bare device |
+| pairs | 3 cascode pairs | IN at 0.5 V, the stage's common-source bias (duiprimkit architecture, section 1), CG and OUT at VDD | drain current over that of two bare devices in series |
+| banks | 3 cap_cmim banks | 1 V of AC at 1 MHz on TOP, BOTTOM held at ground through its own source | capacitance between the plates over that of the bare units |
+| dividers | 3 rppd dividers | TOP at VDD, BOTTOM and the bulk at ground | resistance over that of the bare bodies in series, and each tap's ratio of TOP less k/n |
+
+The bank's current is read at BOTTOM, so the capacitance of either plate to the substrate is left out of the figure.
+
+### Limits
+
+We hold the drawn wiring to a change of at most 5 % in what a designer reads from the kit's own device, which is the drain current of an array or pair, the capacitance of a bank and the resistance of a divider. 5 % is half the spread of ±10 % that the kit's corners give the MIM capacitance and the rppd sheet resistance, so our wiring never moves a value by as much as the process does. Wiring can only lower a drain current, so the upper bound of an array or pair is the 1 % to which lvs compares device sizes. A tap must hold k/n to 0.001 of the top voltage, 1.8 mV at 1.8 V, because a ratio of equal bodies is what the divider is drawn to keep and no corner moves it.
+
+A bank whose top plate is widened to TM1.a gets a stretch row, which is printed and gates nothing. Its plate is then sized by the rule and not by our drawing, and MIM.c keeps Metal5 under the whole of it, so no drawing of ours can bring its figure within 5 %. Only bank_least_unit is drawn so.
+
+### Figures
+
+The figures are from `signoff run signoff/primitives.toml` in the working tree of the commit that adds these rows. The run passed every binding row.
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| lv_least_finger_current | 0.9914 | 0.9941 | 0.9885 |
+| hv_least_finger_current | 0.9974 | 0.9979 | 0.9969 |
+| lv_widest_finger_current | 0.9862 | 0.9908 | 0.9814 |
+| hv_widest_finger_current | 0.9807 | 0.9836 | 0.9783 |
+| lv_many_fingers_current | 0.9829 | 0.9882 | 0.9772 |
+| hv_many_fingers_current | 0.9937 | 0.9950 | 0.9924 |
+| lv_long_gate_current | 0.9939 | 0.9960 | 0.9917 |
+| hv_long_gate_current | 0.9965 | 0.9978 | 0.9946 |
+| lv_large_current_current | 0.9707 | 0.9803 | 0.9606 |
+| hv_large_current_current | 0.9923 | 0.9936 | 0.9912 |
+| pair_least_current | 0.9992 | 0.9994 | 0.9988 |
+| pair_large_current_current | 0.9973 | 0.9977 | 0.9966 |
+| pair_long_gate_current | 0.9983 | 0.9989 | 0.9973 |
+| lv_draw_seed1_04_current | 0.9822 | 0.9877 | 0.9763 |
+| hv_draw_seed1_11_current | 0.9964 | 0.9975 | 0.9950 |
+| bank_least_unit_capacitance, stretch | 1.1179 | 1.1080 | 1.1298 |
+| bank_largest_unit_capacitance | 1.0013 | 1.0012 | 1.0014 |
+| bank_narrow_row_capacitance | 1.0250 | 1.0228 | 1.0276 |
+| divider_least_body_resistance | 1.0310 | 1.0337 | 1.0295 |
+| divider_odd_string_resistance | 1.0004 | 1.0005 | 1.0003 |
+| divider_odd_string_low | -5.3e-07 | -4.8e-07 | -5.8e-07 |
+| divider_odd_string_high | -7.1e-07 | -6.4e-07 | -7.9e-07 |
+| divider_wide_body_resistance | 1.0392 | 1.0415 | 1.0382 |
+| divider_wide_body_tap | -2.8e-05 | -2.7e-05 | -2.9e-05 |
+
+The closest binding row is lv_large_current_current at the fast corner, 0.9606 against 0.95. Its lines and straps are drawn for 17 mA, and the bench drives about 104 mA through them at 1.2 V and -40 C. The first run of these rows, with one column of contacts and of each via in every line, gave 0.9411 there, and the tap of divider_wide_body gave -0.00132 at the fast corner, because its end pins sat on their heads while a tap sits midway along a join. Both missed, and the lock admits no new open row, so the array's cut columns and the divider's end pins were drawn as the sections Finger lines and rppd divider describe. The stretch row of bank_least_unit misses by 13 %. Its 2.1 fF unit gets 0.25 fF from the fringe of its 1.64 um top plate over the Metal5 plate, which must enclose the MIM by 0.6 um.
+
+### Checks of the figures
+
+tests/test_primitive_benches.py checks each kind of figure against a hand calculation or a second simulation at tt.
+
+| Figure | Bench | Check | Agreement |
+|---|---|---|---|
+| lv_widest_finger, current fraction | 0.98624 | bare device with the source and drain wiring worked by hand, 0.467 and 0.480 ohm of cuts, line and strap at Magic's typical sheet and cut values, in ngspice | 0.98905, so the bench's loss is 1.26 times the hand loss, within the test's 0.75 to 1.35 |
+| lv_widest_finger, current fraction | 0.98624 | bare device with the extracted wiring reduced by nodal analysis to 0.588 and 0.624 ohm, in ngspice | 0.98624, within the test's 1 % of the loss |
+| bank_narrow_row, capacitance ratio | 1.0250 | six units of 15.14 fF by hand plus the 2.27 fF between the plates that pex lists | 1.0250, within the test's 10 % of the excess |
+| divider_odd_string, taps | below 1e-6 | k/n of equal bodies | within the test's 1e-4 |
+
+The hand model puts the whole finger line in series. Current spread evenly along the finger would see a third of it, which gives 0.99209. The extracted wiring reduces to more resistance than the hand model gives, 0.588 against 0.467 ohm at the source, and the hand model's parts have not been matched one by one with the extraction's.
 
 ## Comparison with the kit's PCells
 
@@ -137,23 +202,23 @@ A unit narrower than 1.14 um, smaller than 1.3 um2 or above the 8 pF of the kit'
 
 ### rppd divider
 
-rppd_divider draws a string of equal, straight rppd bodies side by side at the least GatPoly space, joined head to head in Metal1, alternately at the top and at the bottom. Each body has the layers of the kit's rppd PCell, which are the GatPoly body and heads, the PolyRes marker, SalBlock over the body and pSD and EXTBlock over the whole string, with the head contacts 0.2 um from SalBlock as Rppd.c requires. A tap is given as a ratio of the top voltage and sits on the Metal1 of its node. A ratio that no whole number of the bodies makes is refused, with the nearest that is made. Since the bodies are equal and each carries its own heads, a tap at node k of n bodies sits at k / n whatever the sheet and head resistance. The corners move the divider's current but not its ratio, which only mismatch between the bodies moves. The bodies' substrate pin is drawn by the level above, which in the test cell is a p+ guard ring.
+rppd_divider draws a string of equal, straight rppd bodies side by side at the least GatPoly space, joined head to head in Metal1, alternately at the top and at the bottom. Each body has the layers of the kit's rppd PCell, which are the GatPoly body and heads, the PolyRes marker, SalBlock over the body and pSD and EXTBlock over the whole string, with the head contacts 0.2 um from SalBlock as Rppd.c requires. A tap is given as a ratio of the top voltage, and its pin lies on the Metal1 of its node midway between the two heads. The Metal1 of each end node runs on past its head to a pin that lies as far out, half the gap between bodies, so that every segment from pin to pin holds one body and two half joins. A ratio that no whole number of the bodies makes is refused, with the nearest that is made. Since the bodies and the segments are equal, a tap at node k of n bodies sits at k / n whatever the sheet, head and Metal1 resistance. The corners move the divider's current but not its ratio, which only mismatch between the bodies moves. The bodies' substrate pin is drawn by the level above, which in the test cell is a p+ guard ring.
 
 The hand value of a body is the sheet resistance times l / (w + 0.012 um) plus 35 ohm um / w for its two heads. The kit's rppd subcircuit adds 0.006 um to the width and its model card adds 0.006 um more. The sheet resistance is 260 ohm at res_typ, 234 ohm at res_bcs and 286 ohm at res_wcs.
 
-No dummy bodies are drawn at the ends of the string. The end bodies see a different neighbourhood from the inner ones, and the ratio error that this gives has not been measured.
+No dummy bodies are drawn at the ends of the string. The end bodies see a different neighbourhood from the inner ones, which the extraction does not model and mismatch samples do not include, so the ratio error that this gives has not been measured.
 
 ### Test cells
 
 blocks/pa_stage/passive_cells.py draws three test cells, and signoff/pa_stage.toml signs them off with drc, lvs and pex beside the power cells. They hold no MOS device, where Magic's resistance extraction can fail, so their wiring is extracted as capacitance only. The banks have no substrate tie, so the extracted netlist joins their plates' capacitance to the substrate at a node of its own, untied_substrate.
 
-The bounding boxes are those that `make cells` printed, and the areas are those that signoff's lvs gave, in the run of .ci/run on d3e6e98 named under CI time.
+The bounding boxes are those that `make cells` printed, and the areas are those that signoff's lvs gave, in the run of .ci/run named under CI time.
 
 | Cell | Contents | Hand value at typical | Bounding box | Area |
 |---|---|---|---|---|
 | cmim_bank_small | 2 units of 5 x 5 um | 76.6 fF | 15.800 x 6.200 um | 98.0 um2 |
 | cmim_bank_large | 16 units of 20 x 20 um | 9.651 pF | 87.000 x 83.000 um | 7221.0 um2 |
-| rppd_divider_taps | 8 bodies of 1 x 5 um, taps TAP1 at 2/8 and TAP2 at 5/8, in a guard ring | 10.84 kohm | 11.340 x 7.900 um | 89.6 um2 |
+| rppd_divider_taps | 8 bodies of 1 x 5 um, taps TAP1 at 2/8 and TAP2 at 5/8, in a guard ring | 10.84 kohm | 11.420 x 7.900 um | 90.2 um2 |
 
 The large bank gives 1.34 fF per um2 of its own area. The cascode gate decoupling of about 30 pF that the review expects would take about 22400 um2 in such banks (Design review of the plan, minor findings).
 
