@@ -22,13 +22,15 @@ LIMITS_FILE = "signoff/pa_stage.limits.toml"
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 DECKS = "build/primitives/benches"
 
-# Limits of the sweep's rows, with their reasons in the design notes, Primitive rows
+# Limits of the sweep's rows, with their reasons in Design notes for the power cells and the
+# primitives, section Primitive rows
 CURRENT_FRACTION = (0.95, 1.01)
 CAPACITANCE_RATIO = (0.95, 1.05)
 RESISTANCE_RATIO = (0.95, 1.05)
 TAP_ERROR = (-0.001, 0.001)
 
-# Bias of the array bench, the nominal supply of each device (kit README, Technology description)
+# Bias of the array bench, the nominal supply of each device (IHP Open Source PDK, section SG13G2
+# Process Node)
 NOMINAL_SUPPLY = {"sg13_lv_nmos": 1.2, "sg13_hv_nmos": 3.3}
 
 # Common-source gate bias of the stage (duiprimkit architecture, section 1, Switching and bias)

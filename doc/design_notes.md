@@ -129,7 +129,7 @@ A user of the library needs to know what our drawing changes against the kit's o
 
 | Bench | Cells | Bias | Figure |
 |---|---|---|---|
-| arrays | 12 NMOS arrays | gate and drain at the device's nominal supply, 1.2 V for sg13_lv_nmos and 3.3 V for sg13_hv_nmos (the kit's README, technology description) | drain current over that of the bare device |
+| arrays | 12 NMOS arrays | gate and drain at the device's nominal supply, 1.2 V for sg13_lv_nmos and 3.3 V for sg13_hv_nmos (IHP Open Source PDK, section SG13G2 Process Node) | drain current over that of the bare device |
 | pairs | 3 cascode pairs | IN at 0.5 V, the stage's common-source bias (duiprimkit architecture, section 1), CG and OUT at VDD | drain current over that of two bare devices in series |
 | banks | 3 cap_cmim banks | 1 V of AC at 1 MHz on TOP, BOTTOM held at ground through its own source | capacitance between the plates over that of the bare units |
 | dividers | 3 rppd dividers | TOP at VDD, BOTTOM and the bulk at ground | resistance over that of the bare bodies in series, and each tap's ratio of TOP less k/n |
@@ -144,7 +144,7 @@ A bank whose top plate is widened to TM1.a gets a stretch row, which is printed 
 
 ### Figures
 
-The figures are from `signoff run signoff/primitives.toml` in the working tree of the commit that adds these rows. The run passed every binding row.
+The figures are from `signoff run signoff/primitives.toml` in the run of .ci/run on a clean clone of c118581, which passed every binding row. The same command in the working tree gave the same values.
 
 | Row | tt | slow | fast |
 |---|---|---|---|
@@ -226,15 +226,16 @@ The unit tests in tests/test_passives.py simulate each subcircuit in ngspice wit
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7). The first rows are from the run of .ci/run on a clean clone of the commit that adds the passive primitives and the XOR, d3e6e98, which took 39.9 s in all. The XOR's time is from `make pcell-xor-check` in the working tree of that commit. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The first rows are from the run of .ci/run on a clean clone of c118581, the commit that adds the sweep's rows, which took 78.1 s in all with an empty HOME. The times of the ring check and the XOR are from `make ring-check` and `make pcell-xor-check` in the working tree of that commit. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench of the stage exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 226 cases | 10.7 s |
-| XOR against the kit's PCells | 14 sizes | 0.7 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 10 s, 2 s and 6 s |
-| guard ring fault | 1 patch | 6 s |
-| drc, lvs and pex of the primitive size sweep | 21 cells | 7 s, 3 s and 3 s |
+| unit tests, four of which simulate the sweep's benches at tt | 267 cases | 38.0 s |
+| ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
+| XOR against the kit's PCells | 14 sizes | 0.6 s |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 11 s, 2 s and 6 s |
+| guard ring fault | 1 patch | 10 s |
+| drc, lvs, pex and spec of the primitive size sweep | 21 cells, 4 benches at 3 corners | 7 s, 2 s, 3 s and 3 s |
 | power | 2 codes x 3 corners, about 96 cycles each | 19 min, estimated |
 | power_mc | 5 samples, about 96 cycles each | 16 min, estimated |
 | ladder | 7 codes x 3 corners, about 12 cycles each | 8 min, estimated |
@@ -243,4 +244,4 @@ CI must end within 60 minutes on a machine of two cores (duiprimkit architecture
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
 | faults | the ladder once more for fingers_removed_300 | 9 min, estimated |
 
-The estimates come to about 74 minutes on one thread, or about 37 minutes on two cores, before the bias, decoupling and stability network add their own devices. The extra metals give the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed. It is 2.3 s a cycle against the 2.0 s of the first cells, so the bench estimates grow by about 13 %, and each bench still measures its real time when it is added.
+The estimates come to about 74 minutes on one thread, or about 37 minutes on two cores, before the bias, decoupling and stability network add their own devices. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed. It is 2.3 s a cycle against the 2.0 s of the first cells, so the bench estimates grow by about 13 %, and each bench still measures its real time when it is added.
