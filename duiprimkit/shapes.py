@@ -28,9 +28,11 @@ def row_count(length, size, space):
     return max(0, int(math.floor((length + space) / (size + space) + 1e-9)))
 
 
-def centred_starts(low, high, size, space):
-    """Lower edges of as many squares as fit between low and high, centred, on grid."""
+def centred_starts(low, high, size, space, most=None):
+    """Lower edges of as many squares as fit between low and high, up to most, centred, on grid."""
     count = row_count(high - low, size, space)
+    if most is not None:
+        count = min(count, most)
     if count == 0:
         return []
     used = count * size + (count - 1) * space
@@ -49,17 +51,14 @@ def square_column(cell, layer, x_centre, y_low, y_high, size, space):
 
 def square_columns(cell, layer, x_low, x_high, y_low, y_high, size, space, most):
     """Up to most columns of squares centred between x_low and x_high; returns the count."""
-    columns = min(most, row_count(x_high - x_low, size, space))
-    if columns == 0:
+    columns = centred_starts(x_low, x_high, size, space, most)
+    if not columns:
         raise ValueError(f"no column of {size} um squares fits between x = {x_low:.3f} and {x_high:.3f} um")
-    used = columns * size + (columns - 1) * space
-    first = snap_down(x_low + (x_high - x_low - used) / 2)
     rows = centred_starts(y_low, y_high, size, space)
-    for column in range(columns):
-        x0 = snap(first + column * (size + space))
+    for x in columns:
         for y in rows:
-            rect(cell, layer, x0, y, x0 + size, y + size)
-    return columns * len(rows)
+            rect(cell, layer, x, y, x + size, y + size)
+    return len(columns) * len(rows)
 
 
 def square_row(cell, layer, y_centre, x_low, x_high, size, space):
