@@ -208,13 +208,13 @@ Each row names the test, run or check that covers the case now, or else the key 
      - At 1.2 V on gate and drain, lv_large_current lost 5.9 % of the bare device's 104 mA at the fast corner in its wiring, over the sweep's 5 %, because each finger line had one column of contacts and one of each via.
      - serious
      - nmos_array fills each line with up to four columns of contacts and three of each via, as many as the line and its diffusion hold below the array spacings of Cnt.b1 and V1.b1.
-       The loss fell to 3.9 %.
+       The loss fell to 3.9 % in the run of .ci/run on c118581 (Design notes for the power cells and the primitives, section Primitive rows).
      - test_cut_columns_of_a_line and test_contacts_keep_clear_of_gates_and_inside_activ in tests/test_primitives.py, and the row lv_large_current_current.
    * - P2
      - The tap of divider_wide_body, three bodies of 38 ohm, sat 0.0013 of the top voltage below 1/3, over the sweep's 0.001, because its end pins sat on their heads while a tap sits midway along a join.
      - serious
      - rppd_divider runs each end node's Metal1 on to a pin half a gap past its head, so that each segment from pin to pin holds one body and two half joins.
-       The error fell to 3e-5.
+       The error fell to 3e-5 in the same run.
      - test_divider_pins_lie_half_a_gap_past_their_heads in tests/test_passives.py, and the row divider_wide_body_tap.
 
 Open cases

@@ -173,11 +173,11 @@ The figures are from `signoff run signoff/primitives.toml` in the run of .ci/run
 | divider_wide_body_resistance | 1.0392 | 1.0415 | 1.0382 |
 | divider_wide_body_tap | -2.8e-05 | -2.7e-05 | -2.9e-05 |
 
-The closest binding row is lv_large_current_current at the fast corner, 0.9606 against 0.95. Its lines and straps are drawn for 17 mA, and the bench drives about 104 mA through them at 1.2 V and -40 C. The first run of these rows, with one column of contacts and of each via in every line, gave 0.9411 there, and the tap of divider_wide_body gave -0.00132 at the fast corner, because its end pins sat on their heads while a tap sits midway along a join. Both missed, and the lock admits no new open row, so the array's cut columns and the divider's end pins were drawn as the sections Finger lines and rppd divider describe. The stretch row of bank_least_unit misses by 13 %. Its 2.1 fF unit gets 0.25 fF from the fringe of its 1.64 um top plate over the Metal5 plate, which must enclose the MIM by 0.6 um.
+The closest binding row is lv_large_current_current at the fast corner, 0.9606 against 0.95. Its lines and straps are drawn for 17 mA, and the bench drives about 104 mA through them at 1.2 V and -40 C. The first run of these rows, `signoff run signoff/primitives.toml` in the working tree before c118581 with one column of contacts and of each via in every line, gave 0.9411 there, and the tap of divider_wide_body gave -0.00132 at the fast corner, because its end pins sat on their heads while a tap sits midway along a join. Both missed, and the lock admits no new open row, so the array's cut columns and the divider's end pins were drawn as the sections Finger lines and rppd divider describe. The stretch row of bank_least_unit misses by 13 %. Its 2.1 fF unit gets 0.25 fF from the fringe of its 1.64 um top plate over the Metal5 plate, which must enclose the MIM by 0.6 um.
 
 ### Checks of the figures
 
-tests/test_primitive_benches.py checks each kind of figure against a hand calculation or a second simulation at tt.
+tests/test_primitive_benches.py checks each kind of figure against a hand calculation or a second simulation at tt. The numbers below are from the test's own functions, run once at tt in the working tree of c118581 outside CI, and the test repeats them in every run of .ci/run.
 
 | Figure | Bench | Check | Agreement |
 |---|---|---|---|
