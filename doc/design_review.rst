@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, and of the five findings W1 to W5 of the review of the work up to e6f7806. Five cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, and A1 and P2 from the sweep's rows.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, and of the three cases T5 to T7 of its Third review. Seven cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, and B1 and B2 from the first runs of the stage's benches.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -35,7 +35,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - Every bench inductor is L with a series ``Rs = w0 L / (3 Q)`` and a parallel Rp, chosen for Q = 10 at 2.4 GHz.
        Its DC resistance is then a third of its loss at frequency.
-     - ``pa_stage:spec:p1db_111``, until the power bench exists.
+     - test_inductor_quality_is_ten_with_a_third_of_its_loss_at_dc and test_inductor_model_in_ngspice in tests/test_benches.py, and test_decks_share_networks_and_stage, which holds every bench to the same inductor model.
    * - R4
      - A stage with a negative input resistance at the fast corner passed the mu row only through the loss of the bench's inductors.
      - serious
@@ -49,14 +49,15 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The sizing study runs before the stage is laid out and judges the slow P1dB and the fast stress together.
        The way a cell is switched is left to the study.
        If no point meets both, the design notes give the numbers and the stress rows stay pending with the attempts recorded.
-     - ``unbuilt:study:sizing``, with ``pa_stage:spec:p1db_111``, ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+     - The sizing study of the design notes, whose point meets the power and stress rows on the schematic at every corner, with the slow P1dB 1.474 dB and the LV peak 0.290 V within their limits.
+       The rows on the laid-out stage are held by ``pa_stage:spec:p1db_111``, ``pa_stage:spec:lv_stress`` and ``pa_stage:spec:hv_stress``.
    * - R6
      - The first HV stress limit lay above the HV model card's safe-operating limits, so an overstressed off HV device in code 110 at the fast corner could pass.
        The process specification's higher rating holds only for longer gates.
      - serious
      - Both stress rows take the model cards' limits, 1.6 V for the LV device and 3.0 V for the HV device.
      - signoff's lock check, item lock of ``signoff run signoff/pa_stage.toml``, which holds signoff/pa_stage.limits.toml equal to the locked specification.
-       The stress bench that judges the rows is held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+       The stress bench judges the rows on the schematic in ``make test``.
    * - R7
      - A whole sign-off run on the stage at the size that the power rows need, extracted with rc pieces, overran the CI time budget, mostly in the power bench.
      - serious
@@ -64,8 +65,8 @@ Each row names the test, run or check that covers the case now, or else the key 
        The power sweep takes about 12 steps, each held for the measured settling of the networks.
        The unit fingers are fewer and wider, and each change that adds a bench measures its real time on the extracted netlist.
      - The fewer, wider fingers are drawn in blocks/pa_stage/power_cells.py, four to each count of the ratio, and these cells go through drc, lvs and pex in ``make test``.
-       No bench time has been measured yet.
-       Each bench's time is held by the pending row of the spec row it judges, for example ``pa_stage:spec:p1db_111`` for the power bench and ``pa_stage:spec:p1db_111_mismatch*`` for power_mc.
+       The hold of the power sweep was checked against three times as long, and the time of every bench run on the schematic is in the design notes, section Wall time, with an estimate for the extracted stage.
+       The real time on the extracted stage is held by ``unbuilt:cell:pa_stage``.
    * - M1
      - The locked pending row ``p1db_111*`` matched p1db_111_mismatch as well, so one row held both.
      - minor
@@ -76,8 +77,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - minor
      - A ``[[goal]]`` ties the fixed drive to the input P1dB that the power bench measures at tt.
        S3 makes the goal one-sided.
-     - No goal exists yet.
-       Held by ``pa_stage:spec:pout_monotonic*``, ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``, whose benches use the rated drive.
+     - The goal is written in signoff/pa_stage.toml, but signoff's goals cannot read a bench figure that is not a row, so it is held by the 'tool:' row ``pa_stage:goals:rated_drive_margin_db``.
+       The power bench's post script makes the check at tt in its stead, and tests/test_power_post.py gives it cases just inside and just outside each bound.
    * - M3
      - With 20 points a decade a narrow notch in mu can fall between points.
      - minor
@@ -87,12 +88,13 @@ Each row names the test, run or check that covers the case now, or else the key 
      - Code 000, the off state, had no stability run.
      - minor
      - The stability and stress benches run all eight codes.
-     - ``pa_stage:spec:stability``, ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+     - The stress bench runs all eight codes in ``make test``.
+       The stability bench is held by ``pa_stage:spec:stability``.
    * - M5
      - A power sweep whose end is set by code 111's compression stops before code 001 compresses, so code 001 gets no P1dB.
      - minor
      - Each code's sweep ends past its own compression, and a sweep in which the gain never falls 1 dB fails the bench.
-     - ``pa_stage:spec:p1db_001*``.
+     - The power bench sweeps code 001 from -4 dBm to 19 dBm, past its own compression, and test_power_post.py fails a sweep whose gain falls by 0.99 dB.
    * - M6
      - The monitor's rppd-set currents move widely across corners, and a long diode can leave weak-inversion saturation at the hot, fast corner.
      - minor
@@ -109,7 +111,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - minor
      - MOS capacitance from the array primitive and banks shared between cells are studied as well.
      - The cap_cmim bank exists, and its large test cell gives 1.34 fF per um2 of its own area, so about 30 pF would take about 22400 um2 (design notes, section Passive primitives).
-       The choice between MOS capacitance and shared banks is held by ``unbuilt:study:sizing`` and ``unbuilt:row:area_stage``.
+       The sizing study chose MOS capacitance, 34 sg13_hv_nmos devices of 200 um2 of gate each, about 30 pF in 6800 um2 (design notes, section Decoupling).
+       Its area is held by ``unbuilt:row:area_stage``.
    * - M9
      - The current densities of the SG13G2 Process Specification, section 2.15, hold at 105 C, below our upper temperature.
        A Metal1 finger line at the minimum contacted pitch would carry more than it may in the 400 cell at the fast corner.
@@ -118,13 +121,13 @@ Each row names the test, run or check that covers the case now, or else the key 
        The line width takes the greatest share of the current that each metal can take within its sheet resistance range, and the generator refuses a line with too few contacts or vias.
        The design notes give the arithmetic.
      - test_every_line_has_upper_metals, test_worst_shares_against_hand_calculation, test_finger_line_capacity_against_hand_calculation and test_line_contacts_limit_current in tests/test_primitives.py, and the arithmetic in the design notes.
-       The design current behind the lines and straps is still an estimate, see C1.
+       The design current behind the lines and straps is checked against the power bench, see C1.
    * - M10
      - The HV card's drain-to-bulk limit lies below the drain's own DC level, so it cannot be meant for this use.
      - minor
      - Drain-to-bulk is left out of both stress rows, and duiprimkit architecture, section 3, gives the reason.
      - signoff's lock check, since the locked stress rows name only ``|Vds|``, ``|Vgs|`` and ``|Vgd|``.
-       The stress bench is held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``.
+       The stress bench reads ``|Vds|``, ``|Vgs|`` and ``|Vgd|`` alone.
    * - S1
      - The only feasible point needs a cascode bias near VDD at the slow corner and well below it at the fast corner.
        A plain rppd divider keeps one ratio, so it either overstresses the LV device at the fast corner or costs P1dB headroom at the slow corner.
@@ -132,7 +135,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The cascode bias is a small circuit whose output falls as VDD rises.
        The sizing study simulates that circuit in the schematic and never uses bias sources set per corner.
      - test_divider_ratio_holds_at_the_resistor_corners in tests/test_passives.py simulates an rppd divider at res_wcs and res_bcs, where its current moves by the sheet resistance and its taps stay at 0.2500 and 0.6250 of the top.
-       The bias circuit and the study that uses it are held by ``unbuilt:study:sizing``.
+       The cascode bias of pa_stage.spice is drawn from NMOS devices and rppd and is never set per corner.
+       Its output does not fall with VDD but rises by 0.32 to 0.64 V per volt, which the design notes show with `python3 blocks/pa_stage/study.py cascode`, and the stress rows hold with it at every 1.98 V point.
    * - S2
      - A cascode gate tied to VDD on slow silicon lifts the LV peak over its limit at the highest supply, a case that neither the CI corners nor the first crossings ran.
      - serious
@@ -140,13 +144,14 @@ Each row names the test, run or check that covers the case now, or else the key 
        The crossings run the power, ladder, stress and stability benches and add ss and ff at the highest supply at both temperature limits.
      - signoff's lock check, for the stress rows' key ``at = {vdd = [1.98], temp = [-40, 125]}``.
        The CI time table of the design notes counts six stress points for each code.
-       The stress bench is held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``, and the crossings by ``unbuilt:study:corner_crossings``.
+       The stress bench runs those six points in ``make test``.
+       The power and stress crossings were run with `python3 blocks/pa_stage/study.py crossings`, and the ladder and stability crossings are held by ``unbuilt:study:corner_crossings``.
    * - S3
      - The two-sided goal of M2 lets the stress benches drive below the true rated drive, where the LV peak can read under its limit although the true drive would take it over.
      - serious
      - The goal is one-sided, so the fixed drive lies between 0 and 1 dB above the power bench's pin_p1db_111_dbm at tt.
-     - No goal exists yet.
-       Held by ``pa_stage:spec:lv_stress*`` and ``pa_stage:spec:hv_stress*``, and by ``pa_stage:spec:p1db_111`` for the power bench that the goal reads.
+     - The one-sided bound is made by the power bench's post script, see M2, and tests/test_power_post.py fails margins of -0.01 and 1.01 dB.
+       The goal itself is held by ``pa_stage:goals:rated_drive_margin_db``.
    * - C1
      - The layout script sized every strap for a design current per um of LV width that it credited to a current-density study which did not exist.
        At the specification's PAE and the expected slow-corner P1dB, code 111 may draw enough current to leave the straps under-sized by more than two times.
@@ -155,7 +160,8 @@ Each row names the test, run or check that covers the case now, or else the key 
        Until the bench exists, the constant is an estimate, and the layout script says so beside it.
        The estimate is 0.15 mA/um, the largest supply current per um that the PAE row allows at the known P1dB and the least supply, worked out in the design notes, and the cells are drawn for it.
      - test_design_current_against_strap_height and test_middle_strap_current_against_hand_calculation in tests/test_primitives.py for the straps that the constant sizes.
-       The measurement is held by ``unbuilt:study:current_density``, and the power bench by ``pa_stage:spec:p1db_111``.
+       The power bench measures at most 0.0631 mA/um on the schematic, at the fast corner, and its post script fails a run over the constant.
+       The goal itself is held by ``pa_stage:goals:power.idd_max_ma_per_um``, and test_configuration_holds_the_layout_design_current in tests/test_benches.py keeps the post script's bound equal to the constant.
    * - G1
      - One power cell is drawn without its guard ring.
        The kit's latch-up rule LU.b, at most 20 um from N+ Activ to a substrate tie, can still pass, because the ring of a neighbouring cell may lie within that distance.
@@ -216,6 +222,37 @@ Each row names the test, run or check that covers the case now, or else the key 
      - rppd_divider runs each end node's Metal1 on to a pin half a gap past its head, so that each segment from pin to pin holds one body and two half joins.
        The error fell to 3e-5 in the same run.
      - test_divider_pins_lie_half_a_gap_past_their_heads in tests/test_passives.py, and the row divider_wide_body_tap.
+   * - T5
+     - An HV replica under the cascode gates fed by an ideal current held them above VDD at the slow corner, which nothing drawn from NMOS devices and rppd can do.
+     - serious
+     - The cascode bias of pa_stage.spice is drawn from VDD with rppd and NMOS devices only.
+       At ss, 125 C and 1.62 V its output is 1.548 V, 0.072 V below VDD, and the same circuit gives a P1dB of 11.474 dBm there and an LV peak of at most 1.310 V at the six 1.98 V points.
+     - `python3 blocks/pa_stage/study.py cascode` for the bias over the supply, and the rows p1db_111 and lv_stress on the schematic in ``make test`` (Design notes for the power cells and the primitives, section The cascode bias at the slow corner).
+   * - T6
+     - Bias nodes fed through large resistors settle over hundreds of cycles under drive, so a bench of a dozen cycles can read the stress low.
+     - serious
+     - The first run of each bench compares a short and a long run at code 111, ff, 1.98 V and -40 C.
+       The stress bench's peaks moved by less than the 10 mV allowed between 12 and 120 cycles, so it starts from the quiescent bias.
+     - `python3 blocks/pa_stage/study.py settling` for the stress bench (Design notes for the power cells and the primitives, section Stress).
+       The ladder bench does not exist yet, so its comparison is held by ``pa_stage:spec:pout_monotonic*``.
+   * - T7
+     - The sensitivity of the LV peak to a reference voltage was understated, which would have allowed the reference too wide a tolerance.
+     - serious
+     - The chosen bias has no reference voltage.
+       Both biases come from VDD and the enables through rppd, and the stress rows at 1.98 V cover the top of the supply.
+     - The schematic blocks/pa_stage/pa_stage.spice, which holds no reference, and the stress rows on the schematic in ``make test``.
+   * - B1
+     - The kit's HV model card gives each instance a gate resistance of about 35 ohm that does not fall with the finger count, so one HV instance of many fingers overstates the gate resistance of a drawn array by the finger count.
+       With the cascode decoupling and the HV arrays each written as one instance, the cascode gate swung by 0.84 V at 3 dBm of input.
+     - serious
+     - The cell schematics write their HV arrays as one instance a count of four fingers, and the decoupling as 34 instances of ten fingers.
+       The LV card has no such resistance, so the LV arrays stay one instance.
+     - test_power_cell_subcircuit_matches_schematic in tests/test_primitives.py, which holds each cell's HV instances to its count and their total to the layout's device, and lvs of the three cells in ``make test``.
+   * - B2
+     - An off cell's gate follows the RF input through its DC block, so under a large drive the off cells conduct over the top of each cycle and code 001's gain rose by 4 dB before it fell.
+     - serious
+     - An LV clamp of half the cell's width holds each off cell's gate at VSS, turned on by an inverted enable at 0.75 of VDD.
+     - test_off_cells_hold_their_gates in tests/test_stage.py, which holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and the fault gate_clamps_removed in signoff/pa_stage.toml, which plants the stage without its clamps and must fail that test.
 
 Open cases
 ----------

@@ -1,0 +1,54 @@
+* power_mc: stepped-amplitude transient of code 111 at 2.4 GHz, for the mismatch samples
+.param frequency=2.4e9
+.param hold=8
+.param steps=14
+.param coarse=3
+.param first=-10
+.param ena=1 enb=1 enc=1
+
+* Bench inductor, Q = 10 at 2.4 GHz, with a third of its loss at DC
+.subckt inductor a b l=1n
+.param reactance={2*3.141592653589793*2.4e9*l}
+L1 a m {l}
+R1 m b {reactance/30}
+R2 a b {reactance*901/60}
+.ends inductor
+
+* Available power of each step, in dBm, and the 50 ohm source
+Bpin pin_dbm 0 V = {first} + 3*min(floor(time*{frequency}/{hold}), {coarse}) + max(min(floor(time*{frequency}/{hold}), {steps}-1) - {coarse}, 0)
+Bsource emf 0 V = 0.632455532*pow(10, v(pin_dbm)/20)*sin(2*pi*{frequency}*time)
+Rsource emf port_in 50
+
+* Input network
+Xshunt_in port_in 0 inductor l=3.60n
+Xseries_in port_in RFIN inductor l=0.38n
+
+* Stage
+Vdd VDD 0 {vdd}
+Vena ENA 0 {vdd*ena}
+Venb ENB 0 {vdd*enb}
+Venc ENC 0 {vdd*enc}
+Xdut RFIN RFOUT VDD 0 ENA ENB ENC TEMP_P TEMP_N PROC pa_stage
+Rtemp_p TEMP_P 0 1meg
+Rtemp_n TEMP_N 0 1meg
+Rproc PROC 0 1meg
+
+* Choke and output network
+Xchoke VDD RFOUT inductor l=4.31n
+Cseries RFOUT port_out 3.0p
+Xshunt_out port_out 0 inductor l=2.66n
+Rload port_out 0 50
+
+.tran 2p {steps*hold/frequency} 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+run
+let vout = v(port_out)
+let idd = -(i(Vdd) + i(Vena) + i(Venb) + i(Venc))
+let vsupply = v(VDD)
+wrdata power_111.txt vout pin_dbm idd vsupply
+.endc
+.end

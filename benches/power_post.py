@@ -1,0 +1,323 @@
+"""Output 1 dB compression point of the power bench, read from its stepped-drive transient runs.
+
+Each code's run holds a staircase of available input power. We take the fundamental of the load
+voltage and the mean supply power over the last whole periods of each step, and interpolate the
+figures of the sweep at the point where the gain has fallen 1 dB below that of the first step.
+Two checks of the plan that no specification row can hold, on the stress bench's rated drive and
+on the current density of the straps, are made here, and a failed check fails the run.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "vout", "pin_dbm", "idd", "vsupply")
+STEP_TOLERANCE_DB = 1e-6
+COMPRESSION_DB = 1.0
+CURRENT_FIGURE_CODE = "111"
+
+# The stress deck's rated drive must lie this far above the input 1 dB compression point of code
+# 111, checked at the typical corner only.
+RATED_PARAMETER = "rated_dbm"
+RATED_CORNER = "tt"
+RATED_MARGIN_DB = (0.0, 1.0)
+PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+# A step may fall short of the window by this fraction of a period, for rounding of the sample
+# times, and the window is then cut to it.
+WINDOW_SLACK = 1e-6
+
+
+class PostError(Exception):
+    pass
+
+
+@dataclass
+class Step:
+    pin_dbm: float
+    pout_dbm: float
+    pae_pct: float
+    idd_a: float
+
+    @property
+    def gain_db(self):
+        return self.pout_dbm - self.pin_dbm
+
+
+def read_table(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, and return the named columns."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"cannot read {path}: {error}") from None
+    if not lines or not lines[0].split():
+        raise PostError(f"{path} is empty")
+
+    header = lines[0].split()
+    if header[0] != "time":
+        raise PostError(f"{path} begins with the column {header[0]}, not time")
+    if len(set(header)) != len(header):
+        raise PostError(f"{path} names a column twice")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise PostError(f"{path} has no column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise PostError(f"{path} line {number} holds {len(fields)} values where the header names {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise PostError(f"{path} line {number} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise PostError(f"{path} line {number} holds a value that is not finite")
+        rows.append(row)
+    if not rows:
+        raise PostError(f"{path} holds no samples")
+
+    data = np.array(rows)
+    back = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
+    if back.size:
+        raise PostError(f"{path} line {back[0] + 3} does not advance in time")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def trapezoid(values, time):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
+
+
+def window(time, columns, start):
+    """Samples from start to the last time, with the point at start interpolated."""
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    values = [np.concatenate(([np.interp(start, time, column)], column[inside])) for column in columns]
+    return times, values
+
+
+def fundamental_amplitude(time, voltage, frequency, start):
+    times, (values,) = window(time, [voltage], start)
+    duration = times[-1] - times[0]
+    phase = 2 * math.pi * frequency * (times - times[0])
+    cosine = 2 / duration * trapezoid(values * np.cos(phase), times)
+    sine = 2 / duration * trapezoid(values * np.sin(phase), times)
+    return math.hypot(cosine, sine)
+
+
+def window_mean(time, values, start):
+    times, (values,) = window(time, [values], start)
+    return trapezoid(values, times) / (times[-1] - times[0])
+
+
+def split_steps(pin_dbm):
+    """Index ranges of the runs of equal input power, each as (first, last + 1)."""
+    steps = []
+    first = 0
+    for index in range(1, len(pin_dbm)):
+        if abs(pin_dbm[index] - pin_dbm[first]) > STEP_TOLERANCE_DB:
+            steps.append((first, index))
+            first = index
+    steps.append((first, len(pin_dbm)))
+    return steps
+
+
+def measure_steps(table, frequency, load_ohm, cycles):
+    period = 1 / frequency
+    steps = []
+    for number, (first, stop) in enumerate(split_steps(table["pin_dbm"]), start=1):
+        time = table["time"][first:stop]
+        start = time[-1] - cycles * period
+        if start < time[0] - WINDOW_SLACK * period:
+            raise PostError(f"step {number} lasts {(time[-1] - time[0]) / period:.3f} periods, "
+                            f"shorter than the window of {cycles} periods")
+        start = max(start, time[0])
+
+        amplitude = fundamental_amplitude(time, table["vout"][first:stop], frequency, start)
+        pout = amplitude ** 2 / (2 * load_ohm)
+        supply = table["vsupply"][first:stop] * table["idd"][first:stop]
+        pdc = window_mean(time, supply, start)
+        idd = window_mean(time, table["idd"][first:stop], start)
+        pin_dbm = float(table["pin_dbm"][first])
+        pin = 10 ** ((pin_dbm - 30) / 10)
+        if pout <= 0:
+            raise PostError(f"step {number} has no output at the fundamental")
+        if pdc <= 0:
+            raise PostError(f"step {number} draws {pdc:.6g} W from the supply, so it has no PAE")
+        steps.append(Step(pin_dbm, 10 * math.log10(pout) + 30, 100 * (pout - pin) / pdc, idd))
+    return steps
+
+
+def compression_point(steps):
+    """Interpolate the sweep at the first fall of the gain to 1 dB below that of the first step."""
+    if len(steps) < 2:
+        raise PostError(f"a sweep needs at least two steps, and this one holds {len(steps)}")
+    target = steps[0].gain_db - COMPRESSION_DB
+    for before, after in zip(steps, steps[1:]):
+        if after.gain_db <= target:
+            fraction = (target - before.gain_db) / (after.gain_db - before.gain_db)
+            return Step(*(getattr(before, name) + fraction * (getattr(after, name) - getattr(before, name))
+                          for name in ("pin_dbm", "pout_dbm", "pae_pct", "idd_a")))
+    least = min(step.gain_db for step in steps)
+    raise PostError(f"the gain falls by at most {steps[0].gain_db - least:.4f} dB, "
+                    f"so the sweep does not reach the 1 dB compression point")
+
+
+def deck_statements(text):
+    """Logical lines of a deck, without comments and without the first line, which ngspice takes as the title."""
+    statements = []
+    for line in text.splitlines()[1:]:
+        line = re.split(r";|(?:^|\s)(?:\$|//)", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def rated_drive(deck):
+    """The rated drive in dBm, which the deck must set once, on a .param line, as a plain number."""
+    try:
+        text = Path(deck).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"cannot read {deck}: {error}") from None
+
+    settings = [(statement, match.group(1)) for statement in deck_statements(text)
+                for match in re.finditer(rf"(?<!\w){RATED_PARAMETER}\s*=(?!=)\s*(\S*)", statement, re.IGNORECASE)]
+    if not settings:
+        raise PostError(f"{deck} does not set {RATED_PARAMETER}")
+    if len(settings) > 1:
+        raise PostError(f"{deck} sets {RATED_PARAMETER} {len(settings)} times, where one .param line must set it")
+    statement, value = settings[0]
+    if not re.match(r"\.param\s", statement, re.IGNORECASE):
+        raise PostError(f"{deck} sets {RATED_PARAMETER} outside a .param line, in: {statement}")
+
+    # ngspice reads 5.9m as 0.0059 and ignores letters it does not know, so only a plain number is
+    # taken, to be sure the value read here is the one the simulation used.
+    if not (PLAIN_NUMBER.fullmatch(value) and math.isfinite(float(value))):
+        raise PostError(f"{deck} sets {RATED_PARAMETER} to {value!r}, which is not a plain number of dBm")
+    return float(value)
+
+
+def code_width(text):
+    match = re.fullmatch(r"([01]{3}):(.+)", text)
+    try:
+        width = float(match.group(2)) if match else math.nan
+    except ValueError:
+        width = math.nan
+    if not (math.isfinite(width) and width > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not CODE:WIDTH_UM with a three-bit code and a positive width")
+    return match.group(1), width
+
+
+def positive(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def whole(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
+    return value
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Prints the 1 dB compression point of each code of the power bench.")
+    parser.add_argument("--dir", help="folder of the run, by default $SIGNOFF_DIR")
+    parser.add_argument("--frequency", type=positive, default=2.4e9, help="carrier in Hz")
+    parser.add_argument("--load-ohm", type=positive, default=50.0)
+    parser.add_argument("--window-cycles", type=whole, default=2)
+    parser.add_argument("--code", type=code_width, action="append", required=True, metavar="CODE:WIDTH_UM",
+                        help="a code and its enabled LV gate width in um, once for each code")
+    parser.add_argument("--rated-drive", type=Path, metavar="DECK",
+                        help=f"stress deck whose {RATED_PARAMETER} must lie {RATED_MARGIN_DB[0]:g} to "
+                             f"{RATED_MARGIN_DB[1]:g} dB above pin_p1db_{CURRENT_FIGURE_CODE}_dbm at the "
+                             f"{RATED_CORNER} corner")
+    parser.add_argument("--design-density", type=positive, metavar="MA_PER_UM",
+                        help="current density in mA per um of LV width that idd_max_ma_per_um must not exceed")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    try:
+        options = arguments(argv)
+    except SystemExit as stop:
+        return stop.code
+    try:
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("no folder given, by --dir or SIGNOFF_DIR")
+        codes = [code for code, _ in options.code]
+        if len(set(codes)) != len(codes):
+            raise PostError("a code is given twice")
+        for flag, value in (("--rated-drive", options.rated_drive), ("--design-density", options.design_density)):
+            if value is not None and CURRENT_FIGURE_CODE not in codes:
+                raise PostError(f"{flag} needs code {CURRENT_FIGURE_CODE} among the codes")
+
+        if options.rated_drive is not None:
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if not corner:
+                raise PostError("--rated-drive needs SIGNOFF_CORNER, which is not set")
+            rated_dbm = rated_drive(options.rated_drive)
+
+        figures = []
+        for code, width in options.code:
+            path = Path(folder) / f"power_{code}.txt"
+            table = read_table(path, COLUMNS)
+            try:
+                steps = measure_steps(table, options.frequency, options.load_ohm, options.window_cycles)
+                for number, step in enumerate(steps, start=1):
+                    print(f"code {code} step {number}: pin {step.pin_dbm:.4f} dBm, pout {step.pout_dbm:.4f} dBm, "
+                          f"gain {step.gain_db:.4f} dB, pae {step.pae_pct:.3f} %", file=sys.stderr)
+                point = compression_point(steps)
+            except PostError as error:
+                raise PostError(f"{path}: {error}") from None
+            current = point.idd_a * 1e3 / width
+            figures += [(f"p1db_{code}_dbm", point.pout_dbm), (f"pin_p1db_{code}_dbm", point.pin_dbm),
+                        (f"gain_{code}_db", steps[0].gain_db), (f"pae_p1db_{code}_pct", point.pae_pct),
+                        (f"idd_max_{code}_ma_per_um", current)]
+            if code == CURRENT_FIGURE_CODE:
+                figures.append(("idd_max_ma_per_um", current))
+                reference = point.pin_dbm, current
+
+        if options.rated_drive is not None and corner == RATED_CORNER:
+            pin_dbm, _ = reference
+            margin = rated_dbm - pin_dbm
+            figures.append(("rated_drive_margin_db", margin))
+            low, high = RATED_MARGIN_DB
+            if not low <= margin <= high:
+                raise PostError(f"the rated drive of {rated_dbm:.10g} dBm in {options.rated_drive} less "
+                                f"pin_p1db_{CURRENT_FIGURE_CODE}_dbm of {pin_dbm:.4f} dBm is {margin:.4f} dB, "
+                                f"outside the required {low:g} to {high:g} dB")
+
+        if options.design_density is not None:
+            _, current = reference
+            if current <= 0:
+                raise PostError(f"idd_max_ma_per_um is {current:.6g}, so it has no margin to the design density")
+            figures.append(("design_density_margin", options.design_density / current))
+            if current > options.design_density:
+                raise PostError(f"idd_max_ma_per_um of {current:.6g} exceeds the design density of "
+                                f"{options.design_density:g} mA per um")
+    except PostError as error:
+        print(f"power_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {float(value):.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

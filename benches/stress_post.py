@@ -1,0 +1,209 @@
+"""Peak terminal voltages of the stage's LV and HV devices, read from the stress bench's transient runs.
+
+Each code's run holds the drain, gate and source voltages of every probed device. We take the peaks
+of |Vds|, |Vgs| and |Vgd| over the last whole periods of the run, and the greatest of each device
+kind over all codes.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CODES = ("000", "001", "010", "011", "100", "101", "110", "111")
+KINDS = ("lv", "hv")
+TERMINAL = re.compile(r"((lv|hv)\w*)_([dgs])")
+PAIRS = (("|Vds|", "d", "s"), ("|Vgs|", "g", "s"), ("|Vgd|", "g", "d"))
+
+# A run may fall short of the window by this fraction of a period, for rounding of the sample
+# times, and the window is then cut to it.
+WINDOW_SLACK = 1e-6
+
+
+class PostError(Exception):
+    pass
+
+
+@dataclass
+class Peak:
+    kind: str
+    code: str
+    device: str
+    pair: str
+    volts: float
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, and return all its columns."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"cannot read {path}: {error}") from None
+    if not lines or not lines[0].split():
+        raise PostError(f"{path} is empty")
+
+    header = lines[0].split()
+    if header[0] != "time":
+        raise PostError(f"{path} begins with the column {header[0]}, not time")
+    if len(set(header)) != len(header):
+        raise PostError(f"{path} names a column twice")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise PostError(f"{path} line {number} holds {len(fields)} values where the header names {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise PostError(f"{path} line {number} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise PostError(f"{path} line {number} holds a value that is not finite")
+        rows.append(row)
+    if not rows:
+        raise PostError(f"{path} holds no samples")
+
+    data = np.array(rows)
+    back = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
+    if back.size:
+        raise PostError(f"{path} line {back[0] + 3} does not advance in time")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def devices(names):
+    """Group the voltage columns by device, as {prefix: kind}, and refuse any that do not fit."""
+    terminals = {}
+    for name in names:
+        match = TERMINAL.fullmatch(name)
+        if not match:
+            raise PostError(f"column {name} fits no device, as it is not lv..._d, _g or _s, or hv..._d, _g or _s")
+        terminals.setdefault(match.group(1), set()).add(match.group(3))
+    for prefix, found in terminals.items():
+        missing = sorted(set("dgs") - found)
+        if missing:
+            raise PostError(f"device {prefix} has no column {', '.join(f'{prefix}_{terminal}' for terminal in missing)}")
+    kinds = {prefix: prefix[:2] for prefix in terminals}
+    for kind in KINDS:
+        if kind not in kinds.values():
+            raise PostError(f"no {kind} device is probed")
+    return kinds
+
+
+def window_start(time, frequency, cycles):
+    period = 1 / frequency
+    start = time[-1] - cycles * period
+    if start < time[0] - WINDOW_SLACK * period:
+        raise PostError(f"the run lasts {(time[-1] - time[0]) / period:.3f} periods, "
+                        f"shorter than the window of {cycles} periods")
+    return max(start, time[0])
+
+
+def window(time, values, start):
+    """Samples from start to the last time, with the point at start interpolated."""
+    return np.concatenate(([np.interp(start, time, values)], values[time > start]))
+
+
+def device_peaks(time, nodes, start):
+    """Peak of each terminal pair over the window, from the node voltages {"d": .., "g": .., "s": ..}."""
+    inside = {terminal: window(time, values, start) for terminal, values in nodes.items()}
+    return {pair: float(np.max(np.abs(inside[first] - inside[second]))) for pair, first, second in PAIRS}
+
+
+def code_peaks(code, table, frequency, cycles):
+    time = table["time"]
+    kinds = devices([name for name in table if name != "time"])
+    start = window_start(time, frequency, cycles)
+    peaks = []
+    for prefix, kind in kinds.items():
+        nodes = {terminal: table[f"{prefix}_{terminal}"] for terminal in "dgs"}
+        for pair, volts in device_peaks(time, nodes, start).items():
+            peaks.append(Peak(kind, code, prefix, pair, volts))
+    return peaks
+
+
+def greatest(peaks, kind):
+    chosen = None
+    for peak in peaks:
+        if peak.kind == kind and (chosen is None or peak.volts > chosen.volts):
+            chosen = peak
+    return chosen
+
+
+def code_list(texts):
+    codes = [code for text in texts for code in re.split(r"[\s,]+", text) if code]
+    for code in codes:
+        if not re.fullmatch(r"[01]{3}", code):
+            raise PostError(f"{code!r} is not a three-bit code")
+    if not codes:
+        raise PostError("no code is given")
+    if len(set(codes)) != len(codes):
+        raise PostError("a code is given twice")
+    return codes
+
+
+def positive(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def whole(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
+    return value
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Prints the peak terminal voltages of the LV and HV devices of the stress bench.")
+    parser.add_argument("--dir", help="folder of the run, by default $SIGNOFF_DIR")
+    parser.add_argument("--frequency", type=positive, default=2.4e9, help="carrier in Hz")
+    parser.add_argument("--window-cycles", type=whole, default=4)
+    parser.add_argument("--codes", nargs="+", default=list(CODES), help="three-bit codes, space or comma separated")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    try:
+        options = arguments(argv)
+    except SystemExit as stop:
+        return stop.code
+    try:
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("no folder given, by --dir or SIGNOFF_DIR")
+
+        figures = []
+        every = []
+        for code in code_list(options.codes):
+            path = Path(folder) / f"stress_{code}.txt"
+            table = read_table(path)
+            try:
+                peaks = code_peaks(code, table, options.frequency, options.window_cycles)
+            except PostError as error:
+                raise PostError(f"{path}: {error}") from None
+            for kind in KINDS:
+                figures.append((f"{kind}_peak_{code}_v", greatest(peaks, kind).volts))
+            every += peaks
+    except PostError as error:
+        print(f"stress_post: {error}", file=sys.stderr)
+        return 1
+
+    for kind in KINDS:
+        peak = greatest(every, kind)
+        figures.append((f"{kind}_peak_v", peak.volts))
+        print(f"{kind} peak {peak.volts:.6f} V at code {peak.code}, device {peak.device}, {peak.pair}", file=sys.stderr)
+    for name, value in figures:
+        print(f"{name} = {float(value):.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

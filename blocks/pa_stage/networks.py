@@ -1,0 +1,174 @@
+"""Designs the bench's matching networks for code 111 at tt from AC runs of the stage's schematic.
+
+The output network presents the load line to the drain through a series capacitor and a shunt inductor
+at the 50 ohm port, and the drain choke cancels the stage's output susceptance. The input network is a
+shunt inductor at the port and a series inductor to RFIN that match the stage's input impedance to
+50 ohm. Every inductor is the benches' Q = 10 model, so its loss is part of the design. The two halves
+depend on each other through the stage, so they are designed in turn until both settle.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ["pa_cell_400", "pa_cell_300", "pa_cell_175", "pa_stage"]
+OMEGA = 2 * math.pi * 2.4e9
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+HEADER = """* matching network design, code 111 at tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.8
+{includes}
+.subckt inductor a b l=1n
+.param reactance={{2*3.141592653589793*2.4e9*l}}
+L1 a m {{l}}
+R1 m b {{reactance/30}}
+R2 a b {{reactance*901/60}}
+.ends inductor
+Vdd VDD 0 {{vdd}}
+Vena ENA 0 {{vdd}}
+Venb ENB 0 {{vdd}}
+Venc ENC 0 {{vdd}}
+Xdut RFIN RFOUT VDD 0 ENA ENB ENC TEMP_P TEMP_N PROC pa_stage
+Rtemp_p TEMP_P 0 1meg
+Rtemp_n TEMP_N 0 1meg
+Rproc PROC 0 1meg
+"""
+
+# Output admittance with the input network and the 50 ohm source in place
+OUTPUT = """Rsource 0 port_in 50
+Xshunt_in port_in 0 inductor l={shunt_in}
+Xseries_in port_in RFIN inductor l={series_in}
+Vout RFOUT 0 dc {{vdd}} ac 1
+.control
+ac lin 1 2.4e9 2.4e9
+let admittance = -i(Vout)
+print admittance
+.endc
+.end
+"""
+
+# Input impedance with the choke and the output network in place
+INPUT = """Vin RFIN 0 dc 0 ac 1
+Xchoke VDD RFOUT inductor l={choke}
+Cseries RFOUT port_out {series_out}
+Xshunt_out port_out 0 inductor l={shunt_out}
+Rload port_out 0 50
+.control
+ac lin 1 2.4e9 2.4e9
+let impedance = -1 / i(Vin)
+print impedance
+.endc
+.end
+"""
+
+
+def inductor(inductance):
+    """Impedance at 2.4 GHz of the benches' inductor: L with X/30 in series, shunted by 901 X/60."""
+    reactance = OMEGA * inductance
+    series = reactance / 30 + 1j * reactance
+    shunt = reactance * 901 / 60
+    return series * shunt / (series + shunt)
+
+
+def solve(residual, start):
+    """Two real unknowns of one complex equation, by Newton's method with numerical derivatives."""
+    x = numpy.array(start, dtype=float)
+    for _ in range(100):
+        value = residual(x)
+        jacobian = numpy.zeros((2, 2))
+        for k in range(2):
+            step = numpy.zeros(2)
+            step[k] = x[k] * 1e-6
+            change = (residual(x + step) - value) / step[k]
+            jacobian[:, k] = [change.real, change.imag]
+        move = numpy.linalg.solve(jacobian, [-value.real, -value.imag])
+        x = x + move
+        if numpy.all(numpy.abs(move) < 1e-10 * numpy.abs(x)):
+            return x
+    raise RuntimeError(f"no solution near {start}")
+
+
+def choke_for(susceptance):
+    """Inductance whose susceptance cancels the stage's output susceptance, by bisection."""
+    low, high = 0.1e-9, 50e-9
+    for _ in range(200):
+        middle = (low + high) / 2
+        if -(1 / inductor(middle)).imag > susceptance:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def output_network(load_ohm, admittance):
+    choke = choke_for(admittance.imag)
+    quality = math.sqrt(50 / load_ohm - 1)
+    start = [1 / (OMEGA * quality * load_ohm), 50 / quality / OMEGA]
+    series, shunt = solve(lambda x: 1 / (1j * OMEGA * x[0]) + inductor(x[1]) * 50 / (inductor(x[1]) + 50) - load_ohm,
+                          start)
+    return choke, series, shunt
+
+
+def input_network(impedance):
+    resistance, reactance = impedance.real, impedance.imag
+    if not 0 < resistance < 50:
+        raise RuntimeError(f"the input resistance {resistance:.2f} ohm cannot be matched by a shunt inductor at the port")
+    parallel = -math.sqrt(50 * resistance - resistance ** 2)
+    start = [(resistance ** 2 + parallel ** 2) / -parallel / OMEGA, (parallel - reactance) / OMEGA]
+    return solve(lambda x: 1 / inductor(x[0]) + 1 / (inductor(x[1]) + impedance) - 1 / 50, start)
+
+
+def simulate(deck, folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    found = re.findall(rf"^\w+ = ({NUMBER}),({NUMBER})\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(found) != 1:
+        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
+    return complex(float(found[0][0]), float(found[0][1]))
+
+
+def design(load_ohm, rounds):
+    includes = "\n".join(f".include {ROOT / 'blocks' / 'pa_stage' / cell}.spice" for cell in CELLS)
+    header = HEADER.format(includes=includes)
+    values = {"shunt_in": 2e-9, "series_in": 3e-9}
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        for round_number in range(1, rounds + 1):
+            admittance = simulate(header + OUTPUT.format(**values), folder)
+            values["choke"], values["series_out"], values["shunt_out"] = output_network(load_ohm, admittance)
+            impedance = simulate(header + INPUT.format(**values), folder)
+            values["shunt_in"], values["series_in"] = input_network(impedance)
+            print(f"round {round_number}: output admittance {admittance.real * 1e3:.3f} "
+                  f"{admittance.imag * 1e3:+.3f}j mS, input impedance {impedance.real:.2f} {impedance.imag:+.2f}j ohm")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--load-ohm", type=float, default=20.0, help="load line at the drain")
+    parser.add_argument("--rounds", type=int, default=4)
+    arguments = parser.parse_args()
+    values = design(arguments.load_ohm, arguments.rounds)
+    print(f"input: shunt {values['shunt_in'] * 1e9:.2f} nH, series {values['series_in'] * 1e9:.2f} nH")
+    print(f"output: choke {values['choke'] * 1e9:.2f} nH, series {values['series_out'] * 1e12:.2f} pF, "
+          f"shunt {values['shunt_out'] * 1e9:.2f} nH")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,101 @@
+* pa_stage: three switchable cascode power cells with their bias, decoupling and stability network
+.subckt pa_stage RFIN RFOUT VDD VSS ENA ENB ENC TEMP_P TEMP_N PROC
+Xcell400 gate400 mid400 CG RFOUT VSS pa_cell_400
+Xcell300 gate300 mid300 CG RFOUT VSS pa_cell_300
+Xcell175 gate175 mid175 CG RFOUT VSS pa_cell_175
+
+* DC blocks
+XCB400 RFIN gate400 cap_cmim w=36u l=36u
+XCB300 RFIN gate300 cap_cmim w=31u l=31u
+XCB175 RFIN gate175 cap_cmim w=24u l=24u
+
+* Common-source bias, one LV replica a cell fed from its enable
+Xbias400 ENA gate400 VSS cell_bias
+Xbias300 ENB gate300 VSS cell_bias
+Xbias175 ENC gate175 VSS cell_bias
+
+* Off-cell gate clamps, so that the RF input cannot turn an off cell on through its DC block
+Xoff400 VDD ENA gate400 VSS gate_clamp_400
+Xoff300 VDD ENB gate300 VSS gate_clamp_300
+Xoff175 VDD ENC gate175 VSS gate_clamp_175
+
+* Cascode gate bias and decoupling
+Xcascode VDD CG VSS cascode_bias
+XDCG1 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG2 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG3 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG4 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG5 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG6 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG7 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG8 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG9 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG10 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG11 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG12 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG13 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG14 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG15 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG16 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG17 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG18 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG19 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG20 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG21 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG22 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG23 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG24 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG25 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG26 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG27 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG28 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG29 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG30 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG31 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG32 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG33 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+XDCG34 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+
+* Stability network
+XRS RFIN VSS VSS rppd w=4u l=1.5u
+XRF RFIN feedback VSS rppd w=1u l=2u
+XCF feedback RFOUT cap_cmim w=15u l=15u
+.ends pa_stage
+
+* LV replica of the common-source device at a fixed current density, fed from the enable
+.subckt cell_bias EN GATE VSS
+XRS EN replica VSS rppd w=1u l=64u
+XMR replica replica VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XRF replica GATE VSS rppd w=1u l=19u
+.ends cell_bias
+
+* Falling cascode bias: a VDD-sensing HV clamp under an rppd load
+.subckt cascode_bias VDD CG VSS
+XRL VDD CG VSS rppd w=1u l=8u
+XMC CG sense VSS VSS sg13_hv_nmos w=30u l=0.45u ng=1
+XRA VDD sense VSS rppd w=1u l=48u
+XRB sense diode VSS rppd w=1u l=12u
+XMD diode diode VSS VSS sg13_lv_nmos w=16u l=0.13u ng=1
+.ends cascode_bias
+
+* Inverted enable at three quarters of VDD, which keeps the LV clamp's gate within its rating
+.subckt enable_inverter VDD EN OFF VSS
+XRU VDD OFF VSS rppd w=1u l=80u
+XRD OFF VSS VSS rppd w=1u l=240u
+XMI OFF EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+.ends enable_inverter
+
+.subckt gate_clamp_400 VDD EN GATE VSS
+Xinverter VDD EN off VSS enable_inverter
+XMS GATE off VSS VSS sg13_lv_nmos w=200u l=0.13u ng=32
+.ends gate_clamp_400
+
+.subckt gate_clamp_300 VDD EN GATE VSS
+Xinverter VDD EN off VSS enable_inverter
+XMS GATE off VSS VSS sg13_lv_nmos w=150u l=0.13u ng=24
+.ends gate_clamp_300
+
+.subckt gate_clamp_175 VDD EN GATE VSS
+Xinverter VDD EN off VSS enable_inverter
+XMS GATE off VSS VSS sg13_lv_nmos w=87.5u l=0.13u ng=14
+.ends gate_clamp_175

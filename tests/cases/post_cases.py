@@ -1,0 +1,201 @@
+"""Data files and ngspice decks for the tests of the power and stress post scripts."""
+
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FREQUENCY = 2.4e9
+PERIOD = 1 / FREQUENCY
+LOAD_OHM = 50.0
+
+# Sample steps repeat this pattern of factors, so that no two neighbouring steps are equal.
+STEP_FACTORS = (0.6, 1.4, 0.9, 1.1, 0.75, 1.25)
+
+# Supply of the synthetic power files, with ripple in phase on both so that the mean of the
+# product differs from the product of the means by SUPPLY_RIPPLE * CURRENT_RIPPLE / 2.
+SUPPLY_V = 1.8
+SUPPLY_RIPPLE = 0.1
+CURRENT_RIPPLE = 0.01
+
+
+def uneven_times(stop, step=1e-12):
+    factors = np.resize(STEP_FACTORS, int(stop / step) + len(STEP_FACTORS))
+    times = np.concatenate(([0.0], np.cumsum(factors * step)))
+    return np.append(times[times < stop - 0.1 * step], stop)
+
+
+def sine(time, offset, amplitude, degrees=0.0):
+    return offset + amplitude * np.sin(2 * math.pi * FREQUENCY * time + math.radians(degrees))
+
+
+def write_table(path, columns):
+    """Write columns {name: values}, time first, as ngspice's wrdata does with wr_vecnames."""
+    names = list(columns)
+    lines = [" " + "".join(f"{name:<23}" for name in names)]
+    for row in zip(*columns.values()):
+        lines.append("".join(f"{value: .15e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def mean_supply_w(idd_a):
+    return SUPPLY_V * idd_a + SUPPLY_RIPPLE * CURRENT_RIPPLE / 2
+
+
+def power_columns(pin_dbm, amplitudes, idd_a, cycles=3, settle=1.5, degrees=40.0):
+    """A staircase of steps of cycles periods each, whose load voltage is a sine of the step's amplitude.
+
+    The first half period of each step carries settle times the amplitude, which a window placed
+    at the end of the step never sees.
+    """
+    hold = cycles * PERIOD
+    time = uneven_times(len(pin_dbm) * hold)
+    index = np.minimum(np.floor(time / hold).astype(int), len(pin_dbm) - 1)
+    into = time - index * hold
+    amplitude = np.asarray(amplitudes, dtype=float)[index] * np.where(into < PERIOD / 2, settle, 1.0)
+    return {
+        "time": time,
+        "vout": sine(time, 0.0, 1.0, degrees) * amplitude,
+        "pin_dbm": np.asarray(pin_dbm, dtype=float)[index],
+        "idd": sine(time, np.asarray(idd_a, dtype=float)[index], CURRENT_RIPPLE),
+        "vsupply": sine(time, SUPPLY_V, SUPPLY_RIPPLE),
+    }
+
+
+def amplitude_for(pout_dbm):
+    return math.sqrt(2 * LOAD_OHM * 10 ** ((pout_dbm - 30) / 10))
+
+
+def power_file(folder, code, pin_dbm, gain_db, idd_a=None, **options):
+    amplitudes = [amplitude_for(pin + gain) for pin, gain in zip(pin_dbm, gain_db)]
+    idd_a = idd_a or [0.02] * len(pin_dbm)
+    return write_table(Path(folder) / f"power_{code}.txt", power_columns(pin_dbm, amplitudes, idd_a, **options))
+
+
+def rated_deck(folder, *lines):
+    """A deck of these lines under a title line, as the stress deck that holds the rated drive."""
+    path = Path(folder) / "stress.sp"
+    path.write_text("\n".join(["* rated drive", *lines, ".end"]) + "\n")
+    return path
+
+
+def stress_columns(devices, cycles=6.0):
+    """Terminal voltages of devices {prefix: {terminal: (offset, amplitude, degrees)}}."""
+    time = uneven_times(cycles * PERIOD)
+    columns = {"time": time}
+    for prefix, terminals in devices.items():
+        for terminal in "dgs":
+            columns[f"{prefix}_{terminal}"] = sine(time, *terminals[terminal])
+    return columns
+
+
+def stress_file(folder, code, devices, cycles=6.0):
+    return write_table(Path(folder) / f"stress_{code}.txt", stress_columns(devices, cycles))
+
+
+def run_deck(deck, folder, name="run.sp"):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    folder = Path(folder)
+    (folder / name).write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True,
+                            text=True, timeout=300)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
+    return result.stdout
+
+
+# Hard clipper
+
+CLIPPER = {"gain": 4.0, "limit_v": 1.0, "first_dbm": -10.0, "step_db": 0.5, "steps": 29, "hold": 3,
+           "supply_v": 1.8, "supply_ohm": 36.0}
+
+
+def clipper_deck(code, gain, limit_v, first_dbm, step_db, steps, hold, supply_v, supply_ohm):
+    """A staircase source into 50 ohm, an ideal clipper of the input voltage and a resistive supply."""
+    emf = math.sqrt(8 * LOAD_OHM * 10 ** ((first_dbm - 30) / 10))
+    return f"""* hard clipper against its closed form
+.param f={FREQUENCY:.10g} hold={hold} a0={emf:.15g} p0={first_dbm:g} step_db={step_db:g}
+.param gain={gain:g} vc={limit_v:g}
+.options reltol=1e-6
+B1 emf 0 V = a0*pow(10,(step_db*floor(time*f/hold))/20)*sin(2*pi*f*time)
+B2 pin_dbm 0 V = p0 + step_db*floor(time*f/hold)
+Rsource emf in 50
+Rinput in 0 50
+B3 out 0 V = max(-vc, min(vc, gain*v(in)))
+Rload out 0 50
+Vdd vdd 0 dc {supply_v:g}
+Rsupply vdd 0 {supply_ohm:g}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 1p {steps * hold / FREQUENCY:.10g} 0 1p
+let vout = v(out)
+let idd = -i(Vdd)
+let vsupply = v(vdd)
+wrdata power_{code}.txt vout pin_dbm idd vsupply
+.endc
+.end
+"""
+
+
+def clipped_fundamental(amplitude, limit):
+    """Fundamental of a sine of this amplitude clipped at +-limit."""
+    if amplitude <= limit:
+        return amplitude
+    ratio = limit / amplitude
+    return 2 * amplitude / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio * ratio))
+
+
+def clipper_point(pin_dbm, gain, limit_v):
+    """Output power in dBm of the clipper for an available input power in dBm."""
+    emf = math.sqrt(8 * LOAD_OHM * 10 ** ((pin_dbm - 30) / 10))
+    fundamental = clipped_fundamental(gain * emf / 2, limit_v)
+    return 10 * math.log10(fundamental ** 2 / (2 * LOAD_OHM)) + 30
+
+
+def clipper_compression(gain, limit_v):
+    """Input and output power in dBm where the clipper's gain is 1 dB below its small-signal gain, by bisection."""
+    small_signal_db = 20 * math.log10(gain)
+    low, high = -30.0, 30.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if clipper_point(middle, gain, limit_v) - middle > small_signal_db - 1:
+            low = middle
+        else:
+            high = middle
+    return low, clipper_point(low, gain, limit_v)
+
+
+# Known sines on the stress probes
+
+STRESS_SOURCES = {
+    "lv1": {"d": (1.0, 0.5, 0), "g": (0.5, 0.2, 180), "s": (0.0, 0.0, 0)},
+    "hv1": {"d": (2.0, 0.8, 0), "g": (0.6, 0.3, 180), "s": (1.0, 0.0, 0)},
+}
+
+
+def stress_deck(code="111", cycles=7.2):
+    sources = []
+    for prefix, terminals in STRESS_SOURCES.items():
+        for terminal, (offset, amplitude, degrees) in terminals.items():
+            sources.append(f"V{prefix}{terminal} {prefix}_{terminal} 0 SIN({offset:g} {amplitude:g} "
+                           f"{FREQUENCY:.10g} 0 0 {degrees:g})")
+    nodes = " ".join(f"{prefix}_{terminal}" for prefix in STRESS_SOURCES for terminal in "dgs")
+    return f"""* stress probes against known sines
+{chr(10).join(sources)}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 1p {cycles / FREQUENCY:.10g} 0 1p
+wrdata stress_{code}.txt {nodes}
+.endc
+.end
+"""

@@ -1,0 +1,322 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import power_post
+from cases import post_cases as cases
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run(capsys, folder, *codes, options=()):
+    arguments = ["--dir", str(folder), *options]
+    for code in codes:
+        arguments += ["--code", code]
+    status = power_post.main(arguments)
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray line on stdout: {line}"
+        figures[match.group(1)] = float(match.group(2))
+    return status, figures, err
+
+
+def fails(capsys, folder, *codes, options=()):
+    status, figures, err = run(capsys, folder, *codes, options=options)
+    assert status != 0 and not figures
+    assert "power_post: " in err or "error:" in err
+    return err
+
+
+def steps(pin_dbm, gain_db, pae_pct=None, idd_a=None):
+    pae_pct = pae_pct or [10.0] * len(pin_dbm)
+    idd_a = idd_a or [0.02] * len(pin_dbm)
+    return [power_post.Step(pin, pin + gain, pae, idd) for pin, gain, pae, idd in zip(pin_dbm, gain_db, pae_pct, idd_a)]
+
+
+# Step figures against the written sines
+
+def test_step_figures_by_hand(tmp_path):
+    pin_dbm = [-10.0, -5.0, 0.0]
+    amplitudes = [0.5, 0.8, 1.1]
+    idd_a = [0.02, 0.03, 0.05]
+    path = cases.write_table(tmp_path / "power_111.txt", cases.power_columns(pin_dbm, amplitudes, idd_a))
+    table = power_post.read_table(path, power_post.COLUMNS)
+    measured = power_post.measure_steps(table, cases.FREQUENCY, cases.LOAD_OHM, 2)
+
+    assert len(measured) == 3
+    for step, pin, amplitude, idd in zip(measured, pin_dbm, amplitudes, idd_a):
+        pout_w = amplitude ** 2 / (2 * cases.LOAD_OHM)
+        pin_w = 10 ** ((pin - 30) / 10)
+        assert 10 ** ((step.pout_dbm - 30) / 10) == pytest.approx(pout_w, rel=1e-4)
+        assert step.pin_dbm == pin
+        assert step.pae_pct == pytest.approx(100 * (pout_w - pin_w) / cases.mean_supply_w(idd), rel=1e-4)
+        assert step.idd_a == pytest.approx(idd, rel=1e-4)
+
+
+# 1 dB point
+
+def test_compression_point_by_hand():
+    # The gains are 10, 9.6, 9.2 and 8.4 dB, so 9 dB falls a quarter of the way from step 3 to step 4.
+    point = power_post.compression_point([
+        power_post.Step(0.0, 10.0, 10.0, 0.020),
+        power_post.Step(1.0, 10.6, 15.0, 0.030),
+        power_post.Step(2.0, 11.2, 20.0, 0.040),
+        power_post.Step(3.0, 11.4, 24.0, 0.048),
+    ])
+    assert point.pout_dbm == pytest.approx(11.25)
+    assert point.pin_dbm == pytest.approx(2.25)
+    assert point.pae_pct == pytest.approx(21.0)
+    assert point.idd_a == pytest.approx(0.042)
+
+
+@pytest.mark.parametrize("gains, pin", [
+    ([10.0, 9.5, 8.8, 9.5, 8.5], 1 + 0.5 / 0.7),
+    ([10.0, 9.5, 8.5, 9.5, 8.8], 1.5),
+])
+def test_first_crossing_is_taken(gains, pin):
+    point = power_post.compression_point(steps([0.0, 1.0, 2.0, 3.0, 4.0], gains))
+    assert point.pin_dbm == pytest.approx(pin)
+
+
+def test_gain_exactly_one_db_down_is_the_point():
+    point = power_post.compression_point(steps([0.0, 1.0, 2.0], [10.0, 9.5, 9.0]))
+    assert point.pin_dbm == 2.0
+
+
+@pytest.mark.parametrize("drop, found", [(0.99, False), (1.01, True)])
+def test_compression_just_short_and_just_past(tmp_path, capsys, drop, found):
+    cases.power_file(tmp_path, "111", [-10.0, -9.0, -8.0], [12.0, 12.0 - drop, 12.0 - drop])
+    if not found:
+        assert "does not reach the 1 dB compression point" in fails(capsys, tmp_path, "111:875")
+        return
+    status, figures, _ = run(capsys, tmp_path, "111:875")
+    fraction = 1 / 1.01
+    assert status == 0
+    assert figures["pin_p1db_111_dbm"] == pytest.approx(-10 + fraction, abs=1e-3)
+    assert figures["p1db_111_dbm"] == pytest.approx(2 - 0.01 * fraction, abs=1e-3)
+    assert figures["gain_111_db"] == pytest.approx(12.0, abs=1e-4)
+
+
+def test_figures_of_two_codes(tmp_path, capsys):
+    cases.power_file(tmp_path, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5], idd_a=[0.06, 0.08, 0.1])
+    cases.power_file(tmp_path, "001", [-10.0, -9.0], [12.0, 10.0], idd_a=[0.01, 0.02])
+    status, figures, err = run(capsys, tmp_path, "111:875", "001:175")
+    assert status == 0
+    assert sorted(figures) == sorted([f"{name}_{code}_{unit}" for code in ("111", "001") for name, unit in (
+        ("p1db", "dbm"), ("pin_p1db", "dbm"), ("gain", "db"), ("pae_p1db", "pct"), ("idd_max", "ma_per_um"))]
+        + ["idd_max_ma_per_um"])
+    assert figures["idd_max_111_ma_per_um"] == pytest.approx(0.09 / 875 * 1e3, rel=1e-4)
+    assert figures["idd_max_ma_per_um"] == figures["idd_max_111_ma_per_um"]
+    assert figures["idd_max_001_ma_per_um"] == pytest.approx(0.015 / 175 * 1e3, rel=1e-4)
+    assert "code 001 step 2: pin -9.0000 dBm" in err
+
+
+def test_folder_from_signoff_dir(tmp_path, capsys, monkeypatch):
+    cases.power_file(tmp_path, "111", [0.0, 1.0], [10.0, 8.0])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert power_post.main(["--code", "111:875"]) == 0
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert power_post.main(["--code", "111:875"]) != 0
+    assert "no folder given" in capsys.readouterr().err
+
+
+# Inputs that must fail
+
+def spoil_line(path, number, text):
+    lines = path.read_text().splitlines()
+    lines[number] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_column(path, name):
+    columns = cases.power_columns([0.0, 1.0], [1.0, 1.0], [0.02, 0.02])
+    del columns[name]
+    cases.write_table(path, columns)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: path.write_text(""), "is empty"),
+    (lambda path: drop_column(path, "idd"), "has no column idd"),
+    (lambda path: spoil_line(path, 40, "1.0e-11 0.1 -10.0 0.02"), "line 41 holds 4 values"),
+    (lambda path: spoil_line(path, 40, "1.0e-11 0.1 -10.0 0.02 1.8x"), "line 41 holds a value that is not a number"),
+    (lambda path: spoil_line(path, 40, "1.0e-11 nan -10.0 0.02 1.8"), "line 41 holds a value that is not finite"),
+    (lambda path: spoil_line(path, 40, "1.0e-13 0.1 -10.0 0.02 1.8"), "line 41 does not advance in time"),
+])
+def test_garbled_input_fails(tmp_path, capsys, spoil, message):
+    path = cases.power_file(tmp_path, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5])
+    spoil(path)
+    assert message in fails(capsys, tmp_path, "111:875")
+
+
+@pytest.mark.parametrize("window, passes", [(2, True), (3, False)])
+def test_step_shorter_than_window_fails(tmp_path, capsys, window, passes):
+    cases.power_file(tmp_path, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5], cycles=3)
+    options = ["--window-cycles", str(window)]
+    if passes:
+        assert run(capsys, tmp_path, "111:875", options=options)[0] == 0
+    else:
+        assert "shorter than the window of 3 periods" in fails(capsys, tmp_path, "111:875", options=options)
+
+
+@pytest.mark.parametrize("code", ["111:0", "111:-5", "11:875", "111", "111:wide"])
+def test_bad_code_fails(tmp_path, capsys, code):
+    cases.power_file(tmp_path, "111", [0.0, 1.0], [10.0, 8.0])
+    fails(capsys, tmp_path, code)
+
+
+def test_one_step_fails(tmp_path, capsys):
+    cases.power_file(tmp_path, "111", [0.0], [10.0], cycles=6)
+    assert "at least two steps" in fails(capsys, tmp_path, "111:875")
+
+
+# Rated drive of the stress bench
+
+STRESS_DECK = Path(power_post.__file__).with_name("stress.sp")
+
+
+def compression(folder, idd_a=None):
+    """Write code 111 with its input 1 dB point near 1.5 dBm, and return the point as the post finds it."""
+    path = cases.power_file(folder, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5], idd_a=idd_a)
+    table = power_post.read_table(path, power_post.COLUMNS)
+    return power_post.compression_point(power_post.measure_steps(table, cases.FREQUENCY, cases.LOAD_OHM, 2))
+
+
+def rated(folder, dbm):
+    return ["--rated-drive", str(cases.rated_deck(folder, f".param rated_dbm={dbm:.17g}"))]
+
+
+@pytest.mark.parametrize("margin, passes", [(0.01, True), (0.99, True), (-0.01, False), (1.01, False)])
+def test_rated_drive_margin_at_tt(tmp_path, capsys, monkeypatch, margin, passes):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    point = compression(tmp_path)
+    options = rated(tmp_path, point.pin_dbm + margin)
+    if not passes:
+        assert "outside the required 0 to 1 dB" in fails(capsys, tmp_path, "111:875", options=options)
+        return
+    status, figures, _ = run(capsys, tmp_path, "111:875", options=options)
+    assert status == 0
+    assert figures["rated_drive_margin_db"] == pytest.approx(margin, abs=1e-8)
+    assert figures["pin_p1db_111_dbm"] == pytest.approx(point.pin_dbm, abs=1e-8)
+
+
+def test_rated_drive_is_not_checked_away_from_tt(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    point = compression(tmp_path)
+    status, figures, _ = run(capsys, tmp_path, "111:875", options=rated(tmp_path, point.pin_dbm + 2))
+    assert status == 0
+    assert "rated_drive_margin_db" not in figures and "pin_p1db_111_dbm" in figures
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+@pytest.mark.parametrize("lines, message", [
+    (None, "cannot read"),
+    ([".param frequency=2.4e9"], "does not set rated_dbm"),
+    ([".param rated_dbm=1.5", ".param rated_dbm=1.5"], "sets rated_dbm 2 times"),
+    ([".param ena=1", "+ rated_dbm=1.5", ".param rated_dbm=1.5"], "sets rated_dbm 2 times"),
+    ([".param rated_dbm=1.5", ".control", "alterparam rated_dbm=1.5", ".endc"], "sets rated_dbm 2 times"),
+    (["alterparam rated_dbm=1.5"], "outside a .param line"),
+    ([".param rated_dbm=1.5dB"], "not a plain number"),
+    ([".param rated_dbm=1.5m"], "not a plain number"),
+    ([".param rated_dbm="], "not a plain number"),
+    ([".param rated_dbm=1e999"], "not a plain number"),
+])
+def test_bad_stress_deck_fails_at_every_corner(tmp_path, capsys, monkeypatch, corner, lines, message):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    compression(tmp_path)
+    deck = tmp_path / "missing.sp" if lines is None else cases.rated_deck(tmp_path, *lines)
+    assert message in fails(capsys, tmp_path, "111:875", options=["--rated-drive", str(deck)])
+
+
+def test_deck_is_read_as_ngspice_reads_it(tmp_path):
+    deck = tmp_path / "stress.sp"
+    deck.write_text(".param rated_dbm=9 in the title line\n* .param rated_dbm=8\n.PARAM Rated_dbm = 4.5 ; note\n"
+                    "Brated rated_dbm 0 V = {rated_dbm}\n")
+    assert power_post.rated_drive(deck) == 4.5
+
+
+def test_rated_drive_needs_the_corner(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    compression(tmp_path)
+    assert "needs SIGNOFF_CORNER" in fails(capsys, tmp_path, "111:875", options=rated(tmp_path, 2.0))
+
+
+@pytest.mark.parametrize("option", ["--rated-drive", "--design-density"])
+def test_checks_need_code_111(tmp_path, capsys, monkeypatch, option):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    cases.power_file(tmp_path, "001", [0.0, 1.0], [10.0, 8.0])
+    options = rated(tmp_path, 2.0) if option == "--rated-drive" else [option, "0.15"]
+    assert f"{option} needs code 111" in fails(capsys, tmp_path, "001:175", options=options)
+
+
+def test_real_stress_deck_sets_the_rated_drive_once():
+    lines = [line for line in STRESS_DECK.read_text().splitlines()
+             if re.match(r"\.param\s+rated_dbm\s*=", line, re.IGNORECASE)]
+    assert len(lines) == 1
+    assert power_post.rated_drive(STRESS_DECK) == float(lines[0].split("=", 1)[1])
+
+
+# Design current density of the straps
+
+@pytest.mark.parametrize("ratio, passes", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_design_density_just_above_and_below_the_current(tmp_path, capsys, ratio, passes):
+    current = compression(tmp_path).idd_a * 1e3 / 875
+    options = ["--design-density", f"{current * ratio:.17g}"]
+    if not passes:
+        assert "exceeds the design density" in fails(capsys, tmp_path, "111:875", options=options)
+        return
+    status, figures, _ = run(capsys, tmp_path, "111:875", options=options)
+    assert status == 0
+    assert figures["design_density_margin"] == pytest.approx(ratio, rel=1e-9)
+
+
+def test_design_density_margin_by_hand(tmp_path, capsys, monkeypatch):
+    # The 1 dB point falls halfway between the steps drawing 80 and 100 mA, so 875 um draw 90 mA.
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    compression(tmp_path, idd_a=[0.06, 0.08, 0.1])
+    status, figures, _ = run(capsys, tmp_path, "111:875", options=["--design-density", "0.15"])
+    assert status == 0
+    assert figures["idd_max_ma_per_um"] == pytest.approx(90 / 875, rel=1e-3)
+    assert figures["design_density_margin"] == pytest.approx(0.15 * 875 / 90, rel=1e-3)
+
+
+@pytest.mark.parametrize("density", ["0", "-0.15", "nan", "wide"])
+def test_design_density_must_be_positive(tmp_path, capsys, density):
+    compression(tmp_path)
+    assert "--design-density" in fails(capsys, tmp_path, "111:875", options=["--design-density", density])
+
+
+# Second simulation: an ideal clipper in ngspice
+
+def test_clipper_against_closed_form(tmp_path, capsys):
+    clipper = cases.CLIPPER
+    cases.run_deck(cases.clipper_deck("111", **clipper), tmp_path)
+    status, figures, _ = run(capsys, tmp_path, "111:875")
+    assert status == 0
+
+    supply_w = clipper["supply_v"] ** 2 / clipper["supply_ohm"]
+    current_ma = clipper["supply_v"] / clipper["supply_ohm"] * 1e3
+
+    def efficiency(pin_dbm, pout_dbm):
+        return 100 * (10 ** (pout_dbm / 10) - 10 ** (pin_dbm / 10)) * 1e-3 / supply_w
+
+    pin_dbm, pout_dbm = cases.clipper_compression(clipper["gain"], clipper["limit_v"])
+    assert figures["gain_111_db"] == pytest.approx(20 * math.log10(clipper["gain"]), abs=0.01)
+    assert figures["p1db_111_dbm"] == pytest.approx(pout_dbm, abs=0.1)
+    assert figures["pin_p1db_111_dbm"] == pytest.approx(pin_dbm, abs=0.1)
+    assert figures["pae_p1db_111_pct"] == pytest.approx(efficiency(pin_dbm, pout_dbm), rel=0.02)
+    assert figures["idd_max_111_ma_per_um"] == pytest.approx(current_ma / 875, rel=1e-4)
+
+    # The same interpolation of the closed form at the deck's steps leaves only the waveform error.
+    sweep = []
+    for pin in clipper["first_dbm"] + clipper["step_db"] * np.arange(clipper["steps"]):
+        pout = cases.clipper_point(pin, clipper["gain"], clipper["limit_v"])
+        sweep.append(power_post.Step(pin, pout, efficiency(pin, pout), current_ma * 1e-3))
+    point = power_post.compression_point(sweep)
+    assert figures["p1db_111_dbm"] == pytest.approx(point.pout_dbm, abs=0.001)
+    assert figures["pae_p1db_111_pct"] == pytest.approx(point.pae_pct, rel=1e-3)

@@ -5,7 +5,7 @@ make         # installs the Python dependencies and builds every layout and netl
 make test    # runs the unit tests, the ring check, the XOR against the kit's PCells, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
 ```
 
-duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells and a test cell for each passive primitive.
+duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the stage's schematic with its power, power_mc and stress benches. The stage is not laid out yet, so signoff holds its schematic to the specification's rows.
 
 ## Using the library
 
@@ -35,7 +35,8 @@ Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` 
 | Folder | Contents |
 |---|---|
 | duiprimkit/ | layer and rule values, the primitives, the ring check and the XOR against the kit's PCells |
-| blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells |
+| blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells, the hand-written schematic of the whole stage, the design of the bench networks and the sizing study's own runs |
+| benches/ | the stage's ngspice benches and their post scripts |
 | blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, the writer of the sweep's bench decks and sign-off configuration, the random draw, and the sizes of the XOR |
 | signoff/ | the sign-off configurations of the stage and the primitive sweep, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and fault patches in tests/faults/ |
@@ -53,3 +54,18 @@ Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` 
 | `make pcell-xor` | draws each size of blocks/primitives/pcell_xor.toml with nmos_array and with the kit's PCell, XORs them and writes doc/pcell_xor.md |
 | `make pcell-xor-check` | recomputes that report and fails if a channel differs or a table has changed |
 | `make draw SEED=N COUNT=M` | draws M cells of random legal sizes from seed N into build/draw and prints each size with its DRC and LVS verdict, as a score that gates nothing |
+
+## Stage studies
+
+These run outside `make test` and write into build/.
+
+| Command | What it does |
+|---|---|
+| `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the stage's schematic and prints their values |
+| `python3 blocks/pa_stage/study.py cascode` | prints the cascode bias over the supply at five corners |
+| `python3 blocks/pa_stage/study.py settling` | runs the stress bench at its cycle count and at ten times as many |
+| `python3 blocks/pa_stage/study.py hold` | runs the power bench with its hold and with three times that hold |
+| `python3 blocks/pa_stage/study.py stability` | prints the least mu of each code with the bench networks, from 100 MHz to 10 GHz |
+| `python3 blocks/pa_stage/study.py crossings` | runs the power and stress benches at the crossings of the operating ranges |
+
+Each needs `PYTHONPATH` set to the project's root and takes `--jobs N` for the ngspice runs it makes side by side.

@@ -4,7 +4,7 @@
 
 Each power cell of the stage is an sg13_lv_nmos common-source array under an sg13_hv_nmos cascode array. The LV array has l = 0.13 um and the HV array l = 0.45 um on thick gate oxide. The LV drain strap and the HV source strap are one strap, the middle net, drawn once in Metal2 to Metal5. The two arrays are centred on each other, and each cell sits in its own closed p+ guard ring.
 
-The LV widths are in the ratio 16 : 12 : 7 at 25 um of LV width per count times the scale s, and each count takes 4 fingers in both devices. The HV widths are k times the LV widths. The cells are drawn at s = 1 and k = 2.5, and the hand-written schematics in blocks/pa_stage carry the same sizes.
+The LV widths are in the ratio 16 : 12 : 7 at 25 um of LV width per count times the scale s, and each count takes 4 fingers in both devices. The HV widths are k times the LV widths. The cells are drawn at s = 1 and k = 2.5, and the hand-written schematics in blocks/pa_stage carry the same sizes. Each HV array is written there as one instance a count of four fingers, for the reason given in section Decoupling.
 
 | Cell | LV w | HV w | Fingers in each device | LV finger width | HV finger width |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The ring is p+ Activ with a row of contacts and a closed Metal1 loop over it. A 
 
 ### Design current
 
-The generators size the finger lines, their cuts and the straps from CURRENT_DENSITY_MA_PER_UM in blocks/pa_stage/power_cells.py, the largest average supply current per um of LV width. No bench has measured it yet, so it is taken from the power rows of the specification (Design review of the plan, finding C1).
+The generators size the finger lines, their cuts and the straps from CURRENT_DENSITY_MA_PER_UM in blocks/pa_stage/power_cells.py, the largest average supply current per um of LV width. No bench had measured it when the cells were drawn, so it was taken from the power rows of the specification (Design review of the plan, finding C1).
 
 The rows bound the supply current only through the power-added efficiency at the 1 dB point of code 111. PAE is (Pout - Pin) / Pdc and must be at least 7.1 %, so Pdc is at most Pout / 0.071, and the input power only lowers it. The one feasible point known, from the probe in duiprimkit architecture, section 1, gave 11.6 dBm at the slow corner. That is 14.45 mW and allows at most 203.6 mW of supply power.
 
@@ -56,7 +56,7 @@ The rows bound the supply current only through the power-added efficiency at the
 
 The least supply gives the largest current, so we take 0.15 mA/um, which holds a P1dB of up to 11.8 dBm at the least PAE and the least supply. The cells share it in proportion to their LV width, since all three have one bias. The reduced model of the sizing notes reached 0.1 mA/um at tt at the largest drive of its sweep, which is under the constant.
 
-The constant stays an estimate until the power bench prints idd_max_ma_per_um, the supply current at the 1 dB point of code 111 divided by the enabled LV width, and a goal holds the constant at or above it at every corner (duiprimkit architecture, section 6). The pending row unbuilt:study:current_density holds this open.
+The power bench now prints idd_max_ma_per_um, the supply current at the 1 dB point of code 111 divided by the enabled LV width of 875 um. On the stage's schematic it is 0.0541 mA/um at tt, 0.0378 mA/um at the slow corner and 0.0631 mA/um at the fast corner (section Sizing study). The supply current counts the bias and the gate clamps as well as the cells. The fast corner's figure is 0.42 of the constant, so we keep 0.15 mA/um. signoff's goals cannot read a bench figure that is not a row, so the goal of duiprimkit architecture, section 6 stands in signoff/pending as a 'tool:' row, and the power bench's post script fails any corner where the figure exceeds the constant. A unit test holds the number in signoff/pa_stage.toml equal to the constant of the layout script.
 
 ### Limits
 
@@ -223,6 +223,170 @@ The bounding boxes are those that `make cells` printed, and the areas are those 
 The large bank gives 1.34 fF per um2 of its own area. The cascode gate decoupling of about 30 pF that the review expects would take about 22400 um2 in such banks (Design review of the plan, minor findings).
 
 The unit tests in tests/test_passives.py simulate each subcircuit in ngspice with the kit's models and compare it with the hand value. A bank of 2 x 3 units of 5 x 4 um gave 184.32 fF at 1 MHz against 184.32 fF by hand, and the divider of the test cell gave 10836.7 ohm against 10836.7 ohm by hand, with its taps at 0.2500 and 0.6250 of the top voltage. The tests allow 0.5 %, which a missing head or perimeter term would exceed.
+
+## The stage
+
+blocks/pa_stage/pa_stage.spice is the hand-written schematic of the whole stage. It holds the three power cells, their bias, the off-cell clamps, the cascode bias and its decoupling, and the stability network, drawn from kit devices as the library's primitives will draw them. It has the ten pins of duiprimkit architecture, section 1. TEMP_P, TEMP_N and PROC are left open until the monitor is drawn. signoff/pa_stage.toml lists the stage with no layout, so signoff holds its schematic to every row of the specification.
+
+| Part | Devices | Value by hand at typical |
+|---|---|---|
+| DC block of each cell, RFIN to the cell's IN | cap_cmim of 36 x 36, 31 x 31 and 24 x 24 um | 1.95, 1.45 and 0.87 pF |
+| Common-source bias of each cell | diode-connected sg13_lv_nmos of 5 / 0.13 um fed from the cell's enable through rppd 1 x 64 um, and rppd 1 x 19 um to IN | 16.5 kohm and 4.9 kohm |
+| Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of half the cell's LV width, 200, 150 and 87.5 um at l = 0.13 um, with its gate on an inverted enable | |
+| Inverted enable of each cell | sg13_hv_nmos of 10 / 0.45 um under rppd 1 x 80 um, with rppd 1 x 240 um to VSS | 20.6 and 61.7 kohm |
+| Cascode bias | sg13_hv_nmos of 30 / 0.45 um under rppd 1 x 8 um from VDD, its gate on rppd 1 x 48 um from VDD over rppd 1 x 12 um and a diode-connected sg13_lv_nmos of 16 / 0.13 um | 2.09, 12.4 and 3.1 kohm |
+| Cascode gate decoupling | 34 sg13_hv_nmos of 100 / 2 um with 10 fingers, gate on CG | 30.3 pF at 1 MHz, 24.6 pF at 2.4 GHz |
+| Stability network | rppd 4 x 1.5 um from RFIN to VSS, and rppd 1 x 2 um in series with cap_cmim of 15 x 15 um from RFIN to RFOUT | 106 ohm, 549 ohm and 0.34 pF |
+
+The rppd values are the hand values of section rppd divider and the cap_cmim values those of section cap_cmim bank.
+
+### Switching and bias
+
+Each cell is switched by its common-source bias, and all three cascode gates stay biased, which is the second way of duiprimkit architecture, section 1. An enable at VDD feeds the cell's LV replica through its rppd, so the replica sets the cell's gate near 0.55 V at a current density that follows the process, and the feed resistor of about 5 kohm passes the bias to the gate behind the cell's DC block. An enable at VSS takes the replica's current and the bias away.
+
+That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of half the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.75 of VDD and the LV clamp's gate stays within the card's 1.6 V. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
+
+The cascode bias is an rppd load from VDD into an HV device, whose gate sits on an rppd divider from VDD with a diode-connected LV device as its lower leg. The diode moves the gate with the threshold, so that the device starts to take current at about the same supply at every corner. Its output is drawn from NMOS devices and rppd only and is never set per corner (Design review of the plan, finding S1). The table gives it over the supply, from `python3 blocks/pa_stage/study.py cascode`.
+
+| Point | 1.62 V | 1.68 V | 1.74 V | 1.80 V | 1.86 V | 1.92 V | 1.98 V |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 1.536 | 1.574 | 1.610 | 1.643 | 1.672 | 1.698 | 1.721 |
+| ss, 125 C | 1.548 | 1.592 | 1.635 | 1.674 | 1.712 | 1.747 | 1.780 |
+| ff, -40 C | 1.489 | 1.518 | 1.543 | 1.565 | 1.582 | 1.595 | 1.605 |
+| ss, -40 C | 1.576 | 1.620 | 1.661 | 1.698 | 1.732 | 1.761 | 1.787 |
+| ff, 125 C | 1.481 | 1.517 | 1.551 | 1.583 | 1.613 | 1.640 | 1.665 |
+
+The output stays below VDD everywhere, by 0.07 V at ss, 125 C and 1.62 V and by 0.38 V at ff, -40 C and 1.98 V. It does not fall as VDD rises, as finding S1 asked. It rises by 0.32 V per volt at the fast corner and by 0.64 V per volt at the slow corner, and that is enough here, because every stress row holds at 1.98 V with 0.29 V of margin.
+
+### Decoupling
+
+The cascode gates need an RF ground. The first runs decoupled them with one sg13_hv_nmos of 1000 um and 100 fingers, and the cascode gate swung from 1.27 V to 2.11 V at 3 dBm of input. The kit's HV model card gives each instance a gate resistance of 35 ohm (rgo of sg13g2_hv_nmos_psp) that does not fall with the finger count. In ngspice at 2.4 GHz and tt, with 1.64 V on the gate, one device of 3400 um and 340 fingers measured 35.0 - j2.19 ohm, 34 instances of 10 fingers 1.06 - j2.19 ohm and 340 single fingers 0.13 - j2.13 ohm. One HV array of pa_cell_400, 1000 um in 64 fingers, measured 35.9 - j31.8 ohm at its gate as one instance and 1.44 - j28.5 ohm as 64. An extracted layout has one device a finger, so one instance of many fingers overstates the gate resistance of a drawn array by the finger count. The decoupling is therefore written as 34 instances, and the cell schematics write their HV arrays as one instance a count of 4 fingers. The LV card's gate resistance is zero. With both changes the cascode gate stays within 1.566 to 1.681 V at the same drive.
+
+The 34 devices are 6800 um2 of gate, which the stretch row area_stage will have to carry. MOS capacitance is 4.5 fF/um2 at 1 MHz against 1.5 fF/um2 for cap_cmim, so a cap_cmim bank of the same value would take about 20000 um2.
+
+### Stability network
+
+The first schematic, with only a small RC from RFOUT to RFIN, had an input of 0.53 - j51 ohm at 2.4 GHz for code 111 at tt, which no network of Q = 10 inductors can match without losing most of the drive in the inductors. A shunt rppd of 106 ohm at RFIN sets the input's resistance and damps it, and a series RC from RFOUT to RFIN lowers the gain at low frequency. `python3 blocks/pa_stage/study.py stability` runs an sp analysis from 100 MHz to 10 GHz with the bench networks for all eight codes at the three corners. The least mu is 1.0553 at 100 MHz in every case, where the networks set it, and above 1 GHz it is at least 1.1529, for code 000 at the slow corner. The stability bench and its rows come with the next issue, so these figures are a first look and no row holds them.
+
+## Benches of the stage
+
+The three benches are plain ngspice decks in benches/, each with a post script. They share the inductor model, the networks and the stage's supplies line for line, which tests/test_benches.py checks. Every bench inductor is L in series with X / 30 and shunted by 901 X / 60, where X is its reactance at 2.4 GHz, which gives Q = 10 at 2.4 GHz and a DC resistance of a third of its loss there (Design review of the plan, finding R3). The unit tests compare that model in ngspice with its hand values.
+
+| Bench | Deck | Runs | Figures |
+|---|---|---|---|
+| power | benches/power.sp | codes 111 and 001, each a staircase of 14 steps of 8 cycles | p1db_111_dbm, pin_p1db_111_dbm, gain_111_db, pae_p1db_111_pct, idd_max_ma_per_um, p1db_001_dbm and the same for 001 |
+| power_mc | benches/power_mc.sp | code 111 alone, for the five mismatch samples | p1db_111_dbm |
+| stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v and each code's peaks |
+
+### Networks
+
+blocks/pa_stage/networks.py designs both networks once, for code 111 at tt, from AC runs of the stage's schematic. It sets the choke to cancel the stage's output susceptance, a series capacitor and a shunt inductor at the 50 ohm port to present a 20 ohm load line, and a shunt inductor at the input port with a series inductor to RFIN to match the stage's input. Each network ends at its port in a shunt inductor, so both ports see a resistive DC path (Design review of the plan, finding R1). The two halves depend on each other through the stage, and four rounds settle them to the digits below. The benches hold these values for every code and corner.
+
+| Element | Value |
+|---|---|
+| Input shunt inductor at the port | 3.60 nH |
+| Input series inductor to RFIN | 0.38 nH |
+| Drain choke from VDD | 4.31 nH |
+| Output series capacitor | 3.00 pF |
+| Output shunt inductor at the port | 2.66 nH |
+
+In the last round the stage's output admittance was 8.71 + j15.36 mS and its input impedance 26.57 - j33.21 ohm.
+
+### Power sweep
+
+The available input power rises in 3 dB steps and then in 1 dB steps. Code 111 starts at -10 dBm, takes three steps of 3 dB to -1 dBm and goes on to 9 dBm, which is about 4 dB past its input compression at every corner. Code 001 starts at -4 dBm, takes five steps of 3 dB to 11 dBm and goes on to 19 dBm, since its gain is about 18 dB lower. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
+
+The hold of 8 cycles was checked against 24 with `python3 blocks/pa_stage/study.py hold`, which runs the same deck with its hold changed.
+
+| Corner | Hold | P1dB of code 111 | Its input power | PAE | P1dB of code 001 |
+|---|---|---|---|---|---|
+| tt | 8 cycles | 14.733 dBm | 5.433 dBm | 30.82 % | 4.879 dBm |
+| tt | 24 cycles | 14.765 dBm | 5.466 dBm | 30.93 % | 4.768 dBm |
+| slow | 8 cycles | 11.474 dBm | 4.597 dBm | 20.85 % | -0.565 dBm |
+| slow | 24 cycles | 11.430 dBm | 4.551 dBm | 20.80 % | -0.729 dBm |
+| fast | 8 cycles | 16.073 dBm | 5.437 dBm | 33.87 % | 6.919 dBm |
+| fast | 24 cycles | 16.159 dBm | 5.529 dBm | 34.15 % | 6.880 dBm |
+
+The longer hold moves code 111 by at most 0.09 dB and code 001 by at most 0.16 dB, at the slow corner, where its margin is 2.4 dB. We keep 8 cycles, which the budget of section Wall time needs.
+
+The unit tests check the post script against a hard clipper in ngspice, whose compression has a closed form. Its P1dB agreed with the closed form to 0.0015 dB and its PAE to 0.034 % of the value.
+
+### Rated drive
+
+The stress bench drives the stage at a fixed 5.9 dBm of available power. The power bench at tt gives pin_p1db_111_dbm = 5.433 dBm, so the rated drive lies 0.467 dB above it, within the 0 to 1 dB of Design review of the plan, finding S3. signoff's goals cannot read pin_p1db_111_dbm, since it is not a row, so the goal stands in signoff/pending as a 'tool:' row. The power bench's post script reads the rated drive from benches/stress.sp and fails the tt run when the margin leaves that range.
+
+### Stress
+
+The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells and the bias devices included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
+
+The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many.
+
+| Point | Cycles | LV peak of code 111 | HV peak of code 111 | LV peak of all codes | HV peak of all codes |
+|---|---|---|---|---|---|
+| ff, 1.98 V, -40 C | 12 | 0.9687 V | 2.3524 V | 1.1625 V | 2.3524 V |
+| ff, 1.98 V, -40 C | 120 | 0.9704 V | 2.3558 V | 1.1594 V | 2.3558 V |
+| ss, 1.98 V, 125 C | 12 | 1.0566 V | 2.0282 V | 1.3100 V | 2.0282 V |
+| ss, 1.98 V, 125 C | 120 | 1.0537 V | 2.0204 V | 1.3041 V | 2.0204 V |
+
+No figure moves by more than 7.8 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6. The ladder bench comes with the next issue and makes its own comparison.
+
+## Sizing study
+
+We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of the commit that adds this section.
+
+| Row | Limit | tt | slow | fast | Closest margin |
+|---|---|---|---|---|---|
+| p1db_111 | at least 10 dBm | 14.733 | 11.474 | 16.073 | 1.474 dB at slow |
+| p1db_111_mismatch, five samples at tt | at least 10 dBm | 14.608 to 14.745 | | | 4.608 dB in sample 1 |
+| p1db_001 | at least -3 dBm | 4.879 | -0.565 | 6.919 | 2.435 dB at slow |
+| pae_p1db_111 | at least 7.1 % | 30.82 | 20.85 | 33.87 | 13.75 points at slow |
+
+The stress rows run at 1.98 V at both temperature limits in each process corner.
+
+| Row | Limit | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C | Closest margin |
+|---|---|---|---|---|---|---|---|---|
+| lv_stress | at most 1.6 V | 1.225 | 1.250 | 1.284 | 1.310 | 1.163 | 1.207 | 0.290 V at ss, 125 C |
+| hv_stress | at most 3.0 V | 2.349 | 2.020 | 2.347 | 2.028 | 2.352 | 1.999 | 0.648 V at ff, -40 C |
+
+The other figures of the power bench are below.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| pin_p1db_111_dbm | 5.433 | 4.597 | 5.437 |
+| gain_111_db | 10.30 | 7.88 | 11.64 |
+| idd_max_ma_per_um | 0.0541 | 0.0378 | 0.0631 |
+
+The slow corner binds every power row, and the stress rows keep more than 0.29 V. The ladder and stability rows have no bench yet and stay pending. No layout parasitics are in these figures.
+
+### The cascode bias at the slow corner
+
+At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD, and P1dB is 11.474 dBm. At the six 1.98 V points the LV peak is at most 1.310 V (Design review of the plan, finding T5). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
+
+### Crossings
+
+The crossings of duiprimkit architecture, section 2 were run for the power and stress benches with `python3 blocks/pa_stage/study.py crossings`. The ladder and stability benches do not exist yet, so unbuilt:study:corner_crossings stays open.
+
+| Point | P1dB of code 111 | PAE | P1dB of code 001 | LV peak | HV peak |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 14.028 dBm | 31.17 % | 3.524 dBm | 1.119 V | 1.882 V |
+| ss, 1.98 V, -40 C | 16.342 dBm | 35.30 % | 6.955 dBm | in CI | in CI |
+| ss, 1.98 V, 125 C | 14.244 dBm | 25.98 % | 3.193 dBm | in CI | in CI |
+| ff, 1.62 V, 125 C | 11.690 dBm | 21.69 % | 0.828 dBm | 1.051 V | 1.642 V |
+| ff, 1.98 V, 125 C | 14.106 dBm | 25.28 % | 4.210 dBm | in CI | in CI |
+
+Each point takes the passives of its process corner, wcs with ss and bcs with ff. The crossings of ss with bcs passives and ff with wcs passives have not been run. Every row that was run holds, and the least margin is the P1dB of code 111 at ff, 1.62 V and 125 C, 1.690 dB, close to that of the slow corner.
+
+### Wall time
+
+Each run below was repeated alone in ngspice, one thread, from the deck that signoff wrote in the run of section Sizing study. signoff runs the benches of one configuration side by side.
+
+| Bench | Runs | Cycles a run | Time a run on the schematic | Estimate with the extracted stage at 2.2 s a cycle |
+|---|---|---|---|---|
+| power | 3 corners | 224 | 49.5 to 50.2 s | 493 s |
+| power_mc | 5 samples | 112 | 19.8 s | 246 s |
+| stress | 6 points | 96 | 17.6 to 20.7 s | 211 s |
+
+The estimate takes the 2.2 s a cycle that duiprimkit architecture, section 7 measured on the three extracted cells, before the bias, clamps and decoupling add their own devices. It comes to 1478 s for power, 1232 s for power_mc and 1267 s for stress, 66 minutes on one thread or about 33 minutes on two cores, which leaves little of the 60 minutes for the ladder, stability and fault runs. The power bench holds most of the cycles, so its hold and step count are the first levers when the stage is extracted.
 
 ## CI time
 
