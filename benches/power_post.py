@@ -17,6 +17,11 @@ from pathlib import Path
 
 import numpy as np
 
+# The shared table reader lies beside this script, which signoff runs by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post_inputs  # noqa: E402
+from post_inputs import positive, whole  # noqa: E402
+
 COLUMNS = ("time", "vout", "pin_dbm", "idd", "vsupply")
 STEP_TOLERANCE_DB = 1e-6
 COMPRESSION_DB = 1.0
@@ -51,45 +56,15 @@ class Step:
 
 
 def read_table(path, names):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames, and return the named columns."""
-    path = Path(path)
+    """The named columns of a wrdata file."""
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"cannot read {path}: {error}") from None
-    if not lines or not lines[0].split():
-        raise PostError(f"{path} is empty")
-
-    header = lines[0].split()
-    if header[0] != "time":
-        raise PostError(f"{path} begins with the column {header[0]}, not time")
-    if len(set(header)) != len(header):
-        raise PostError(f"{path} names a column twice")
-    missing = [name for name in names if name not in header]
+        table = post_inputs.read_table(path)
+    except post_inputs.TableError as error:
+        raise PostError(str(error)) from None
+    missing = [name for name in names if name not in table]
     if missing:
         raise PostError(f"{path} has no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise PostError(f"{path} line {number} holds {len(fields)} values where the header names {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise PostError(f"{path} line {number} holds a value that is not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise PostError(f"{path} line {number} holds a value that is not finite")
-        rows.append(row)
-    if not rows:
-        raise PostError(f"{path} holds no samples")
-
-    data = np.array(rows)
-    back = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
-    if back.size:
-        raise PostError(f"{path} line {back[0] + 3} does not advance in time")
-    return {name: data[:, header.index(name)] for name in names}
-
+    return {name: table[name] for name in names}
 
 def trapezoid(values, time):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
@@ -217,20 +192,6 @@ def code_width(text):
     if not (math.isfinite(width) and width > 0):
         raise argparse.ArgumentTypeError(f"{text!r} is not CODE:WIDTH_UM with a three-bit code and a positive width")
     return match.group(1), width
-
-
-def positive(text):
-    value = float(text)
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
-    return value
-
-
-def whole(text):
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
-    return value
 
 
 def arguments(argv):

@@ -15,6 +15,11 @@ from pathlib import Path
 
 import numpy as np
 
+# The shared table reader lies beside this script, which signoff runs by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post_inputs  # noqa: E402
+from post_inputs import positive, whole  # noqa: E402
+
 CODES = ("000", "001", "010", "011", "100", "101", "110", "111")
 KINDS = ("lv", "hv")
 TERMINAL = re.compile(r"((lv|hv)\w*)_([dgs])")
@@ -39,42 +44,10 @@ class Peak:
 
 
 def read_table(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames, and return all its columns."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"cannot read {path}: {error}") from None
-    if not lines or not lines[0].split():
-        raise PostError(f"{path} is empty")
-
-    header = lines[0].split()
-    if header[0] != "time":
-        raise PostError(f"{path} begins with the column {header[0]}, not time")
-    if len(set(header)) != len(header):
-        raise PostError(f"{path} names a column twice")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise PostError(f"{path} line {number} holds {len(fields)} values where the header names {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise PostError(f"{path} line {number} holds a value that is not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise PostError(f"{path} line {number} holds a value that is not finite")
-        rows.append(row)
-    if not rows:
-        raise PostError(f"{path} holds no samples")
-
-    data = np.array(rows)
-    back = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
-    if back.size:
-        raise PostError(f"{path} line {back[0] + 3} does not advance in time")
-    return {name: data[:, index] for index, name in enumerate(header)}
-
+        return post_inputs.read_table(path)
+    except post_inputs.TableError as error:
+        raise PostError(str(error)) from None
 
 def devices(names):
     """Group the voltage columns by device, as {prefix: kind}, and refuse any that do not fit."""
@@ -145,20 +118,6 @@ def code_list(texts):
     if len(set(codes)) != len(codes):
         raise PostError("a code is given twice")
     return codes
-
-
-def positive(text):
-    value = float(text)
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
-    return value
-
-
-def whole(text):
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
-    return value
 
 
 def arguments(argv):

@@ -8,7 +8,6 @@ import pytest
 from benches import power_post
 from cases import post_cases as cases
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def run(capsys, folder, *codes, options=()):
@@ -17,12 +16,7 @@ def run(capsys, folder, *codes, options=()):
         arguments += ["--code", code]
     status = power_post.main(arguments)
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"stray line on stdout: {line}"
-        figures[match.group(1)] = float(match.group(2))
-    return status, figures, err
+    return status, cases.printed_figures(out), err
 
 
 def fails(capsys, folder, *codes, options=()):

@@ -6,7 +6,6 @@ import pytest
 from benches import stress_post
 from cases import post_cases as cases
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # Peaks by hand: |Vds| 1.5, |Vgs| 0.7 and |Vgd| 1.2 V for LV_HIGH, and |Vds| 1.8, |Vgs| 0.7 and
 # |Vgd| 2.5 V for HV_HIGH, whose gate lies below its source. Each LOW device has 0.1 V less drain swing.
@@ -22,12 +21,7 @@ SAMPLED = 1e-4
 def run(capsys, folder, *options):
     status = stress_post.main(["--dir", str(folder), *options])
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"stray line on stdout: {line}"
-        figures[match.group(1)] = float(match.group(2))
-    return status, figures, err
+    return status, cases.printed_figures(out), err
 
 
 def fails(capsys, folder, *options):

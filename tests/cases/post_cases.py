@@ -2,15 +2,27 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
 LOAD_OHM = 50.0
+
+def printed_figures(out):
+    """The figures that a post script printed, where every line of its output must be one."""
+    figures = {}
+    for line in out.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray line on stdout: {line}"
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
 
 # Sample steps repeat this pattern of factors, so that no two neighbouring steps are equal.
 STEP_FACTORS = (0.6, 1.4, 0.9, 1.1, 0.75, 1.25)

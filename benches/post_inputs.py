@@ -1,0 +1,63 @@
+"""Inputs of the bench post scripts: the tables that ngspice's wrdata writes, and option values."""
+
+import argparse
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class TableError(Exception):
+    pass
+
+
+def read_table(path):
+    """All columns of a wrdata file by name, refusing a line that does not parse or a step back in time."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    if not lines or not lines[0].split():
+        raise TableError(f"{path} is empty")
+
+    header = lines[0].split()
+    if header[0] != "time":
+        raise TableError(f"{path} begins with the column {header[0]}, not time")
+    if len(set(header)) != len(header):
+        raise TableError(f"{path} names a column twice")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise TableError(f"{path} line {number} holds {len(fields)} values where the header names {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise TableError(f"{path} line {number} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise TableError(f"{path} line {number} holds a value that is not finite")
+        rows.append(row)
+    if not rows:
+        raise TableError(f"{path} holds no samples")
+
+    data = np.array(rows)
+    back = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
+    if back.size:
+        raise TableError(f"{path} line {back[0] + 3} does not advance in time")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def positive(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def whole(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
+    return value

@@ -266,7 +266,7 @@ The 34 devices are 6800 um2 of gate, which the stretch row area_stage will have 
 
 ### Stability network
 
-The first schematic, with only a small RC from RFOUT to RFIN, had an input of 0.53 - j51 ohm at 2.4 GHz for code 111 at tt, which no network of Q = 10 inductors can match without losing most of the drive in the inductors. A shunt rppd of 106 ohm at RFIN sets the input's resistance and damps it, and a series RC from RFOUT to RFIN lowers the gain at low frequency. `python3 blocks/pa_stage/study.py stability` runs an sp analysis from 100 MHz to 10 GHz with the bench networks for all eight codes at the three corners. The least mu is 1.0553 at 100 MHz in every case, where the networks set it, and above 1 GHz it is at least 1.1529, for code 000 at the slow corner. The stability bench and its rows come with the next issue, so these figures are a first look and no row holds them.
+The first schematic, with only a small RC from RFOUT to RFIN, had an input of 0.53 - j51 ohm at 2.4 GHz for code 111 at tt, which no network of Q = 10 inductors can match without losing most of the drive in the inductors. A shunt rppd of 106 ohm at RFIN sets the input's resistance and damps it, and a series RC from RFOUT to RFIN adds resistive feedback above about 0.85 GHz, where the capacitor's reactance falls below the resistor's 549 ohm. `python3 blocks/pa_stage/study.py stability` runs an sp analysis from 100 MHz to 10 GHz with the bench networks for all eight codes at the three corners. The least mu is 1.0553 at 100 MHz in every case, where the networks set it, and above 1 GHz it is at least 1.1529, for code 000 at the slow corner. The stability bench and its rows come with the next issue, so these figures are a first look and no row holds them.
 
 ## Benches of the stage
 
@@ -332,7 +332,7 @@ No figure moves by more than 7.8 mV, under the 10 mV of finding T6, so the bench
 
 ## Sizing study
 
-We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of the commit that adds this section.
+We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of a26feac.
 
 | Row | Limit | tt | slow | fast | Closest margin |
 |---|---|---|---|---|---|
@@ -373,39 +373,39 @@ The crossings of duiprimkit architecture, section 2 were run for the power and s
 | ss, 1.98 V, 125 C | 14.244 dBm | 25.98 % | 3.193 dBm | in CI | in CI |
 | ff, 1.62 V, 125 C | 11.690 dBm | 21.69 % | 0.828 dBm | 1.051 V | 1.642 V |
 | ff, 1.98 V, 125 C | 14.106 dBm | 25.28 % | 4.210 dBm | in CI | in CI |
+| ss, 1.62 V, 125 C, bcs passives | 11.027 dBm | 19.36 % | -1.303 dBm | 1.120 V | 1.653 V |
+| ff, 1.98 V, -40 C, wcs passives | 16.220 dBm | 34.96 % | 7.321 dBm | 1.140 V | 2.427 V |
 
-Each point takes the passives of its process corner, wcs with ss and bcs with ff. The crossings of ss with bcs passives and ff with wcs passives have not been run. Every row that was run holds, and the least margin is the P1dB of code 111 at ff, 1.62 V and 125 C, 1.690 dB, close to that of the slow corner.
+The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. Every row that was run holds. The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 1.027 dB, which is 0.447 dB closer than the slow corner of CI. The greatest HV peak is 2.427 V at ff, 1.98 V and -40 C with wcs passives, 0.075 V above that of CI's fast corner.
 
 ### Wall time
 
-Each run below was repeated alone in ngspice, one thread, from the deck that signoff wrote in the run of section Sizing study. signoff runs the benches of one configuration side by side.
+Each run below was repeated alone in ngspice, one thread, from the deck that `signoff run signoff/pa_stage.toml` wrote in the working tree before a26feac, whose benches and schematic are those of that commit. signoff runs the benches of one configuration side by side.
 
 | Bench | Runs | Cycles a run | Time a run on the schematic | Estimate with the extracted stage at 2.2 s a cycle |
 |---|---|---|---|---|
 | power | 3 corners | 224 | 49.5 to 50.2 s | 493 s |
-| power_mc | 5 samples | 112 | 19.8 s | 246 s |
+| power_mc | 5 samples | 112 | 19.8 s, sample 1 alone | 246 s |
 | stress | 6 points | 96 | 17.6 to 20.7 s | 211 s |
 
 The estimate takes the 2.2 s a cycle that duiprimkit architecture, section 7 measured on the three extracted cells, before the bias, clamps and decoupling add their own devices. It comes to 1478 s for power, 1232 s for power_mc and 1267 s for stress, 66 minutes on one thread or about 33 minutes on two cores, which leaves little of the 60 minutes for the ladder, stability and fault runs. The power bench holds most of the cycles, so its hold and step count are the first levers when the stage is extracted.
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The first rows are from the run of .ci/run on a clean clone of c118581, the commit that adds the sweep's rows, which took 78.1 s in all with an empty HOME. The times of the ring check and the XOR are from `make ring-check` and `make pcell-xor-check` in the working tree of that commit. The bench rows are the plan's estimates at 2.0 s a cycle, since no bench of the stage exists yet. The stress rows are judged at 1.98 V at both temperature limits in each of the three process corners, so the stress bench makes six runs of each code.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of a26feac, the commit that adds the stage's benches, which took 152.7 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests, four of which simulate the sweep's benches at tt | 267 cases | 38.0 s |
+| unit tests | 373 cases | 48.4 s |
 | ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
 | XOR against the kit's PCells | 14 sizes | 0.6 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 11 s, 2 s and 6 s |
-| guard ring fault | 1 patch | 10 s |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 13 s, 2 s and 19 s |
+| power, power_mc and stress on the stage's schematic | 3 corners, 5 samples and 6 points | 73 s |
+| faults guard_ring_removed and gate_clamps_removed | 2 patches | 10 s |
 | drc, lvs, pex and spec of the primitive size sweep | 21 cells, 4 benches at 3 corners | 7 s, 2 s, 3 s and 3 s |
-| power | 2 codes x 3 corners, about 96 cycles each | 19 min, estimated |
-| power_mc | 5 samples, about 96 cycles each | 16 min, estimated |
 | ladder | 7 codes x 3 corners, about 12 cycles each | 8 min, estimated |
-| stress | 8 codes x 6 points, about 12 cycles each | 19 min, estimated |
 | stability | 8 codes x 3 corners, and bare, AC only | 2 min, estimated |
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
 | faults | the ladder once more for fingers_removed_300 | 9 min, estimated |
 
-The estimates come to about 74 minutes on one thread, or about 37 minutes on two cores, before the bias, decoupling and stability network add their own devices. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed. It is 2.3 s a cycle against the 2.0 s of the first cells, so the bench estimates grow by about 13 %, and each bench still measures its real time when it is added.
+Once the stage is laid out, its three benches take about 66 minutes on one thread at 2.2 s a cycle (section Wall time), and the estimates above add about 20 minutes, so the whole run would come to about 43 minutes on two cores. The power bench is the first lever. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed.
