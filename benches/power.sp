@@ -20,8 +20,8 @@ Bsource emf 0 V = 0.632455532*pow(10, v(pin_dbm)/20)*sin(2*pi*{frequency}*time)
 Rsource emf port_in 50
 
 * Input network
-Xshunt_in port_in 0 inductor l=3.60n
-Xseries_in port_in RFIN inductor l=0.38n
+Xshunt_in port_in 0 inductor l=3.42n
+Xseries_in port_in RFIN inductor l=0.35n
 
 * Stage
 Vdd VDD 0 {vdd}

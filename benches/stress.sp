@@ -1,7 +1,7 @@
 * stress: all eight codes at the rated drive, peak voltages across every device
 .param frequency=2.4e9
 .param cycles=12
-.param rated_dbm=5.9
+.param rated_dbm=6.1
 .param ena=1 enb=1 enc=1
 
 * Bench inductor, Q = 10 at 2.4 GHz, with a third of its loss at DC
@@ -18,8 +18,8 @@ Rsource emf port_in 50
 Brated rated_dbm 0 V = {rated_dbm}
 
 * Input network
-Xshunt_in port_in 0 inductor l=3.60n
-Xseries_in port_in RFIN inductor l=0.38n
+Xshunt_in port_in 0 inductor l=3.42n
+Xseries_in port_in RFIN inductor l=0.35n
 
 * Stage
 Vdd VDD 0 {vdd}
@@ -88,8 +88,26 @@ let lvreplica300_s = ground
 let lvreplica175_d = v(xdut.xbias175.replica)
 let lvreplica175_g = v(xdut.xbias175.replica)
 let lvreplica175_s = ground
+let lvgateclamp400_d = v(xdut.gate400)
+let lvgateclamp400_g = v(xdut.xoff400.off)
+let lvgateclamp400_s = ground
+let hvinverter400_d = v(xdut.xoff400.off)
+let hvinverter400_g = v(ENA)
+let hvinverter400_s = ground
+let lvgateclamp300_d = v(xdut.gate300)
+let lvgateclamp300_g = v(xdut.xoff300.off)
+let lvgateclamp300_s = ground
+let hvinverter300_d = v(xdut.xoff300.off)
+let hvinverter300_g = v(ENB)
+let hvinverter300_s = ground
+let lvgateclamp175_d = v(xdut.gate175)
+let lvgateclamp175_g = v(xdut.xoff175.off)
+let lvgateclamp175_s = ground
+let hvinverter175_d = v(xdut.xoff175.off)
+let hvinverter175_g = v(ENC)
+let hvinverter175_s = ground
 set file = stress_{$a}{$b}{$c}.txt
-wrdata $file lv400_d lv400_g lv400_s hv400_d hv400_g hv400_s lv300_d lv300_g lv300_s hv300_d hv300_g hv300_s lv175_d lv175_g lv175_s hv175_d hv175_g hv175_s hvclamp_d hvclamp_g hvclamp_s lvdiode_d lvdiode_g lvdiode_s hvdecouple_d hvdecouple_g hvdecouple_s lvreplica400_d lvreplica400_g lvreplica400_s lvreplica300_d lvreplica300_g lvreplica300_s lvreplica175_d lvreplica175_g lvreplica175_s
+wrdata $file lv400_d lv400_g lv400_s hv400_d hv400_g hv400_s lv300_d lv300_g lv300_s hv300_d hv300_g hv300_s lv175_d lv175_g lv175_s hv175_d hv175_g hv175_s hvclamp_d hvclamp_g hvclamp_s lvdiode_d lvdiode_g lvdiode_s hvdecouple_d hvdecouple_g hvdecouple_s lvreplica400_d lvreplica400_g lvreplica400_s lvreplica300_d lvreplica300_g lvreplica300_s lvreplica175_d lvreplica175_g lvreplica175_s lvgateclamp400_d lvgateclamp400_g lvgateclamp400_s hvinverter400_d hvinverter400_g hvinverter400_s lvgateclamp300_d lvgateclamp300_g lvgateclamp300_s hvinverter300_d hvinverter300_g hvinverter300_s lvgateclamp175_d lvgateclamp175_g lvgateclamp175_s hvinverter175_d hvinverter175_g hvinverter175_s
 end
 end
 end

@@ -49,7 +49,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The sizing study runs before the stage is laid out and judges the slow P1dB and the fast stress together.
        The way a cell is switched is left to the study.
        If no point meets both, the design notes give the numbers and the stress rows stay pending with the attempts recorded.
-     - The sizing study of the design notes, whose point meets the power and stress rows on the schematic at every corner, with the slow P1dB 1.474 dB and the LV peak 0.290 V within their limits.
+     - The sizing study of the design notes, whose point meets the power and stress rows on the schematic at every corner, with the slow P1dB 1.425 dB and the LV peak 0.295 V within their limits.
        The rows on the laid-out stage are held by ``pa_stage:spec:p1db_111``, ``pa_stage:spec:lv_stress`` and ``pa_stage:spec:hv_stress``.
    * - R6
      - The first HV stress limit lay above the HV model card's safe-operating limits, so an overstressed off HV device in code 110 at the fast corner could pass.
@@ -160,7 +160,7 @@ Each row names the test, run or check that covers the case now, or else the key 
        Until the bench exists, the constant is an estimate, and the layout script says so beside it.
        The estimate is 0.15 mA/um, the largest supply current per um that the PAE row allows at the known P1dB and the least supply, worked out in the design notes, and the cells are drawn for it.
      - test_design_current_against_strap_height and test_middle_strap_current_against_hand_calculation in tests/test_primitives.py for the straps that the constant sizes.
-       The power bench measures at most 0.0631 mA/um on the schematic, at the fast corner, and its post script fails a run over the constant.
+       The power bench measures at most 0.0629 mA/um on the schematic, at the fast corner, and its post script fails a run over the constant.
        The goal itself is held by ``pa_stage:goals:power.idd_max_ma_per_um``, and test_configuration_holds_the_layout_design_current in tests/test_benches.py keeps the post script's bound equal to the constant.
    * - G1
      - One power cell is drawn without its guard ring.
@@ -226,13 +226,13 @@ Each row names the test, run or check that covers the case now, or else the key 
      - An HV replica under the cascode gates fed by an ideal current held them above VDD at the slow corner, which nothing drawn from NMOS devices and rppd can do.
      - serious
      - The cascode bias of pa_stage.spice is drawn from VDD with rppd and NMOS devices only.
-       At ss, 125 C and 1.62 V its output is 1.548 V, 0.072 V below VDD, and the same circuit gives a P1dB of 11.474 dBm there and an LV peak of at most 1.310 V at the six 1.98 V points.
+       At ss, 125 C and 1.62 V its output is 1.548 V, 0.072 V below VDD, and the same circuit gives a P1dB of 11.425 dBm there and an LV peak of at most 1.305 V at the six 1.98 V points.
      - `python3 blocks/pa_stage/study.py cascode` for the bias over the supply, and the rows p1db_111 and lv_stress on the schematic in ``make test`` (Design notes for the power cells and the primitives, section The cascode bias at the slow corner).
    * - T6
      - Bias nodes fed through large resistors settle over hundreds of cycles under drive, so a bench of a dozen cycles can read the stress low.
      - serious
      - The first run of each bench compares a short and a long run at code 111, ff, 1.98 V and -40 C.
-       The stress bench's peaks moved by less than the 10 mV allowed between 12 and 120 cycles, so it starts from the quiescent bias.
+       The stress bench's peaks moved by at most 4.5 mV between 12 and 120 cycles, at ff, 1.98 V and -40 C and at ss, 1.98 V and 125 C, under the 10 mV allowed, so it starts from the quiescent bias.
      - `python3 blocks/pa_stage/study.py settling` for the stress bench (Design notes for the power cells and the primitives, section Stress).
        The ladder bench does not exist yet, so its comparison is held by ``pa_stage:spec:pout_monotonic*``.
    * - T7
@@ -243,7 +243,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The schematic blocks/pa_stage/pa_stage.spice, which holds no reference, and the stress rows on the schematic in ``make test``.
    * - B1
      - The kit's HV model card gives each instance a gate resistance of about 35 ohm that does not fall with the finger count, so one HV instance of many fingers overstates the gate resistance of a drawn array by the finger count.
-       With the cascode decoupling and the HV arrays each written as one instance, the cascode gate swung by 0.84 V at 3 dBm of input.
+       With the cascode decoupling and the HV arrays each written as one instance, the cascode gate swung over 0.84 V from peak to peak at 3 dBm of input.
      - serious
      - The cell schematics write their HV arrays as one instance a count of four fingers, and the decoupling as 34 instances of ten fingers.
        The LV card has no such resistance, so the LV arrays stay one instance.
@@ -251,7 +251,7 @@ Each row names the test, run or check that covers the case now, or else the key 
    * - B2
      - An off cell's gate follows the RF input through its DC block, so under a large drive the off cells conduct over the top of each cycle and code 001's gain rose by 4 dB before it fell.
      - serious
-     - An LV clamp of half the cell's width holds each off cell's gate at VSS, turned on by an inverted enable at 0.75 of VDD.
+     - An LV clamp of three quarters of the cell's width holds each off cell's gate at VSS, turned on by an inverted enable at 0.6 of VDD, which keeps the clamp's own |Vgd| well under the LV limit.
      - test_off_cells_hold_their_gates in tests/test_stage.py, which holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and the fault gate_clamps_removed in signoff/pa_stage.toml, which plants the stage without its clamps and must fail that test.
 
 Open cases

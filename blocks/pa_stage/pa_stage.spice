@@ -69,7 +69,7 @@ XMR replica replica VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XRF replica GATE VSS rppd w=1u l=19u
 .ends cell_bias
 
-* Falling cascode bias: a VDD-sensing HV clamp under an rppd load
+* Cascode bias below VDD: a VDD-sensing HV clamp under an rppd load
 .subckt cascode_bias VDD CG VSS
 XRL VDD CG VSS rppd w=1u l=8u
 XMC CG sense VSS VSS sg13_hv_nmos w=30u l=0.45u ng=1
@@ -78,24 +78,24 @@ XRB sense diode VSS rppd w=1u l=12u
 XMD diode diode VSS VSS sg13_lv_nmos w=16u l=0.13u ng=1
 .ends cascode_bias
 
-* Inverted enable at three quarters of VDD, which keeps the LV clamp's gate within its rating
+* Inverted enable at 0.6 of VDD, which keeps the LV clamp's gate well within its rating
 .subckt enable_inverter VDD EN OFF VSS
 XRU VDD OFF VSS rppd w=1u l=80u
-XRD OFF VSS VSS rppd w=1u l=240u
+XRD OFF VSS VSS rppd w=1u l=120u
 XMI OFF EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
 .ends enable_inverter
 
 .subckt gate_clamp_400 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=200u l=0.13u ng=32
+XMS GATE off VSS VSS sg13_lv_nmos w=300u l=0.13u ng=48
 .ends gate_clamp_400
 
 .subckt gate_clamp_300 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=150u l=0.13u ng=24
+XMS GATE off VSS VSS sg13_lv_nmos w=225u l=0.13u ng=36
 .ends gate_clamp_300
 
 .subckt gate_clamp_175 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=87.5u l=0.13u ng=14
+XMS GATE off VSS VSS sg13_lv_nmos w=131.25u l=0.13u ng=21
 .ends gate_clamp_175

@@ -56,7 +56,7 @@ The rows bound the supply current only through the power-added efficiency at the
 
 The least supply gives the largest current, so we take 0.15 mA/um, which holds a P1dB of up to 11.8 dBm at the least PAE and the least supply. The cells share it in proportion to their LV width, since all three have one bias. The reduced model of the sizing notes reached 0.1 mA/um at tt at the largest drive of its sweep, which is under the constant.
 
-The power bench now prints idd_max_ma_per_um, the supply current at the 1 dB point of code 111 divided by the enabled LV width of 875 um. On the stage's schematic it is 0.0541 mA/um at tt, 0.0378 mA/um at the slow corner and 0.0631 mA/um at the fast corner (section Sizing study). The supply current counts the bias and the gate clamps as well as the cells. The fast corner's figure is 0.42 of the constant, so we keep 0.15 mA/um. signoff's goals cannot read a bench figure that is not a row, so the goal of duiprimkit architecture, section 6 stands in signoff/pending as a 'tool:' row, and the power bench's post script fails any corner where the figure exceeds the constant. A unit test holds the number in signoff/pa_stage.toml equal to the constant of the layout script.
+The power bench now prints idd_max_ma_per_um, the supply current at the 1 dB point of code 111 divided by the enabled LV width of 875 um. On the stage's schematic it is 0.0540 mA/um at tt, 0.0375 mA/um at the slow corner and 0.0629 mA/um at the fast corner (section Sizing study). The supply current counts the bias and the gate clamps as well as the cells. The fast corner's figure is 0.42 of the constant, so we keep 0.15 mA/um. signoff's goals cannot read a bench figure that is not a row, so the goal of duiprimkit architecture, section 6 stands in signoff/pending as a 'tool:' row, and the power bench's post script fails any corner where the figure exceeds the constant. A unit test holds the number in signoff/pa_stage.toml equal to the constant of the layout script.
 
 ### Limits
 
@@ -232,8 +232,8 @@ blocks/pa_stage/pa_stage.spice is the hand-written schematic of the whole stage.
 |---|---|---|
 | DC block of each cell, RFIN to the cell's IN | cap_cmim of 36 x 36, 31 x 31 and 24 x 24 um | 1.95, 1.45 and 0.87 pF |
 | Common-source bias of each cell | diode-connected sg13_lv_nmos of 5 / 0.13 um fed from the cell's enable through rppd 1 x 64 um, and rppd 1 x 19 um to IN | 16.5 kohm and 4.9 kohm |
-| Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of half the cell's LV width, 200, 150 and 87.5 um at l = 0.13 um, with its gate on an inverted enable | |
-| Inverted enable of each cell | sg13_hv_nmos of 10 / 0.45 um under rppd 1 x 80 um, with rppd 1 x 240 um to VSS | 20.6 and 61.7 kohm |
+| Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of three quarters of the cell's LV width, 300, 225 and 131.25 um at l = 0.13 um, with its gate on an inverted enable | |
+| Inverted enable of each cell | sg13_hv_nmos of 10 / 0.45 um under rppd 1 x 80 um, with rppd 1 x 120 um to VSS | 20.6 and 30.9 kohm |
 | Cascode bias | sg13_hv_nmos of 30 / 0.45 um under rppd 1 x 8 um from VDD, its gate on rppd 1 x 48 um from VDD over rppd 1 x 12 um and a diode-connected sg13_lv_nmos of 16 / 0.13 um | 2.09, 12.4 and 3.1 kohm |
 | Cascode gate decoupling | 34 sg13_hv_nmos of 100 / 2 um with 10 fingers, gate on CG | 30.3 pF at 1 MHz, 24.6 pF at 2.4 GHz |
 | Stability network | rppd 4 x 1.5 um from RFIN to VSS, and rppd 1 x 2 um in series with cap_cmim of 15 x 15 um from RFIN to RFOUT | 106 ohm, 549 ohm and 0.34 pF |
@@ -244,7 +244,9 @@ The rppd values are the hand values of section rppd divider and the cap_cmim val
 
 Each cell is switched by its common-source bias, and all three cascode gates stay biased, which is the second way of duiprimkit architecture, section 1. An enable at VDD feeds the cell's LV replica through its rppd, so the replica sets the cell's gate near 0.55 V at a current density that follows the process, and the feed resistor of about 5 kohm passes the bias to the gate behind the cell's DC block. An enable at VSS takes the replica's current and the bias away.
 
-That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of half the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.75 of VDD and the LV clamp's gate stays within the card's 1.6 V. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
+That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.070 of it at tt. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
+
+The clamps were first half the cell's width with their gates at 0.75 of VDD. Once the stress bench probed them, an off clamp's |Vgd| was the LV peak, 1.525 V at ss, 1.98 V and 125 C, because its gate sat at 1.485 V while the RF input pulled its drain below VSS. At 0.6 of VDD the clamp of half width let the off gate follow 0.104 of the RF input, over the test's 0.1, so the clamps were widened to three quarters.
 
 The cascode bias is an rppd load from VDD into an HV device, whose gate sits on an rppd divider from VDD with a diode-connected LV device as its lower leg. The diode moves the gate with the threshold, so that the device starts to take current at about the same supply at every corner. Its output is drawn from NMOS devices and rppd only and is never set per corner (Design review of the plan, finding S1). The table gives it over the supply, from `python3 blocks/pa_stage/study.py cascode`.
 
@@ -284,13 +286,13 @@ blocks/pa_stage/networks.py designs both networks once, for code 111 at tt, from
 
 | Element | Value |
 |---|---|
-| Input shunt inductor at the port | 3.60 nH |
-| Input series inductor to RFIN | 0.38 nH |
+| Input shunt inductor at the port | 3.42 nH |
+| Input series inductor to RFIN | 0.35 nH |
 | Drain choke from VDD | 4.31 nH |
 | Output series capacitor | 3.00 pF |
 | Output shunt inductor at the port | 2.66 nH |
 
-In the last round the stage's output admittance was 8.71 + j15.36 mS and its input impedance 26.57 - j33.21 ohm.
+In the last round the stage's output admittance was 8.52 + j15.37 mS and its input impedance 25.25 - j32.79 ohm.
 
 ### Power sweep
 
@@ -300,35 +302,35 @@ The hold of 8 cycles was checked against 24 with `python3 blocks/pa_stage/study.
 
 | Corner | Hold | P1dB of code 111 | Its input power | PAE | P1dB of code 001 |
 |---|---|---|---|---|---|
-| tt | 8 cycles | 14.733 dBm | 5.433 dBm | 30.82 % | 4.879 dBm |
-| tt | 24 cycles | 14.765 dBm | 5.466 dBm | 30.93 % | 4.768 dBm |
-| slow | 8 cycles | 11.474 dBm | 4.597 dBm | 20.85 % | -0.565 dBm |
-| slow | 24 cycles | 11.430 dBm | 4.551 dBm | 20.80 % | -0.729 dBm |
-| fast | 8 cycles | 16.073 dBm | 5.437 dBm | 33.87 % | 6.919 dBm |
-| fast | 24 cycles | 16.159 dBm | 5.529 dBm | 34.15 % | 6.880 dBm |
+| tt | 8 cycles | 14.723 dBm | 5.609 dBm | 30.63 % | 4.854 dBm |
+| tt | 24 cycles | 14.746 dBm | 5.633 dBm | 30.72 % | 4.727 dBm |
+| slow | 8 cycles | 11.425 dBm | 4.732 dBm | 20.53 % | -0.602 dBm |
+| slow | 24 cycles | 11.317 dBm | 4.623 dBm | 20.35 % | -0.795 dBm |
+| fast | 8 cycles | 16.061 dBm | 5.614 dBm | 33.72 % | 6.903 dBm |
+| fast | 24 cycles | 16.144 dBm | 5.701 dBm | 33.99 % | 6.850 dBm |
 
-The longer hold moves code 111 by at most 0.09 dB and code 001 by at most 0.16 dB, at the slow corner, where its margin is 2.4 dB. We keep 8 cycles, which the budget of section Wall time needs.
+At the slow corner the hold of 8 cycles reads code 111 0.108 dB higher and code 001 0.193 dB higher than the hold of 24, and elsewhere the two differ by at most 0.127 dB. The slow corner's margins of 1.4 dB and 2.4 dB cover that, so we keep 8 cycles, which the budget of section Wall time needs. The power rows on the laid-out stage will need the same comparison, since the extraction adds its own time constants.
 
 The unit tests check the post script against a hard clipper in ngspice, whose compression has a closed form. Its P1dB agreed with the closed form to 0.0015 dB and its PAE to 0.034 % of the value.
 
 ### Rated drive
 
-The stress bench drives the stage at a fixed 5.9 dBm of available power. The power bench at tt gives pin_p1db_111_dbm = 5.433 dBm, so the rated drive lies 0.467 dB above it, within the 0 to 1 dB of Design review of the plan, finding S3. signoff's goals cannot read pin_p1db_111_dbm, since it is not a row, so the goal stands in signoff/pending as a 'tool:' row. The power bench's post script reads the rated drive from benches/stress.sp and fails the tt run when the margin leaves that range.
+The stress bench drives the stage at a fixed 6.1 dBm of available power. The power bench at tt gives pin_p1db_111_dbm = 5.609 dBm, so the rated drive lies 0.491 dB above it, within the 0 to 1 dB of Design review of the plan, finding S3. signoff's goals cannot read pin_p1db_111_dbm, since it is not a row, so the goal stands in signoff/pending as a 'tool:' row. The power bench's post script reads the rated drive from benches/stress.sp and fails the tt run when the margin leaves that range.
 
 ### Stress
 
-The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells and the bias devices included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
+The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells, the bias, the clamps and the decoupling included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. tests/test_stress_probes.py flattens the schematic and fails if a device has no probe or a probe of the other kind. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
 
 The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many.
 
 | Point | Cycles | LV peak of code 111 | HV peak of code 111 | LV peak of all codes | HV peak of all codes |
 |---|---|---|---|---|---|
-| ff, 1.98 V, -40 C | 12 | 0.9687 V | 2.3524 V | 1.1625 V | 2.3524 V |
-| ff, 1.98 V, -40 C | 120 | 0.9704 V | 2.3558 V | 1.1594 V | 2.3558 V |
-| ss, 1.98 V, 125 C | 12 | 1.0566 V | 2.0282 V | 1.3100 V | 2.0282 V |
-| ss, 1.98 V, 125 C | 120 | 1.0537 V | 2.0204 V | 1.3041 V | 2.0204 V |
+| ff, 1.98 V, -40 C | 12 | 0.9700 V | 2.3528 V | 1.2050 V | 2.3528 V |
+| ff, 1.98 V, -40 C | 120 | 0.9720 V | 2.3554 V | 1.2050 V | 2.3554 V |
+| ss, 1.98 V, 125 C | 12 | 1.0586 V | 2.1370 V | 1.3049 V | 2.1370 V |
+| ss, 1.98 V, 125 C | 120 | 1.0541 V | 2.1374 V | 1.3004 V | 2.1374 V |
 
-No figure moves by more than 7.8 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6. The ladder bench comes with the next issue and makes its own comparison.
+No figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6. The ladder bench comes with the next issue and makes its own comparison.
 
 ## Sizing study
 
@@ -336,31 +338,31 @@ We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 o
 
 | Row | Limit | tt | slow | fast | Closest margin |
 |---|---|---|---|---|---|
-| p1db_111 | at least 10 dBm | 14.733 | 11.474 | 16.073 | 1.474 dB at slow |
-| p1db_111_mismatch, five samples at tt | at least 10 dBm | 14.608 to 14.745 | | | 4.608 dB in sample 1 |
-| p1db_001 | at least -3 dBm | 4.879 | -0.565 | 6.919 | 2.435 dB at slow |
-| pae_p1db_111 | at least 7.1 % | 30.82 | 20.85 | 33.87 | 13.75 points at slow |
+| p1db_111 | at least 10 dBm | 14.723 | 11.425 | 16.061 | 1.425 dB at slow |
+| p1db_111_mismatch, five samples at tt | at least 10 dBm | 14.588 to 14.737 | | | 4.588 dB in sample 1 |
+| p1db_001 | at least -3 dBm | 4.854 | -0.602 | 6.903 | 2.398 dB at slow |
+| pae_p1db_111 | at least 7.1 % | 30.63 | 20.53 | 33.72 | 13.43 points at slow |
 
 The stress rows run at 1.98 V at both temperature limits in each process corner.
 
 | Row | Limit | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C | Closest margin |
 |---|---|---|---|---|---|---|---|---|
-| lv_stress | at most 1.6 V | 1.225 | 1.250 | 1.284 | 1.310 | 1.163 | 1.207 | 0.290 V at ss, 125 C |
-| hv_stress | at most 3.0 V | 2.349 | 2.020 | 2.347 | 2.028 | 2.352 | 1.999 | 0.648 V at ff, -40 C |
+| lv_stress | at most 1.6 V | 1.219 | 1.246 | 1.281 | 1.305 | 1.205 | 1.212 | 0.295 V at ss, 125 C |
+| hv_stress | at most 3.0 V | 2.350 | 2.123 | 2.348 | 2.137 | 2.353 | 2.109 | 0.647 V at ff, -40 C |
 
 The other figures of the power bench are below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| pin_p1db_111_dbm | 5.433 | 4.597 | 5.437 |
-| gain_111_db | 10.30 | 7.88 | 11.64 |
-| idd_max_ma_per_um | 0.0541 | 0.0378 | 0.0631 |
+| pin_p1db_111_dbm | 5.609 | 4.732 | 5.613 |
+| gain_111_db | 10.11 | 7.69 | 11.45 |
+| idd_max_ma_per_um | 0.0540 | 0.0375 | 0.0629 |
 
-The slow corner binds every power row, and the stress rows keep more than 0.29 V. The ladder and stability rows have no bench yet and stay pending. No layout parasitics are in these figures.
+The slow corner binds every power row, and the stress rows keep more than 0.29 V. The LV peak comes from the LV device of an off cell, code 011 at ss, 125 C, and the HV peak from the HV device of a cell of code 111. The ladder and stability rows have no bench yet and stay pending. No layout parasitics are in these figures.
 
 ### The cascode bias at the slow corner
 
-At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD, and P1dB is 11.474 dBm. At the six 1.98 V points the LV peak is at most 1.310 V (Design review of the plan, finding T5). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
+At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD, and P1dB is 11.425 dBm. At the six 1.98 V points the LV peak is at most 1.305 V (Design review of the plan, finding T5). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
 
 ### Crossings
 
@@ -368,15 +370,17 @@ The crossings of duiprimkit architecture, section 2 were run for the power and s
 
 | Point | P1dB of code 111 | PAE | P1dB of code 001 | LV peak | HV peak |
 |---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 14.028 dBm | 31.17 % | 3.524 dBm | 1.119 V | 1.882 V |
-| ss, 1.98 V, -40 C | 16.342 dBm | 35.30 % | 6.955 dBm | in CI | in CI |
-| ss, 1.98 V, 125 C | 14.244 dBm | 25.98 % | 3.193 dBm | in CI | in CI |
-| ff, 1.62 V, 125 C | 11.690 dBm | 21.69 % | 0.828 dBm | 1.051 V | 1.642 V |
-| ff, 1.98 V, 125 C | 14.106 dBm | 25.28 % | 4.210 dBm | in CI | in CI |
-| ss, 1.62 V, 125 C, bcs passives | 11.027 dBm | 19.36 % | -1.303 dBm | 1.120 V | 1.653 V |
-| ff, 1.98 V, -40 C, wcs passives | 16.220 dBm | 34.96 % | 7.321 dBm | 1.140 V | 2.427 V |
+| ss, 1.62 V, -40 C | 14.026 dBm | 30.96 % | 3.517 dBm | 1.122 V | 1.883 V |
+| ss, 1.98 V, -40 C | 16.331 dBm | 35.14 % | 6.949 dBm | in CI | in CI |
+| ss, 1.98 V, 125 C | 14.200 dBm | 25.72 % | 3.160 dBm | in CI | in CI |
+| ff, 1.62 V, 125 C | 11.018 dBm | 19.79 % | 0.583 dBm | 1.047 V | 1.765 V |
+| ff, 1.98 V, 125 C | 13.506 dBm | 23.50 % | 4.146 dBm | in CI | in CI |
+| ss, 1.62 V, 125 C, bcs passives | 10.964 dBm | 19.01 % | -1.344 dBm | 1.120 V | 1.761 V |
+| ff, 1.98 V, -40 C, wcs passives | 16.209 dBm | 34.82 % | 7.321 dBm | 1.210 V | 2.427 V |
 
-The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. Every row that was run holds. The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 1.027 dB, which is 0.447 dB closer than the slow corner of CI. The greatest HV peak is 2.427 V at ff, 1.98 V and -40 C with wcs passives, 0.075 V above that of CI's fast corner.
+The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. Every row that was run holds. The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 0.964 dB, which is 0.461 dB closer than the slow corner of CI, and ff at 1.62 V and 125 C comes next with 1.018 dB. The greatest HV peak is 2.427 V at ff, 1.98 V and -40 C with wcs passives, 0.074 V above that of CI's fast corner.
+
+Widening the clamps from half to three quarters of the cell's width and lowering their gates to 0.6 of VDD cost 0.672 dB of P1dB at ff, 1.62 V and 125 C and 0.600 dB at ff, 1.98 V and 125 C, between this run and the same study on a26feac, and moved the CI corners by at most 0.05 dB. We have not told apart the clamp's leakage and its capacitance on the input as the cause, and the hot, fast corner is the one to watch when the stage is extracted.
 
 ### Wall time
 
