@@ -334,7 +334,7 @@ No figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench
 
 ## Sizing study
 
-We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of a26feac.
+We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of 5008809. The runs of blocks/pa_stage/study.py in this section and the last were made on the schematic and benches of that commit.
 
 | Row | Limit | tt | slow | fast | Closest margin |
 |---|---|---|---|---|---|
@@ -380,31 +380,31 @@ The crossings of duiprimkit architecture, section 2 were run for the power and s
 
 The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. Every row that was run holds. The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 0.964 dB, which is 0.461 dB closer than the slow corner of CI, and ff at 1.62 V and 125 C comes next with 1.018 dB. The greatest HV peak is 2.427 V at ff, 1.98 V and -40 C with wcs passives, 0.074 V above that of CI's fast corner.
 
-Widening the clamps from half to three quarters of the cell's width and lowering their gates to 0.6 of VDD cost 0.672 dB of P1dB at ff, 1.62 V and 125 C and 0.600 dB at ff, 1.98 V and 125 C, between this run and the same study on a26feac, and moved the CI corners by at most 0.05 dB. We have not told apart the clamp's leakage and its capacitance on the input as the cause, and the hot, fast corner is the one to watch when the stage is extracted.
+Widening the clamps from half to three quarters of the cell's width and lowering their gates to 0.6 of VDD, with the input network designed again for them, cost 0.672 dB of P1dB at ff, 1.62 V and 125 C and 0.600 dB at ff, 1.98 V and 125 C against the same study on a26feac, and moved the CI corners by at most 0.05 dB. We have not told apart the clamp's leakage and its capacitance on the input as the cause, and the hot, fast corner is the one to watch when the stage is extracted.
 
 ### Wall time
 
-Each run below was repeated alone in ngspice, one thread, from the deck that `signoff run signoff/pa_stage.toml` wrote in the working tree before a26feac, whose benches and schematic are those of that commit. signoff runs the benches of one configuration side by side.
+Each run below was repeated alone in ngspice, one thread, from the deck that signoff wrote in the run of .ci/run on a clean clone of 5008809. signoff runs the benches of one configuration side by side.
 
 | Bench | Runs | Cycles a run | Time a run on the schematic | Estimate with the extracted stage at 2.2 s a cycle |
 |---|---|---|---|---|
-| power | 3 corners | 224 | 49.5 to 50.2 s | 493 s |
-| power_mc | 5 samples | 112 | 19.8 s, sample 1 alone | 246 s |
-| stress | 6 points | 96 | 17.6 to 20.7 s | 211 s |
+| power | 3 corners | 224 | 35.0 to 40.9 s | 493 s |
+| power_mc | 5 samples | 112 | 20.0 to 21.6 s | 246 s |
+| stress | 6 points | 96 | 14.5 to 18.1 s | 211 s |
 
 The estimate takes the 2.2 s a cycle that duiprimkit architecture, section 7 measured on the three extracted cells, before the bias, clamps and decoupling add their own devices. It comes to 1478 s for power, 1232 s for power_mc and 1267 s for stress, 66 minutes on one thread or about 33 minutes on two cores, which leaves little of the 60 minutes for the ladder, stability and fault runs. The power bench holds most of the cycles, so its hold and step count are the first levers when the stage is extracted.
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of a26feac, the commit that adds the stage's benches, which took 152.7 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of 5008809, which took 144.1 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 373 cases | 48.4 s |
+| unit tests | 376 cases | 35.7 s |
 | ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
 | XOR against the kit's PCells | 14 sizes | 0.6 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 13 s, 2 s and 19 s |
-| power, power_mc and stress on the stage's schematic | 3 corners, 5 samples and 6 points | 73 s |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 21 s, 3 s and 16 s |
+| power, power_mc and stress on the stage's schematic | 3 corners, 5 samples and 6 points | 79 s |
 | faults guard_ring_removed and gate_clamps_removed | 2 patches | 10 s |
 | drc, lvs, pex and spec of the primitive size sweep | 21 cells, 4 benches at 3 corners | 7 s, 2 s, 3 s and 3 s |
 | ladder | 7 codes x 3 corners, about 12 cycles each | 8 min, estimated |
