@@ -9,42 +9,21 @@ depend on each other through the stage, so they are designed in turn until both 
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["pa_cell_400", "pa_cell_300", "pa_cell_175", "pa_stage"]
-OMEGA = 2 * math.pi * 2.4e9
-NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+import study
 
+OMEGA = 2 * math.pi * 2.4e9
+
+# The stage with all three cells on, and the benches' own inductor model
 HEADER = """* matching network design, code 111 at tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.8
-{includes}
-.subckt inductor a b l=1n
-.param reactance={{2*3.141592653589793*2.4e9*l}}
-L1 a m {{l}}
-R1 m b {{reactance/30}}
-R2 a b {{reactance*901/60}}
-.ends inductor
-Vdd VDD 0 {{vdd}}
-Vena ENA 0 {{vdd}}
-Venb ENB 0 {{vdd}}
-Venc ENC 0 {{vdd}}
-Xdut RFIN RFOUT VDD 0 ENA ENB ENC TEMP_P TEMP_N PROC pa_stage
-Rtemp_p TEMP_P 0 1meg
-Rtemp_n TEMP_N 0 1meg
-Rproc PROC 0 1meg
+.param ena=1 enb=1 enc=1
+{inductor}
+{stage}
 """
 
 # Output admittance with the input network and the 50 ohm source in place
@@ -132,20 +111,16 @@ def input_network(impedance):
 
 
 def simulate(deck, folder):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    found = re.findall(rf"^\w+ = ({NUMBER}),({NUMBER})\s*$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or len(found) != 1:
-        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
+    output = study.simulate(deck, "tt", folder)
+    found = re.findall(rf"^\w+ = ({study.NUMBER}),({study.NUMBER})\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise RuntimeError(f"ngspice printed {len(found)} complex values, not one, in {folder}")
     return complex(float(found[0][0]), float(found[0][1]))
 
 
 def design(load_ohm, rounds):
-    includes = "\n".join(f".include {ROOT / 'blocks' / 'pa_stage' / cell}.spice" for cell in CELLS)
-    header = HEADER.format(includes=includes)
+    inductor, stage = study.bench_parts(study.STAGE_LINES)
+    header = HEADER.format(inductor=inductor, stage=stage)
     values = {"shunt_in": 2e-9, "series_in": 3e-9}
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)

@@ -21,6 +21,7 @@ CELLS = ["pa_cell_400", "pa_cell_300", "pa_cell_175", "pa_stage"]
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.62, 125), "fast": ("ff", 1.98, -40)}
 STRESS_POINTS = [f"{process}_1.98_{temp}" for process in ("tt", "ss", "ff") for temp in (-40, 125)]
+STAGE_LINES = ["Vdd", "Vena", "Venb", "Venc", "Xdut", "Rtemp_p", "Rtemp_n", "Rproc"]
 CODES = ["".join(bits) for bits in itertools.product("01", repeat=3)]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -115,6 +116,14 @@ def post(script, folder, options):
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
+def bench_parts(names):
+    """The bench inductor model and the lines of benches/power.sp that start with the given names."""
+    power = (ROOT / "benches" / "power.sp").read_text()
+    inductor = power[power.index(".subckt inductor"):power.index(".ends inductor") + len(".ends inductor")]
+    keep = re.compile(rf"^({'|'.join(names)}) ")
+    return inductor, "\n".join(line for line in power.splitlines() if keep.match(line))
+
+
 def run_all(jobs, work):
     with ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(lambda task: task(), work))
@@ -173,10 +182,7 @@ def hold(arguments):
 
 def stability(arguments):
     """Least mu from 100 MHz to 10 GHz of each code, a first look before the stability bench."""
-    power = (ROOT / "benches" / "power.sp").read_text()
-    inductor = power[power.index(".subckt inductor"):power.index(".ends inductor") + len(".ends inductor")]
-    keep = re.compile(r"^(Xshunt_in|Xseries_in|Vdd|Vena|Venb|Venc|Xdut|Rtemp_p|Rtemp_n|Rproc|Xchoke|Cseries|Xshunt_out) ")
-    networks = "\n".join(line for line in power.splitlines() if keep.match(line))
+    inductor, networks = bench_parts(["Xshunt_in", "Xseries_in", *STAGE_LINES, "Xchoke", "Cseries", "Xshunt_out"])
     deck = STABILITY_DECK.format(inductor=inductor, networks=networks)
     names = arguments.points or ["tt", "slow", "fast"]
 
