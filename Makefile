@@ -19,7 +19,7 @@ export OMP_NUM_THREADS := 1
 all: install cells primitives
 
 install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk>=1.0" numpy klayout pytest \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk>=1.0" numpy klayout pytest scikit-rf \
 		"tomli; python_version < '3.11'"
 
 cells:

@@ -11,8 +11,8 @@ class TableError(Exception):
     pass
 
 
-def read_table(path):
-    """All columns of a wrdata file by name, refusing a line that does not parse or a step back in time."""
+def read_table(path, scale="time"):
+    """All columns of a wrdata file by name, refusing a line that does not parse or a scale that does not rise."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -22,8 +22,8 @@ def read_table(path):
         raise TableError(f"{path} is empty")
 
     header = lines[0].split()
-    if header[0] != "time":
-        raise TableError(f"{path} begins with the column {header[0]}, not time")
+    if header[0] != scale:
+        raise TableError(f"{path} begins with the column {header[0]}, not {scale}")
     if len(set(header)) != len(header):
         raise TableError(f"{path} names a column twice")
 
@@ -45,7 +45,7 @@ def read_table(path):
     data = np.array(rows)
     back = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
     if back.size:
-        raise TableError(f"{path} line {back[0] + 3} does not advance in time")
+        raise TableError(f"{path} line {back[0] + 3} does not advance in {scale}")
     return {name: data[:, index] for index, name in enumerate(header)}
 
 

@@ -202,8 +202,8 @@ def arguments(argv):
     parser.add_argument("--window-cycles", type=whole, default=2)
     parser.add_argument("--code", type=code_width, action="append", required=True, metavar="CODE:WIDTH_UM",
                         help="a code and its enabled LV gate width in um, once for each code")
-    parser.add_argument("--rated-drive", type=Path, metavar="DECK",
-                        help=f"stress deck whose {RATED_PARAMETER} must lie {RATED_MARGIN_DB[0]:g} to "
+    parser.add_argument("--rated-drive", type=Path, action="append", metavar="DECK",
+                        help=f"deck driven at the rated drive, once for each, whose {RATED_PARAMETER} must lie {RATED_MARGIN_DB[0]:g} to "
                              f"{RATED_MARGIN_DB[1]:g} dB above pin_p1db_{CURRENT_FIGURE_CODE}_dbm at the "
                              f"{RATED_CORNER} corner")
     parser.add_argument("--design-density", type=positive, metavar="MA_PER_UM",
@@ -231,7 +231,11 @@ def main(argv=None):
             corner = os.environ.get("SIGNOFF_CORNER")
             if not corner:
                 raise PostError("--rated-drive needs SIGNOFF_CORNER, which is not set")
-            rated_dbm = rated_drive(options.rated_drive)
+            rated = {deck: rated_drive(deck) for deck in options.rated_drive}
+            if len(set(rated.values())) > 1:
+                raise PostError("the decks set different rated drives: "
+                                + ", ".join(f"{deck} {dbm:.10g} dBm" for deck, dbm in rated.items()))
+            deck, rated_dbm = next(iter(rated.items()))
 
         figures = []
         for code, width in options.code:
@@ -259,7 +263,7 @@ def main(argv=None):
             figures.append(("rated_drive_margin_db", margin))
             low, high = RATED_MARGIN_DB
             if not low <= margin <= high:
-                raise PostError(f"the rated drive of {rated_dbm:.10g} dBm in {options.rated_drive} less "
+                raise PostError(f"the rated drive of {rated_dbm:.10g} dBm in {deck} less "
                                 f"pin_p1db_{CURRENT_FIGURE_CODE}_dbm of {pin_dbm:.4f} dBm is {margin:.4f} dB, "
                                 f"outside the required {low:g} to {high:g} dB")
 

@@ -18,7 +18,7 @@ Rsource emf port_in 50
 Brated rated_dbm 0 V = {rated_dbm}
 
 * Input network
-Xshunt_in port_in 0 inductor l=3.42n
+Xshunt_in port_in 0 inductor l=3.53n
 Xseries_in port_in RFIN inductor l=0.35n
 
 * Stage
@@ -32,7 +32,7 @@ Rtemp_n TEMP_N 0 1meg
 Rproc PROC 0 1meg
 
 * Choke and output network
-Xchoke VDD RFOUT inductor l=4.31n
+Xchoke VDD RFOUT inductor l=4.54n
 Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50

@@ -9,7 +9,8 @@ from cases import passive_cases
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-DECKS = ["power.sp", "power_mc.sp", "stress.sp"]
+DECKS = ["power.sp", "power_mc.sp", "stress.sp", "ladder.sp", "stability.sp"]
+SOURCE_DECKS = DECKS[:-1]
 sys.path.insert(0, str(ROOT / "blocks" / "pa_stage"))
 import networks  # noqa: E402
 
@@ -25,8 +26,22 @@ def shared_lines(deck):
 def test_decks_share_networks_and_stage():
     lines = {deck: shared_lines(deck) for deck in DECKS}
     assert len(lines["power.sp"]) == 21
-    for deck in DECKS[1:]:
+    for deck in SOURCE_DECKS[1:]:
         assert lines[deck] == lines["power.sp"], deck
+
+
+def test_stability_ports_replace_source_and_load():
+    power = [line for line in shared_lines("power.sp") if not line.startswith(("Rsource ", "Rload "))]
+    assert shared_lines("stability.sp") == power
+    deck = (BENCHES / "stability.sp").read_text()
+    assert re.search(r"^V1 port_in 0 dc 0 ac 1 portnum 1 z0 50$", deck, re.MULTILINE)
+    assert re.search(r"^V2 port_out 0 dc 0 ac 0 portnum 2 z0 50$", deck, re.MULTILINE)
+
+
+def test_ladder_reads_only_the_load_and_the_supplies():
+    control = (BENCHES / "ladder.sp").read_text().split(".control", 1)[1]
+    probes = set(re.findall(r"\b([vi])\(([^)]*)\)", control))
+    assert probes == {("v", "port_out"), ("v", "VDD"), ("i", "Vdd"), ("i", "Vena"), ("i", "Venb"), ("i", "Venc")}
 
 
 def test_stage_instance_has_the_schematic_pins():

@@ -172,6 +172,7 @@ def test_one_step_fails(tmp_path, capsys):
 # Rated drive of the stress bench
 
 STRESS_DECK = Path(power_post.__file__).with_name("stress.sp")
+LADDER_DECK = Path(power_post.__file__).with_name("ladder.sp")
 
 
 def compression(folder, idd_a=None):
@@ -248,11 +249,27 @@ def test_checks_need_code_111(tmp_path, capsys, monkeypatch, option):
     assert f"{option} needs code 111" in fails(capsys, tmp_path, "001:175", options=options)
 
 
-def test_real_stress_deck_sets_the_rated_drive_once():
-    lines = [line for line in STRESS_DECK.read_text().splitlines()
+@pytest.mark.parametrize("ladder_offset, passes", [(0.0, True), (1e-6, False), (-1e-6, False)])
+def test_rated_drive_decks_must_agree(tmp_path, capsys, monkeypatch, ladder_offset, passes):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    dbm = compression(tmp_path).pin_dbm + 0.5
+    stress = cases.rated_deck(tmp_path, f".param rated_dbm={dbm:.17g}")
+    ladder = cases.rated_deck(tmp_path, f".param rated_dbm={dbm + ladder_offset:.17g}", name="ladder.sp")
+    options = ["--rated-drive", str(stress), "--rated-drive", str(ladder)]
+    if passes:
+        status, figures, _ = run(capsys, tmp_path, "111:875", options=options)
+        assert status == 0 and figures["rated_drive_margin_db"] == pytest.approx(0.5, abs=1e-8)
+    else:
+        assert "set different rated drives" in fails(capsys, tmp_path, "111:875", options=options)
+
+
+@pytest.mark.parametrize("deck", [STRESS_DECK, LADDER_DECK])
+def test_real_decks_set_the_rated_drive_once(deck):
+    lines = [line for line in deck.read_text().splitlines()
              if re.match(r"\.param\s+rated_dbm\s*=", line, re.IGNORECASE)]
     assert len(lines) == 1
-    assert power_post.rated_drive(STRESS_DECK) == float(lines[0].split("=", 1)[1])
+    assert power_post.rated_drive(deck) == float(lines[0].split("=", 1)[1])
+    assert power_post.rated_drive(deck) == power_post.rated_drive(STRESS_DECK)
 
 
 # Design current density of the straps

@@ -59,7 +59,7 @@ XDCG34 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
 * Stability network
 XRS RFIN VSS VSS rppd w=4u l=1.5u
 XRF RFIN feedback VSS rppd w=1u l=2u
-XCF feedback RFOUT cap_cmim w=15u l=15u
+XCF feedback RFOUT cap_cmim w=18u l=18u
 .ends pa_stage
 
 * LV replica of the common-source device at a fixed current density, fed from the enable

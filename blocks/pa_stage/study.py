@@ -8,6 +8,7 @@ those that signoff would print for the same deck.
 
 import argparse
 import itertools
+import math
 import os
 import re
 import shutil
@@ -23,6 +24,7 @@ CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.62, 125), "fast": ("ff", 1.98
 STRESS_POINTS = [f"{process}_1.98_{temp}" for process in ("tt", "ss", "ff") for temp in (-40, 125)]
 STAGE_LINES = ["Vdd", "Vena", "Venb", "Venc", "Xdut", "Rtemp_p", "Rtemp_n", "Rproc"]
 CODES = ["".join(bits) for bits in itertools.product("01", repeat=3)]
+LADDER = ["001", "010", "100", "011", "101", "110", "111"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
@@ -36,31 +38,33 @@ print v(cg)
 .end
 """
 
-STABILITY_DECK = """* mu of the stage with the bench networks, all eight codes
+# The stage's input impedance at 2.4 GHz with the choke and the bench's output network in place
+INPUT_DECK = """* input impedance of the stage, code 111
 .param ena=1 enb=1 enc=1
 {inductor}
+{stage}
+Vin RFIN 0 dc 0 ac 1
+.control
+ac lin 1 2.4e9 2.4e9
+let impedance = -1 / i(Vin)
+print impedance
+.endc
+.end
+"""
+
+# The bare stage between ideal bias tees at 2.4 GHz, code 111
+BARE_DECK = """* S-parameters of the bare stage, code 111
+.param ena=1 enb=1 enc=1
+{stage}
 V1 port_in 0 dc 0 ac 1 portnum 1 z0 50
-{networks}
+Cin port_in RFIN 1
+Lin RFIN 0 1
+Lout VDD RFOUT 1
+Cout RFOUT port_out 1
 V2 port_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-foreach a 0 1
-foreach b 0 1
-foreach c 0 1
-alterparam ena=$a
-alterparam enb=$b
-alterparam enc=$c
-reset
-sp dec 100 1e8 1e10
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let mu = real((1 - abs(s_1_1)^2)/(abs(s_2_2 - delta*conj(s_1_1)) + abs(s_1_2*s_2_1)))
-set file = mu_{{$a}}{{$b}}{{$c}}.txt
-wrdata $file mu
-end
-end
-end
+sp lin 1 2.4e9 2.4e9
+print s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end
 """
@@ -76,12 +80,13 @@ def point(name):
     return fields[0], float(fields[1]), float(fields[2]), passives
 
 
-def header(name, title):
+def header(name, title, stage=None):
     process, vdd, temp, passives = point(name)
     lines = [title, f".lib cornerMOSlv.lib mos_{process}", f".lib cornerMOShv.lib mos_{process}",
              f".lib cornerRES.lib res_{passives}", f".lib cornerCAP.lib cap_{passives}", ".option seed=1",
              f".temp {temp:g}", f".param vdd={vdd:g}"]
-    lines += [f".include {ROOT / 'blocks' / 'pa_stage' / cell}.spice" for cell in CELLS]
+    lines += [f".include {ROOT / 'blocks' / 'pa_stage' / cell}.spice" for cell in CELLS[:-1]]
+    lines.append(f".include {stage or ROOT / 'blocks' / 'pa_stage' / 'pa_stage.spice'}")
     return "\n".join(lines) + "\n"
 
 
@@ -94,12 +99,12 @@ def with_parameters(deck, values):
     return deck
 
 
-def simulate(deck, name, folder):
+def simulate(deck, name, folder, stage=None):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     title, body = deck.split("\n", 1)
-    (folder / "run.sp").write_text(header(name, title) + body)
+    (folder / "run.sp").write_text(header(name, title, stage) + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
                             env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -146,20 +151,28 @@ def cascode(arguments):
 
 
 def settling(arguments):
-    """Stress peaks after the bench's cycles and after ten times as many."""
-    deck = (ROOT / "benches" / "stress.sp").read_text()
-    cycles = int(re.search(r"^\.param cycles=(\d+)$", deck, re.MULTILINE).group(1))
+    """The stress and ladder benches after their cycles and after ten times as many."""
     names = arguments.points or ["ff_1.98_-40"]
 
-    def one(name, count):
-        folder = arguments.out / "settling" / f"{name}_{count}"
-        simulate(with_parameters(deck, {"cycles": count}), name, folder)
-        return name, count, post("stress_post.py", folder, [])
+    def one(bench, name, count):
+        folder = arguments.out / "settling" / f"{bench}_{name}_{count}"
+        simulate(with_parameters(decks[bench], {"cycles": count}), name, folder)
+        return bench, name, count, post(f"{bench}_post.py", folder, [])
 
-    work = [lambda n=n, c=c: one(n, c) for n in names for c in (cycles, 10 * cycles)]
-    for name, count, figures in run_all(arguments.jobs, work):
-        print(f"{name}, {count} cycles: code 111 LV {figures['lv_peak_111_v']:.4f} V, HV {figures['hv_peak_111_v']:.4f} V, "
-              f"all codes LV {figures['lv_peak_v']:.4f} V, HV {figures['hv_peak_v']:.4f} V")
+    decks = {bench: (ROOT / "benches" / f"{bench}.sp").read_text() for bench in ("stress", "ladder")}
+    work = []
+    for bench, deck in decks.items():
+        cycles = int(re.search(r"^\.param cycles=(\d+)$", deck, re.MULTILINE).group(1))
+        work += [lambda b=bench, n=n, c=c: one(b, n, c) for n in names for c in (cycles, 10 * cycles)]
+    for bench, name, count, figures in run_all(arguments.jobs, work):
+        if bench == "stress":
+            print(f"stress {name}, {count} cycles: code 111 LV {figures['lv_peak_111_v']:.4f} V, "
+                  f"HV {figures['hv_peak_111_v']:.4f} V, all codes LV {figures['lv_peak_v']:.4f} V, "
+                  f"HV {figures['hv_peak_v']:.4f} V")
+        else:
+            print(f"ladder {name}, {count} cycles: " + ", ".join(f"{code} {figures[f'pout_{code}_dbm']:.3f} dBm"
+                                                                 for code in LADDER) +
+                  f", least step {figures['step_min_db']:.4f} dB")
 
 
 def hold(arguments):
@@ -180,32 +193,58 @@ def hold(arguments):
               f"P1dB 001 {figures['p1db_001_dbm']:.3f} dBm")
 
 
-def stability(arguments):
-    """Least mu from 100 MHz to 10 GHz of each code, a first look before the stability bench."""
-    inductor, networks = bench_parts(["Xshunt_in", "Xseries_in", *STAGE_LINES, "Xchoke", "Cseries", "Xshunt_out"])
-    deck = STABILITY_DECK.format(inductor=inductor, networks=networks)
+def network(arguments):
+    """The stage with and without its stability network: input impedance, bare gain and mu."""
     names = arguments.points or ["tt", "slow", "fast"]
+    drawn = ROOT / "blocks" / "pa_stage" / "pa_stage.spice"
+    text = drawn.read_text()
+    network_lines = re.search(r"^\* Stability network\n(?:X\S+ .*\n)+", text, re.MULTILINE)
+    if not network_lines or len(network_lines.group(0).splitlines()) != 4:
+        raise SystemExit(f"{drawn} has no stability network of three elements under its label")
+    bare = arguments.out / "network" / "pa_stage_without_network.spice"
+    bare.parent.mkdir(parents=True, exist_ok=True)
+    bare.write_text(text.replace(network_lines.group(0), "* Stability network removed\n"))
+    inductor, stage = bench_parts(STAGE_LINES)
+    _, output = bench_parts(["Xchoke", "Cseries", "Xshunt_out", "Rload"])
+    bench = (ROOT / "benches" / "stability.sp").read_text()
 
-    def one(name):
-        folder = arguments.out / "stability" / name
-        simulate(deck, name, folder)
-        least = {}
-        for code in CODES:
-            rows = (folder / f"mu_{code}.txt").read_text().splitlines()[1:]
-            values = [(float(mu), float(frequency)) for frequency, mu in (row.split() for row in rows)]
-            if len(values) != 201:
-                raise SystemExit(f"{folder}/mu_{code}.txt holds {len(values)} points, not 201")
-            least[code] = min(values), min(value for value in values if value[1] >= 1e9)
-        return name, least
+    def one(name, variant, path):
+        folder = arguments.out / "network" / f"{variant}_{name}"
+        printed = simulate(INPUT_DECK.format(inductor=inductor, stage=stage + "\n" + output), name, folder / "input", path)
+        impedance = complex(*map(float, re.search(rf"^impedance = ({NUMBER}),({NUMBER})", printed, re.MULTILINE).groups()))
+        printed = simulate(BARE_DECK.format(stage=stage), name, folder / "bare", path)
+        s = {key: complex(float(real), float(imaginary)) for key, real, imaginary in
+             re.findall(rf"^s_(\d_\d) = ({NUMBER}),({NUMBER})", printed, re.MULTILINE)}
+        if len(s) != 4:
+            raise SystemExit(f"the bare run at {name} printed {len(s)} S-parameters, not 4")
+        simulate(bench, name, folder / "stability", path)
+        figures = post("stability_post.py", folder / "stability", [])
+        table = (folder / "stability" / "stability_high_111.txt").read_text().splitlines()
+        columns = table[0].split()
+        row = min((line.split() for line in table[1:]), key=lambda fields: abs(float(fields[0]) - 2.4e9))
+        s21 = complex(float(row[columns.index("s21_re")]), float(row[columns.index("s21_im")]))
+        return name, variant, impedance, maximum_gain(s), 20 * math.log10(abs(s21)), figures
 
-    for name, least in run_all(arguments.jobs, [lambda n=n: one(n) for n in names]):
-        for code, ((mu, frequency), (high_mu, high_frequency)) in least.items():
-            print(f"{name} {code}: least mu {mu:.4f} at {frequency / 1e9:.3g} GHz, "
-                  f"above 1 GHz {high_mu:.4f} at {high_frequency / 1e9:.3g} GHz")
+    work = [lambda n=n, v=v, p=p: one(n, v, p) for n in names for v, p in (("with", drawn), ("without", bare))]
+    print("| Point | Network | Input impedance at 2.4 GHz | Bare maximum gain | S21 with the bench networks | "
+          "mu_min | mu_bare_min |")
+    for name, variant, impedance, (gain, kind), s21_db, figures in run_all(arguments.jobs, work):
+        print(f"| {name} | {variant} | {impedance.real:.2f} {impedance.imag:+.2f}j ohm | {gain:.2f} dB ({kind}) | "
+              f"{s21_db:.2f} dB | {figures['mu_min']:.4f} | {figures['mu_bare_min']:.4f} |")
+
+
+def maximum_gain(s):
+    """Maximum available gain where Rollet's K exceeds 1 and |delta| is below 1, else maximum stable gain."""
+    s11, s12, s21, s22 = s["1_1"], s["1_2"], s["2_1"], s["2_2"]
+    delta = abs(s11 * s22 - s12 * s21)
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + delta ** 2) / (2 * abs(s12 * s21))
+    if k > 1 and delta < 1:
+        return 10 * math.log10(abs(s21 / s12) * (k - math.sqrt(k * k - 1))), "MAG"
+    return 10 * math.log10(abs(s21 / s12)), "MSG"
 
 
 def crossings(arguments):
-    """The power and stress benches at the crossings of the operating ranges (Design review, S2)."""
+    """The power, stress, ladder and stability benches at the crossings of the operating ranges (Design review, S2)."""
     power = (ROOT / "benches" / "power.sp").read_text()
     stress = (ROOT / "benches" / "stress.sp").read_text()
     power_points = arguments.points or ["ss_1.62_-40", "ss_1.98_-40", "ss_1.98_125", "ff_1.62_125", "ff_1.98_125",
@@ -230,10 +269,23 @@ def crossings(arguments):
     for name, figures in run_all(arguments.jobs, work):
         print(f"stress {name}: LV {figures['lv_peak_v']:.4f} V, HV {figures['hv_peak_v']:.4f} V")
 
+    def other_run(bench, name):
+        folder = arguments.out / "crossings" / f"{bench}_{name}"
+        simulate((ROOT / "benches" / f"{bench}.sp").read_text(), name, folder)
+        return bench, name, post(f"{bench}_post.py", folder, [])
+
+    work = [lambda b=b, n=n: other_run(b, n) for b in ("ladder", "stability") for n in power_points]
+    for bench, name, figures in run_all(arguments.jobs, work):
+        if bench == "ladder":
+            print(f"ladder {name}: least step {figures['step_min_db']:.4f} dB, "
+                  f"code 001 {figures['pout_001_dbm']:.3f} dBm, code 111 {figures['pout_111_dbm']:.3f} dBm")
+        else:
+            print(f"stability {name}: mu_min {figures['mu_min']:.4f}, mu_bare_min {figures['mu_bare_min']:.4f}")
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("study", choices=["cascode", "settling", "hold", "stability", "crossings"])
+    parser.add_argument("study", choices=["cascode", "settling", "hold", "network", "crossings"])
     parser.add_argument("--points", nargs="*", help="corners, or PROCESS_VDD_TEMP such as ff_1.98_-40")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "study")

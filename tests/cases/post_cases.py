@@ -88,9 +88,9 @@ def power_file(folder, code, pin_dbm, gain_db, idd_a=None, **options):
     return write_table(Path(folder) / f"power_{code}.txt", power_columns(pin_dbm, amplitudes, idd_a, **options))
 
 
-def rated_deck(folder, *lines):
-    """A deck of these lines under a title line, as the stress deck that holds the rated drive."""
-    path = Path(folder) / "stress.sp"
+def rated_deck(folder, *lines, name="stress.sp"):
+    """A deck of these lines under a title line, as a bench deck that holds the rated drive."""
+    path = Path(folder) / name
     path.write_text("\n".join(["* rated drive", *lines, ".end"]) + "\n")
     return path
 

@@ -1,0 +1,207 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import post_inputs, stability_post
+from cases import post_cases as cases
+
+
+def sweep(first, per_decade, count):
+    steps = np.full(count - 1, math.exp(math.log(10) / per_decade))
+    return np.multiply.accumulate(np.concatenate(([first], steps)))
+
+
+# The points are stepped by repeated multiplication as ngspice steps them, which puts the 1 GHz
+# point at 999999999.9999974 Hz and the last point of the low band just under 100 MHz.
+FREQUENCIES = {"low": sweep(1.0, 20, 161), "high": sweep(1e8, 100, 201)}
+FLAT = {"mu": 1.5, "input_margin": 0.6, "output_margin": 0.7,
+        "mu_bare": 1.2, "bare_input_margin": 0.4, "bare_output_margin": 0.5}
+
+# Points of the high band just under 1 GHz and at it
+UNDER_1GHZ = 99
+AT_1GHZ = 100
+
+
+def band_columns(frequency):
+    columns = {"frequency": frequency}
+    columns.update({name: np.full(len(frequency), value) for name, value in FLAT.items()})
+    decades = np.log10(frequency)
+    for number, name in enumerate(stability_post.S_COLUMNS, start=1):
+        columns[name] = 0.1 * np.cos(number * decades + number / 7)
+    return columns
+
+
+def stability_files(folder, changes=()):
+    """All sixteen tables, with changes as (code, band, column, index, value)."""
+    paths = {}
+    for code in stability_post.CODES:
+        for band, frequency in FREQUENCIES.items():
+            columns = band_columns(frequency)
+            for change_code, change_band, name, index, value in changes:
+                if (change_code, change_band) == (code, band):
+                    columns[name][index] = value
+            paths[code, band] = cases.write_table(Path(folder) / f"stability_{band}_{code}.txt", columns)
+    return paths
+
+
+def run(capsys, folder):
+    status = stability_post.main(["--dir", str(folder)])
+    out, err = capsys.readouterr()
+    return status, cases.printed_figures(out), err
+
+
+def fails(capsys, folder):
+    status, figures, err = run(capsys, folder)
+    assert status != 0 and not figures
+    assert "stability_post: " in err
+    return err
+
+
+# Margin floor
+
+@pytest.mark.parametrize("name, band, index", [
+    ("input_margin", "low", 80),
+    ("input_margin", "high", 150),
+    ("output_margin", "low", 0),
+    ("output_margin", "high", 200),
+    ("bare_input_margin", "high", AT_1GHZ),
+    ("bare_output_margin", "high", 200),
+])
+@pytest.mark.parametrize("margin, passes", [(0.99e-9, False), (1.01e-9, True)])
+def test_margin_either_side_of_the_floor(tmp_path, capsys, name, band, index, margin, passes):
+    stability_files(tmp_path, [("101", band, name, index, margin)])
+    if passes:
+        assert run(capsys, tmp_path)[0] == 0
+        return
+    err = fails(capsys, tmp_path)
+    assert "code 101, " in err and f": {name} is 9.9e-10 at " in err
+
+
+@pytest.mark.parametrize("band, index", [("low", 80), ("high", UNDER_1GHZ)])
+def test_bare_margin_under_1ghz_is_not_checked(tmp_path, capsys, band, index):
+    stability_files(tmp_path, [("101", band, "bare_input_margin", index, 0.0),
+                               ("101", band, "bare_output_margin", index, 0.0)])
+    assert run(capsys, tmp_path)[0] == 0
+
+
+# Least mu
+
+# Two places for each figure, the first in the low band or at 1 GHz and the second above it
+PLACES = {"mu": (("low", 40), ("high", 150)), "mu_bare": (("high", AT_1GHZ), ("high", 200))}
+
+
+@pytest.mark.parametrize("name", ["mu", "mu_bare"])
+@pytest.mark.parametrize("later_place", [False, True])
+@pytest.mark.parametrize("later_code", [False, True])
+def test_least_mu_whichever_comes_first(tmp_path, capsys, name, later_place, later_code):
+    values = {"000": (0.8, 0.9), "111": (0.85, 0.95)}
+    if later_place:
+        values = {code: pair[::-1] for code, pair in values.items()}
+    if later_code:
+        values = {"000": values["111"], "111": values["000"]}
+    changes = [(code, band, name, index, value)
+               for code, pair in values.items()
+               for (band, index), value in zip(PLACES[name], pair)]
+    stability_files(tmp_path, changes)
+    status, figures, _ = run(capsys, tmp_path)
+
+    assert status == 0
+    assert figures[f"{name}_min_000"] == min(values["000"])
+    assert figures[f"{name}_min_111"] == min(values["111"])
+    assert figures[f"{name}_min_010"] == FLAT[name]
+    assert figures[f"{name}_min"] == 0.8
+
+
+def test_mu_bare_under_1ghz_is_ignored(tmp_path, capsys):
+    stability_files(tmp_path, [("011", "low", "mu_bare", 80, 0.1),
+                               ("011", "high", "mu_bare", UNDER_1GHZ, 0.1),
+                               ("011", "high", "mu_bare", AT_1GHZ, 0.9)])
+    status, figures, err = run(capsys, tmp_path)
+    assert status == 0
+    assert figures["mu_bare_min_011"] == figures["mu_bare_min"] == 0.9
+    assert "code 011: least mu 1.500000 at 1 Hz, in the high band 1.500000 at 1e+08 Hz, bare 0.900000 at 1e+09 Hz" in err
+
+
+# Inputs that must fail
+
+def spoil_line(path, number, text):
+    lines = path.read_text().splitlines()
+    lines[number] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_line(path, number):
+    lines = path.read_text().splitlines()
+    del lines[number]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_column(path, name):
+    table = post_inputs.read_table(path, scale="frequency")
+    del table[name]
+    cases.write_table(path, table)
+
+
+def shift_inner_point(path):
+    table = post_inputs.read_table(path, scale="frequency")
+    table["frequency"][80] *= 1.001
+    cases.write_table(path, table)
+
+
+def move_last_point(path):
+    table = post_inputs.read_table(path, scale="frequency")
+    table["frequency"][-1] = 1.1e10
+    cases.write_table(path, table)
+
+
+@pytest.mark.parametrize("band, spoil, message", [
+    ("high", lambda path: path.unlink(), "cannot read"),
+    ("low", lambda path: spoil_line(path, 30, "1.0e+01 1.5 0.6 0.7 1.2 0.4 0.5 0.1x 0 0 0 0 0 0 0"),
+     "line 31 holds a value that is not a number"),
+    ("high", lambda path: drop_column(path, "s12_im"), "has no column s12_im"),
+    ("low", lambda path: drop_line(path, 50), "holds 160 points where the low band has 161"),
+    ("high", lambda path: drop_line(path, 50), "holds 200 points where the high band has 201"),
+    ("high", move_last_point, "has its last point at 1.1e+10 Hz, not 1e+10 Hz"),
+    ("high", shift_inner_point, "where the high band's grid of 100 points a decade has"),
+])
+def test_garbled_input_fails(tmp_path, capsys, band, spoil, message):
+    spoil(stability_files(tmp_path)["110", band])
+    err = fails(capsys, tmp_path)
+    assert message in err and f"stability_{band}_110.txt" in err
+
+
+# Touchstone file
+
+TOUCHSTONE_ORDER = ("frequency", "s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
+
+
+def test_touchstone_holds_both_bands(tmp_path, capsys):
+    paths = stability_files(tmp_path)
+    assert run(capsys, tmp_path)[0] == 0
+
+    lines = (tmp_path / "stability_001.s2p").read_text().splitlines()
+    assert "# Hz S RI R 50" in lines
+    data = np.array([[float(field) for field in line.split()] for line in lines if line[0] not in "!#"])
+    low, high = (post_inputs.read_table(paths["001", band], scale="frequency") for band in ("low", "high"))
+    expected = np.array([np.concatenate((low[name][:-1], high[name])) for name in TOUCHSTONE_ORDER]).T
+
+    assert data.shape == (361, 9)
+    assert np.all(np.diff(data[:, 0]) > 0)
+    assert np.count_nonzero(np.isclose(data[:, 0], 1e8, rtol=1e-9)) == 1
+    assert np.array_equal(data, expected)
+
+
+# Least mu of the high band alone
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.3), (1.3, 1.2)])
+def test_high_band_least_ignores_the_low_band(tmp_path, capsys, first, second):
+    stability_files(tmp_path, [("101", "low", "mu", 40, 1.01),
+                               ("101", "high", "mu", 10, first),
+                               ("101", "high", "mu", 150, second)])
+    status, figures, _ = run(capsys, tmp_path)
+    assert status == 0
+    assert figures["mu_min_101"] == figures["mu_min"] == 1.01
+    assert figures["mu_high_band_min_101"] == 1.2
+    assert figures["mu_high_band_min_100"] == 1.5

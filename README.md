@@ -5,7 +5,7 @@ make         # installs the Python dependencies and builds every layout and netl
 make test    # runs the unit tests, the ring check, the XOR against the kit's PCells, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
 ```
 
-duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the stage's schematic with its power, power_mc and stress benches. The stage is not laid out yet, so signoff holds its schematic to the specification's rows.
+duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the stage's schematic with its power, power_mc, stress, ladder and stability benches. The stage is not laid out yet, so signoff holds its schematic to the specification's rows.
 
 ## Using the library
 
@@ -28,7 +28,7 @@ with open("lv_array.spice", "w") as netlist:
 
 The project needs `signoff`, the sign-off command of this machine, with the ihp-sg13g2 kit under `$PDK_ROOT`. It runs the kit's DRC, LVS and extraction, compares the specification with its locked copy and plants the faults listed in `signoff/pa_stage.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
-Python 3.9 or newer with gdstk, numpy, klayout and pytest is needed, and `make` installs them with pip. The package is run from the tree with `PYTHONPATH` set by the Makefile, never installed. `.ci/run` runs `make` and `make test` and stops them with a failure when they pass the specification's 60 minutes.
+Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, and `make` installs them with pip. scikit-rf is used only by the unit tests, which read the stability bench's Touchstone files with it. The package is run from the tree with `PYTHONPATH` set by the Makefile, never installed. `.ci/run` runs `make` and `make test` and stops them with a failure when they pass the specification's 60 minutes.
 
 ## Layout
 
@@ -63,9 +63,9 @@ These run outside `make test` and write into build/.
 |---|---|
 | `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the stage's schematic and prints their values |
 | `python3 blocks/pa_stage/study.py cascode` | prints the cascode bias over the supply at five corners |
-| `python3 blocks/pa_stage/study.py settling` | runs the stress bench at its cycle count and at ten times as many |
+| `python3 blocks/pa_stage/study.py settling` | runs the stress and ladder benches at their cycle count and at ten times as many |
 | `python3 blocks/pa_stage/study.py hold` | runs the power bench with its hold and with three times that hold |
-| `python3 blocks/pa_stage/study.py stability` | prints the least mu of each code with the bench networks, from 100 MHz to 10 GHz |
-| `python3 blocks/pa_stage/study.py crossings` | runs the power and stress benches at the crossings of the operating ranges |
+| `python3 blocks/pa_stage/study.py network` | prints the stage's input impedance and bare gain at 2.4 GHz and its mu figures, with and without its stability network |
+| `python3 blocks/pa_stage/study.py crossings` | runs the power, stress, ladder and stability benches at the crossings of the operating ranges |
 
 Each needs `PYTHONPATH` set to the project's root and takes `--jobs N` for the ngspice runs it makes side by side.
