@@ -27,6 +27,7 @@ BANDS = {"low": (1.0, 1e8, 20), "high": (1e8, 1e10, 100)}
 FREQUENCY_TOLERANCE = 1e-9
 
 MARGIN_FLOOR = 1e-9
+# The bare row, and a figure of the stage between the networks for the datasheet, start here
 BARE_FROM_HZ = 1e9
 NETWORK_COLUMNS = ("mu", "input_margin", "output_margin")
 BARE_COLUMNS = ("mu_bare", "bare_input_margin", "bare_output_margin")
@@ -128,11 +129,12 @@ def main(argv=None):
 
             mu, frequency = least(np.concatenate([bands[band]["mu"] for band in BANDS]),
                                   np.concatenate([bands[band]["frequency"] for band in BANDS]))
-            mu_high, frequency_high = least(high["mu"], high["frequency"])
+            mu_above, frequency_above = least(high["mu"][bare], high["frequency"][bare])
             mu_bare, frequency_bare = least(high["mu_bare"][bare], high["frequency"][bare])
-            print(f"code {code}: least mu {mu:.6f} at {frequency:.6g} Hz, in the high band {mu_high:.6f} at "
-                  f"{frequency_high:.6g} Hz, bare {mu_bare:.6f} at {frequency_bare:.6g} Hz", file=sys.stderr)
-            figures += [(f"mu_min_{code}", mu), (f"mu_high_band_min_{code}", mu_high), (f"mu_bare_min_{code}", mu_bare)]
+            print(f"code {code}: least mu {mu:.6f} at {frequency:.6g} Hz, above 1 GHz {mu_above:.6f} at "
+                  f"{frequency_above:.6g} Hz, bare {mu_bare:.6f} at {frequency_bare:.6g} Hz", file=sys.stderr)
+            figures += [(f"mu_min_{code}", mu), (f"mu_min_above_1ghz_{code}", mu_above),
+                        (f"mu_bare_min_{code}", mu_bare)]
             network_least.append(mu)
             bare_least.append(mu_bare)
             write_touchstone(Path(folder) / f"stability_{code}.s2p", bands)

@@ -121,7 +121,7 @@ def test_mu_bare_under_1ghz_is_ignored(tmp_path, capsys):
     status, figures, err = run(capsys, tmp_path)
     assert status == 0
     assert figures["mu_bare_min_011"] == figures["mu_bare_min"] == 0.9
-    assert "code 011: least mu 1.500000 at 1 Hz, in the high band 1.500000 at 1e+08 Hz, bare 0.900000 at 1e+09 Hz" in err
+    assert "code 011: least mu 1.500000 at 1 Hz, above 1 GHz 1.500000 at 1e+09 Hz, bare 0.900000 at 1e+09 Hz" in err
 
 
 # Inputs that must fail
@@ -193,15 +193,16 @@ def test_touchstone_holds_both_bands(tmp_path, capsys):
     assert np.array_equal(data, expected)
 
 
-# Least mu of the high band alone
+# Least mu above 1 GHz alone
 
 @pytest.mark.parametrize("first, second", [(1.2, 1.3), (1.3, 1.2)])
-def test_high_band_least_ignores_the_low_band(tmp_path, capsys, first, second):
+def test_least_above_1ghz_ignores_lower_points(tmp_path, capsys, first, second):
     stability_files(tmp_path, [("101", "low", "mu", 40, 1.01),
-                               ("101", "high", "mu", 10, first),
+                               ("101", "high", "mu", UNDER_1GHZ, 1.02),
+                               ("101", "high", "mu", AT_1GHZ, first),
                                ("101", "high", "mu", 150, second)])
     status, figures, _ = run(capsys, tmp_path)
     assert status == 0
     assert figures["mu_min_101"] == figures["mu_min"] == 1.01
-    assert figures["mu_high_band_min_101"] == 1.2
-    assert figures["mu_high_band_min_100"] == 1.5
+    assert figures["mu_min_above_1ghz_101"] == 1.2
+    assert figures["mu_min_above_1ghz_100"] == 1.5
