@@ -21,15 +21,16 @@ Each row names the test, run or check that covers the case now, or else the key 
      - Each bench network ends at its 50 ohm port in a shunt inductor with its DC resistance.
        mu is computed in the deck in double precision, and a point where ``1 - |S11|^2`` or ``1 - |S22|^2`` is below 1e-9 fails the bench.
        Two unit cases go with it, a DC-blocked port that must fail and a lossy unilateral two-port whose mu is ``1/|S22|``.
-     - Not covered yet.
-       The stability bench and its unit cases do not exist, so the case is held by ``pa_stage:spec:stability``.
+     - test_dc_blocked_port_fails, test_bench_shunt_inductor_gives_the_blocked_port_a_dc_path and test_lossy_unilateral_two_port in tests/test_stability_deck.py, which run benches/stability.sp with stand-ins for the stage, and the margin cases of tests/test_stability_post.py.
+       test_mu_agrees_with_scikit_rf in the same file compares the deck's mu with scikit-rf's reading of the Touchstone files.
+       The row on the laid-out stage is held by ``pa_stage:spec:stability``.
    * - R2
      - The fault fingers_removed_300 runs the ladder on a faulted layout.
        The first plan read the stress peaks in the same deck from inner cell nets, which signoff does not allow under a fault, so the run would stop with an error and the fault could never be caught.
      - serious
      - Stress has its own bench, and the ladder reads only RFOUT and the supply.
        Each fault is run once outside CI before its pending row is removed.
-     - ``unbuilt:fault:fingers_removed_300`` until the patch exists, and ``pa_stage:spec:pout_monotonic*`` until the ladder bench exists.
+     - The fault fingers_removed_300 in signoff/pa_stage.toml, which ``make test`` runs on the stage's schematic until the stage is laid out, and test_ladder_reads_only_the_load_and_the_supplies in tests/test_benches.py.
    * - R3
      - A choke whose Q is modelled as one series resistor carries the whole drain current, and its DC drop takes the headroom of code 111 at the slow corner.
      - serious
@@ -42,14 +43,15 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The stage must be stable through its own on-chip network.
        The stretch row stability_bare judges the bare extracted stage between ideal bias tees.
        It is not binding, because the specification judges stability with the stated-Q networks.
-     - ``unbuilt:row:stability_bare`` and ``pa_stage:spec:stability``, until the stability bench and the stage's network exist.
+     - The stretch row stability_bare of benches/stability.sp on the schematic in ``make test``, with the network of Design notes for the power cells and the primitives, section Stability network.
+       The rows on the laid-out stage are held by ``unbuilt:row:stability_bare`` and ``pa_stage:spec:stability``.
    * - R5
      - In a reduced stage only class AB bias reached the P1dB row at the slow corner, and the same bias overstressed the LV drain and an off cell's HV device at the fast corner.
      - serious
      - The sizing study runs before the stage is laid out and judges the slow P1dB and the fast stress together.
        The way a cell is switched is left to the study.
        If no point meets both, the design notes give the numbers and the stress rows stay pending with the attempts recorded.
-     - The sizing study of the design notes, whose point meets the power and stress rows on the schematic at every corner, with the slow P1dB 1.425 dB and the LV peak 0.295 V within their limits.
+     - The sizing study of the design notes, whose point meets the power and stress rows on the schematic at every corner, with the slow P1dB 1.394 dB and the LV peak 0.295 V within their limits.
        The rows on the laid-out stage are held by ``pa_stage:spec:p1db_111``, ``pa_stage:spec:lv_stress`` and ``pa_stage:spec:hv_stress``.
    * - R6
      - The first HV stress limit lay above the HV model card's safe-operating limits, so an overstressed off HV device in code 110 at the fast corner could pass.
@@ -78,18 +80,18 @@ Each row names the test, run or check that covers the case now, or else the key 
      - A ``[[goal]]`` ties the fixed drive to the input P1dB that the power bench measures at tt.
        S3 makes the goal one-sided.
      - The goal is written in signoff/pa_stage.toml, but signoff's goals cannot read a bench figure that is not a row, so it is held by the 'tool:' row ``pa_stage:goals:rated_drive_margin_db``.
-       The power bench's post script makes the check at tt in its stead, and tests/test_power_post.py gives it cases just inside and just outside each bound.
+       The power bench's post script makes the check at tt in its stead for both decks, and tests/test_power_post.py gives it cases just inside and just outside each bound and decks that disagree.
    * - M3
      - With 20 points a decade a narrow notch in mu can fall between points.
      - minor
      - The stability sweep takes 100 points a decade above 100 MHz.
-     - ``pa_stage:spec:stability``.
+     - benches/stability.sp on the schematic in ``make test``, whose post script fails a band that does not hold the grid of 20 and 100 points a decade (tests/test_stability_post.py).
+       The row on the laid-out stage is held by ``pa_stage:spec:stability``.
    * - M4
      - Code 000, the off state, had no stability run.
      - minor
      - The stability and stress benches run all eight codes.
-     - The stress bench runs all eight codes in ``make test``.
-       The stability bench is held by ``pa_stage:spec:stability``.
+     - The stress and stability benches run all eight codes in ``make test``, and the stability bench's post script fails a run that lacks a code's tables.
    * - M5
      - A power sweep whose end is set by code 111's compression stops before code 001 compresses, so code 001 gets no P1dB.
      - minor
@@ -145,7 +147,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - signoff's lock check, for the stress rows' key ``at = {vdd = [1.98], temp = [-40, 125]}``.
        The CI time table of the design notes counts six stress points for each code.
        The stress bench runs those six points in ``make test``.
-       The power and stress crossings were run with `python3 blocks/pa_stage/study.py crossings`, and the ladder and stability crossings are held by ``unbuilt:study:corner_crossings``.
+       The power, stress, ladder and stability crossings were run with `python3 blocks/pa_stage/study.py crossings` on 6da0859, and the monitor's crossings are held by ``unbuilt:study:corner_crossings``.
    * - S3
      - The two-sided goal of M2 lets the stress benches drive below the true rated drive, where the LV peak can read under its limit although the true drive would take it over.
      - serious
@@ -226,15 +228,15 @@ Each row names the test, run or check that covers the case now, or else the key 
      - An HV replica under the cascode gates fed by an ideal current held them above VDD at the slow corner, which nothing drawn from NMOS devices and rppd can do.
      - serious
      - The cascode bias of pa_stage.spice is drawn from VDD with rppd and NMOS devices only.
-       At ss, 125 C and 1.62 V its output is 1.548 V, 0.072 V below VDD, and the same circuit gives a P1dB of 11.425 dBm there and an LV peak of at most 1.305 V at the six 1.98 V points.
+       At ss, 125 C and 1.62 V its output is 1.548 V, 0.072 V below VDD, and the same circuit gives a P1dB of 11.394 dBm there and an LV peak of at most 1.305 V at the six 1.98 V points.
      - `python3 blocks/pa_stage/study.py cascode` for the bias over the supply, and the rows p1db_111 and lv_stress on the schematic in ``make test`` (Design notes for the power cells and the primitives, section The cascode bias at the slow corner).
    * - T6
      - Bias nodes fed through large resistors settle over hundreds of cycles under drive, so a bench of a dozen cycles can read the stress low.
      - serious
      - The first run of each bench compares a short and a long run at code 111, ff, 1.98 V and -40 C.
        The stress bench's peaks moved by at most 4.5 mV between 12 and 120 cycles, at ff, 1.98 V and -40 C and at ss, 1.98 V and 125 C, under the 10 mV allowed, so it starts from the quiescent bias.
-     - `python3 blocks/pa_stage/study.py settling` for the stress bench (Design notes for the power cells and the primitives, section Stress).
-       The ladder bench does not exist yet, so its comparison is held by ``pa_stage:spec:pout_monotonic*``.
+       At the same points the ladder's least step rose by at most 0.026 dB from 12 to 120 cycles, against its margin of 1.19 dB, so the ladder also starts from the quiescent bias.
+     - `python3 blocks/pa_stage/study.py settling` for the stress and ladder benches (Design notes for the power cells and the primitives, sections Stress and Ladder).
    * - T7
      - The sensitivity of the LV peak to a reference voltage was understated, which would have allowed the reference too wide a tolerance.
      - serious

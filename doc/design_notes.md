@@ -236,7 +236,7 @@ blocks/pa_stage/pa_stage.spice is the hand-written schematic of the whole stage.
 | Inverted enable of each cell | sg13_hv_nmos of 10 / 0.45 um under rppd 1 x 80 um, with rppd 1 x 120 um to VSS | 20.6 and 30.9 kohm |
 | Cascode bias | sg13_hv_nmos of 30 / 0.45 um under rppd 1 x 8 um from VDD, its gate on rppd 1 x 48 um from VDD over rppd 1 x 12 um and a diode-connected sg13_lv_nmos of 16 / 0.13 um | 2.09, 12.4 and 3.1 kohm |
 | Cascode gate decoupling | 34 sg13_hv_nmos of 100 / 2 um with 10 fingers, gate on CG | 30.3 pF at 1 MHz, 24.6 pF at 2.4 GHz |
-| Stability network | rppd 4 x 1.5 um from RFIN to VSS, and rppd 1 x 2 um in series with cap_cmim of 15 x 15 um from RFIN to RFOUT | 106 ohm, 549 ohm and 0.34 pF |
+| Stability network | rppd 4 x 1.5 um from RFIN to VSS, and rppd 1 x 2 um in series with cap_cmim of 18 x 18 um from RFIN to RFOUT | 106 ohm, 549 ohm and 0.49 pF |
 
 The rppd values are the hand values of section rppd divider and the cap_cmim values those of section cap_cmim bank.
 
@@ -268,17 +268,34 @@ The 34 devices are 6800 um2 of gate, which the stretch row area_stage will have 
 
 ### Stability network
 
-The first schematic, with only a small RC from RFOUT to RFIN, had an input of 0.53 - j51 ohm at 2.4 GHz for code 111 at tt, which no network of Q = 10 inductors can match without losing most of the drive in the inductors. A shunt rppd of 106 ohm at RFIN sets the input's resistance and damps it, and a series RC from RFOUT to RFIN adds resistive feedback above about 0.85 GHz, where the capacitor's reactance falls below the resistor's 549 ohm. `python3 blocks/pa_stage/study.py stability` runs an sp analysis from 100 MHz to 10 GHz with the bench networks for all eight codes at the three corners. The least mu is 1.0553 at 100 MHz in every case, where the networks set it, and above 1 GHz it is at least 1.1529, for code 000 at the slow corner. The stability bench and its rows come with the next issue, so these figures are a first look and no row holds them.
+The first schematic, with only a small RC from RFOUT to RFIN, had an input of 0.53 - j51 ohm at 2.4 GHz for code 111 at tt, which no network of Q = 10 inductors can match without losing most of the drive in the inductors. A shunt rppd of 106 ohm at RFIN sets the input's resistance and damps it, and a series RC from RFOUT to RFIN adds resistive feedback above about 0.6 GHz, where the capacitor's reactance falls below the resistor's 549 ohm.
+
+The capacitor was first 15 x 15 um. With it the stability bench gave a least bare mu of 1.0001 for code 111 at the fast corner, at 1 GHz, the lower end of the stretch row stability_bare, and so missed its 1.001. We ran the bench at the three corners with the capacitor at 15, 18, 20, 22, 25 and 28 um square and the networks of that time, from a script that is not committed. From 18 um on the least bare mu is set by code 000 near 10 GHz, where the stage is off and only its loss counts, and a larger capacitor no longer moves it, 1.0756 at 18 um and 1.0757 at 28 um at the slow corner. S21 at 2.4 GHz fell by 0.09 dB at the fast corner from 15 to 18 um and by 0.16 dB from 15 to 28 um. We took 18 x 18 um, and blocks/pa_stage/networks.py designed the networks again for it.
+
+The table compares the stage with its network and without it, from `python3 blocks/pa_stage/study.py network` on 6da0859, for code 111. The input impedance is taken at RFIN with the choke and the bench's output network in place. The bare maximum gain is that of the stage between ideal bias tees, the maximum available gain (MAG) where the stage is unconditionally stable and the maximum stable gain (MSG) where it is not. S21 is taken through the bench networks, which were designed for the stage with its network.
+
+| Corner | Network | Input impedance at 2.4 GHz | Bare maximum gain | S21 with the bench networks | mu_min | mu_bare_min |
+|---|---|---|---|---|---|---|
+| tt | with | 26.11 - j32.79 ohm | 14.43 dB, MAG | 10.03 dB | 1.0548 | 1.0767 |
+| tt | without | 3.69 - j52.63 ohm | 28.37 dB, MSG | 15.02 dB | 1.0548 | 0.6229 |
+| slow | with | 26.83 - j36.15 ohm | 12.94 dB, MAG | 7.63 dB | 1.0548 | 1.0756 |
+| slow | without | 5.09 - j54.09 ohm | 27.23 dB, MSG | 12.01 dB | 1.0548 | 0.7696 |
+| fast | with | 25.41 - j29.84 ohm | 15.23 dB, MAG | 11.35 dB | 1.0548 | 1.0794 |
+| fast | without | 2.71 - j51.87 ohm | 29.19 dB, MSG | 16.92 dB | 1.0548 | 0.5187 |
+
+At the fast corner the network raises the stage's own input resistance at 2.4 GHz from 2.71 ohm to 25.41 ohm. It costs 14.0 dB of maximum gain and 5.6 dB of S21 through the bench networks, and the power rows keep their margins with it. Without the network the bare stage's mu falls to 0.52, yet mu with the bench networks stays 1.0548, because the networks' own loss near DC sets that figure. That is the case of Design review of the plan, finding R4, and the reason why the stage carries its own network.
 
 ## Benches of the stage
 
-The three benches are plain ngspice decks in benches/, each with a post script. They share the inductor model, the networks and the stage's supplies line for line, which tests/test_benches.py checks. Every bench inductor is L in series with X / 30 and shunted by 901 X / 60, where X is its reactance at 2.4 GHz, which gives Q = 10 at 2.4 GHz and a DC resistance of a third of its loss there (Design review of the plan, finding R3). The unit tests compare that model in ngspice with its hand values.
+The five benches are plain ngspice decks in benches/, each with a post script. They share the inductor model, the networks and the stage's supplies line for line, which tests/test_benches.py checks. The stability bench has its two ports in place of the source and load resistors of the others. Every bench inductor is L in series with X / 30 and shunted by 901 X / 60, where X is its reactance at 2.4 GHz, which gives Q = 10 at 2.4 GHz and a DC resistance of a third of its loss there (Design review of the plan, finding R3). The unit tests compare that model in ngspice with its hand values.
 
 | Bench | Deck | Runs | Figures |
 |---|---|---|---|
 | power | benches/power.sp | codes 111 and 001, each a staircase of 14 steps of 8 cycles | p1db_111_dbm, pin_p1db_111_dbm, gain_111_db, pae_p1db_111_pct, idd_max_ma_per_um, p1db_001_dbm and the same for 001 |
 | power_mc | benches/power_mc.sp | code 111 alone, for the five mismatch samples | p1db_111_dbm |
 | stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v and each code's peaks |
+| ladder | benches/ladder.sp | the seven codes for 12 cycles at the rated drive | step_min_db, and pout_CODE_dbm and pdc_CODE_mw of each code |
+| stability | benches/stability.sp | sp analysis of all eight codes, with the bench networks from 1 Hz to 10 GHz and bare from 100 MHz to 10 GHz | mu_min, mu_bare_min, and mu_min_CODE, mu_min_above_1ghz_CODE and mu_bare_min_CODE of each code |
 
 ### Networks
 
@@ -286,130 +303,173 @@ blocks/pa_stage/networks.py designs both networks once, for code 111 at tt, from
 
 | Element | Value |
 |---|---|
-| Input shunt inductor at the port | 3.42 nH |
+| Input shunt inductor at the port | 3.53 nH |
 | Input series inductor to RFIN | 0.35 nH |
-| Drain choke from VDD | 4.31 nH |
+| Drain choke from VDD | 4.54 nH |
 | Output series capacitor | 3.00 pF |
 | Output shunt inductor at the port | 2.66 nH |
 
-In the last round the stage's output admittance was 8.52 + j15.37 mS and its input impedance 25.25 - j32.79 ohm.
+In the last round the stage's output admittance was 8.656 + j14.604 mS and its input impedance 26.11 - j32.79 ohm.
 
 ### Power sweep
 
 The available input power rises in 3 dB steps and then in 1 dB steps. Code 111 starts at -10 dBm, takes three steps of 3 dB to -1 dBm and goes on to 9 dBm, which is about 4 dB past its input compression at every corner. Code 001 starts at -4 dBm, takes five steps of 3 dB to 11 dBm and goes on to 19 dBm, since its gain is about 18 dB lower. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
 
-The hold of 8 cycles was checked against 24 with `python3 blocks/pa_stage/study.py hold`, which runs the same deck with its hold changed.
+The hold of 8 cycles was checked against 24 with `python3 blocks/pa_stage/study.py hold` on 6da0859, which runs the same deck with its hold changed.
 
 | Corner | Hold | P1dB of code 111 | Its input power | PAE | P1dB of code 001 |
 |---|---|---|---|---|---|
-| tt | 8 cycles | 14.723 dBm | 5.609 dBm | 30.63 % | 4.854 dBm |
-| tt | 24 cycles | 14.746 dBm | 5.633 dBm | 30.72 % | 4.727 dBm |
-| slow | 8 cycles | 11.425 dBm | 4.732 dBm | 20.53 % | -0.602 dBm |
-| slow | 24 cycles | 11.317 dBm | 4.623 dBm | 20.35 % | -0.795 dBm |
-| fast | 8 cycles | 16.061 dBm | 5.614 dBm | 33.72 % | 6.903 dBm |
-| fast | 24 cycles | 16.144 dBm | 5.701 dBm | 33.99 % | 6.850 dBm |
+| tt | 8 cycles | 14.685 dBm | 5.598 dBm | 30.42 % | 4.788 dBm |
+| tt | 24 cycles | 14.713 dBm | 5.631 dBm | 30.52 % | 4.674 dBm |
+| slow | 8 cycles | 11.394 dBm | 4.699 dBm | 20.44 % | -0.668 dBm |
+| slow | 24 cycles | 11.294 dBm | 4.602 dBm | 20.27 % | -0.855 dBm |
+| fast | 8 cycles | 16.021 dBm | 5.645 dBm | 33.43 % | 6.823 dBm |
+| fast | 24 cycles | 16.109 dBm | 5.742 dBm | 33.73 % | 6.772 dBm |
 
-At the slow corner the hold of 8 cycles reads code 111 0.108 dB higher and code 001 0.193 dB higher than the hold of 24, and elsewhere the two differ by at most 0.127 dB. The slow corner's margins of 1.4 dB and 2.4 dB cover that, so we keep 8 cycles, which the budget of section Wall time needs. The power rows on the laid-out stage will need the same comparison, since the extraction adds its own time constants.
+At the slow corner the hold of 8 cycles reads code 111 0.100 dB higher and code 001 0.187 dB higher than the hold of 24, and elsewhere the two differ by at most 0.114 dB. The slow corner's margins of 1.4 dB and 2.3 dB cover that, so we keep 8 cycles, which the budget of section Wall time needs. The power rows on the laid-out stage will need the same comparison, since the extraction adds its own time constants.
 
 The unit tests check the post script against a hard clipper in ngspice, whose compression has a closed form. Its P1dB agreed with the closed form to 0.0015 dB and its PAE to 0.034 % of the value.
 
 ### Rated drive
 
-The stress bench drives the stage at a fixed 6.1 dBm of available power. The power bench at tt gives pin_p1db_111_dbm = 5.609 dBm, so the rated drive lies 0.491 dB above it, within the 0 to 1 dB of Design review of the plan, finding S3. signoff's goals cannot read pin_p1db_111_dbm, since it is not a row, so the goal stands in signoff/pending as a 'tool:' row. The power bench's post script reads the rated drive from benches/stress.sp and fails the tt run when the margin leaves that range.
+The stress and ladder benches drive the stage at a fixed 6.1 dBm of available power. The power bench at tt gives pin_p1db_111_dbm = 5.598 dBm in the run of .ci/run on a clean clone of 6da0859, so the rated drive lies 0.502 dB above it, within the 0 to 1 dB of Design review of the plan, finding S3. signoff's goals cannot read pin_p1db_111_dbm, since it is not a row, so the goal stands in signoff/pending as a 'tool:' row. The power bench's post script reads the rated drive from benches/stress.sp and benches/ladder.sp, and it fails the tt run when the two differ or the margin leaves that range.
 
 ### Stress
 
 The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells, the bias, the clamps and the decoupling included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. tests/test_stress_probes.py flattens the schematic and fails if a device has no probe or a probe of the other kind. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
 
-The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many.
+The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` on 6da0859 runs the stress deck at 12 cycles and at ten times as many.
 
 | Point | Cycles | LV peak of code 111 | HV peak of code 111 | LV peak of all codes | HV peak of all codes |
 |---|---|---|---|---|---|
-| ff, 1.98 V, -40 C | 12 | 0.9700 V | 2.3528 V | 1.2050 V | 2.3528 V |
-| ff, 1.98 V, -40 C | 120 | 0.9720 V | 2.3554 V | 1.2050 V | 2.3554 V |
-| ss, 1.98 V, 125 C | 12 | 1.0586 V | 2.1370 V | 1.3049 V | 2.1370 V |
-| ss, 1.98 V, 125 C | 120 | 1.0541 V | 2.1374 V | 1.3004 V | 2.1374 V |
+| ff, 1.98 V, -40 C | 12 | 0.9678 V | 2.3264 V | 1.2049 V | 2.3264 V |
+| ff, 1.98 V, -40 C | 120 | 0.9698 V | 2.3288 V | 1.2049 V | 2.3288 V |
+| ss, 1.98 V, 125 C | 12 | 1.0590 V | 2.1368 V | 1.3047 V | 2.1368 V |
+| ss, 1.98 V, 125 C | 120 | 1.0547 V | 2.1372 V | 1.3002 V | 2.1372 V |
 
-No figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6. The ladder bench comes with the next issue and makes its own comparison.
+No figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6.
+
+### Ladder
+
+The ladder bench drives the seven codes for 12 cycles each at the rated drive and reads only the load voltage and the supply currents. signoff lets a deck probe only the nets labelled in the top cell under a layout fault, so the ladder runs unchanged on the faulted stage of fingers_removed_300 (Design review of the plan, finding R2), and tests/test_benches.py holds its control section to those probes. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles with the power bench's transforms. It gives the least rise of output power between neighbours in the order of total width of duiprimkit architecture, section 1. The figures are from the run of .ci/run on a clean clone of 6da0859.
+
+| Code | Total LV width | Output power at tt | at slow | at fast |
+|---|---|---|---|---|
+| 001 | 175 um | -0.460 dBm | -4.638 dBm | 1.925 dBm |
+| 010 | 300 um | 5.132 dBm | 1.107 dBm | 7.237 dBm |
+| 100 | 400 um | 8.296 dBm | 4.374 dBm | 10.187 dBm |
+| 011 | 475 um | 9.974 dBm | 6.229 dBm | 11.736 dBm |
+| 101 | 575 um | 11.818 dBm | 8.334 dBm | 13.428 dBm |
+| 110 | 700 um | 13.459 dBm | 10.221 dBm | 14.908 dBm |
+| 111 | 875 um | 14.892 dBm | 12.043 dBm | 16.202 dBm |
+| Least step | | 1.433 dB | 1.822 dB | 1.294 dB |
+
+The least step lies between codes 110 and 111 at every corner, and the least of all is 1.294 dB at the fast corner, 1.194 dB above the row's 0.1 dB. The unit tests check the post script against sinusoids of known power.
+
+`python3 blocks/pa_stage/study.py settling` on 6da0859 also runs the ladder deck at 12 cycles and at 120. At ff, 1.98 V and -40 C every code's output power rose by 0.05 to 0.09 dB in the long run and the least step went from 1.2942 dB to 1.3017 dB. At ss, 1.98 V and 125 C the output power moved by at most 0.080 dB and the least step went from 1.7767 dB to 1.8022 dB. The short run reads the least step low by at most 0.026 dB, so the bench keeps 12 cycles (finding T6).
+
+The fault fingers_removed_300 of signoff/pa_stage.toml halves pa_cell_300 in its layout parameters and its schematic, to 150 um of LV width in 24 fingers. signoff runs the ladder on it, and on the schematic the ladder then falls between codes 100 and 011, by 0.632 dB at tt, 0.790 dB at slow and 0.639 dB at fast. The plan expected a fall of about 1.3 dB between codes 001 and 010, but code 010 stays 0.95 dB above code 001 at tt with half its cell, and we have not looked into why. The figures are from `signoff sim signoff/pa_stage.toml ladder --schematic` at the three corners on a copy of the working tree before 6da0859 with the patch applied, and the run of .ci/run on a clean clone of 6da0859 caught the fault with a least step between -0.790 dB and -0.632 dB at the three corners.
+
+### Stability
+
+The stability bench holds two instances of the stage in one deck. One sits between the bench networks at ports 1 and 2, and the other between ideal bias tees of 1 H and 1 F at ports 3 and 4. For each code an sp analysis runs from 1 Hz to 100 MHz at 20 points a decade and from 100 MHz to 10 GHz at 100 points a decade. The deck computes mu in double precision from the S-parameters, and the post script fails the run where 1 - |S11|^2 or 1 - |S22|^2 falls below 1e-9, where mu is not defined (Design review of the plan, finding R1). The bare stage is read from 1 GHz, where its row starts, and its ideal bias tees reflect all the power near DC, so the deck computes its mu in the upper sweep only. The post script also writes each code's S-parameters between the networks to a Touchstone file at full precision.
+
+mu_min, the least mu from 1 Hz to 10 GHz, is 1.0548 for every code at every corner, at 14 Hz to 100 Hz. It is the same without the stage's stability network (section Stability network), so the bench networks alone set it there. The table gives the least mu from 1 GHz to 10 GHz with the networks and that of the bare stage, from the run of .ci/run on a clean clone of b79e9d4.
+
+| Code | Above 1 GHz at tt | at slow | at fast | Bare at tt | at slow | at fast |
+|---|---|---|---|---|---|---|
+| 000 | 1.1548 | 1.1529 | 1.1563 | 1.0767 | 1.0756 | 1.0794 |
+| 001 | 1.1659 | 1.1619 | 1.1682 | 1.0815 | 1.0803 | 1.0841 |
+| 010 | 1.1699 | 1.1653 | 1.1720 | 1.0851 | 1.0837 | 1.0876 |
+| 011 | 1.1751 | 1.1701 | 1.1765 | 1.0903 | 1.0885 | 1.0929 |
+| 100 | 1.1729 | 1.1680 | 1.1747 | 1.0879 | 1.0864 | 1.0905 |
+| 101 | 1.1779 | 1.1728 | 1.1787 | 1.0933 | 1.0913 | 1.0961 |
+| 110 | 1.1814 | 1.1763 | 1.1813 | 1.0974 | 1.0947 | 1.0936 |
+| 111 | 1.1857 | 1.1811 | 1.1836 | 1.1033 | 1.0989 | 1.0811 |
+
+With the networks the least mu above 1 GHz lies between 1.48 GHz and 1.58 GHz for every code, and it is 1.1529 at the least, for code 000 at the slow corner. The bare stage's least mu lies at 10 GHz for most codes, and at 1 GHz for codes 110 and 111 at the fast corner. Below 1 GHz, outside the row, the bare stage is not unconditionally stable. Its mu falls to 0.834 at 257 MHz for code 111 at the fast corner, in the same run's tables, while mu with the bench networks stays at or above 1.0548 there.
+
+The unit tests run the deck with stand-ins for the stage. A lossy unilateral two-port of 100 ohm at each side gives a bare mu of 3.000, which is 1 / |S22| by hand, and a stand-in whose input is DC-blocked fails at 1 Hz once the input network's shunt inductor is taken out. With the shunt inductor in, the same stand-in passes. scikit-rf reads the Touchstone files of a run of the stage at tt, and its S-parameters give the deck's mu to a relative 1e-9 at all 361 points of every code. mu lies above 1 exactly where scikit-rf's Rollet factor K lies above 1 and |delta| below 1.
 
 ## Sizing study
 
-We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of 5008809. The runs of blocks/pa_stage/study.py in this section and the last were made on the schematic and benches of that commit.
+We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of 6da0859. The runs of blocks/pa_stage/study.py in this section and the last were made on the schematic and benches of that commit, apart from `study.py cascode`, which was run on 5008809, and the cascode bias has not changed since.
 
 | Row | Limit | tt | slow | fast | Closest margin |
 |---|---|---|---|---|---|
-| p1db_111 | at least 10 dBm | 14.723 | 11.425 | 16.061 | 1.425 dB at slow |
-| p1db_111_mismatch, five samples at tt | at least 10 dBm | 14.588 to 14.737 | | | 4.588 dB in sample 1 |
-| p1db_001 | at least -3 dBm | 4.854 | -0.602 | 6.903 | 2.398 dB at slow |
-| pae_p1db_111 | at least 7.1 % | 30.63 | 20.53 | 33.72 | 13.43 points at slow |
+| p1db_111 | at least 10 dBm | 14.685 | 11.394 | 16.021 | 1.394 dB at slow |
+| p1db_111_mismatch, five samples at tt | at least 10 dBm | 14.551 to 14.698 | | | 4.551 dB in sample 1 |
+| p1db_001 | at least -3 dBm | 4.788 | -0.668 | 6.823 | 2.332 dB at slow |
+| pae_p1db_111 | at least 7.1 % | 30.42 | 20.44 | 33.43 | 13.34 points at slow |
+| pout_monotonic | at least 0.1 dB | 1.433 | 1.822 | 1.294 | 1.194 dB at fast |
+| stability | at least 1.001 | 1.0548 | 1.0548 | 1.0548 | 0.0538 at every corner |
 
 The stress rows run at 1.98 V at both temperature limits in each process corner.
 
 | Row | Limit | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C | Closest margin |
 |---|---|---|---|---|---|---|---|---|
 | lv_stress | at most 1.6 V | 1.219 | 1.246 | 1.281 | 1.305 | 1.205 | 1.212 | 0.295 V at ss, 125 C |
-| hv_stress | at most 3.0 V | 2.350 | 2.123 | 2.348 | 2.137 | 2.353 | 2.109 | 0.647 V at ff, -40 C |
+| hv_stress | at most 3.0 V | 2.325 | 2.122 | 2.325 | 2.137 | 2.326 | 2.108 | 0.674 V at ff, -40 C |
 
 The other figures of the power bench are below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| pin_p1db_111_dbm | 5.609 | 4.732 | 5.613 |
-| gain_111_db | 10.11 | 7.69 | 11.45 |
-| idd_max_ma_per_um | 0.0540 | 0.0375 | 0.0629 |
+| pin_p1db_111_dbm | 5.598 | 4.699 | 5.645 |
+| gain_111_db | 10.09 | 7.69 | 11.38 |
+| idd_max_ma_per_um | 0.0538 | 0.0374 | 0.0628 |
 
-The slow corner binds every power row, and the stress rows keep more than 0.29 V. The LV peak comes from the LV device of an off cell, code 011 at ss, 125 C, and the HV peak from the HV device of a cell of code 111. The ladder and stability rows have no bench yet and stay pending. No layout parasitics are in these figures.
+The slow corner binds every power row, and the stress rows keep more than 0.29 V. The LV peak comes from the LV device of an off cell, code 011 at ss, 125 C, and the HV peak from the HV device of a cell of code 111. The stretch row stability_bare gives 1.0767, 1.0756 and 1.0794 at the three corners. No layout parasitics are in these figures.
 
 ### The cascode bias at the slow corner
 
-At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD, and P1dB is 11.425 dBm. At the six 1.98 V points the LV peak is at most 1.305 V (Design review of the plan, finding T5). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
+At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD, and P1dB is 11.394 dBm. At the six 1.98 V points the LV peak is at most 1.305 V (Design review of the plan, finding T5). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
 
 ### Crossings
 
-The crossings of duiprimkit architecture, section 2 were run for the power and stress benches with `python3 blocks/pa_stage/study.py crossings`. The ladder and stability benches do not exist yet, so unbuilt:study:corner_crossings stays open.
+The crossings of duiprimkit architecture, section 2 were run for the power, stress, ladder and stability benches with `python3 blocks/pa_stage/study.py crossings` on 6da0859. The monitor bench does not exist yet, so unbuilt:study:corner_crossings stays open for it.
 
-| Point | P1dB of code 111 | PAE | P1dB of code 001 | LV peak | HV peak |
-|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 14.026 dBm | 30.96 % | 3.517 dBm | 1.122 V | 1.883 V |
-| ss, 1.98 V, -40 C | 16.331 dBm | 35.14 % | 6.949 dBm | in CI | in CI |
-| ss, 1.98 V, 125 C | 14.200 dBm | 25.72 % | 3.160 dBm | in CI | in CI |
-| ff, 1.62 V, 125 C | 11.018 dBm | 19.79 % | 0.583 dBm | 1.047 V | 1.765 V |
-| ff, 1.98 V, 125 C | 13.506 dBm | 23.50 % | 4.146 dBm | in CI | in CI |
-| ss, 1.62 V, 125 C, bcs passives | 10.964 dBm | 19.01 % | -1.344 dBm | 1.120 V | 1.761 V |
-| ff, 1.98 V, -40 C, wcs passives | 16.209 dBm | 34.82 % | 7.321 dBm | 1.210 V | 2.427 V |
+| Point | P1dB of code 111 | PAE | P1dB of code 001 | LV peak | HV peak | Least ladder step | mu_bare_min |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 13.992 dBm | 30.80 % | 3.470 dBm | 1.122 V | 1.865 V | 1.498 dB | 1.0750 |
+| ss, 1.98 V, -40 C | 16.298 dBm | 34.98 % | 6.915 dBm | in CI | in CI | 1.401 dB | 1.0756 |
+| ss, 1.98 V, 125 C | 14.169 dBm | 25.61 % | 3.108 dBm | in CI | in CI | 1.777 dB | 1.0756 |
+| ff, 1.62 V, 125 C | 10.973 dBm | 19.56 % | 0.446 dBm | 1.047 V | 1.764 V | 1.553 dB | 1.0788 |
+| ff, 1.98 V, 125 C | 13.471 dBm | 23.29 % | 4.009 dBm | in CI | in CI | 1.591 dB | 1.0793 |
+| ss, 1.62 V, 125 C, bcs passives | 10.915 dBm | 18.78 % | -1.486 dBm | 1.119 V | 1.760 V | 1.665 dB | 1.0780 |
+| ff, 1.98 V, -40 C, wcs passives | 16.175 dBm | 34.66 % | 7.269 dBm | 1.210 V | 2.403 V | 1.400 dB | 1.0761 |
 
-The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. Every row that was run holds. The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 0.964 dB, which is 0.461 dB closer than the slow corner of CI, and ff at 1.62 V and 125 C comes next with 1.018 dB. The greatest HV peak is 2.427 V at ff, 1.98 V and -40 C with wcs passives, 0.074 V above that of CI's fast corner.
+The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. mu_min is 1.0548 at every point. Every row that was run holds. The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 0.915 dB, which is 0.479 dB closer than the slow corner of CI, and ff at 1.62 V and 125 C comes next with 0.973 dB. The greatest HV peak is 2.403 V at ff, 1.98 V and -40 C with wcs passives, 0.077 V above that of CI's fast corner. The least ladder step is 1.400 dB at the same point.
 
 Widening the clamps from half to three quarters of the cell's width and lowering their gates to 0.6 of VDD, with the input network designed again for them, cost 0.672 dB of P1dB at ff, 1.62 V and 125 C and 0.600 dB at ff, 1.98 V and 125 C against the same study on a26feac, and moved the CI corners by at most 0.05 dB. We have not told apart the clamp's leakage and its capacitance on the input as the cause, and the hot, fast corner is the one to watch when the stage is extracted.
 
 ### Wall time
 
-Each run below was repeated alone in ngspice, one thread, from the deck that signoff wrote in the run of .ci/run on a clean clone of 5008809. signoff runs the benches of one configuration side by side.
+Each run below was repeated alone in ngspice, one thread, from the deck that signoff wrote in a run of .ci/run on a clean clone, on 5008809 for power, power_mc and stress and on b79e9d4 for ladder and stability. The decks of power, power_mc and stress have changed since only in two inductor values. signoff runs the benches of one configuration side by side.
 
 | Bench | Runs | Cycles a run | Time a run on the schematic | Estimate with the extracted stage at 2.2 s a cycle |
 |---|---|---|---|---|
 | power | 3 corners | 224 | 35.0 to 40.9 s | 493 s |
 | power_mc | 5 samples | 112 | 20.0 to 21.6 s | 246 s |
 | stress | 6 points | 96 | 14.5 to 18.1 s | 211 s |
+| ladder | 3 corners | 84 | 14.0 to 16.7 s | 185 s |
+| stability | 3 corners | sp analysis, no cycles | 3.9 to 4.3 s | not estimated |
 
-The estimate takes the 2.2 s a cycle that duiprimkit architecture, section 7 measured on the three extracted cells, before the bias, clamps and decoupling add their own devices. It comes to 1478 s for power, 1232 s for power_mc and 1267 s for stress, 66 minutes on one thread or about 33 minutes on two cores, which leaves little of the 60 minutes for the ladder, stability and fault runs. The power bench holds most of the cycles, so its hold and step count are the first levers when the stage is extracted.
+The estimate takes the 2.2 s a cycle that duiprimkit architecture, section 7 measured on the three extracted cells, before the bias, clamps and decoupling add their own devices. It comes to 1478 s for power, 1232 s for power_mc, 1267 s for stress and 554 s for the ladder, and the fault fingers_removed_300 runs the ladder once more. That is 85 minutes on one thread or about 43 minutes on two cores, before the stability bench, whose sp analysis grows with the netlist and not with a count of cycles. The power bench holds most of the cycles, so its hold and step count are the first levers when the stage is extracted.
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of 5008809, which took 144.1 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of b79e9d4, which took 197.4 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 376 cases | 35.7 s |
+| unit tests | 437 cases | 54.6 s |
 | ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
 | XOR against the kit's PCells | 14 sizes | 0.6 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 21 s, 3 s and 16 s |
-| power, power_mc and stress on the stage's schematic | 3 corners, 5 samples and 6 points | 79 s |
-| faults guard_ring_removed and gate_clamps_removed | 2 patches | 10 s |
-| drc, lvs, pex and spec of the primitive size sweep | 21 cells, 4 benches at 3 corners | 7 s, 2 s, 3 s and 3 s |
-| ladder | 7 codes x 3 corners, about 12 cycles each | 8 min, estimated |
-| stability | 8 codes x 3 corners, and bare, AC only | 2 min, estimated |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 19 s, 3 s and 30 s |
+| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 82 s |
+| faults guard_ring_removed, gate_clamps_removed and fingers_removed_300 | 3 patches | 39 s |
+| drc, lvs, pex and spec of the primitive size sweep | 21 cells, 4 benches at 3 corners | 7 s, 2 s, 3 s and 4 s |
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
-| faults | the ladder once more for fingers_removed_300 | 9 min, estimated |
 
-Once the stage is laid out, its three benches take about 66 minutes on one thread at 2.2 s a cycle (section Wall time), and the estimates above add about 20 minutes, so the whole run would come to about 43 minutes on two cores. The power bench is the first lever. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed.
+Once the stage is laid out, its benches and the finger fault take about 85 minutes on one thread at 2.2 s a cycle (section Wall time), or about 43 minutes on two cores, before the stability and monitor benches. The power bench is the first lever. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed.
