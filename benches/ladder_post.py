@@ -8,7 +8,6 @@ cannot be probed.
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from pathlib import Path
 # runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post_inputs  # noqa: E402
-from post_inputs import positive, whole  # noqa: E402
+from post_inputs import PostError, positive, whole  # noqa: E402
 from power_post import fundamental_amplitude, window_mean  # noqa: E402
 
 # The codes in order of total LV width, 175, 300, 400, 475, 575, 700 and 875 times s
@@ -28,15 +27,8 @@ COLUMNS = ("time", "vout", "idd", "vsupply")
 WINDOW_SLACK = 1e-6
 
 
-class PostError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        table = post_inputs.read_table(path)
-    except post_inputs.TableError as error:
-        raise PostError(str(error)) from None
+    table = post_inputs.read_table(path)
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise PostError(f"{path} has no column {', '.join(missing)}")
@@ -78,37 +70,26 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def measure(options, folder):
+    figures = []
+    pout_dbm = {}
+    for code in ORDER:
+        path = folder / f"ladder_{code}.txt"
+        table = read_table(path)
+        try:
+            pout_dbm[code], pdc = code_power(table, options.frequency, options.load_ohm, options.window_cycles)
+        except PostError as error:
+            raise PostError(f"{path}: {error}") from None
+        figures += [(f"pout_{code}_dbm", pout_dbm[code]), (f"pdc_{code}_mw", pdc * 1e3)]
+
+    step, low, high = least_step(pout_dbm)
+    figures.append(("step_min_db", step))
+    print(f"least step {step:.4f} dB, from code {low} to code {high}", file=sys.stderr)
+    return figures
+
+
 def main(argv=None):
-    try:
-        options = arguments(argv)
-    except SystemExit as stop:
-        return stop.code
-    try:
-        folder = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise PostError("no folder given, by --dir or SIGNOFF_DIR")
-
-        figures = []
-        pout_dbm = {}
-        for code in ORDER:
-            path = Path(folder) / f"ladder_{code}.txt"
-            table = read_table(path)
-            try:
-                pout_dbm[code], pdc = code_power(table, options.frequency, options.load_ohm, options.window_cycles)
-            except PostError as error:
-                raise PostError(f"{path}: {error}") from None
-            figures += [(f"pout_{code}_dbm", pout_dbm[code]), (f"pdc_{code}_mw", pdc * 1e3)]
-
-        step, low, high = least_step(pout_dbm)
-        figures.append(("step_min_db", step))
-        print(f"least step {step:.4f} dB, from code {low} to code {high}", file=sys.stderr)
-    except PostError as error:
-        print(f"ladder_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {float(value):.10g}")
-    return 0
+    return post_inputs.run("ladder_post", arguments, measure, argv)
 
 
 if __name__ == "__main__":

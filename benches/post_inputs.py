@@ -1,13 +1,20 @@
-"""Inputs of the bench post scripts: the tables that ngspice's wrdata writes, and option values."""
+"""Inputs and entry of the bench post scripts: the tables that ngspice's wrdata writes, option values, and
+the run of a post script on a run's folder."""
 
 import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
 
 
-class TableError(Exception):
+class PostError(Exception):
+    pass
+
+
+class TableError(PostError):
     pass
 
 
@@ -61,3 +68,26 @@ def whole(text):
     if value < 1:
         raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
     return value
+
+
+def run(script, parse, measure, argv=None):
+    """Measure the run's folder and print its figures, or print why it cannot be measured and return 1."""
+    try:
+        options = parse(argv)
+    except SystemExit as stop:
+        return stop.code
+    try:
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("no folder given, by --dir or SIGNOFF_DIR")
+        figures = [(name, float(value)) for name, value in measure(options, Path(folder))]
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise PostError(f"{name} is {value}")
+    except (PostError, OSError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.10g}")
+    return 0

@@ -20,7 +20,7 @@ import numpy as np
 # The shared table reader lies beside this script, which signoff runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post_inputs  # noqa: E402
-from post_inputs import positive, whole  # noqa: E402
+from post_inputs import PostError, positive, whole  # noqa: E402
 
 COLUMNS = ("time", "vout", "pin_dbm", "idd", "vsupply")
 STEP_TOLERANCE_DB = 1e-6
@@ -39,10 +39,6 @@ PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 WINDOW_SLACK = 1e-6
 
 
-class PostError(Exception):
-    pass
-
-
 @dataclass
 class Step:
     pin_dbm: float
@@ -57,10 +53,7 @@ class Step:
 
 def read_table(path, names):
     """The named columns of a wrdata file."""
-    try:
-        table = post_inputs.read_table(path)
-    except post_inputs.TableError as error:
-        raise PostError(str(error)) from None
+    table = post_inputs.read_table(path)
     missing = [name for name in names if name not in table]
     if missing:
         raise PostError(f"{path} has no column {', '.join(missing)}")
@@ -211,77 +204,67 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def measure(options, folder):
+    codes = [code for code, _ in options.code]
+    if len(set(codes)) != len(codes):
+        raise PostError("a code is given twice")
+    for flag, value in (("--rated-drive", options.rated_drive), ("--design-density", options.design_density)):
+        if value is not None and CURRENT_FIGURE_CODE not in codes:
+            raise PostError(f"{flag} needs code {CURRENT_FIGURE_CODE} among the codes")
+
+    if options.rated_drive is not None:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise PostError("--rated-drive needs SIGNOFF_CORNER, which is not set")
+        rated = {deck: rated_drive(deck) for deck in options.rated_drive}
+        if len(set(rated.values())) > 1:
+            raise PostError("the decks set different rated drives: "
+                            + ", ".join(f"{deck} {dbm:.10g} dBm" for deck, dbm in rated.items()))
+        deck, rated_dbm = next(iter(rated.items()))
+
+    figures = []
+    for code, width in options.code:
+        path = folder / f"power_{code}.txt"
+        table = read_table(path, COLUMNS)
+        try:
+            steps = measure_steps(table, options.frequency, options.load_ohm, options.window_cycles)
+            for number, step in enumerate(steps, start=1):
+                print(f"code {code} step {number}: pin {step.pin_dbm:.4f} dBm, pout {step.pout_dbm:.4f} dBm, "
+                      f"gain {step.gain_db:.4f} dB, pae {step.pae_pct:.3f} %", file=sys.stderr)
+            point = compression_point(steps)
+        except PostError as error:
+            raise PostError(f"{path}: {error}") from None
+        current = point.idd_a * 1e3 / width
+        figures += [(f"p1db_{code}_dbm", point.pout_dbm), (f"pin_p1db_{code}_dbm", point.pin_dbm),
+                    (f"gain_{code}_db", steps[0].gain_db), (f"pae_p1db_{code}_pct", point.pae_pct),
+                    (f"idd_max_{code}_ma_per_um", current)]
+        if code == CURRENT_FIGURE_CODE:
+            figures.append(("idd_max_ma_per_um", current))
+            reference = point.pin_dbm, current
+
+    if options.rated_drive is not None and corner == RATED_CORNER:
+        pin_dbm, _ = reference
+        margin = rated_dbm - pin_dbm
+        figures.append(("rated_drive_margin_db", margin))
+        low, high = RATED_MARGIN_DB
+        if not low <= margin <= high:
+            raise PostError(f"the rated drive of {rated_dbm:.10g} dBm in {deck} less "
+                            f"pin_p1db_{CURRENT_FIGURE_CODE}_dbm of {pin_dbm:.4f} dBm is {margin:.4f} dB, "
+                            f"outside the required {low:g} to {high:g} dB")
+
+    if options.design_density is not None:
+        _, current = reference
+        if current <= 0:
+            raise PostError(f"idd_max_ma_per_um is {current:.6g}, so it has no margin to the design density")
+        figures.append(("design_density_margin", options.design_density / current))
+        if current > options.design_density:
+            raise PostError(f"idd_max_ma_per_um of {current:.6g} exceeds the design density of "
+                            f"{options.design_density:g} mA per um")
+    return figures
+
+
 def main(argv=None):
-    try:
-        options = arguments(argv)
-    except SystemExit as stop:
-        return stop.code
-    try:
-        folder = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise PostError("no folder given, by --dir or SIGNOFF_DIR")
-        codes = [code for code, _ in options.code]
-        if len(set(codes)) != len(codes):
-            raise PostError("a code is given twice")
-        for flag, value in (("--rated-drive", options.rated_drive), ("--design-density", options.design_density)):
-            if value is not None and CURRENT_FIGURE_CODE not in codes:
-                raise PostError(f"{flag} needs code {CURRENT_FIGURE_CODE} among the codes")
-
-        if options.rated_drive is not None:
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if not corner:
-                raise PostError("--rated-drive needs SIGNOFF_CORNER, which is not set")
-            rated = {deck: rated_drive(deck) for deck in options.rated_drive}
-            if len(set(rated.values())) > 1:
-                raise PostError("the decks set different rated drives: "
-                                + ", ".join(f"{deck} {dbm:.10g} dBm" for deck, dbm in rated.items()))
-            deck, rated_dbm = next(iter(rated.items()))
-
-        figures = []
-        for code, width in options.code:
-            path = Path(folder) / f"power_{code}.txt"
-            table = read_table(path, COLUMNS)
-            try:
-                steps = measure_steps(table, options.frequency, options.load_ohm, options.window_cycles)
-                for number, step in enumerate(steps, start=1):
-                    print(f"code {code} step {number}: pin {step.pin_dbm:.4f} dBm, pout {step.pout_dbm:.4f} dBm, "
-                          f"gain {step.gain_db:.4f} dB, pae {step.pae_pct:.3f} %", file=sys.stderr)
-                point = compression_point(steps)
-            except PostError as error:
-                raise PostError(f"{path}: {error}") from None
-            current = point.idd_a * 1e3 / width
-            figures += [(f"p1db_{code}_dbm", point.pout_dbm), (f"pin_p1db_{code}_dbm", point.pin_dbm),
-                        (f"gain_{code}_db", steps[0].gain_db), (f"pae_p1db_{code}_pct", point.pae_pct),
-                        (f"idd_max_{code}_ma_per_um", current)]
-            if code == CURRENT_FIGURE_CODE:
-                figures.append(("idd_max_ma_per_um", current))
-                reference = point.pin_dbm, current
-
-        if options.rated_drive is not None and corner == RATED_CORNER:
-            pin_dbm, _ = reference
-            margin = rated_dbm - pin_dbm
-            figures.append(("rated_drive_margin_db", margin))
-            low, high = RATED_MARGIN_DB
-            if not low <= margin <= high:
-                raise PostError(f"the rated drive of {rated_dbm:.10g} dBm in {deck} less "
-                                f"pin_p1db_{CURRENT_FIGURE_CODE}_dbm of {pin_dbm:.4f} dBm is {margin:.4f} dB, "
-                                f"outside the required {low:g} to {high:g} dB")
-
-        if options.design_density is not None:
-            _, current = reference
-            if current <= 0:
-                raise PostError(f"idd_max_ma_per_um is {current:.6g}, so it has no margin to the design density")
-            figures.append(("design_density_margin", options.design_density / current))
-            if current > options.design_density:
-                raise PostError(f"idd_max_ma_per_um of {current:.6g} exceeds the design density of "
-                                f"{options.design_density:g} mA per um")
-    except PostError as error:
-        print(f"power_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {float(value):.10g}")
-    return 0
+    return post_inputs.run("power_post", arguments, measure, argv)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ for the cross-check.
 import argparse
 import itertools
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ import numpy as np
 # The shared table reader lies beside this script, which signoff runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post_inputs  # noqa: E402
+from post_inputs import PostError  # noqa: E402
 
 CODES = ["".join(bits) for bits in itertools.product("01", repeat=3)]
 
@@ -34,16 +34,9 @@ BARE_COLUMNS = ("mu_bare", "bare_input_margin", "bare_output_margin")
 S_COLUMNS = ("s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
 
 
-class PostError(Exception):
-    pass
-
-
 def read_band(folder, band, code):
     path = Path(folder) / f"stability_{band}_{code}.txt"
-    try:
-        table = post_inputs.read_table(path, scale="frequency")
-    except post_inputs.TableError as error:
-        raise PostError(str(error)) from None
+    table = post_inputs.read_table(path, scale="frequency")
     needed = NETWORK_COLUMNS + S_COLUMNS + (BARE_COLUMNS if band == "high" else ())
     missing = [name for name in needed if name not in table]
     if missing:
@@ -105,52 +98,37 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def measure(options, folder):
+    figures = []
+    network_least = []
+    bare_least = []
+    for code in CODES:
+        bands = {band: read_band(folder, band, code) for band in BANDS}
+        for band, table in bands.items():
+            everywhere = np.ones(len(table["frequency"]), dtype=bool)
+            check_margins(table, NETWORK_COLUMNS[1:], everywhere, f"{band} band with the networks", code)
+        high = bands["high"]
+        bare = high["frequency"] >= BARE_FROM_HZ * (1 - FREQUENCY_TOLERANCE)
+        check_margins(high, BARE_COLUMNS[1:], bare, "bare stage", code)
+
+        mu, frequency = least(np.concatenate([bands[band]["mu"] for band in BANDS]),
+                              np.concatenate([bands[band]["frequency"] for band in BANDS]))
+        mu_above, frequency_above = least(high["mu"][bare], high["frequency"][bare])
+        mu_bare, frequency_bare = least(high["mu_bare"][bare], high["frequency"][bare])
+        print(f"code {code}: least mu {mu:.6f} at {frequency:.6g} Hz, above 1 GHz {mu_above:.6f} at "
+              f"{frequency_above:.6g} Hz, bare {mu_bare:.6f} at {frequency_bare:.6g} Hz", file=sys.stderr)
+        figures += [(f"mu_min_{code}", mu), (f"mu_min_above_1ghz_{code}", mu_above),
+                    (f"mu_bare_min_{code}", mu_bare)]
+        network_least.append(mu)
+        bare_least.append(mu_bare)
+        write_touchstone(Path(folder) / f"stability_{code}.s2p", bands)
+
+    figures += [("mu_min", min(network_least)), ("mu_bare_min", min(bare_least))]
+    return figures
+
+
 def main(argv=None):
-    try:
-        options = arguments(argv)
-    except SystemExit as stop:
-        return stop.code
-    try:
-        folder = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise PostError("no folder given, by --dir or SIGNOFF_DIR")
-
-        figures = []
-        network_least = []
-        bare_least = []
-        for code in CODES:
-            bands = {band: read_band(folder, band, code) for band in BANDS}
-            for band, table in bands.items():
-                everywhere = np.ones(len(table["frequency"]), dtype=bool)
-                check_margins(table, NETWORK_COLUMNS[1:], everywhere, f"{band} band with the networks", code)
-            high = bands["high"]
-            bare = high["frequency"] >= BARE_FROM_HZ * (1 - FREQUENCY_TOLERANCE)
-            check_margins(high, BARE_COLUMNS[1:], bare, "bare stage", code)
-
-            mu, frequency = least(np.concatenate([bands[band]["mu"] for band in BANDS]),
-                                  np.concatenate([bands[band]["frequency"] for band in BANDS]))
-            mu_above, frequency_above = least(high["mu"][bare], high["frequency"][bare])
-            mu_bare, frequency_bare = least(high["mu_bare"][bare], high["frequency"][bare])
-            print(f"code {code}: least mu {mu:.6f} at {frequency:.6g} Hz, above 1 GHz {mu_above:.6f} at "
-                  f"{frequency_above:.6g} Hz, bare {mu_bare:.6f} at {frequency_bare:.6g} Hz", file=sys.stderr)
-            figures += [(f"mu_min_{code}", mu), (f"mu_min_above_1ghz_{code}", mu_above),
-                        (f"mu_bare_min_{code}", mu_bare)]
-            network_least.append(mu)
-            bare_least.append(mu_bare)
-            write_touchstone(Path(folder) / f"stability_{code}.s2p", bands)
-
-        figures += [("mu_min", min(network_least)), ("mu_bare_min", min(bare_least))]
-    except (PostError, OSError) as error:
-        print(f"stability_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"stability_post: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.10g}")
-    return 0
+    return post_inputs.run("stability_post", arguments, measure, argv)
 
 
 if __name__ == "__main__":

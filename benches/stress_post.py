@@ -6,8 +6,6 @@ kind over all codes.
 """
 
 import argparse
-import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -18,7 +16,7 @@ import numpy as np
 # The shared table reader lies beside this script, which signoff runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post_inputs  # noqa: E402
-from post_inputs import positive, whole  # noqa: E402
+from post_inputs import PostError, positive, whole  # noqa: E402
 
 CODES = ("000", "001", "010", "011", "100", "101", "110", "111")
 KINDS = ("lv", "hv")
@@ -30,10 +28,6 @@ PAIRS = (("|Vds|", "d", "s"), ("|Vgs|", "g", "s"), ("|Vgd|", "g", "d"))
 WINDOW_SLACK = 1e-6
 
 
-class PostError(Exception):
-    pass
-
-
 @dataclass
 class Peak:
     kind: str
@@ -43,11 +37,6 @@ class Peak:
     volts: float
 
 
-def read_table(path):
-    try:
-        return post_inputs.read_table(path)
-    except post_inputs.TableError as error:
-        raise PostError(str(error)) from None
 
 def devices(names):
     """Group the voltage columns by device, as {prefix: kind}, and refuse any that do not fit."""
@@ -129,39 +118,29 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
-def main(argv=None):
-    try:
-        options = arguments(argv)
-    except SystemExit as stop:
-        return stop.code
-    try:
-        folder = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise PostError("no folder given, by --dir or SIGNOFF_DIR")
-
-        figures = []
-        every = []
-        for code in code_list(options.codes):
-            path = Path(folder) / f"stress_{code}.txt"
-            table = read_table(path)
-            try:
-                peaks = code_peaks(code, table, options.frequency, options.window_cycles)
-            except PostError as error:
-                raise PostError(f"{path}: {error}") from None
-            for kind in KINDS:
-                figures.append((f"{kind}_peak_{code}_v", greatest(peaks, kind).volts))
-            every += peaks
-    except PostError as error:
-        print(f"stress_post: {error}", file=sys.stderr)
-        return 1
+def measure(options, folder):
+    figures = []
+    every = []
+    for code in code_list(options.codes):
+        path = folder / f"stress_{code}.txt"
+        table = post_inputs.read_table(path)
+        try:
+            peaks = code_peaks(code, table, options.frequency, options.window_cycles)
+        except PostError as error:
+            raise PostError(f"{path}: {error}") from None
+        for kind in KINDS:
+            figures.append((f"{kind}_peak_{code}_v", greatest(peaks, kind).volts))
+        every += peaks
 
     for kind in KINDS:
         peak = greatest(every, kind)
         figures.append((f"{kind}_peak_v", peak.volts))
         print(f"{kind} peak {peak.volts:.6f} V at code {peak.code}, device {peak.device}, {peak.pair}", file=sys.stderr)
-    for name, value in figures:
-        print(f"{name} = {float(value):.10g}")
-    return 0
+    return figures
+
+
+def main(argv=None):
+    return post_inputs.run("stress_post", arguments, measure, argv)
 
 
 if __name__ == "__main__":

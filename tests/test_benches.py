@@ -13,6 +13,7 @@ DECKS = ["power.sp", "power_mc.sp", "stress.sp", "ladder.sp", "stability.sp"]
 SOURCE_DECKS = DECKS[:-1]
 sys.path.insert(0, str(ROOT / "blocks" / "pa_stage"))
 import networks  # noqa: E402
+import study  # noqa: E402
 
 # Lines that every deck must carry alike: the inductor model, the networks and the stage's supplies
 SHARED = re.compile(r"^(\.subckt inductor|\.param reactance|L1 |R1 |R2 |\.ends inductor|Rsource |Xshunt_in |Xseries_in |"
@@ -137,3 +138,14 @@ def test_configuration_holds_the_layout_design_current():
     assert density == power_cells.CURRENT_DENSITY_MA_PER_UM
     [goal] = [goal for goal in configuration["goal"] if goal["figure"] == "power.idd_max_ma_per_um"]
     assert goal["max"] == power_cells.CURRENT_DENSITY_MA_PER_UM
+
+
+# Maximum gain of the network study by hand
+
+@pytest.mark.parametrize("s, gain_db, kind", [
+    ({"1_1": 0, "1_2": 0.1, "2_1": 2, "2_2": 0}, 10 * math.log10(4), "MAG"),
+    ({"1_1": 0.5, "1_2": 0.1, "2_1": 3, "2_2": 0.5}, 10 * math.log10(30), "MSG"),
+    ({"1_1": 0, "1_2": 0.5, "2_1": 2, "2_2": 0}, 10 * math.log10(4), "MSG"),
+])
+def test_maximum_gain(s, gain_db, kind):
+    assert study.maximum_gain({key: complex(value) for key, value in s.items()}) == (pytest.approx(gain_db, abs=1e-9), kind)

@@ -39,19 +39,11 @@ print admittance
 .end
 """
 
-# Input impedance with the choke and the output network in place
-INPUT = """Vin RFIN 0 dc 0 ac 1
-Xchoke VDD RFOUT inductor l={choke}
+# The choke and the output network, in place while the input impedance is taken
+OUTPUT_NETWORK = """Xchoke VDD RFOUT inductor l={choke}
 Cseries RFOUT port_out {series_out}
 Xshunt_out port_out 0 inductor l={shunt_out}
-Rload port_out 0 50
-.control
-ac lin 1 2.4e9 2.4e9
-let impedance = -1 / i(Vin)
-print impedance
-.endc
-.end
-"""
+Rload port_out 0 50"""
 
 
 def inductor(inductance):
@@ -127,7 +119,8 @@ def design(load_ohm, rounds):
         for round_number in range(1, rounds + 1):
             admittance = simulate(header + OUTPUT.format(**values), folder)
             values["choke"], values["series_out"], values["shunt_out"] = output_network(load_ohm, admittance)
-            impedance = simulate(header + INPUT.format(**values), folder)
+            output = OUTPUT_NETWORK.format(**values)
+            impedance = simulate(study.INPUT_DECK.format(inductor=inductor, stage=f"{stage}\n{output}"), folder)
             values["shunt_in"], values["series_in"] = input_network(impedance)
             print(f"round {round_number}: output admittance {admittance.real * 1e3:.3f} "
                   f"{admittance.imag * 1e3:+.3f}j mS, input impedance {impedance.real:.2f} {impedance.imag:+.2f}j ohm")
