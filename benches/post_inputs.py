@@ -1,5 +1,4 @@
-"""Inputs and entry of the bench post scripts: the tables that ngspice's wrdata writes, option values, and
-the run of a post script on a run's folder."""
+"""Table reader, option types and entry shared by the bench post scripts."""
 
 import argparse
 import math

@@ -37,7 +37,6 @@ class Peak:
     volts: float
 
 
-
 def devices(names):
     """Group the voltage columns by device, as {prefix: kind}, and refuse any that do not fit."""
     terminals = {}
