@@ -15,17 +15,12 @@ from pathlib import Path
 # runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post_inputs  # noqa: E402
-from post_inputs import PostError, positive, whole  # noqa: E402
+from post_inputs import PostError, positive, whole, window_start  # noqa: E402
 from power_post import fundamental_amplitude, window_mean  # noqa: E402
 
 # The codes in order of total LV width, 175, 300, 400, 475, 575, 700 and 875 times s
 ORDER = ("001", "010", "100", "011", "101", "110", "111")
 COLUMNS = ("time", "vout", "idd", "vsupply")
-
-# A run may fall short of the window by this fraction of a period, for rounding of the sample
-# times, and the window is then cut to it.
-WINDOW_SLACK = 1e-6
-
 
 def read_table(path):
     table = post_inputs.read_table(path)
@@ -38,13 +33,7 @@ def read_table(path):
 def code_power(table, frequency, load_ohm, cycles):
     """Output power in dBm and supply power in W over the last cycles of a run."""
     time = table["time"]
-    period = 1 / frequency
-    start = time[-1] - cycles * period
-    if start < time[0] - WINDOW_SLACK * period:
-        raise PostError(f"the run lasts {(time[-1] - time[0]) / period:.3f} periods, "
-                        f"shorter than the window of {cycles} periods")
-    start = max(start, time[0])
-
+    start = window_start(time, frequency, cycles)
     amplitude = fundamental_amplitude(time, table["vout"], frequency, start)
     pout = amplitude ** 2 / (2 * load_ohm)
     pdc = window_mean(time, table["vsupply"] * table["idd"], start)

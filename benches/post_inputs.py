@@ -9,6 +9,11 @@ from pathlib import Path
 import numpy as np
 
 
+# A run may fall short of its window by this fraction of a period, for rounding of the sample times,
+# and the window is then cut to it.
+WINDOW_SLACK = 1e-6
+
+
 class PostError(Exception):
     pass
 
@@ -67,6 +72,16 @@ def whole(text):
     if value < 1:
         raise argparse.ArgumentTypeError(f"{text} is not a whole number of at least 1")
     return value
+
+
+def window_start(time, frequency, cycles):
+    """Start of the last cycles of a run, refusing a run shorter than them."""
+    period = 1 / frequency
+    start = time[-1] - cycles * period
+    if start < time[0] - WINDOW_SLACK * period:
+        raise PostError(f"the run lasts {(time[-1] - time[0]) / period:.3f} periods, "
+                        f"shorter than the window of {cycles} periods")
+    return max(start, time[0])
 
 
 def run(script, parse, measure, argv=None):

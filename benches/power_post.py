@@ -20,23 +20,19 @@ import numpy as np
 # The shared table reader lies beside this script, which signoff runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post_inputs  # noqa: E402
-from post_inputs import PostError, positive, whole  # noqa: E402
+from post_inputs import WINDOW_SLACK, PostError, positive, whole  # noqa: E402
 
 COLUMNS = ("time", "vout", "pin_dbm", "idd", "vsupply")
 STEP_TOLERANCE_DB = 1e-6
 COMPRESSION_DB = 1.0
 CURRENT_FIGURE_CODE = "111"
 
-# The stress deck's rated drive must lie this far above the input 1 dB compression point of code
-# 111, checked at the typical corner only.
+# The rated drive of the stress and ladder decks must lie this far above the input 1 dB
+# compression point of code 111, checked at the typical corner only.
 RATED_PARAMETER = "rated_dbm"
 RATED_CORNER = "tt"
 RATED_MARGIN_DB = (0.0, 1.0)
 PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-
-# A step may fall short of the window by this fraction of a period, for rounding of the sample
-# times, and the window is then cut to it.
-WINDOW_SLACK = 1e-6
 
 
 @dataclass

@@ -42,18 +42,14 @@ def read_band(folder, band, code):
     if missing:
         raise PostError(f"{path} has no column {', '.join(missing)}")
 
-    first, last, per_decade = BANDS[band]
     grid = band_grid(band)
     frequency = table["frequency"]
     if len(frequency) != len(grid):
         raise PostError(f"{path} holds {len(frequency)} points where the {band} band has {len(grid)}")
-    for name, expected, found in (("first", first, frequency[0]), ("last", last, frequency[-1])):
-        if abs(found / expected - 1) > FREQUENCY_TOLERANCE:
-            raise PostError(f"{path} has its {name} point at {found:.10g} Hz, not {expected:.10g} Hz")
     off = np.nonzero(np.abs(frequency / grid - 1) > FREQUENCY_TOLERANCE)[0]
     if off.size:
         raise PostError(f"{path} has a point at {frequency[off[0]]:.10g} Hz where the {band} band's grid "
-                        f"of {per_decade} points a decade has {grid[off[0]]:.10g} Hz")
+                        f"of {BANDS[band][2]} points a decade has {grid[off[0]]:.10g} Hz")
     return table
 
 

@@ -16,17 +16,12 @@ import numpy as np
 # The shared table reader lies beside this script, which signoff runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post_inputs  # noqa: E402
-from post_inputs import PostError, positive, whole  # noqa: E402
+from post_inputs import PostError, positive, whole, window_start  # noqa: E402
 
 CODES = ("000", "001", "010", "011", "100", "101", "110", "111")
 KINDS = ("lv", "hv")
 TERMINAL = re.compile(r"((lv|hv)\w*)_([dgs])")
 PAIRS = (("|Vds|", "d", "s"), ("|Vgs|", "g", "s"), ("|Vgd|", "g", "d"))
-
-# A run may fall short of the window by this fraction of a period, for rounding of the sample
-# times, and the window is then cut to it.
-WINDOW_SLACK = 1e-6
-
 
 @dataclass
 class Peak:
@@ -54,15 +49,6 @@ def devices(names):
         if kind not in kinds.values():
             raise PostError(f"no {kind} device is probed")
     return kinds
-
-
-def window_start(time, frequency, cycles):
-    period = 1 / frequency
-    start = time[-1] - cycles * period
-    if start < time[0] - WINDOW_SLACK * period:
-        raise PostError(f"the run lasts {(time[-1] - time[0]) / period:.3f} periods, "
-                        f"shorter than the window of {cycles} periods")
-    return max(start, time[0])
 
 
 def window(time, values, start):

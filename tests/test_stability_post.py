@@ -163,7 +163,7 @@ def move_last_point(path):
     ("high", lambda path: drop_column(path, "s12_im"), "has no column s12_im"),
     ("low", lambda path: drop_line(path, 50), "holds 160 points where the low band has 161"),
     ("high", lambda path: drop_line(path, 50), "holds 200 points where the high band has 201"),
-    ("high", move_last_point, "has its last point at 1.1e+10 Hz, not 1e+10 Hz"),
+    ("high", move_last_point, "has a point at 1.1e+10 Hz where the high band's grid of 100 points a decade has 1e+10 Hz"),
     ("high", shift_inner_point, "where the high band's grid of 100 points a decade has"),
 ])
 def test_garbled_input_fails(tmp_path, capsys, band, spoil, message):

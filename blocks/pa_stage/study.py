@@ -7,7 +7,6 @@ those that signoff would print for the same deck.
 """
 
 import argparse
-import itertools
 import math
 import os
 import re
@@ -23,7 +22,6 @@ PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.62, 125), "fast": ("ff", 1.98, -40)}
 STRESS_POINTS = [f"{process}_1.98_{temp}" for process in ("tt", "ss", "ff") for temp in (-40, 125)]
 STAGE_LINES = ["Vdd", "Vena", "Venb", "Venc", "Xdut", "Rtemp_p", "Rtemp_n", "Rproc"]
-CODES = ["".join(bits) for bits in itertools.product("01", repeat=3)]
 LADDER = ["001", "010", "100", "011", "101", "110", "111"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
