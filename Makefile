@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install cells primitives primitives-config ring-check unit test draw pcell-xor pcell-xor-check clean
+.PHONY: all install cells coupling primitives primitives-config ring-check unit test draw pcell-xor pcell-xor-check clean
 
 all: install cells primitives
 
@@ -25,6 +25,10 @@ install:
 cells:
 	$(PYTHON) blocks/pa_stage/power_cells.py --out build
 	$(PYTHON) blocks/pa_stage/passive_cells.py --out build
+
+# MID to OUT, MID to VSS and IN to OUT of each power cell from a capacitance-only extraction
+coupling: cells
+	$(PYTHON) blocks/pa_stage/coupling.py
 
 primitives:
 	$(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --out build/primitives

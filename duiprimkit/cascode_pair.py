@@ -14,14 +14,23 @@ def middle_current(lower, upper, dx):
     return lateral_current(feeds)
 
 
-def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
+def cascode_pair(lv, hv, current_ma, name="cascode_pair", hv_lines=None, match_pitch=False):
     """lv and hv are (w, l, ng). The LV drain strap is the HV source strap, drawn once in Metal2 to
-    Metal5, so the middle net runs on the shortest and widest metal there is."""
+    Metal5, so the middle net runs on the shortest and widest metal there is.
+
+    hv_lines gives the HV array's taper, metal1_width and pitch, as nmos_array takes them, and
+    match_pitch draws the HV array at least at the LV array's pitch."""
+    hv_lines = dict(hv_lines or {})
+    unknown = set(hv_lines) - {"taper", "metal1_width", "pitch"}
+    if unknown:
+        raise ValueError(f"hv_lines takes taper, metal1_width and pitch, not {', '.join(sorted(unknown))}")
 
     # The middle strap carries only what flows between the LV drain lines and the HV source lines
     # beside them, so it is sized from the line positions once both arrays are placed.
     lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv")
-    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv")
+    if match_pitch:
+        hv_lines["pitch"] = max(hv_lines.get("pitch") or 0.0, lower.geometry["pitch"])
+    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", **hv_lines)
     lower_centre = (lower.geometry["activ"][0] + lower.geometry["activ"][2]) / 2
     upper_centre = (upper.geometry["activ"][0] + upper.geometry["activ"][2]) / 2
     dx = snap(lower_centre - upper_centre)
@@ -29,7 +38,7 @@ def cascode_pair(lv, hv, current_ma, name="cascode_pair"):
     lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv", strap_vias=("s",),
                        strap_current={"d": along_middle})
     upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", strap_vias=("d",),
-                       strap_current={"s": along_middle})
+                       strap_current={"s": along_middle}, **hv_lines)
 
     # HV source strap onto the LV drain strap
     dy = snap(lower.geometry["drain_strap"][1] - upper.geometry["source_strap"][1])

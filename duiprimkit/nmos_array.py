@@ -4,7 +4,8 @@ The fingers are vertical and share diffusion. Every source and drain line carrie
 contacts and Metal2 to Metal5 over stacked Via1 to Via4, and the lines end in a source strap below
 and a drain strap above, each of Metal2 to Metal5. Poly gate straps run at both ends of the fingers
 and are joined by a Metal1 bar on the left. Line widths, strap heights and via counts follow from
-the array's average drain current.
+the array's average drain current. A line may narrow in steps away from its strap, where it carries
+less, which leaves more space to the neighbouring lines of the other terminal.
 """
 
 import math
@@ -18,6 +19,7 @@ from .shapes import rect, snap, square_array, square_columns, square_row
 STRAP_MIN = 1.0         # least strap height, our choice
 GATE_BAR = 0.36         # Metal1 bar joining the gate straps
 LINE_WMAX = 2.0         # widest finger line we draw before asking for more fingers
+LINE_WMIN = 0.21        # least finger line, which holds one Via1 in Metal1 (V1.a and V1.c)
 
 # Cut columns of a finger line, as many as fit up to these counts. More would need the wider
 # spacing of Cnt.b1 and V1.b1, which hold in arrays of more than 4 and 3 columns.
@@ -39,30 +41,47 @@ STRAP_CUTS = LINE_CUTS[1:]
 LINE_SECTIONS = ((rules.METAL1,) + STRAP_METALS, STRAP_METALS)
 
 
-def worst_shares(layers):
-    """Greatest share of a current that each of parallel lines of one width takes.
+def worst_shares(layers, widths=None):
+    """Greatest share of a current that each of parallel lines takes.
 
-    Each layer is taken at its least sheet resistance and the others at their greatest.
+    Each layer is taken at its least sheet resistance and the others at their greatest. widths gives
+    each layer's width, and without it the lines are of one width.
     """
+    widths = widths or dict.fromkeys(layers, 1.0)
     shares = {}
     for layer in layers:
-        own = 1 / rules.SHEET_RESISTANCE[layer][0]
-        others = sum(1 / rules.SHEET_RESISTANCE[other][1] for other in layers if other != layer)
+        own = widths[layer] / rules.SHEET_RESISTANCE[layer][0]
+        others = sum(widths[other] / rules.SHEET_RESISTANCE[other][1] for other in layers if other != layer)
         shares[layer] = own / (own + others)
     return shares
 
 
-def finger_line_capacity_ma(width):
-    """Current that a finger line of this width carries at 125 C, in its weakest layer and section."""
-    return min(rules.line_capacity_ma(layer, width) / share
-               for section in LINE_SECTIONS for layer, share in worst_shares(section).items())
+def metal1_share(metal1_width, width):
+    """Share of a line's current in Metal1 at the middle of each layer's sheet resistance."""
+    conductance = {layer: (metal1_width if layer == rules.METAL1 else width) / (sum(rules.SHEET_RESISTANCE[layer]) / 2)
+                   for layer in LINE_SECTIONS[0]}
+    return conductance[rules.METAL1] / sum(conductance.values())
 
 
-def finger_line_width(line_current_ma):
+def finger_line_capacity_ma(width, metal1_width=None, gap=True):
+    """Current that a finger line carries at 125 C, in its weakest layer and section.
+
+    width is that of Metal2 to Metal5, and Metal1 is as wide unless metal1_width is given. Without gap
+    the section between the finger and the strap, where Metal2 to Metal5 carry the line alone, is left out.
+    """
+    widths = dict.fromkeys(LINE_SECTIONS[0], width)
+    if metal1_width is not None:
+        widths[rules.METAL1] = metal1_width
+    sections = LINE_SECTIONS if gap else LINE_SECTIONS[:1]
+    return min(rules.line_capacity_ma(layer, widths[layer]) / share
+               for section in sections for layer, share in worst_shares(section, widths).items())
+
+
+def finger_line_width(line_current_ma, metal1_width=None, gap=True):
     """Least width of a finger line that carries line_current_ma at 125 C."""
-    width = 0.21
+    width = LINE_WMIN
     while width <= LINE_WMAX + 1e-9:
-        if finger_line_capacity_ma(width) >= line_current_ma - 1e-12:
+        if finger_line_capacity_ma(width, metal1_width, gap) >= line_current_ma - 1e-12:
             return round(width, 2)
         width += 0.01
     raise ValueError(f"a finger line would need more than {LINE_WMAX} um for {line_current_ma:.3f} mA; use more fingers")
@@ -119,7 +138,43 @@ def check_parameters(device, w, l, ng):
     return finger
 
 
-def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vias=("s", "d"), strap_current=None):
+def check_cuts(count, kind, current):
+    capacity = count * rules.DERATE_125C * rules.CUT_LIMIT[kind]
+    if capacity < current - 1e-9:
+        raise ValueError(f"a finger line has {count} {kind} cuts for {current:.3f} mA, which carry "
+                         f"{capacity:.3f} mA at 125 C; use wider or more fingers")
+
+
+def check_lines(taper, metal1_width, pitch):
+    if not isinstance(taper, int) or isinstance(taper, bool) or taper < 1:
+        raise ValueError(f"taper must be a whole number of steps of at least 1, not {taper!r}")
+    if metal1_width is not None and not (metal1_width >= LINE_WMIN - 1e-9 and rules.on_grid(metal1_width / 2)):
+        raise ValueError(f"metal1_width must be at least {LINE_WMIN} um with its half on the {rules.GRID} um grid, "
+                         f"not {metal1_width}")
+    if pitch is not None and not (pitch > 0 and rules.on_grid(pitch)):
+        raise ValueError(f"pitch must be positive and on the {rules.GRID} um grid, not {pitch}")
+
+
+def line_spaces(left, right):
+    """Least space of Metal1 and of Metal2 to Metal5 between lines of the given widths of each."""
+    metal1 = rules.M1_E if max(left[0], right[0]) > 0.3 else rules.M1_B
+    upper = rules.MN_E if max(left[1], right[1]) > 0.39 else rules.MN_B
+    return metal1, upper
+
+
+def runs(widths, bounds):
+    """Stretches of a line over which a width does not change, as (y0, y1, width)."""
+    stretches = []
+    for index, width in enumerate(widths):
+        if stretches and abs(stretches[-1][2] - width) < 1e-9:
+            stretches[-1] = (stretches[-1][0], bounds[index + 1], width)
+        else:
+            stretches.append((bounds[index], bounds[index + 1], width))
+    return stretches
+
+
+def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vias=("s", "d"), strap_current=None,
+               taper=1, metal1_width=None, pitch=None):
     """Draw an array of total width w (um), length l and ng fingers.
 
     current_ma is the largest average drain current over all corners. The straps are sized for half
@@ -127,21 +182,63 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     along their length, and take the current from all four metals. strap_current gives another
     current along a strap as {"s": mA, "d": mA}. strap gives other heights, as one number or in the
     same form, and a height below what the strap's current needs is refused.
+
+    taper splits each line into that many steps along the finger, each as wide as the largest current
+    it carries needs. metal1_width draws Metal1 of one width under every step, and pitch is the least
+    finger pitch, which lets a tapered array keep the pitch of a neighbour and turn the narrowing into
+    space between its lines.
     """
     finger = check_parameters(device, w, l, ng)
     if not current_ma >= 0:
         raise ValueError(f"current must not be negative, not {current_ma}")
+    check_lines(taper, metal1_width, pitch)
     name = name or f"{device}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
     cell = gdstk.Cell(name)
 
-    # finger lines
+    # Metal1 line ends; a line is lengthened past a short finger so that one Via1 fits and the line
+    # keeps the least Metal1 area
     finger_current = current_ma / ng
     line_current = 2 * finger_current
-    line_width = finger_line_width(line_current)
-    m1_space = rules.M1_E if line_width > 0.3 else rules.M1_B
-    m2_space = rules.MN_E if line_width > 0.39 else rules.MN_B
-    inner = max(2 * rules.CNT_F + rules.CNT_A, line_width + max(m1_space, m2_space) - l)
+    line_width = finger_line_width(line_current, metal1_width)
+    least_metal1 = metal1_width or LINE_WMIN if taper > 1 else metal1_width or line_width
+    line_y0 = min(rules.CNT_C - rules.M1_C1, finger / 2 - rules.V1_A / 2 - rules.V1_C1,
+                  (finger - rules.M1_D / least_metal1) / 2)
+    line_y0 = math.floor(line_y0 / rules.GRID + 1e-6) * rules.GRID
+    line_y1 = snap(finger - line_y0)
+
+    # Steps of the lines. A source line carries what its finger collects above a height and a drain
+    # line what it collects below, so each step is sized for the current at its strap end. The step
+    # at the strap end meets the gap to the strap and is as wide as the whole line.
+    bounds = [snap(line_y0 + (line_y1 - line_y0) * step / taper) for step in range(taper + 1)]
+
+    def carried(terminal, step):
+        height = bounds[step] if terminal == "s" else bounds[step + 1]
+        collected = (finger - height if terminal == "s" else height) / finger
+        return line_current * min(1.0, max(0.0, collected))
+
+    widths = {}
+    for terminal in ("s", "d"):
+        strap_end = 0 if terminal == "s" else taper - 1
+        widths[terminal] = [line_width if step == strap_end
+                            else finger_line_width(carried(terminal, step), metal1_width, gap=False)
+                            for step in range(taper)]
+    metal1_widths = {terminal: [metal1_width or width for width in widths[terminal]] for terminal in widths}
+
+    # Finger pitch from the widest pair of neighbouring steps, or the caller's. Where the steps change,
+    # the corner of one line's step below faces that of its neighbour's step above, so those pairs
+    # count as well.
+    inner = 2 * rules.CNT_F + rules.CNT_A
+    pairs = [(step, step) for step in range(taper)]
+    pairs += [pair for step in range(taper - 1) for pair in ((step, step + 1), (step + 1, step))]
+    for source_step, drain_step in pairs:
+        pair = [(metal1_widths["s"][source_step], widths["s"][source_step]),
+                (metal1_widths["d"][drain_step], widths["d"][drain_step])]
+        metal1_space, upper_space = line_spaces(*pair)
+        inner = max(inner, (pair[0][0] + pair[1][0]) / 2 + metal1_space - l,
+                    (pair[0][1] + pair[1][1]) / 2 + upper_space - l)
     inner = _round_up(inner)
+    if pitch is not None:
+        inner = max(inner, snap(pitch - l))
     outer = _round_up(max(rules.CNT_C + rules.CNT_A + rules.CNT_F, inner / 2 + rules.CNT_A / 2 + rules.CNT_C), rules.GRID)
     pitch = l + inner
     activ_x1 = snap(2 * outer + ng * l + (ng - 1) * inner)
@@ -151,13 +248,6 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
 
     # Activ and thick oxide
     rect(cell, rules.ACTIV, 0, 0, activ_x1, finger)
-
-    # Metal1 line ends; a line is lengthened past a short finger so that one Via1 fits and the line
-    # keeps the least Metal1 area
-    line_y0 = min(rules.CNT_C - rules.M1_C1, finger / 2 - rules.V1_A / 2 - rules.V1_C1,
-                  (finger - rules.M1_D / line_width) / 2)
-    line_y0 = math.floor(line_y0 / rules.GRID + 1e-6) * rules.GRID
-    line_y1 = snap(finger - line_y0)
 
     # gate straps above and below
     contact_offset = max(rules.M1_E + rules.M1_C1, rules.CNT_E + (finger - line_y1))
@@ -208,31 +298,68 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
             strap_cuts[terminal] = cuts
 
     # contacts, Metal1 and the stacked vias and metals of every line
+    def along(terminal, height):
+        collected = (finger - height if terminal == "s" else height) / finger
+        return line_current * min(1.0, max(0.0, collected))
+
+    def load(terminal, stretch, shifting):
+        """Current that the cuts of one stretch pass: what the finger feeds in along it, and where the
+        upper metals step with Metal1 kept, the current that moves between Metal1 and them."""
+        y0 = 0.0 if stretch[0] == bounds[0] else max(stretch[0], 0.0)
+        y1 = finger if stretch[1] == bounds[-1] else min(stretch[1], finger)
+        total = line_current * max(0.0, y1 - y0) / finger
+        if shifting:
+            for height in stretch[:2]:
+                if height in bounds[1:-1]:
+                    step = bounds.index(height)
+                    total += along(terminal, height) * abs(
+                        metal1_share(metal1_widths[terminal][step - 1], widths[terminal][step - 1])
+                        - metal1_share(metal1_widths[terminal][step], widths[terminal][step]))
+        return total
+
+    def inside(stretch, endcap, space):
+        """Where the cuts of a stretch may lie: an endcap from the line's ends, and half a cut space
+        from a step, so that they keep their space to the cuts of the next stretch."""
+        y0 = stretch[0] + (endcap if stretch[0] == bounds[0] else max(endcap, space / 2))
+        y1 = stretch[1] - (endcap if stretch[1] == bounds[-1] else max(endcap, space / 2))
+        return y0, y1
+
     lines = []
     for index, x in enumerate(centres):
-        half = line_width / 2
+        terminal = "s" if index % 2 == 0 else "d"
+        upper, lower = widths[terminal], metal1_widths[terminal]
         low = rules.CNT_C if index == 0 else gates[index - 1] + l + rules.CNT_F
         high = activ_x1 - rules.CNT_C if index == ng else gates[index] - rules.CNT_F
-        counts = {"contact": square_columns(cell, rules.CONT, max(low, x - half), min(high, x + half), rules.CNT_C,
-                                            finger - rules.CNT_C, rules.CNT_A, rules.CNT_B, CONTACT_COLUMNS)}
+        counts = dict.fromkeys(["contact"] + [kind for kind, _ in LINE_CUTS], 0)
+        for stretch in runs(lower, bounds):
+            half = stretch[2] / 2
+            y0, y1 = inside(stretch, rules.M1_C1, rules.CNT_B)
+            count = square_columns(cell, rules.CONT, max(low, x - half), min(high, x + half),
+                                   max(rules.CNT_C, y0), min(finger - rules.CNT_C, y1),
+                                   rules.CNT_A, rules.CNT_B, CONTACT_COLUMNS)
+            check_cuts(count, "contact", load(terminal, stretch, False))
+            counts["contact"] += count
         for kind, layer in LINE_CUTS:
             size, space, side, endcap = (rules.V1_A, rules.V1_B, rules.V1_C, rules.V1_C1) if layer == rules.VIA1 \
                 else (rules.VN_A, rules.VN_B, rules.VN_C, rules.VN_C1)
-            counts[kind] = square_columns(cell, layer, x - half + side, x + half - side, line_y0 + endcap,
-                                          line_y1 - endcap, size, space, VIA_COLUMNS)
-        for kind, count in counts.items():
-            capacity = count * rules.DERATE_125C * rules.CUT_LIMIT[kind]
-            if capacity < line_current - 1e-9:
-                raise ValueError(f"a finger line has {count} {kind} cuts for {line_current:.3f} mA, which carry "
-                                 f"{capacity:.3f} mA at 125 C; use wider or more fingers")
-        rect(cell, rules.METAL1, x - half, line_y0, x + half, line_y1)
-        terminal = "s" if index % 2 == 0 else "d"
+            enclosing = [min(both) for both in zip(lower, upper)] if layer == rules.VIA1 else upper
+            for stretch in runs(enclosing, bounds):
+                half = stretch[2] / 2
+                count = square_columns(cell, layer, x - half + side, x + half - side,
+                                       *inside(stretch, endcap, space), size, space, VIA_COLUMNS)
+                check_cuts(count, kind, load(terminal, stretch, True))
+                counts[kind] += count
+        for step in range(taper):
+            rect(cell, rules.METAL1, x - lower[step] / 2, bounds[step], x + lower[step] / 2, bounds[step + 1])
+            for layer in STRAP_METALS:
+                rect(cell, layer, x - upper[step] / 2, bounds[step], x + upper[step] / 2, bounds[step + 1])
+        half = line_width / 2
         if terminal == "s":
-            line_box = (x - half, source_box[3] - rules.GRID, x + half, line_y1)
+            gap_box = (x - half, source_box[3] - rules.GRID, x + half, line_y0)
         else:
-            line_box = (x - half, line_y0, x + half, drain_box[1] + rules.GRID)
+            gap_box = (x - half, line_y1, x + half, drain_box[1] + rules.GRID)
         for layer in STRAP_METALS:
-            rect(cell, layer, *line_box)
+            rect(cell, layer, *gap_box)
         fingers_on_line = (index > 0) + (index < ng)
         lines.append((x, terminal, fingers_on_line * finger_current))
 
@@ -250,6 +377,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     (x0, y0), (x1, y1) = cell.bounding_box()
     geometry = {"activ": (0.0, 0.0, activ_x1, finger), "drain_strap": drain_box, "source_strap": source_box,
                 "gate_bar": bar, "bbox": (x0, y0, x1, y1), "line_width": line_width, "pitch": snap(pitch),
+                "step_widths": widths, "metal1_widths": metal1_widths, "step_bounds": bounds,
                 "finger": finger, "finger_current_ma": finger_current, "strap_heights": heights,
                 "line_cuts": counts, "strap_cuts": strap_cuts, "lines": lines}
     return Primitive(cell, ports, subcircuit, geometry)

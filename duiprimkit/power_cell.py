@@ -10,8 +10,8 @@ from .primitive import Port, Primitive
 from .shapes import centre, label, square_column
 
 
-def power_cell(name, lv, hv, current_ma):
-    pair = cascode_pair(lv, hv, current_ma, name=f"{name}_pair")
+def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False):
+    pair = cascode_pair(lv, hv, current_ma, name=f"{name}_pair", hv_lines=hv_lines, match_pitch=match_pitch)
     ring = guard_ring(pair.geometry["bbox"], name=f"{name}_ring")
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pair.cell))

@@ -11,8 +11,9 @@ from cases import primitive_cases as cases
 from duiprimkit import rules
 from duiprimkit.cascode_pair import cascode_pair
 from duiprimkit.guard_ring import guard_ring
-from duiprimkit.nmos_array import (LINE_SECTIONS, LINE_WMAX, STRAP_METALS, STRAP_MIN, finger_line_capacity_ma,
-                                   finger_line_width, lateral_current, nmos_array, strap_height, worst_shares)
+from duiprimkit.nmos_array import (LINE_SECTIONS, LINE_WMAX, LINE_WMIN, STRAP_METALS, STRAP_MIN,
+                                   finger_line_capacity_ma, finger_line_width, lateral_current, metal1_share,
+                                   nmos_array, strap_height, worst_shares)
 
 power_cells = cases.load_power_cells()
 
@@ -398,3 +399,143 @@ def test_power_cells_refused_write_nothing(tmp_path, option, message):
     assert result.returncode != 0
     assert "power cells refused" in result.stderr and message in result.stderr
     assert not out.exists()
+
+
+# Tapered lines
+
+HV_UNIT = ("sg13_hv_nmos", 62.5, 0.45, 4)
+CELL_LINES = {"taper": 4, "metal1_width": 0.21}
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"taper": 0}, "taper must be a whole number"),
+    ({"taper": 2.0}, "taper must be a whole number"),
+    ({"taper": True}, "taper must be a whole number"),
+    ({"metal1_width": 0.20}, "metal1_width must be at least 0.21"),
+    ({"metal1_width": 0.215}, "with its half on the 0.005 um grid"),
+    ({"pitch": 0.0}, "pitch must be positive"),
+    ({"pitch": 1.123}, "pitch must be positive and on the 0.005 um grid"),
+])
+def test_illegal_line_options_refused(options, message):
+    with pytest.raises(ValueError, match=message):
+        nmos_array(*HV_UNIT, current_ma=3.75, **options)
+
+
+# Hand calculation at the middle of each range of section 2.13, Metal1 at 110 mohm/sq and the upper
+# metals at 88: a 0.21 um Metal1 under four 0.6 um upper metals takes
+# (0.21 / 110) / (0.21 / 110 + 4 x 0.6 / 88) = 0.0654.
+def test_metal1_share_against_hand_calculation():
+    assert metal1_share(0.21, 0.6) == pytest.approx(0.0654, abs=1e-4)
+    assert metal1_share(0.6, 0.6) == pytest.approx(0.1667, abs=1e-4)
+
+
+# A 0.6 um line over 0.21 um of Metal1 is bound in the gap, where Metal2 at 73 mohm/sq against three
+# at 103 takes 0.31987 and carries 0.5 x 2 mA/um x 0.6 um / 0.31987 = 1.8757 mA. Over the finger the bound
+# is Metal1 under 0.36 um, 0.5 x 0.36 mA / 0.0959 = 1.8776 mA, with a worst share of
+# (0.21 / 85) / (0.21 / 85 + 4 x 0.6 / 103) = 0.0959.
+def test_narrow_metal1_capacity_against_hand_calculation():
+    assert finger_line_capacity_ma(0.6, metal1_width=0.21) == pytest.approx(1.8757, abs=1e-4)
+    assert finger_line_capacity_ma(0.6, metal1_width=0.21, gap=False) == pytest.approx(1.8776, abs=2e-4)
+
+
+# The power cells' HV line carries 1.875 mA at the design current, just under the 1.8757 mA of a 0.6 um
+# line, and a line just past that takes the next width.
+@pytest.mark.parametrize("line_current, width", [(1.875, 0.6), (1.8758, 0.61)])
+def test_narrow_metal1_line_widens_past_capacity(line_current, width):
+    assert finger_line_width(line_current, metal1_width=0.21) == pytest.approx(width)
+    array = nmos_array(*HV_UNIT, current_ma=line_current * 2, **CELL_LINES)
+    assert array.geometry["line_width"] == pytest.approx(width)
+
+
+def test_narrow_metal1_line_beyond_widest_refused():
+    with pytest.raises(ValueError, match="use more fingers"):
+        finger_line_width(finger_line_capacity_ma(LINE_WMAX, metal1_width=0.21) + 1e-3, metal1_width=0.21)
+
+
+# Each step is the least width that carries the current at its strap end: a source line carries what
+# its finger collects above the step's lower edge, a drain line what it collects below the upper edge.
+def test_steps_carry_their_current_and_no_less_would():
+    array = nmos_array(*HV_UNIT, current_ma=3.75, **CELL_LINES)
+    geometry = array.geometry
+    bounds, finger, line_current = geometry["step_bounds"], geometry["finger"], 1.875
+    for terminal in ("s", "d"):
+        for step, width in enumerate(geometry["step_widths"][terminal]):
+            height = bounds[step] if terminal == "s" else bounds[step + 1]
+            collected = (finger - height if terminal == "s" else height) / finger
+            current = line_current * min(1.0, max(0.0, collected))
+            assert finger_line_capacity_ma(width, metal1_width=0.21, gap=False) >= current - 1e-9
+            strap_end = step == (0 if terminal == "s" else len(bounds) - 2)
+            if width > 0.21 + 1e-9 and not strap_end:
+                assert finger_line_capacity_ma(width - 0.01, metal1_width=0.21, gap=False) < current
+    assert geometry["step_widths"]["s"] == list(reversed(geometry["step_widths"]["d"]))
+    assert geometry["step_widths"]["s"] == sorted(geometry["step_widths"]["s"], reverse=True)
+
+
+# Unequal steps in both orders: the pitch follows the widest pair of neighbouring steps wherever it lies
+@pytest.mark.parametrize("taper", [1, 2, 4])
+def test_pitch_from_widest_pair_of_steps(taper):
+    geometry = nmos_array(*HV_UNIT, current_ma=3.75, taper=taper, metal1_width=0.21).geometry
+    pairs = [(s + d) / 2 for s, d in zip(geometry["step_widths"]["s"], geometry["step_widths"]["d"])]
+    assert geometry["pitch"] == pytest.approx(max(0.45 + 0.38, max(pairs) + rules.MN_E), abs=0.01)
+
+
+def test_pitch_option_widens_to_it():
+    assert nmos_array(*HV_UNIT, current_ma=3.75, pitch=1.4, **CELL_LINES).geometry["pitch"] == pytest.approx(1.4)
+    least = nmos_array(*HV_UNIT, current_ma=3.75, **CELL_LINES).geometry["pitch"]
+    assert nmos_array(*HV_UNIT, current_ma=3.75, pitch=0.5, **CELL_LINES).geometry["pitch"] == pytest.approx(least)
+
+
+# A 1.5 um HV finger takes four contacts on a 0.21 um line, 0.6 mA a line or 1.2 mA for the array
+@pytest.mark.parametrize("current, refused", [(1.1995, False), (1.2005, True)])
+def test_tapered_line_contacts_limit_current(current, refused):
+    arguments = ("sg13_hv_nmos", 6.0, 0.45, 4)
+    if refused:
+        with pytest.raises(ValueError, match="4 contact cuts for 0.600 mA"):
+            nmos_array(*arguments, current_ma=current, **CELL_LINES)
+    else:
+        nmos_array(*arguments, current_ma=current, **CELL_LINES)
+
+
+# Two fingers of 3 um in two steps: the source line's lower step is 0.37 um and its upper 0.21 um, so
+# its three Via2 in the lower step take half the line current I and, where the upper metals narrow,
+# the current that moves into Metal1 as its share rises from 0.1019 to 0.1667, or
+# I / 2 x (1 + 0.0647). Three Via2 at 0.2 mA hold that up to I = 1.1271 mA.
+@pytest.mark.parametrize("current, refused", [(1.1265, False), (1.1277, True)])
+def test_step_vias_carry_the_shift_into_metal1(current, refused):
+    arguments = ("sg13_hv_nmos", 6.0, 0.45, 2)
+    options = {"taper": 2, "metal1_width": 0.21}
+    if refused:
+        with pytest.raises(ValueError, match="3 Via2 cuts for 0.600 mA"):
+            nmos_array(*arguments, current_ma=current, **options)
+    else:
+        geometry = nmos_array(*arguments, current_ma=current, **options).geometry
+        assert geometry["step_widths"]["s"] == [0.37, 0.21]
+
+
+def test_taper_one_draws_as_before():
+    plain = nmos_array(*HV_UNIT, current_ma=3.75)
+    stepped = nmos_array(*HV_UNIT, current_ma=3.75, taper=1)
+    for layer in [rules.METAL1, rules.CONT] + list(STRAP_METALS) + [rules.VIA1, rules.VIA2]:
+        assert (cases.region(plain.cell, layer) ^ cases.region(stepped.cell, layer)).is_empty()
+
+
+@pytest.mark.parametrize("options", [CELL_LINES, {"taper": 3}])
+def test_tapered_lines_keep_metal_space(options):
+    array = nmos_array(*HV_UNIT, current_ma=3.75, **options)
+    for layer, space in [(rules.METAL1, rules.M1_E)] + [(layer, rules.MN_E) for layer in STRAP_METALS]:
+        metal = cases.region(array.cell, layer).merged()
+        assert metal.isolated_check(round(space * 1000), False, cases.db.Metrics.Projection).is_empty()
+        assert metal.width_check(round(LINE_WMIN * 1000)).is_empty()
+
+
+def test_power_cell_hv_lines_face_at_least_half_a_micron():
+    geometry = power_cells.build("pa_cell_400", 1.0, 2.5).geometry
+    hv = geometry["hv"]
+    assert hv["pitch"] == pytest.approx(geometry["lv"]["pitch"])
+    for s, d in zip(hv["step_widths"]["s"], hv["step_widths"]["d"]):
+        assert hv["pitch"] - (s + d) / 2 >= 0.5
+
+
+def test_pair_refuses_unknown_hv_line_option():
+    with pytest.raises(ValueError, match="hv_lines takes taper, metal1_width and pitch, not steps"):
+        cascode_pair((25.0, 0.13, 4), (62.5, 0.45, 4), 3.75, hv_lines={"steps": 4})

@@ -131,7 +131,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--load-ohm", type=float, default=20.0, help="load line at the drain")
     parser.add_argument("--rounds", type=int, default=4)
+    parser.add_argument("--cells", choices=["schematic", "extracted"], default="schematic",
+                        help="the power cells' schematics, or their netlists from signoff extract (the hybrid)")
     arguments = parser.parse_args()
+    study.CELL_NETLISTS = study.cell_netlists(arguments.cells)
     values = design(arguments.load_ohm, arguments.rounds)
     print(f"input: shunt {values['shunt_in'] * 1e9:.2f} nH, series {values['series_in'] * 1e9:.2f} nH")
     print(f"output: choke {values['choke'] * 1e9:.2f} nH, series {values['series_out'] * 1e12:.2f} pF, "

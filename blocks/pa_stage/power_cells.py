@@ -27,9 +27,13 @@ def cell_sizes(name, s, k):
     return (lv_width, LV_LENGTH, fingers), (lv_width * k, HV_LENGTH, fingers)
 
 
-def build(name, s, k):
+# Lines of the HV array, whose source lines are the middle node and whose drain lines are the output
+HV_LINES = {"taper": 4, "metal1_width": 0.21}
+
+
+def build(name, s, k, hv_lines=HV_LINES):
     lv, hv = cell_sizes(name, s, k)
-    return power_cell(name, lv, hv, CURRENT_DENSITY_MA_PER_UM * lv[0])
+    return power_cell(name, lv, hv, CURRENT_DENSITY_MA_PER_UM * lv[0], hv_lines=hv_lines, match_pitch=True)
 
 
 def main():
@@ -59,7 +63,11 @@ def main():
         for device in ("lv", "hv"):
             array = cell.geometry[device]
             cuts = ", ".join(f"{count} {kind}" for kind, count in array["line_cuts"].items())
-            print(f"  {device} line: {array['line_width']:.2f} um with {cuts}")
+            steps = array["step_widths"]["s"]
+            shape = f" in steps of {', '.join(f'{width:.2f}' for width in steps)} um" if len(steps) > 1 else ""
+            metal1 = sorted(set(array["metal1_widths"]["s"]))
+            under = f" over Metal1 of {metal1[0]:.2f} um" if metal1 != sorted(set(steps)) else ""
+            print(f"  {device} line: {array['line_width']:.2f} um{shape}{under} with {cuts}, pitch {array['pitch']:.2f} um")
         straps = ", ".join(f"{strap} {height:.2f} um" for strap, height in cell.geometry["strap_heights"].items())
         print(f"  straps: {straps}, {cell.geometry['middle_current_ma']:.3f} mA along the middle strap")
         via2 = {"source": cell.geometry["lv"]["strap_cuts"]["s"]["Via2"], "middle": cell.geometry["middle_cuts"]["Via2"],

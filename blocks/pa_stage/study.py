@@ -1,6 +1,6 @@
-"""Runs of the sizing study on the stage's schematic that signoff's benches do not make.
+"""Runs of the sizing study that signoff's benches do not make, on the stage's schematic or the hybrid.
 
-Each study takes a bench deck of benches/ or a small deck of its own, changes only the parameters it
+The hybrid is the stage's schematic with the power cells as `signoff extract` writes them. Each study takes a bench deck of benches/ or a small deck of its own, changes only the parameters it
 names, and runs it in ngspice with the kit's models at the study's points, one thread a run and one
 folder a run under build/study. The post scripts of the benches read the runs, so the figures are
 those that signoff would print for the same deck.
@@ -10,14 +10,23 @@ import argparse
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
+try:
+    import tomllib
+except ModuleNotFoundError:
+    import tomli as tomllib
+
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["pa_cell_400", "pa_cell_300", "pa_cell_175", "pa_stage"]
+POWER_CELLS = ["pa_cell_400", "pa_cell_300", "pa_cell_175"]
+CONFIGURATION = ROOT / "signoff" / "pa_stage.toml"
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.62, 125), "fast": ("ff", 1.98, -40)}
 STRESS_POINTS = [f"{process}_1.98_{temp}" for process in ("tt", "ss", "ff") for temp in (-40, 125)]
@@ -78,12 +87,33 @@ def point(name):
     return fields[0], float(fields[1]), float(fields[2]), passives
 
 
-def header(name, title, stage=None):
+def cell_netlists(cells):
+    """The power cells' schematics, or their netlists as `signoff extract` writes them into build/extracted."""
+    if cells == "schematic":
+        return [ROOT / "blocks" / "pa_stage" / f"{cell}.spice" for cell in POWER_CELLS]
+    result = subprocess.run(["signoff", "extract", str(CONFIGURATION.relative_to(ROOT)), *POWER_CELLS],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in POWER_CELLS]
+    for netlist, cell in zip(netlists, POWER_CELLS):
+        if not netlist.is_file() or f".subckt {cell} " not in netlist.read_text():
+            raise SystemExit(f"signoff extract wrote no subcircuit {cell} into {netlist}")
+    return netlists
+
+
+# Netlists of the power cells that every run includes, set by --cells
+CELL_NETLISTS = cell_netlists("schematic")
+
+
+def header(name, title, stage=None, sample=None):
+    """Corner lines of a run; a sample number loads the mismatch sections with that seed, as signoff does."""
     process, vdd, temp, passives = point(name)
-    lines = [title, f".lib cornerMOSlv.lib mos_{process}", f".lib cornerMOShv.lib mos_{process}",
-             f".lib cornerRES.lib res_{passives}", f".lib cornerCAP.lib cap_{passives}", ".option seed=1",
-             f".temp {temp:g}", f".param vdd={vdd:g}"]
-    lines += [f".include {ROOT / 'blocks' / 'pa_stage' / cell}.spice" for cell in CELLS[:-1]]
+    mismatch = "_mismatch" if sample else ""
+    lines = [title, f".lib cornerMOSlv.lib mos_{process}{mismatch}", f".lib cornerMOShv.lib mos_{process}{mismatch}",
+             f".lib cornerRES.lib res_{passives}{mismatch}", f".lib cornerCAP.lib cap_{passives}{mismatch}",
+             f".option seed={sample or 1}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    lines += [f".include {netlist}" for netlist in CELL_NETLISTS]
     lines.append(f".include {stage or ROOT / 'blocks' / 'pa_stage' / 'pa_stage.spice'}")
     return "\n".join(lines) + "\n"
 
@@ -97,12 +127,12 @@ def with_parameters(deck, values):
     return deck
 
 
-def simulate(deck, name, folder, stage=None):
+def simulate(deck, name, folder, stage=None, sample=None):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     title, body = deck.split("\n", 1)
-    (folder / "run.sp").write_text(header(name, title, stage) + body)
+    (folder / "run.sp").write_text(header(name, title, stage, sample) + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
                             env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -281,13 +311,93 @@ def crossings(arguments):
             print(f"stability {name}: mu_min {figures['mu_min']:.4f}, mu_bare_min {figures['mu_bare_min']:.4f}")
 
 
+def stability_leasts(folder):
+    """The least of each column that the stability deck wrote, over every code, as (value, code, Hz).
+
+    The post script voids a run where a port reflects more than it receives (Design review of the
+    plan, finding V2), so the deck's own mu and port margins are read here as well. mu with the
+    networks spans both bands and the bare stage's columns start at 1 GHz, as in the post script.
+    """
+    sys.path.insert(0, str(ROOT / "benches"))
+    import stability_post
+
+    found = {}
+    for code in stability_post.CODES:
+        bands = {band: stability_post.read_band(folder, band, code) for band in stability_post.BANDS}
+        high = bands["high"]
+        bare = high["frequency"] >= stability_post.BARE_FROM_HZ * (1 - stability_post.FREQUENCY_TOLERANCE)
+        columns = {name: (np.concatenate([bands[band][name] for band in bands]),
+                          np.concatenate([bands[band]["frequency"] for band in bands]))
+                   for name in stability_post.NETWORK_COLUMNS}
+        columns.update({name: (high[name][bare], high["frequency"][bare]) for name in stability_post.BARE_COLUMNS})
+        for name, (values, frequencies) in columns.items():
+            value, frequency = stability_post.least(values, frequencies)
+            if name not in found or value < found[name][0]:
+                found[name] = (value, code, frequency)
+    return found
+
+
+def bench_posts():
+    """Each bench of the stage's configuration with the options of its post script."""
+    with open(CONFIGURATION, "rb") as stream:
+        benches = tomllib.load(stream).get("bench", [])
+    posts = {}
+    for entry in benches:
+        words = shlex.split(entry["post"])
+        if len(words) < 2 or not re.fullmatch(r"benches/\w+_post\.py", words[1]):
+            raise SystemExit(f"the bench {entry['name']} has a post command that runs no script of benches/")
+        posts[entry["name"]] = (Path(entry["deck"]).stem, words[1].split("/")[1], words[2:])
+    return posts
+
+
+def bench(arguments):
+    """Stage benches as signoff runs them, at the CI corners, the stress points or the given points."""
+    posts = bench_posts()
+    unknown = [name for name in arguments.bench if name not in posts]
+    if not arguments.bench or unknown:
+        raise SystemExit(f"name benches with --bench from {', '.join(posts)}" + (f", not {', '.join(unknown)}" if unknown else ""))
+
+    def one(name, point, sample):
+        deck, script, options = posts[name]
+        folder = arguments.out / "bench" / name / (f"{point}_sample_{sample}" if sample else point)
+        simulate((ROOT / "benches" / f"{deck}.sp").read_text(), point, folder, sample=sample)
+        if name != "stability":
+            return name, point, sample, post(script, folder, options)
+        try:
+            figures = post(script, folder, options)
+        except SystemExit as error:
+            print(f"stability {point}: {error}", file=sys.stderr)
+            figures = {}
+        for column, (value, code, frequency) in stability_leasts(folder).items():
+            figures[f"least_{column}"] = value
+            print(f"stability {point}: least {column} {value:.6g} for code {code} at {frequency:.6g} Hz")
+        return name, point, sample, figures
+
+    work = []
+    for name in arguments.bench:
+        if name == "power_mc":
+            work += [lambda n=name, s=s: one(n, "tt", s) for s in range(1, arguments.samples + 1)]
+        else:
+            points = arguments.points or (STRESS_POINTS if name == "stress" else list(CORNERS))
+            work += [lambda n=name, p=p: one(n, p, None) for p in points]
+    for name, point, sample, figures in run_all(arguments.jobs, work):
+        where = f"{point} sample {sample}" if sample else point
+        print(f"{name} {where}: " + ", ".join(f"{figure} {value:.6g}" for figure, value in figures.items()))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("study", choices=["cascode", "settling", "hold", "network", "crossings"])
+    parser.add_argument("study", choices=["cascode", "settling", "hold", "network", "crossings", "bench"])
     parser.add_argument("--points", nargs="*", help="corners, or PROCESS_VDD_TEMP such as ff_1.98_-40")
+    parser.add_argument("--bench", action="append", default=[], help="with study bench: a bench of signoff/pa_stage.toml")
+    parser.add_argument("--samples", type=int, default=5, help="with study bench: mismatch samples of power_mc")
+    parser.add_argument("--cells", choices=["schematic", "extracted"], default="schematic",
+                        help="the power cells' schematics, or their netlists from signoff extract (the hybrid)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "study")
     arguments = parser.parse_args()
+    global CELL_NETLISTS
+    CELL_NETLISTS = cell_netlists(arguments.cells)
     globals()[arguments.study](arguments)
 
 

@@ -31,6 +31,8 @@ KNOWN_KINDS = KINDS + [BANK, DIVIDER]
 PORTS = {"array": "D G S B", "pair": "IN MID CG OUT VSS"}
 ARRAY_KEYS = ("name", "kind", "w", "l", "ng", "current_ma")
 PAIR_KEYS = ("name", "kind", "lv", "hv", "current_ma")
+LINE_KEYS = ("taper", "metal1_width", "pitch")
+OPTIONAL_KEYS = {"array": ("lines",), "pair": ("hv_lines", "match_pitch")}
 BANK_KEYS = ("name", "kind", "w", "l", "columns", "rows")
 DIVIDER_KEYS = ("name", "kind", "w", "l", "bodies", "taps")
 SIZE_KEYS = ("w", "l", "ng")
@@ -57,6 +59,21 @@ def _keys(entry, where, keys):
     check_keys(entry, where, keys, Refused)
 
 
+def optional(entry, kind):
+    return tuple(key for key in OPTIONAL_KEYS[kind] if key in entry)
+
+
+def check_lines(entry, name, key):
+    """The line options of nmos_array that an entry gives, as a table of some of LINE_KEYS."""
+    lines = entry.get(key, {})
+    if not isinstance(lines, dict):
+        raise Refused(f"{name}: {key} must be a table of some of {', '.join(LINE_KEYS)}")
+    unknown = [option for option in lines if option not in LINE_KEYS]
+    if unknown:
+        raise Refused(f"{name} {key}: unknown key {', '.join(unknown)}")
+    return {option: _number(lines, f"{name} {key}", option, whole=option == "taper") for option in lines}
+
+
 def check_entry(entry, index):
     """The entry with its keys and types checked. The ranges of the sizes are left to the library."""
     if not isinstance(entry, dict):
@@ -69,7 +86,10 @@ def check_entry(entry, index):
     if kind not in KNOWN_KINDS:
         raise Refused(f"{name}: unknown kind {kind!r}; known: {', '.join(KNOWN_KINDS)}")
     if kind == PAIR:
-        _keys(entry, name, PAIR_KEYS)
+        _keys(entry, name, PAIR_KEYS + optional(entry, "pair"))
+        match_pitch = entry.get("match_pitch", False)
+        if not isinstance(match_pitch, bool):
+            raise Refused(f"{name}: match_pitch must be true or false, not {match_pitch!r}")
         sizes = {}
         for device in ("lv", "hv"):
             if not isinstance(entry[device], dict):
@@ -77,7 +97,8 @@ def check_entry(entry, index):
             _keys(entry[device], f"{name} {device}", SIZE_KEYS)
             sizes[device] = tuple(_number(entry[device], f"{name} {device}", key, whole=key == "ng")
                                   for key in SIZE_KEYS)
-        return {"name": name, "kind": kind, **sizes, "current_ma": _number(entry, name, "current_ma")}
+        return {"name": name, "kind": kind, **sizes, "current_ma": _number(entry, name, "current_ma"),
+                "hv_lines": check_lines(entry, name, "hv_lines"), "match_pitch": match_pitch}
     if kind == BANK:
         _keys(entry, name, BANK_KEYS)
         return {"name": name, "kind": kind,
@@ -90,9 +111,9 @@ def check_entry(entry, index):
         checked = {key: _number(entry, name, key, whole=key == "bodies") for key in DIVIDER_KEYS[2:5]}
         return {"name": name, "kind": kind, **checked,
                 "taps": {tap: _number(taps, f"{name} taps", tap) for tap in taps}}
-    _keys(entry, name, ARRAY_KEYS)
+    _keys(entry, name, ARRAY_KEYS + optional(entry, "array"))
     checked = {key: _number(entry, name, key, whole=key == "ng") for key in ARRAY_KEYS[2:]}
-    return {"name": name, "kind": kind, **checked}
+    return {"name": name, "kind": kind, **checked, "lines": check_lines(entry, name, "lines")}
 
 
 def load(path):
@@ -105,9 +126,9 @@ def load(path):
     return checked
 
 
-def array_cell(name, device, w, l, ng, current_ma):
+def array_cell(name, device, w, l, ng, current_ma, lines=None):
     """An NMOS array alone in a guard ring whose Metal1 is the bulk."""
-    array = nmos_array(device, w, l, ng, current_ma=current_ma, name=f"{name}_array")
+    array = nmos_array(device, w, l, ng, current_ma=current_ma, name=f"{name}_array", **(lines or {}))
     cell, ring, left_side = ringed(name, array)
 
     # pins, the gate on its bar and the bulk on the ring's left side
@@ -149,11 +170,17 @@ def describe(entry):
         taps = ", ".join(f"{tap} at {ratio:g}" for tap, ratio in entry["taps"].items())
         return (f"{entry['bodies']} rppd w={format_um(entry['w'])} l={format_um(entry['l'])}"
                 + (f", taps {taps}" if taps else ""))
+    def lines_text(lines, match_pitch=False):
+        words = [f"{option} {value:g}" for option, value in lines.items()]
+        return "".join(f", {word}" for word in words + (["pitch of the LV array"] if match_pitch else []))
+
     if entry["kind"] == PAIR:
         text = f"{array_text('sg13_lv_nmos', *entry['lv'])} under {array_text('sg13_hv_nmos', *entry['hv'])}"
+        options = lines_text(entry.get("hv_lines", {}), entry.get("match_pitch", False))
     else:
         text = array_text(entry["kind"], entry["w"], entry["l"], entry["ng"])
-    return f"{text}, {entry['current_ma']:g} mA"
+        options = lines_text(entry.get("lines", {}))
+    return f"{text}, {entry['current_ma']:g} mA{options}"
 
 
 def build(entry):
@@ -165,9 +192,11 @@ def build(entry):
         elif entry["kind"] == DIVIDER:
             cell = divider_cell(name, entry["w"], entry["l"], entry["bodies"], entry["taps"])
         elif entry["kind"] == PAIR:
-            cell = power_cell(name, entry["lv"], entry["hv"], entry["current_ma"])
+            cell = power_cell(name, entry["lv"], entry["hv"], entry["current_ma"], hv_lines=entry.get("hv_lines"),
+                              match_pitch=entry.get("match_pitch", False))
         else:
-            cell = array_cell(name, entry["kind"], entry["w"], entry["l"], entry["ng"], entry["current_ma"])
+            cell = array_cell(name, entry["kind"], entry["w"], entry["l"], entry["ng"], entry["current_ma"],
+                              entry.get("lines"))
     except ValueError as error:
         raise Refused(f"{name}: {error}") from None
     cell.subcircuit = schematic(name, cell.subcircuit)

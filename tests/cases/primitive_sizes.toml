@@ -103,6 +103,36 @@ lv = {w = 12.0, l = 1.0, ng = 6}
 hv = {w = 30.0, l = 2.0, ng = 6}
 current_ma = 0.5
 
+# Lines that narrow in steps away from their strap: one count of the power cells' HV array with
+# one Metal1 width under its steps, an LV array whose Metal1 narrows with its upper metals, and a
+# pair whose HV array takes the LV array's pitch
+[[cell]]
+name = "hv_tapered_lines"
+kind = "sg13_hv_nmos"
+w = 62.5
+l = 0.45
+ng = 4
+current_ma = 3.75
+lines = {taper = 4, metal1_width = 0.21}
+
+[[cell]]
+name = "lv_tapered_lines"
+kind = "sg13_lv_nmos"
+w = 40.0
+l = 0.13
+ng = 4
+current_ma = 4.0
+lines = {taper = 3}
+
+[[cell]]
+name = "pair_tapered_hv"
+kind = "cascode_pair"
+lv = {w = 50.0, l = 0.13, ng = 8}
+hv = {w = 125.0, l = 0.45, ng = 8}
+current_ma = 7.5
+hv_lines = {taper = 4, metal1_width = 0.21}
+match_pitch = true
+
 # Missed by make draw SEED=1 COUNT=12
 [[cell]]
 name = "lv_draw_seed1_04"

@@ -1,0 +1,45 @@
+import pytest
+
+from benches import post_inputs
+from cases.primitive_cases import load_block
+from test_stability_post import AT_1GHZ, UNDER_1GHZ, stability_files
+
+study = load_block("study")
+
+
+# A bare output margin below zero voids the post script's run but is read here with its code
+def test_stability_leasts_read_a_port_that_reflects_more(tmp_path):
+    stability_files(tmp_path, [("101", "high", "bare_output_margin", 150, -0.002),
+                               ("101", "high", "mu_bare", 150, 0.9)])
+    found = study.stability_leasts(tmp_path)
+    assert found["bare_output_margin"][:2] == (-0.002, "101")
+    assert found["mu_bare"][:2] == (0.9, "101")
+    assert found["mu"][0] == pytest.approx(1.5)
+
+
+# Unequal least values in two codes, in both orders
+@pytest.mark.parametrize("first, second, expected", [(0.8, 0.95, "001"), (0.95, 0.8, "110")])
+def test_stability_leasts_take_the_least_code(tmp_path, first, second, expected):
+    stability_files(tmp_path, [("001", "low", "mu", 30, first), ("110", "high", "mu", 40, second)])
+    assert study.stability_leasts(tmp_path)["mu"][:2] == (min(first, second), expected)
+
+
+def test_stability_leasts_leave_the_bare_stage_under_1ghz(tmp_path):
+    stability_files(tmp_path, [("011", "high", "mu_bare", UNDER_1GHZ, 0.5), ("011", "high", "mu_bare", AT_1GHZ, 1.1)])
+    assert study.stability_leasts(tmp_path)["mu_bare"][:2] == (1.1, "011")
+
+
+def test_stability_leasts_missing_table_fails(tmp_path):
+    paths = stability_files(tmp_path)
+    paths["111", "low"].unlink()
+    # study.py loads the post scripts' module by its own path, so its error class is another object
+    with pytest.raises(Exception, match="cannot read .*stability_low_111.txt") as caught:
+        study.stability_leasts(tmp_path)
+    assert type(caught.value).__name__ == post_inputs.TableError.__name__
+
+
+def test_bench_posts_name_each_bench_of_the_configuration():
+    posts = study.bench_posts()
+    assert set(posts) == {"power", "power_mc", "stress", "ladder", "stability"}
+    assert posts["power_mc"][:2] == ("power_mc", "power_post.py")
+    assert "--design-density" in posts["power"][2]

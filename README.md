@@ -35,7 +35,7 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 | Folder | Contents |
 |---|---|
 | duiprimkit/ | layer and rule values, the primitives, the ring check and the XOR against the kit's PCells |
-| blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells, the hand-written schematic of the whole stage, the design of the bench networks and the sizing study's own runs |
+| blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells, the hand-written schematic of the whole stage, the coupling script of the power cells, the design of the bench networks and the sizing study's own runs |
 | benches/ | the stage's ngspice benches and their post scripts |
 | blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, the writer of the sweep's bench decks and sign-off configuration, the random draw, and the sizes of the XOR |
 | signoff/ | the sign-off configurations of the stage and the primitive sweep, the locked limits and the pending list |
@@ -47,6 +47,7 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 | Target | What it does |
 |---|---|
 | `make cells` | draws the three power cells and the passive test cells into build/gds, and the power cells' subcircuits into build/spice |
+| `make coupling` | prints each power cell's capacitance from MID to OUT, MID to VSS and IN to OUT from a capacitance-only extraction |
 | `make primitives` | draws every size of the primitive sweep into build/primitives/gds, its schematic into build/primitives/spice and its bench decks into build/primitives/benches, and fails if signoff/primitives.toml is not the one that the sizes give |
 | `make primitives-config` | rewrites signoff/primitives.toml from the sizes and the locked corners |
 | `make ring-check` | requires a closed p+ ring around every NMOS array of each power cell and each cascode pair of the sweep, tied to VSS, and of each lone array of the sweep, tied to its bulk pin B |
@@ -67,5 +68,7 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/study.py hold` | runs the power bench with its hold and with three times that hold |
 | `python3 blocks/pa_stage/study.py network` | prints the stage's input impedance and bare gain at 2.4 GHz and its mu figures, with and without its stability network |
 | `python3 blocks/pa_stage/study.py crossings` | runs the power, stress, ladder and stability benches at the crossings of the operating ranges |
+| `python3 blocks/pa_stage/study.py bench --bench NAME` | runs a bench of signoff/pa_stage.toml with its post script at the CI corners, at the six stress points for stress, at the mismatch samples for power_mc, or at `--points` |
+| `python3 blocks/pa_stage/coupling.py --variants` | compares the drawings of the HV array of pa_cell_400 on coupling, area and cuts |
 
-Each needs `PYTHONPATH` set to the project's root and takes `--jobs N` for the ngspice runs it makes side by side.
+Each needs `PYTHONPATH` set to the project's root, and study.py takes `--jobs N` for the ngspice runs it makes side by side. With `--cells extracted`, study.py and networks.py run on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them into build/extracted, in place of their hand-written subcircuits. CI keeps signing off the stage's schematic until the stage is laid out.

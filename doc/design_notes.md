@@ -26,7 +26,9 @@ Each pin is a label on the text datatype of its layer, placed at the centre of i
 
 ### Finger lines
 
-The fingers are vertical and share diffusion, so an array of n fingers has n + 1 lines, alternately source and drain from a source line on the left. Every source and drain line carries contacts under Metal1 and Via1, Via2, Via3 and Via4 stacked over it, so Metal1 to Metal5 run in parallel along the finger. A line takes as many columns of contacts as its width and its diffusion hold, up to four, and as many columns of each via as its width holds, up to three. More columns would need the wider array spacings of Cnt.b1 and V1.b1. A least line of 0.21 um takes one column of each. The power cells' lines of 0.88 um take two columns of each via and, between two gates, two columns of contacts. Metal2 to Metal5 of a source line continue down into the source strap, and those of a drain line up into the drain strap. The line width is set by the current and is worked out below. At the design current both arrays are drawn at one finger pitch of 1.12 um, set by the line width and the metal spacing.
+The fingers are vertical and share diffusion, so an array of n fingers has n + 1 lines, alternately source and drain from a source line on the left. Every source and drain line carries contacts under Metal1 and Via1, Via2, Via3 and Via4 stacked over it, so Metal1 to Metal5 run in parallel along the finger. A line takes as many columns of contacts as its width and its diffusion hold, up to four, and as many columns of each via as its width holds, up to three. More columns would need the wider array spacings of Cnt.b1 and V1.b1. A least line of 0.21 um takes one column of each. The power cells' lines of 0.88 um take two columns of each via and, between two gates, two columns of contacts. Metal2 to Metal5 of a source line continue down into the source strap, and those of a drain line up into the drain strap. The line width is set by the current and is worked out below. At the design current both arrays are drawn at one finger pitch of 1.12 um, set by the LV array's line width and the metal spacing.
+
+A line carries what its finger collects on the far side of each height, so a source line's current falls to zero at its top and a drain line's at its bottom. nmos_array can therefore draw a line in steps along the finger, each as wide as the current at its strap end needs, and it can keep Metal1 at one width under the steps. The power cells draw their HV arrays that way, in four steps over Metal1 of 0.21 um, at the LV array's pitch, so that the source lines (the middle node) and the drain lines (the output) face each other across more space (section Coupling of the middle node). The LV arrays keep lines of one width. Where a line steps, its cuts keep half a cut space from the step, so that they keep their spacing to the cuts of the next step, and the pitch also keeps the metal spacing between the corners of neighbouring steps on either side of a step.
 
 ### Gates
 
@@ -77,11 +79,26 @@ Metal1 stops at the end of the finger, because the gate strap's Metal1 lies betw
 
 With Metal2 and Metal3 alone beside Metal1, Metal1's worst share would be 0.377, and the line would need 1.42 um. We draw Metal4 and Metal5 as well, which brings the line to 0.88 um and the finger pitch from 1.66 um to 1.12 um.
 
+Metal1 is the weak layer, and a narrow Metal1 under wider upper metals takes a smaller share. The shares then follow each layer's width as well as its sheet resistance. Metal1 of 0.21 um under four upper metals of 0.6 um takes at most (0.21 / 0.085) / (0.21 / 0.085 + 4 x 0.6 / 0.103) = 0.0959 of the current, and at 0.18 mA for a line of up to 0.36 um it allows 1.8776 mA over the finger. In the gap the upper metals alone allow 0.5 x 2 mA/um x 0.6 um / 0.31987 = 1.8757 mA, which is the bound of that line. The unit tests compare both with these hand values, and a line current just past 1.8757 mA takes the next width of 0.61 um.
+
+Where the upper metals step with Metal1 kept, Metal1's share changes, and the current that moves between Metal1 and the upper metals crosses the vias beside the step. nmos_array adds that current, taken at the middle of each sheet resistance, to the load of the vias on both sides of a step. A unit test holds a case where it binds, two fingers of 3 um in two steps, whose three Via2 of the lower step carry half the line current times 1.0647.
+
 ### Worst case
 
-Every cell carries the same current per finger and draws the same line, so the lines and their cuts are alike in all three. The current along the source and drain straps is largest in the 400 cell, which is therefore worked here. The line widths, strap heights and cut counts are those that `make cells` printed at s = 1 and k = 2.5 in the run of .ci/run on a clean clone of the commit that adds this sentence.
+Every cell carries the same current per finger and draws the same lines, so the lines and their cuts are alike in all three. The current along the source and drain straps is largest in the 400 cell, which is therefore worked here. The line widths, strap heights and cut counts are those that `make cells` prints at s = 1 and k = 2.5 on the commit that adds this sentence.
 
-The 400 cell carries 0.15 mA/um x 400 um = 60 mA, or 0.9375 mA per finger. A line between two fingers collects the current of both, 1.875 mA, and nmos_array draws the least width that carries it, 0.88 um. The generator also refuses a line whose contacts or vias would carry less than the line current at the derated limits, taking the cuts of a line to share its current evenly. An LV line holds 18 contacts and 15 of each via. An HV line carries the same current over 46 contacts and 38 of each via and is not the worst.
+The 400 cell carries 0.15 mA/um x 400 um = 60 mA, or 0.9375 mA per finger. A line between two fingers collects the current of both, 1.875 mA, and nmos_array draws the least width that carries it, 0.88 um in the LV array. The generator also refuses a line whose contacts or vias would carry less than their load at the derated limits. The cuts of a line, or of one step of it, share evenly what the finger feeds in along them, with the current that moves into or out of Metal1 at a step (section Sharing between the metals of a line). The end line of the LV array holds 18 contacts and 30 of each via, and the lines between two gates twice the contacts.
+
+The HV line is 0.6 um at its strap end, where the gap to the strap binds it, and narrows in four steps of 3.9 um over Metal1 of 0.21 um. Each step is drawn at the least width for the current at its strap end, so its margin is that of the rounding to 0.01 um. The step of 0.21 um is the least line that holds a Via1 and is not bound by its current.
+
+| Step of a source line, from the strap | Upper metals | Largest current | Derated limit | Margin |
+|---|---|---|---|---|
+| first, and the gap to the strap | 0.60 um | 1.875 mA | 1.876 mA | 1.0004 |
+| second | 0.44 um | 1.405 mA | 1.425 mA | 1.014 |
+| third | 0.27 um | 0.938 mA | 0.944 mA | 1.007 |
+| fourth | 0.21 um | 0.470 mA | 0.774 mA | 1.65 |
+
+A drain line has the same steps from its own strap at the top. The HV line carries its 1.875 mA over 46 contacts and 38 Via1 along its whole length and over 9 of each of Via2 to Via4 in each step, where the load of one step is at most 0.543 mA against 1.8 mA.
 
 The source and drain straps each carry half of the cell current, 30 mA, along their length. A strap 7.5 um tall in four metals may carry 4 x 0.5 x 2 mA/um x 7.5 um = 30 mA, which meets it with no margin, and the tie strap to the ring has the same height and metals. For the strap vias the whole cell current is taken to cross one via layer, as if the stage tapped a single metal of the strap.
 
@@ -89,12 +106,15 @@ The table gives each element of the 400 cell at the design current. The margin i
 
 | Element | Count or size | Derated limit | Current | Margin |
 |---|---|---|---|---|
-| Finger line, Metal1 over the finger | 0.88 um | 1.892 mA per line | 1.875 mA | 1.01 |
-| Finger line, Metal2 to Metal5 in the gap | 0.88 um | 2.751 mA per line | 1.875 mA | 1.47 |
+| LV finger line, Metal1 over the finger | 0.88 um | 1.892 mA per line | 1.875 mA | 1.01 |
+| LV finger line, Metal2 to Metal5 in the gap | 0.88 um | 2.751 mA per line | 1.875 mA | 1.47 |
 | Source or drain strap, and the tie strap | 7.5 um | 30 mA | 30 mA | 1.00 |
 | Middle strap | 1.0 um | 4 mA | 0.9375 mA | 4.3 |
-| Contacts on one LV line | 18 | 0.15 mA each | 0.104 mA each | 1.44 |
-| Each via layer on one LV line | 15 | 0.2 mA each | 0.125 mA each | 1.60 |
+| Contacts on the end line of the LV array | 18 | 0.15 mA each | 0.104 mA each | 1.44 |
+| Each via layer on one LV line | 30 | 0.2 mA each | 0.0625 mA each | 3.2 |
+| Contacts on one HV line | 46 | 0.15 mA each | 0.0408 mA each | 3.7 |
+| Via1 on one HV line | 38 | 0.2 mA each | 0.0493 mA each | 4.1 |
+| Each of Via2 to Via4 in one step of an HV line | 9 | 0.2 mA each | 0.0603 mA each | 3.3 |
 | Each via layer of the source strap | 2432 | 0.2 mA each | 0.025 mA each | 8.1 |
 
 Every element is within its derated limit. The lines and the outer straps have the least margin, since they are drawn at the least size that carries the design current. The contacts set a ceiling for this finger whatever the metal, since 18 contacts at 0.15 mA carry 2.7 mA, or 0.216 mA per um of LV gate width.
