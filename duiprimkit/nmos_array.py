@@ -200,7 +200,10 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     finger_current = current_ma / ng
     line_current = 2 * finger_current
     line_width = finger_line_width(line_current, metal1_width)
-    least_metal1 = metal1_width or LINE_WMIN if taper > 1 else metal1_width or line_width
+    if metal1_width:
+        least_metal1 = metal1_width
+    else:
+        least_metal1 = LINE_WMIN if taper > 1 else line_width
     line_y0 = min(rules.CNT_C - rules.M1_C1, finger / 2 - rules.V1_A / 2 - rules.V1_C1,
                   (finger - rules.M1_D / least_metal1) / 2)
     line_y0 = math.floor(line_y0 / rules.GRID + 1e-6) * rules.GRID
@@ -211,16 +214,16 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     # at the strap end meets the gap to the strap and is as wide as the whole line.
     bounds = [snap(line_y0 + (line_y1 - line_y0) * step / taper) for step in range(taper + 1)]
 
-    def carried(terminal, step):
-        height = bounds[step] if terminal == "s" else bounds[step + 1]
+    def current_at(terminal, height):
         collected = (finger - height if terminal == "s" else height) / finger
         return line_current * min(1.0, max(0.0, collected))
 
     widths = {}
     for terminal in ("s", "d"):
         strap_end = 0 if terminal == "s" else taper - 1
+        strap_side = [bounds[step] if terminal == "s" else bounds[step + 1] for step in range(taper)]
         widths[terminal] = [line_width if step == strap_end
-                            else finger_line_width(carried(terminal, step), metal1_width, gap=False)
+                            else finger_line_width(current_at(terminal, strap_side[step]), metal1_width, gap=False)
                             for step in range(taper)]
     metal1_widths = {terminal: [metal1_width or width for width in widths[terminal]] for terminal in widths}
 
@@ -297,11 +300,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
         if cuts:
             strap_cuts[terminal] = cuts
 
-    # contacts, Metal1 and the stacked vias and metals of every line
-    def along(terminal, height):
-        collected = (finger - height if terminal == "s" else height) / finger
-        return line_current * min(1.0, max(0.0, collected))
-
+    # Loads and places of the cuts of a line
     def load(terminal, stretch, shifting):
         """Current that the cuts of one stretch pass: what the finger feeds in along it, and where the
         upper metals step with Metal1 kept, the current that moves between Metal1 and them."""
@@ -312,7 +311,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
             for height in stretch[:2]:
                 if height in bounds[1:-1]:
                     step = bounds.index(height)
-                    total += along(terminal, height) * abs(
+                    total += current_at(terminal, height) * abs(
                         metal1_share(metal1_widths[terminal][step - 1], widths[terminal][step - 1])
                         - metal1_share(metal1_widths[terminal][step], widths[terminal][step]))
         return total
@@ -324,6 +323,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
         y1 = stretch[1] - (endcap if stretch[1] == bounds[-1] else max(endcap, space / 2))
         return y0, y1
 
+    # contacts, Metal1 and the stacked vias and metals of every line
     lines = []
     for index, x in enumerate(centres):
         terminal = "s" if index % 2 == 0 else "d"

@@ -353,14 +353,20 @@ def bench_posts():
 def bench(arguments):
     """Stage benches as signoff runs them, at the CI corners, the stress points or the given points."""
     posts = bench_posts()
+    malformed = [setting for setting in arguments.set if not re.fullmatch(r"\w+=\S+", setting)]
+    if malformed:
+        raise SystemExit(f"--set takes NAME=VALUE, not {', '.join(malformed)}")
     unknown = [name for name in arguments.bench if name not in posts]
     if not arguments.bench or unknown:
         raise SystemExit(f"name benches with --bench from {', '.join(posts)}" + (f", not {', '.join(unknown)}" if unknown else ""))
 
+    values = dict(setting.split("=", 1) for setting in arguments.set)
+
     def one(name, point, sample):
         deck, script, options = posts[name]
         folder = arguments.out / "bench" / name / (f"{point}_sample_{sample}" if sample else point)
-        simulate((ROOT / "benches" / f"{deck}.sp").read_text(), point, folder, sample=sample)
+        text = with_parameters((ROOT / "benches" / f"{deck}.sp").read_text(), values)
+        simulate(text, point, folder, sample=sample)
         if name != "stability":
             return name, point, sample, post(script, folder, options)
         try:
@@ -391,6 +397,8 @@ def main():
     parser.add_argument("--points", nargs="*", help="corners, or PROCESS_VDD_TEMP such as ff_1.98_-40")
     parser.add_argument("--bench", action="append", default=[], help="with study bench: a bench of signoff/pa_stage.toml")
     parser.add_argument("--samples", type=int, default=5, help="with study bench: mismatch samples of power_mc")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="with study bench: a .param of the decks set to another value, such as rated_dbm=7")
     parser.add_argument("--cells", choices=["schematic", "extracted"], default="schematic",
                         help="the power cells' schematics, or their netlists from signoff extract (the hybrid)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")

@@ -68,7 +68,7 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/study.py hold` | runs the power bench with its hold and with three times that hold |
 | `python3 blocks/pa_stage/study.py network` | prints the stage's input impedance and bare gain at 2.4 GHz and its mu figures, with and without its stability network |
 | `python3 blocks/pa_stage/study.py crossings` | runs the power, stress, ladder and stability benches at the crossings of the operating ranges |
-| `python3 blocks/pa_stage/study.py bench --bench NAME` | runs a bench of signoff/pa_stage.toml with its post script at the CI corners, at the six stress points for stress, at the mismatch samples for power_mc, or at `--points` |
+| `python3 blocks/pa_stage/study.py bench --bench NAME` | runs a bench of signoff/pa_stage.toml with its post script at the CI corners, at the six stress points for stress, at the mismatch samples for power_mc, or at `--points`, with `--set NAME=VALUE` for a parameter of its deck, and for stability also prints the least of each column that the deck wrote |
 | `python3 blocks/pa_stage/coupling.py --variants` | compares the drawings of the HV array of pa_cell_400 on coupling, area and cuts |
 
 Each needs `PYTHONPATH` set to the project's root, and study.py takes `--jobs N` for the ngspice runs it makes side by side. With `--cells extracted`, study.py and networks.py run on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them into build/extracted, in place of their hand-written subcircuits. CI keeps signing off the stage's schematic until the stage is laid out.
