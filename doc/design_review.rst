@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, and of the three cases T5 to T7 of its Third review. Seven cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, and B1 and B2 from the first runs of the stage's benches.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1 and V6 of its Fourth review. Seven cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, and B1 and B2 from the first runs of the stage's benches.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -255,6 +255,22 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - An LV clamp of three quarters of the cell's width holds each off cell's gate at VSS, turned on by an inverted enable at 0.6 of VDD, which keeps the clamp's own |Vgd| well under the LV limit.
      - test_off_cells_hold_their_gates in tests/test_stage.py, which holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and the fault gate_clamps_removed in signoff/pa_stage.toml, which plants the stage without its clamps and must fail that test.
+   * - V1
+     - The HV array's source lines (the middle node) and drain lines (the output) of a power cell carried Metal1 to Metal5 side by side at 0.24 um, which coupled MID to OUT by 0.958 pF in pa_cell_400.
+       With the three cells extracted into the stage's schematic, the stage with the bench networks reflected more than it received at its output above 2 GHz, and the bare stage's mu fell to about 0.8.
+     - serious
+     - The HV lines narrow in four steps away from their straps over Metal1 of 0.21 um and keep the LV array's pitch, so that neighbouring source and drain lines face each other across 0.7 um or more at no cost in area.
+       MID to OUT is 0.304, 0.228 and 0.133 pF in the 400, 300 and 175 cells.
+       The stage's own stability network and the networks designed on the hybrid are the next step, since the bare stage's mu on the hybrid is still under 1.
+     - test_drawn_cells_meet_half_of_the_first_coupling and test_extraction_against_facing_metal in tests/test_coupling.py, `make coupling`, and `python3 blocks/pa_stage/study.py bench --cells extracted --bench stability` (Design notes for the power cells and the primitives, section Coupling of the middle node).
+       The stretch row on the laid-out stage is held by ``unbuilt:row:stability_bare``, and the binding row by ``pa_stage:spec:stability``.
+   * - V6
+     - In an off cell the middle node followed the output through the same coupling, and its HV device rectified, which lifted the off LV device's drain.
+       On the hybrid the LV peak reached 1.602 V at ff, 1.98 V and 125 C, over the specification's 1.6 V.
+     - serious
+     - The coupling of V1 was cut to a third.
+       On the hybrid with the drawn cells the LV peak is at most 1.365 V over the six stress points at the rated drive of 6.1 dBm, and 1.367 V at 1 dB over the input P1dB of code 111, so the off cells need no lower cascode gate.
+     - `python3 blocks/pa_stage/study.py bench --cells extracted --bench stress` at the six stress points (Design notes for the power cells and the primitives, section Coupling of the middle node), and the row on the laid-out stage, which ``pa_stage:spec:lv_stress`` holds.
 
 Open cases
 ----------

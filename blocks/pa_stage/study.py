@@ -141,9 +141,11 @@ def simulate(deck, name, folder, stage=None, sample=None):
     return result.stdout
 
 
-def post(script, folder, options):
+def post(script, folder, options, point=None):
+    """The figures that a post script prints; point is given to it as signoff gives the corner's name."""
+    environment = dict(os.environ, SIGNOFF_CORNER=point) if point else None
     result = subprocess.run([sys.executable, str(ROOT / "benches" / script), "--dir", str(folder), *options],
-                            capture_output=True, text=True, cwd=ROOT)
+                            capture_output=True, text=True, cwd=ROOT, env=environment)
     if result.returncode != 0:
         raise SystemExit(f"{script} failed in {folder}:\n{result.stderr}")
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
@@ -368,9 +370,9 @@ def bench(arguments):
         text = with_parameters((ROOT / "benches" / f"{deck}.sp").read_text(), values)
         simulate(text, point, folder, sample=sample)
         if name != "stability":
-            return name, point, sample, post(script, folder, options)
+            return name, point, sample, post(script, folder, options, point)
         try:
-            figures = post(script, folder, options)
+            figures = post(script, folder, options, point)
         except SystemExit as error:
             print(f"stability {point}: {error}", file=sys.stderr)
             figures = {}

@@ -135,9 +135,85 @@ In the same run of .ci/run, `signoff run signoff/pa_stage.toml` passed drc, lvs 
 
 All three cells miss their stretch area goals and stand in signoff/pending as unbuilt:row:area_cell_400, unbuilt:row:area_cell_300 and unbuilt:row:area_cell_175. At the first estimate of 0.05 mA/um the cells were 2320.4, 1610.6 and 863.6 um2. Three times the current makes the finger pitch 1.12 um instead of 0.72 um in the LV array and 0.83 um in the HV array, and the outer straps 7.5 um instead of 5.0 um tall. The next lever is the outer straps. A TopMetal1 strap may carry 7.5 mA per um at 125 C, so outer straps in TopMetal1 over the via stack would be about half as tall, and the stage's output already runs on TopMetal1.
 
+## Coupling of the middle node
+
+In a power cell the HV array's source lines are the middle node MID and its drain lines the output OUT, and they alternate at the finger pitch. Drawn at one width of 0.88 um in Metal1 to Metal5, they faced each other at 0.24 um along the whole finger, and a capacitance-only extraction coupled MID to OUT by 0.958 pF in pa_cell_400. With the three cells extracted into the stage's schematic, that one capacitance lifted an off cell's LV peak over the specification's 1.6 V and left the stage potentially unstable (Design review of the plan, findings V1 and V6).
+
+The HV lines are now drawn in four steps that narrow away from their straps, over Metal1 of 0.21 um (section Finger lines). A source line and the drain line beside it narrow in opposite directions, so at every height one of the two is narrow. At the LV array's pitch of 1.12 um they face each other across 0.715 to 0.765 um in the upper metals and 0.91 um in Metal1. The LV array sets the cell's outline, so the HV array takes no more area at that pitch.
+
+### Drawings compared
+
+`python3 blocks/pa_stage/coupling.py --variants` draws pa_cell_400 with each drawing of the HV array and extracts it with capacitance only. The table is its output on 6391be2. The cut counts are those of one HV line, and every drawing keeps its cuts within their derated limits, since nmos_array refuses any other.
+
+| HV lines | HV pitch | MID to OUT | MID to VSS | Area | Contacts, Via1 and Via2 of a line | Middle strap |
+|---|---|---|---|---|---|---|
+| one width (the first drawing) | 1.12 um | 0.958 pF | 0.405 pF | 3171.1 um2 | 46, 76 and 76 | 1.00 um |
+| 2 steps | 1.12 um | 0.486 pF | 0.405 pF | 3171.1 um2 | 46, 57 and 57 | 1.00 um |
+| 4 steps | 1.12 um | 0.391 pF | 0.405 pF | 3171.1 um2 | 44, 54 and 54 | 1.00 um |
+| Metal1 0.21 um, one width | 1.12 um | 0.413 pF | 0.405 pF | 3171.1 um2 | 46, 38 and 38 | 1.00 um |
+| Metal1 0.21 um, 2 steps | 1.12 um | 0.324 pF | 0.405 pF | 3171.1 um2 | 46, 38 and 38 | 1.00 um |
+| Metal1 0.21 um, 4 steps (drawn) | 1.12 um | 0.304 pF | 0.405 pF | 3171.1 um2 | 46, 38 and 36 | 1.00 um |
+| Metal1 0.21 um, 8 steps | 1.12 um | 0.295 pF | 0.405 pF | 3171.1 um2 | 46, 38 and 39 | 1.00 um |
+| Metal1 0.21 um, 4 steps, own pitch | 0.83 um | 0.476 pF | 0.408 pF | 3252.1 um2 | 46, 38 and 36 | 2.11 um |
+| Metal1 0.21 um, 4 steps, pitch 1.3 um | 1.30 um | 0.255 pF | 0.408 pF | 3668.6 um2 | 46, 38 and 36 | 1.18 um |
+| Metal1 0.21 um, 4 steps, pitch 1.4 um | 1.40 um | 0.235 pF | 0.410 pF | 3984.4 um2 | 46, 38 and 36 | 1.65 um |
+
+Steps alone halve the coupling at two steps, and a narrow Metal1 alone takes it to 0.413 pF, because a narrow Metal1 takes a small share of the current and lets the upper metals shrink to 0.6 um. Together they give 0.304 pF at four steps, and eight steps gain only 3 % more for twice the jogs. At its own least pitch the HV array is narrower than the LV array, so the cell is no smaller, and the middle strap grows to 2.11 um, because the LV drain lines and the HV source lines no longer sit side by side. A quarter of the first coupling, 0.24 pF, needs a pitch of about 1.4 um and 26 % more area, in a cell that already misses its stretch area row. We draw four steps over Metal1 of 0.21 um at the LV array's pitch. MID to VSS, which comes from the LV array, is left as it was, so the divider that MID forms between OUT and VSS moves in our favour.
+
+### Couplings of the cells
+
+`make coupling` prints each cell's couplings. On 6391be2:
+
+| Cell | MID to OUT | MID to VSS | IN to OUT | MID to OUT as first drawn |
+|---|---|---|---|---|
+| pa_cell_400 | 0.304 pF | 0.405 pF | none | 0.958 pF |
+| pa_cell_300 | 0.228 pF | 0.306 pF | none | 0.718 pF |
+| pa_cell_175 | 0.133 pF | 0.181 pF | none | 0.419 pF |
+
+MID to OUT is 0.32 of the first drawing in all three cells, under the half of 0.48 pF that the plan asks of pa_cell_400, and test_drawn_cells_meet_half_of_the_first_coupling holds that in CI. Magic extracts no capacitor from IN to OUT, in this drawing or the first, because the middle strap lies between the LV gates and the HV drain lines. The script prints such a pair as none and fails on a garbled netlist, a missing port or a missing MID to OUT or MID to VSS.
+
+The extraction was checked once against the facing metal. For each pair of neighbouring source and drain lines and each step, test_extraction_against_facing_metal adds the sidewall coupling of the kit's Magic extraction rules, c / (s + offset) per um of facing length on each metal at a space s, and leaves out the gaps to the straps and the fringes to other layers. It gives 0.282 pF for the drawn pa_cell_400 and 0.952 pF for the first drawing, against 0.304 and 0.958 pF extracted, and the test holds the extraction within a third of the estimate.
+
+### The stage with its extracted cells
+
+`python3 blocks/pa_stage/study.py bench --cells extracted` runs the stage's benches on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them with rc. The first cells are those of 2242703 and the drawn cells those of 6391be2. Both were run with ngspice's default solver and read by the benches' own post scripts. The stage's networks are those of the schematic, which the next issue designs again on the hybrid.
+
+| Stress point, 1.98 V | LV peak, first cells | LV peak, drawn cells | HV peak, first cells | HV peak, drawn cells |
+|---|---|---|---|---|
+| tt, -40 C | 1.550 V, code 101 | 1.295 V, code 100 | 2.065 V | 2.082 V |
+| tt, 125 C | 1.597 V, code 110 | 1.315 V, code 011 | 2.102 V | 2.108 V |
+| ss, -40 C | 1.551 V, code 101 | 1.353 V, code 011 | 2.077 V | 2.087 V |
+| ss, 125 C | 1.599 V, code 110 | 1.365 V, code 101 | 2.115 V | 2.122 V |
+| ff, -40 C | 1.559 V, code 101 | 1.236 V, code 100 | 2.053 V | 2.097 V |
+| ff, 125 C | 1.602 V, code 110 | 1.296 V, code 011 | 2.088 V | 2.095 V |
+
+Every LV peak is the |Vgd| of the LV device of an off cell. On the drawn cells the worst is 1.365 V, 0.235 V under the specification's 1.6 V, so the off cells need no lower cascode gate for now. The HV peaks move by at most 0.044 V and keep more than 0.87 V.
+
+The stability post script voids each run on the hybrid, because the bare stage's output reflects more than it receives (Design review of the plan, finding V2). The study therefore also prints the least of each column that the deck wrote, over all eight codes, and the table gives those. The margin is 1 - |S22|^2 at the output port.
+
+| Corner | Least mu with the networks, first cells | drawn cells | Least bare mu, first cells | drawn cells | Least output margin with the networks, first cells | drawn cells |
+|---|---|---|---|---|---|---|
+| tt | 0.821 | 1.008 | 0.813 | 0.931 | -0.166 | 0.041 |
+| slow | 0.881 | 1.030 | 0.816 | 0.931 | -0.065 | 0.064 |
+| fast | 0.800 | 0.995 | 0.816 | 0.933 | -0.213 | 0.023 |
+
+Code 111 is the least in every case. With the first cells its least mu with the networks lay at 3.2 to 3.7 GHz, and the output reflected more than it received there. With the drawn cells the output port between the networks no longer does so at any corner, and the least mu with the networks moves to 6.3 to 7.1 GHz, where it is still under the binding row's 1.001 at the fast corner. The bare stage's least mu, 0.931 to 0.933, lies at 3.2 to 4.5 GHz. The stability network designed on the hybrid has to bring it over 1.001, since a lossless network cannot (Design review of the plan, finding V7).
+
+The power bench gives code 111 below, from the same runs. The schematic's column is the run of .ci/run on a clean clone of 6da0859 (section Sizing study).
+
+| Corner | P1dB, schematic | P1dB, first cells | P1dB, drawn cells | PAE, drawn cells | Input P1dB, drawn cells |
+|---|---|---|---|---|---|
+| tt | 14.685 dBm | 13.608 dBm | 14.834 dBm | 30.66 % | 6.291 dBm |
+| slow | 11.394 dBm | 11.105 dBm | 11.722 dBm | 19.64 % | 5.960 dBm |
+| fast | 16.021 dBm | 14.145 dBm | 16.087 dBm | 34.13 % | 6.080 dBm |
+
+With the drawn cells the stage gives back what the first cells cost, with the schematic's networks. Its input P1dB at tt is now 6.291 dBm, 0.19 dB above the rated drive of 6.1 dBm, so on the hybrid the stress bench reads below the drive that the plan names, and the power bench's post script would fail its rated-drive check there. The rated drive is set again with the networks on the hybrid in the next issue. To bound that, the stress bench was run at 7.29 dBm, 1 dB above the input P1dB, at ss and ff with 1.98 V and 125 C (`study.py bench --cells extracted --bench stress --set rated_dbm=7.29` on 6391be2). The LV peak was then 1.367 V for code 011 at ss and 1.313 V at ff, against 1.365 V and 1.296 V at 6.1 dBm, and the HV peak 2.148 V, so the off cells keep 0.23 V of margin over that whole window.
+
+The same runs give a P1dB of code 001 of -0.763 dBm at the slow corner, 2.24 dB over its row, and at most 0.0618 mA per um of enabled LV width at the 1 dB point of code 111, at the fast corner.
+
 ## Primitive size sweep
 
-The library is meant for other radio teams, so every primitive is signed off over its parameter range and not only at the stage's sizes. tests/cases/primitive_sizes.toml lists 21 cells. Fifteen are NMOS arrays of both kinds alone in a guard ring and cascode pairs in the power cell's ring. Between them they take the least finger width of 0.30 um and the greatest of 20 um, one finger and up to 24, the least gate length of each device and lengths of 1 and 2 um, no current and a current just under what the finger line accepts, and odd and even finger counts. Three are cap_cmim banks, with the least unit of 1.14 x 1.145 um, the largest unit under the kit's 8 pF, 72.95 x 73 um, and a row of six narrow units. Three are rppd dividers in a guard ring, with one least body of 0.5 x 0.5 um, five bodies of 2 x 20 um with taps at 1/5 and 3/5, and three short bodies of 5 x 0.5 um with a tap at 1/3. blocks/primitives/sizes.py draws them with the same functions that draw the power cells and the passive test cells and writes each schematic from the cell's parameters. signoff/primitives.toml signs them off with drc, lvs, pex with rc and the rows of the next section in `make test`. The passive cells hold no MOS, where signoff warns that Magic's resistance extraction can fail, but all six passed pex with rc, and the divider's taps need the resistance of its Metal1.
+The library is meant for other radio teams, so every primitive is signed off over its parameter range and not only at the stage's sizes. tests/cases/primitive_sizes.toml lists 24 cells. Eighteen are NMOS arrays of both kinds alone in a guard ring and cascode pairs in the power cell's ring. Between them they take the least finger width of 0.30 um and the greatest of 20 um, one finger and up to 24, the least gate length of each device and lengths of 1 and 2 um, no current and a current just under what the finger line accepts, and odd and even finger counts. Three of them have lines in steps, one count of the power cells' HV array with its four steps over Metal1 of 0.21 um, an LV array in three steps with Metal1 stepping along, and a pair whose HV array steps at the LV array's pitch. Three are cap_cmim banks, with the least unit of 1.14 x 1.145 um, the largest unit under the kit's 8 pF, 72.95 x 73 um, and a row of six narrow units. Three are rppd dividers in a guard ring, with one least body of 0.5 x 0.5 um, five bodies of 2 x 20 um with taps at 1/5 and 3/5, and three short bodies of 5 x 0.5 um with a tap at 1/3. blocks/primitives/sizes.py draws them with the same functions that draw the power cells and the passive test cells and writes each schematic from the cell's parameters. signoff/primitives.toml signs them off with drc, lvs, pex with rc and the rows of the next section in `make test`. The passive cells hold no MOS, where signoff warns that Magic's resistance extraction can fail, but all six passed pex with rc, and the divider's taps need the resistance of its Metal1.
 
 When the least bank unit was added to the sweep, reading TM1.a against it showed that a top plate 0.06 um past the MIM on each side would be 1.26 um wide, under the 1.64 um that TM1.a requires. cmim_bank widens the top plate to TM1.a where the array is that small, before any layout of that size was drawn, and bank_least_unit is signed off with it.
 
