@@ -555,17 +555,17 @@ The estimate takes the 2.2 s a cycle that duiprimkit architecture, section 7 mea
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of b79e9d4, which took 197.4 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of e71fe29, which took 195.0 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 437 cases | 54.6 s |
+| unit tests | 507 cases | 58.9 s |
 | ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
 | XOR against the kit's PCells | 14 sizes | 0.6 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 19 s, 3 s and 30 s |
-| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 82 s |
-| faults guard_ring_removed, gate_clamps_removed and fingers_removed_300 | 3 patches | 39 s |
-| drc, lvs, pex and spec of the primitive size sweep | 21 cells, 4 benches at 3 corners | 7 s, 2 s, 3 s and 4 s |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 12 s, 2 s and 29 s |
+| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 72 s |
+| faults guard_ring_removed, gate_clamps_removed and fingers_removed_300 | 3 patches | 41 s |
+| drc, lvs, pex and spec of the primitive size sweep | 24 cells, 4 benches at 3 corners | 8 s, 3 s, 4 s and 4 s |
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
 
-Once the stage is laid out, its benches and the finger fault take about 85 minutes on one thread at 2.2 s a cycle (section Wall time), or about 43 minutes on two cores, before the stability and monitor benches. The power bench is the first lever. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed.
+Once the stage is laid out, its benches and the finger fault take about 85 minutes on one thread at 2.2 s a cycle (section Wall time), or about 43 minutes on two cores, before the stability and monitor benches. The power bench is the first lever. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and with its stepped HV lines to 1941 on 6391be2, and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed.
