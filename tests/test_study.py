@@ -43,3 +43,18 @@ def test_bench_posts_name_each_bench_of_the_configuration():
     assert set(posts) == {"power", "power_mc", "stress", "ladder", "stability"}
     assert posts["power_mc"][:2] == ("power_mc", "power_post.py")
     assert "--design-density" in posts["power"][2]
+
+
+def test_hybrid_header_includes_the_extracted_cells(monkeypatch):
+    netlists = study.cell_netlists("extracted")
+    monkeypatch.setattr(study, "CELL_NETLISTS", netlists)
+    text = study.header("slow", "* title")
+    assert [line for line in text.splitlines() if "pa_cell_" in line] == [f".include {path}" for path in netlists]
+    assert all("build/extracted" in str(path) for path in netlists)
+
+
+def test_sample_header_loads_the_mismatch_sections():
+    text = study.header("tt", "* title", sample=3)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in text and ".lib cornerCAP.lib cap_typ_mismatch" in text
+    assert ".option seed=3" in text
+    assert "_mismatch" not in study.header("tt", "* title")

@@ -11,6 +11,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
+
+from blocks.pa_stage import power_cells
+from duiprimkit.power_cell import power_cell
+
 try:
     import tomllib
 except ModuleNotFoundError:
@@ -109,17 +114,19 @@ def capacitance_configuration(folder, layout=None):
     return path
 
 
-def extract(folder, layout=None):
-    """The netlist of each power cell from a capacitance-only extraction into folder."""
+def extract(folder, layout=None, cells=CELLS):
+    """The netlist of each of cells from a capacitance-only extraction into folder."""
+    paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
     folder.mkdir(parents=True, exist_ok=True)
+    for path in paths.values():
+        path.unlink(missing_ok=True)
     configuration = capacitance_configuration(folder, layout)
-    result = subprocess.run(["signoff", "extract", str(configuration), *CELLS, "--to", str(folder / "extracted")],
+    result = subprocess.run(["signoff", "extract", str(configuration), *cells, "--to", str(folder / "extracted")],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise CouplingError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
     netlists = {}
-    for cell in CELLS:
-        path = folder / "extracted" / f"{cell}.spice"
+    for cell, path in paths.items():
         if not path.is_file():
             raise CouplingError(f"signoff extract wrote no {path}")
         netlists[cell] = path.read_text()
@@ -144,12 +151,6 @@ VARIANTS = [
 
 def compare(folder):
     """MID to OUT, area and the cuts of an HV line of pa_cell_400 in each drawing of VARIANTS."""
-    import gdstk
-
-    sys.path.insert(0, str(ROOT))
-    from blocks.pa_stage import power_cells
-    from duiprimkit.power_cell import power_cell
-
     print("| HV lines | HV pitch | MID to OUT | MID to VSS | Area | Contacts, Via1 and Via2 of a line | Middle strap |")
     print("|---|---|---|---|---|---|---|")
     for index, (title, hv_lines, match_pitch) in enumerate(VARIANTS):
@@ -161,12 +162,8 @@ def compare(folder):
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(cell.cell)
         library.write_gds(drawn / "gds" / "pa_cell_400.gds")
-        configuration = capacitance_configuration(drawn, str(drawn / "gds" / "{cell}.gds"))
-        result = subprocess.run(["signoff", "extract", str(configuration), "pa_cell_400", "--to", str(drawn)],
-                                cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise CouplingError(f"signoff extract failed on {title}:\n{result.stdout}{result.stderr}")
-        values = wanted(*couplings((drawn / "pa_cell_400.spice").read_text(), "pa_cell_400"), "pa_cell_400")
+        netlist = extract(drawn, str(drawn / "gds" / "{cell}.gds"), ["pa_cell_400"])["pa_cell_400"]
+        values = wanted(*couplings(netlist, "pa_cell_400"), "pa_cell_400")
         geometry = cell.geometry
         cuts = geometry["hv"]["line_cuts"]
         print(f"| {title} | {geometry['hv']['pitch']:.2f} um | {shown(values[('MID', 'OUT')])} | "

@@ -1,8 +1,9 @@
 """Runs of the sizing study that signoff's benches do not make, on the stage's schematic or the hybrid.
 
-The hybrid is the stage's schematic with the power cells as `signoff extract` writes them. Each study takes a bench deck of benches/ or a small deck of its own, changes only the parameters it
-names, and runs it in ngspice with the kit's models at the study's points, one thread a run and one
-folder a run under build/study. The post scripts of the benches read the runs, so the figures are
+The hybrid is the stage's schematic with the power cells as `signoff extract` writes them. Each study
+takes a bench deck of benches/ or a small deck of its own, changes only the parameters it names, and
+runs it in ngspice with the kit's models at the study's points, one thread a run and one folder a run
+under build/study. The post scripts of the benches read the runs, so the figures are
 those that signoff would print for the same deck.
 """
 
@@ -91,11 +92,13 @@ def cell_netlists(cells):
     """The power cells' schematics, or their netlists as `signoff extract` writes them into build/extracted."""
     if cells == "schematic":
         return [ROOT / "blocks" / "pa_stage" / f"{cell}.spice" for cell in POWER_CELLS]
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in POWER_CELLS]
+    for netlist in netlists:
+        netlist.unlink(missing_ok=True)
     result = subprocess.run(["signoff", "extract", str(CONFIGURATION.relative_to(ROOT)), *POWER_CELLS],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in POWER_CELLS]
     for netlist, cell in zip(netlists, POWER_CELLS):
         if not netlist.is_file() or f".subckt {cell} " not in netlist.read_text():
             raise SystemExit(f"signoff extract wrote no subcircuit {cell} into {netlist}")

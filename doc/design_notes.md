@@ -143,7 +143,7 @@ The HV lines are now drawn in four steps that narrow away from their straps, ove
 
 ### Drawings compared
 
-`python3 blocks/pa_stage/coupling.py --variants` draws pa_cell_400 with each drawing of the HV array and extracts it with capacitance only. The table is its output on 6391be2. The cut counts are those of one HV line, and every drawing keeps its cuts within their derated limits, since nmos_array refuses any other.
+`python3 blocks/pa_stage/coupling.py --variants` draws pa_cell_400 with each drawing of the HV array and extracts it with capacitance only. The table is its output on 6391be2, with the first drawing and the one drawn now named in the first column. The cut counts are those of one HV line, and every drawing keeps its cuts within their derated limits, since nmos_array refuses any other.
 
 | HV lines | HV pitch | MID to OUT | MID to VSS | Area | Contacts, Via1 and Via2 of a line | Middle strap |
 |---|---|---|---|---|---|---|
