@@ -281,3 +281,5 @@ The ring check runs on each power cell alone, so the neighbouring-ring case of G
 
 The bank of one least unit, bank_least_unit, adds 13 % to its unit's capacitance, because TM1.a and MIM.c fix its plates.
 Its row is a stretch row, so it is printed and gates nothing (Design notes for the power cells and the primitives, section Primitive rows).
+
+On the schematic with the drawn power cells extracted, the input P1dB of code 111 at tt is 6.291 dBm, above the rated drive of 6.1 dBm, and the bare stage's least mu is 0.931, so the networks, the rated drive and the stability network are designed again on that hybrid before the stage is laid out (Design notes for the power cells and the primitives, section The stage with its extracted cells).
