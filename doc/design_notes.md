@@ -176,7 +176,7 @@ The extraction was checked once against the facing metal. For each pair of neigh
 
 ### The stage with its extracted cells
 
-`python3 blocks/pa_stage/study.py bench --cells extracted` runs the stage's benches on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them with rc. The first cells are those of 2242703 and the drawn cells those of 6391be2. Both were run with ngspice's default solver and read by the benches' own post scripts. The stage's networks are those of the schematic, which the next issue designs again on the hybrid.
+`python3 blocks/pa_stage/study.py bench --cells extracted` runs the stage's benches on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them with rc. The first cells are those of 2242703 and the drawn cells those of 6391be2. Both were run with ngspice's default solver and read by the benches' own post scripts. The stage's networks are those designed on the schematic, and they are still to be designed again on the hybrid.
 
 | Stress point, 1.98 V | LV peak, first cells | LV peak, drawn cells | HV peak, first cells | HV peak, drawn cells |
 |---|---|---|---|---|
@@ -207,7 +207,7 @@ The power bench gives code 111 below, from the same runs. The schematic's column
 | slow | 11.394 dBm | 11.105 dBm | 11.722 dBm | 19.64 % | 5.960 dBm |
 | fast | 16.021 dBm | 14.145 dBm | 16.087 dBm | 34.13 % | 6.080 dBm |
 
-With the drawn cells the stage gives back what the first cells cost, with the schematic's networks. Its input P1dB at tt is now 6.291 dBm, 0.19 dB above the rated drive of 6.1 dBm, so on the hybrid the stress bench reads below the drive that the plan names, and the power bench's post script would fail its rated-drive check there. The rated drive is set again with the networks on the hybrid in the next issue. To bound that, the stress bench was run at 7.29 dBm, 1 dB above the input P1dB, at ss and ff with 1.98 V and 125 C (`study.py bench --cells extracted --bench stress --set rated_dbm=7.29` on 6391be2). The LV peak was then 1.367 V for code 011 at ss and 1.313 V at ff, against 1.365 V and 1.296 V at 6.1 dBm, and the HV peak 2.148 V, so the off cells keep 0.23 V of margin over that whole window.
+With the drawn cells the stage gives back what the first cells cost, with the schematic's networks. Its input P1dB at tt is now 6.291 dBm, 0.19 dB above the rated drive of 6.1 dBm, so on the hybrid the stress bench reads below the drive that the plan names, and the power bench's post script would fail its rated-drive check there. The rated drive is still to be set again with the networks on the hybrid. To bound what that moves, the stress bench was run at 7.29 dBm, 1 dB above the input P1dB, at ss and ff with 1.98 V and 125 C (`study.py bench --cells extracted --bench stress --set rated_dbm=7.29` with the cells of 6391be2). The LV peak was then 1.367 V for code 011 at ss and 1.313 V at ff, against 1.365 V and 1.296 V at 6.1 dBm, and the HV peak 2.148 V, so at those two points the off cells keep 0.23 V of margin at both ends of that window.
 
 The same runs give a P1dB of code 001 of -0.763 dBm at the slow corner, 2.24 dB over its row, and at most 0.0618 mA per um of enabled LV width at the 1 dB point of code 111, at the fast corner.
 
