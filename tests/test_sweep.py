@@ -39,6 +39,13 @@ def refused(tmp_path, capsys, text, message):
     (cases.divider(l=0.495), "body l = 0.495 um is below 0.5 um"),
     (cases.divider(bodies=-4), "the body count must be a whole number of at least 1"),
     (cases.divider(taps="{tap = 0.3}"), "no whole number of the 4 bodies makes the ratio 0.3"),
+    (cases.array() + "lines = 4\n", "lines must be a table of some of taper, metal1_width, pitch"),
+    (cases.array() + "lines = {steps = 4}\n", "array lines: unknown key steps"),
+    (cases.array() + "lines = {taper = 2.5}\n", "array lines: taper must be a whole number"),
+    (cases.array() + "lines = {metal1_width = 0.2}\n", "metal1_width must be at least 0.21"),
+    (cases.pair() + "hv_lines = {taper = 0}\n", "taper must be a whole number of steps of at least 1"),
+    (cases.pair() + "match_pitch = 1\n", "match_pitch must be true or false, not 1"),
+    (cases.bank() + "lines = {taper = 2}\n", "bank: unknown key lines"),
 ])
 def test_size_refused_and_nothing_written(tmp_path, capsys, entry, message):
     refused(tmp_path, capsys, cases.array(name="good") + "\n" + entry, message)

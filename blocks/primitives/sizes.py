@@ -170,6 +170,7 @@ def describe(entry):
         taps = ", ".join(f"{tap} at {ratio:g}" for tap, ratio in entry["taps"].items())
         return (f"{entry['bodies']} rppd w={format_um(entry['w'])} l={format_um(entry['l'])}"
                 + (f", taps {taps}" if taps else ""))
+
     def lines_text(lines, match_pitch=False):
         words = [f"{option} {value:g}" for option, value in lines.items()]
         return "".join(f", {word}" for word in words + (["pitch of the LV array"] if match_pitch else []))
