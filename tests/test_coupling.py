@@ -2,12 +2,10 @@
 
 from pathlib import Path
 
-import gdstk
 import pytest
 
-from duiprimkit import rules
-from duiprimkit.power_cell import power_cell
 from cases.primitive_cases import load_block
+from duiprimkit import rules
 
 coupling = load_block("coupling")
 power_cells = load_block("power_cells")
@@ -107,19 +105,9 @@ def facing_estimate(hv):
 # must lie within a third of it, which catches a factor of 2 or a pair read as another.
 @pytest.mark.parametrize("hv_lines", [power_cells.HV_LINES, {}], ids=["drawn", "untapered"])
 def test_extraction_against_facing_metal(tmp_path, hv_lines):
-    for name in coupling.CELLS:
-        lv, hv = power_cells.cell_sizes(name, 1.0, 2.5)
-        cell = power_cell(name, lv, hv, power_cells.CURRENT_DENSITY_MA_PER_UM * lv[0], hv_lines=hv_lines,
-                          match_pitch=True)
-        library = gdstk.Library(unit=1e-6, precision=5e-9)
-        library.add(cell.cell)
-        (tmp_path / "gds").mkdir(exist_ok=True)
-        library.write_gds(tmp_path / "gds" / f"{name}.gds")
-        if name == "pa_cell_400":
-            estimate = facing_estimate(cell.geometry["hv"])
-    netlists = coupling.extract(tmp_path / "coupling", layout=str(tmp_path / "gds" / "{cell}.gds"))
-    extracted = coupling.wanted(*coupling.couplings(netlists["pa_cell_400"], "pa_cell_400"), "pa_cell_400")
-    assert 0.75 < extracted[("MID", "OUT")] / estimate < 1.33
+    drawn, values = coupling.drawn_couplings(tmp_path, hv_lines, cells=["pa_cell_400"])
+    estimate = facing_estimate(drawn["pa_cell_400"].geometry["hv"])
+    assert 0.75 < values["pa_cell_400"][("MID", "OUT")] / estimate < 1.33
 
 
 def test_drawn_cells_meet_half_of_the_first_coupling(tmp_path):

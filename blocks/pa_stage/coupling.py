@@ -14,7 +14,6 @@ from pathlib import Path
 import gdstk
 
 from blocks.pa_stage import power_cells
-from duiprimkit.power_cell import power_cell
 
 try:
     import tomllib
@@ -149,22 +148,27 @@ VARIANTS = [
 ]
 
 
+def drawn_couplings(folder, hv_lines, match_pitch=True, cells=CELLS):
+    """Each of cells drawn at s = 1 and k = 2.5 with hv_lines into folder and extracted there, and the
+    couplings of each."""
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    drawn = {}
+    for cell in cells:
+        drawn[cell] = power_cells.build(cell, 1.0, 2.5, hv_lines, match_pitch)
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library.add(drawn[cell].cell)
+        library.write_gds(folder / "gds" / f"{cell}.gds")
+    netlists = extract(folder, str(folder / "gds" / "{cell}.gds"), cells)
+    return drawn, {cell: wanted(*couplings(netlists[cell], cell), cell) for cell in cells}
+
+
 def compare(folder):
     """MID to OUT, area and the cuts of an HV line of pa_cell_400 in each drawing of VARIANTS."""
     print("| HV lines | HV pitch | MID to OUT | MID to VSS | Area | Contacts, Via1 and Via2 of a line | Middle strap |")
     print("|---|---|---|---|---|---|---|")
     for index, (title, hv_lines, match_pitch) in enumerate(VARIANTS):
-        lv, hv = power_cells.cell_sizes("pa_cell_400", 1.0, 2.5)
-        cell = power_cell("pa_cell_400", lv, hv, power_cells.CURRENT_DENSITY_MA_PER_UM * lv[0], hv_lines=hv_lines,
-                          match_pitch=match_pitch)
-        drawn = folder / f"variant_{index}"
-        (drawn / "gds").mkdir(parents=True, exist_ok=True)
-        library = gdstk.Library(unit=1e-6, precision=5e-9)
-        library.add(cell.cell)
-        library.write_gds(drawn / "gds" / "pa_cell_400.gds")
-        netlist = extract(drawn, str(drawn / "gds" / "{cell}.gds"), ["pa_cell_400"])["pa_cell_400"]
-        values = wanted(*couplings(netlist, "pa_cell_400"), "pa_cell_400")
-        geometry = cell.geometry
+        drawn, values = drawn_couplings(folder / f"variant_{index}", hv_lines, match_pitch, ["pa_cell_400"])
+        geometry, values = drawn["pa_cell_400"].geometry, values["pa_cell_400"]
         cuts = geometry["hv"]["line_cuts"]
         print(f"| {title} | {geometry['hv']['pitch']:.2f} um | {shown(values[('MID', 'OUT')])} | "
               f"{shown(values[('MID', 'VSS')])} | {geometry['area_um2']:.1f} um2 | "
