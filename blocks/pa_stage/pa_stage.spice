@@ -19,42 +19,27 @@ Xoff400 VDD ENA gate400 VSS gate_clamp_400
 Xoff300 VDD ENB gate300 VSS gate_clamp_300
 Xoff175 VDD ENC gate175 VSS gate_clamp_175
 
-* Cascode gate bias and decoupling
+* Cascode gate bias and decoupling. The decoupling is 170 HV fingers of 20 / 2 um in 17 rows of ten, one
+* instance a finger as an extraction writes them, since the kit's HV card gives each instance its own gate
+* resistance.
 Xcascode VDD CG VSS cascode_bias
-XDCG1 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG2 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG3 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG4 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG5 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG6 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG7 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG8 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG9 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG10 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG11 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG12 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG13 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG14 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG15 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG16 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG17 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG18 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG19 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG20 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG21 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG22 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG23 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG24 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG25 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG26 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG27 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG28 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG29 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG30 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG31 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG32 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG33 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
-XDCG34 VSS CG VSS VSS sg13_hv_nmos w=100u l=2u ng=10
+Xdecoupling1 CG VSS decoupling_row
+Xdecoupling2 CG VSS decoupling_row
+Xdecoupling3 CG VSS decoupling_row
+Xdecoupling4 CG VSS decoupling_row
+Xdecoupling5 CG VSS decoupling_row
+Xdecoupling6 CG VSS decoupling_row
+Xdecoupling7 CG VSS decoupling_row
+Xdecoupling8 CG VSS decoupling_row
+Xdecoupling9 CG VSS decoupling_row
+Xdecoupling10 CG VSS decoupling_row
+Xdecoupling11 CG VSS decoupling_row
+Xdecoupling12 CG VSS decoupling_row
+Xdecoupling13 CG VSS decoupling_row
+Xdecoupling14 CG VSS decoupling_row
+Xdecoupling15 CG VSS decoupling_row
+Xdecoupling16 CG VSS decoupling_row
+Xdecoupling17 CG VSS decoupling_row
 
 * Stability network
 XRS RFIN VSS VSS rppd w=4u l=1.5u
@@ -68,6 +53,20 @@ XRS EN replica VSS rppd w=1u l=64u
 XMR replica replica VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XRF replica GATE VSS rppd w=1u l=19u
 .ends cell_bias
+
+* Ten decoupling fingers on the cascode gate
+.subckt decoupling_row CG VSS
+XD1 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD2 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD3 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD4 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD5 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD6 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD7 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD8 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD9 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+XD10 VSS CG VSS VSS sg13_hv_nmos w=20u l=2u ng=1
+.ends decoupling_row
 
 * Cascode bias below VDD: a VDD-sensing HV clamp under an rppd load
 .subckt cascode_bias VDD CG VSS
@@ -87,15 +86,15 @@ XMI OFF EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
 
 .subckt gate_clamp_400 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=300u l=0.13u ng=48
+XMS GATE off VSS VSS sg13_lv_nmos w=300u l=0.13u ng=16
 .ends gate_clamp_400
 
 .subckt gate_clamp_300 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=225u l=0.13u ng=36
+XMS GATE off VSS VSS sg13_lv_nmos w=225u l=0.13u ng=12
 .ends gate_clamp_300
 
 .subckt gate_clamp_175 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=131.25u l=0.13u ng=21
+XMS GATE off VSS VSS sg13_lv_nmos w=131.25u l=0.13u ng=7
 .ends gate_clamp_175
