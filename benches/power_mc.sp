@@ -1,5 +1,6 @@
 * power_mc: stepped-amplitude transient of code 111 at 2.4 GHz, for the mismatch samples
 .param frequency=2.4e9
+.param timestep=2p
 .param hold=8
 .param steps=14
 .param coarse=3
@@ -39,7 +40,7 @@ Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50
 
-.tran 2p {steps*hold/frequency} 0 2p
+.tran {timestep} {steps*hold/frequency} 0 {timestep}
 
 .control
 set wr_singlescale

@@ -1,5 +1,6 @@
 * stress: all eight codes at the rated drive, peak voltages across every device
 .param frequency=2.4e9
+.param timestep=2p
 .param cycles=12
 .param rated_dbm=6.1
 .param ena=1 enb=1 enc=1
@@ -37,7 +38,7 @@ Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50
 
-.tran 2p {cycles/frequency} 0 2p
+.tran {timestep} {cycles/frequency} 0 {timestep}
 
 .control
 set wr_singlescale
