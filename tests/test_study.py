@@ -58,3 +58,60 @@ def test_sample_header_loads_the_mismatch_sections():
     assert ".lib cornerMOSlv.lib mos_tt_mismatch" in text and ".lib cornerCAP.lib cap_typ_mismatch" in text
     assert ".option seed=3" in text
     assert "_mismatch" not in study.header("tt", "* title")
+
+
+def test_header_carries_the_configured_options(monkeypatch):
+    monkeypatch.setattr(study, "SPICE_OPTIONS", "klu")
+    assert ".option seed=1 klu" in study.header("tt", "* title").splitlines()
+
+
+@pytest.mark.parametrize("text", ['[spice]\noptions = 3\n', '[spice]\noptions = ["klu"]\n'])
+def test_configured_options_refuse_a_garbled_value(tmp_path, monkeypatch, text):
+    (tmp_path / "stage.toml").write_text(text)
+    monkeypatch.setattr(study, "CONFIGURATION", tmp_path / "stage.toml")
+    with pytest.raises(SystemExit, match="not a string"):
+        study.configured_options()
+
+
+def test_configured_options_default_to_none(tmp_path, monkeypatch):
+    (tmp_path / "stage.toml").write_text('name = "stage"\n')
+    monkeypatch.setattr(study, "CONFIGURATION", tmp_path / "stage.toml")
+    assert study.configured_options() == ""
+
+
+# One instance a finger, as an extraction writes the devices
+def test_split_fingers_by_hand():
+    text = ("XMS GATE off VSS VSS sg13_lv_nmos w=300u l=0.13u ng=16\n"
+            "XMC CG sense VSS VSS sg13_hv_nmos w=30u l=0.45u ng=1\n"
+            "XRS RFIN VSS VSS rppd w=4u l=1.5u\n")
+    lines = study.split_fingers(text).splitlines()
+    assert lines[:2] == ["XMS_1 GATE off VSS VSS sg13_lv_nmos w=18.75u l=0.13u ng=1",
+                         "XMS_2 GATE off VSS VSS sg13_lv_nmos w=18.75u l=0.13u ng=1"]
+    assert len(lines) == 18 and lines[15].startswith("XMS_16 ")
+    assert lines[16:] == ["XMC_1 CG sense VSS VSS sg13_hv_nmos w=30u l=0.45u ng=1", "XRS RFIN VSS VSS rppd w=4u l=1.5u"]
+
+
+def test_device_count_follows_each_placement():
+    text = """.subckt row A B
+X1 A B B B sg13_hv_nmos w=20u l=2u ng=1
+X2 A B B B sg13_hv_nmos w=20u l=2u ng=1
+.ends row
+.subckt pa_stage A B
+Xrow1 A B row
+Xrow2 A B row
+XR A B B rppd w=1u l=2u
+.ends pa_stage
+"""
+    assert study.device_count([text]) == {"sg13_hv_nmos": 4, "rppd": 1}
+    with pytest.raises(SystemExit, match="no subcircuit pa_stage"):
+        study.device_count([text.replace("pa_stage", "other")])
+
+
+def test_drawn_stage_counts_its_fingers():
+    cells = [path.read_text() for path in study.cell_netlists("schematic")]
+    stage = (study.ROOT / "blocks" / "pa_stage" / "pa_stage.spice").read_text()
+    split = study.device_count(cells + [study.split_fingers(stage)])
+    # The cells' LV arrays stay one instance each beside 35 clamp fingers, 3 replicas and the diode
+    assert split["sg13_lv_nmos"] == 3 + 35 + 3 + 1
+    # 35 HV instances of the cells, 170 decoupling fingers, the cascode clamp and 3 inverters
+    assert split["sg13_hv_nmos"] == 35 + 170 + 1 + 3

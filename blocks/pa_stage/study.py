@@ -15,6 +15,7 @@ import shlex
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -109,13 +110,26 @@ def cell_netlists(cells):
 CELL_NETLISTS = cell_netlists("schematic")
 
 
+def configured_options():
+    """The ngspice options of the configuration's [spice] section, which signoff writes on its .option line."""
+    with open(CONFIGURATION, "rb") as stream:
+        options = tomllib.load(stream).get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise SystemExit(f"{CONFIGURATION} sets [spice] options to {options!r}, not a string")
+    return options
+
+
+# Options of every run, set by --spice-options
+SPICE_OPTIONS = configured_options()
+
+
 def header(name, title, stage=None, sample=None):
     """Corner lines of a run; a sample number loads the mismatch sections with that seed, as signoff does."""
     process, vdd, temp, passives = point(name)
     mismatch = "_mismatch" if sample else ""
     lines = [title, f".lib cornerMOSlv.lib mos_{process}{mismatch}", f".lib cornerMOShv.lib mos_{process}{mismatch}",
              f".lib cornerRES.lib res_{passives}{mismatch}", f".lib cornerCAP.lib cap_{passives}{mismatch}",
-             f".option seed={sample or 1}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+             f".option seed={sample or 1} {SPICE_OPTIONS}".rstrip(), f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines += [f".include {netlist}" for netlist in CELL_NETLISTS]
     lines.append(f".include {stage or ROOT / 'blocks' / 'pa_stage' / 'pa_stage.spice'}")
     return "\n".join(lines) + "\n"
@@ -316,6 +330,66 @@ def crossings(arguments):
             print(f"stability {name}: mu_min {figures['mu_min']:.4f}, mu_bare_min {figures['mu_bare_min']:.4f}")
 
 
+def split_fingers(text):
+    """The netlist with every kit MOS instance of several fingers written one instance a finger, as an extraction writes it."""
+    def one(match):
+        name, nets, model, width, length, fingers = match.groups()
+        count = int(fingers)
+        return "\n".join(f"{name}_{index} {nets} {model} w={float(width) / count:.6g}u l={length} ng=1"
+                         for index in range(1, count + 1))
+
+    return re.sub(r"^(X\w+) (.+) (sg13_(?:lv|hv)_nmos) w=([\d.]+)u l=(\S+) ng=(\d+)$", one, text, flags=re.MULTILINE)
+
+
+def device_count(texts, top="pa_stage"):
+    """Kit devices under top by model, counting each instance of a subcircuit as often as it is placed."""
+    inside = {}
+    current = None
+    for text in texts:
+        for line in text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                current = inside.setdefault(words[1], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "Xx":
+                current.append(next(word for word in reversed(words) if "=" not in word))
+
+    def count(name):
+        totals = {}
+        for model in inside[name]:
+            for kind, number in (count(model).items() if model in inside else [(model, 1)]):
+                totals[kind] = totals.get(kind, 0) + number
+        return totals
+
+    if top not in inside:
+        raise SystemExit(f"no subcircuit {top} to count")
+    return count(top)
+
+
+def cost(arguments):
+    """Seconds a cycle of the ladder deck, each run alone in one ngspice thread, on the stage split one device a finger."""
+    stage = arguments.stage or ROOT / "blocks" / "pa_stage" / "pa_stage.spice"
+    folder = arguments.out / "cost"
+    folder.mkdir(parents=True, exist_ok=True)
+    split = folder / "pa_stage_split.spice"
+    split.write_text(split_fingers(stage.read_text()))
+    counts = device_count([path.read_text() for path in CELL_NETLISTS] + [split.read_text()])
+    mos = sum(number for model, number in counts.items() if model.startswith("sg13_"))
+    print(f"{stage} split one device a finger: {mos} MOS devices, "
+          + ", ".join(f"{number} {model}" for model, number in sorted(counts.items())))
+
+    deck = with_parameters((ROOT / "benches" / "ladder.sp").read_text(), dict(s.split("=", 1) for s in arguments.set))
+    cycles = len(LADDER) * int(re.search(r"^\.param cycles=(\d+)$", deck, re.MULTILINE).group(1))
+    for name in arguments.points or ["tt"]:
+        start = time.perf_counter()
+        simulate(deck, name, folder / name, split)
+        seconds = time.perf_counter() - start
+        print(f"cost {name}: {seconds:.1f} s for {cycles} cycles, {seconds / cycles:.3f} s a cycle")
+
+
 def stability_leasts(folder):
     """The least of each column that the stability deck wrote, over every code, as (value, code, Hz).
 
@@ -398,19 +472,23 @@ def bench(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("study", choices=["cascode", "settling", "hold", "network", "crossings", "bench"])
+    parser.add_argument("study", choices=["cascode", "settling", "hold", "network", "crossings", "bench", "cost"])
     parser.add_argument("--points", nargs="*", help="corners, or PROCESS_VDD_TEMP such as ff_1.98_-40")
     parser.add_argument("--bench", action="append", default=[], help="with study bench: a bench of signoff/pa_stage.toml")
     parser.add_argument("--samples", type=int, default=5, help="with study bench: mismatch samples of power_mc")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                        help="with study bench: a .param of the decks set to another value, such as rated_dbm=7")
+                        help="with study bench or cost: a .param of the decks set to another value, such as timestep=4p")
     parser.add_argument("--cells", choices=["schematic", "extracted"], default="schematic",
                         help="the power cells' schematics, or their netlists from signoff extract (the hybrid)")
+    parser.add_argument("--spice-options", help="ngspice options of every run in place of the configuration's [spice] options")
+    parser.add_argument("--stage", type=Path, help="with study cost: a stage netlist in place of the drawn schematic")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "study")
     arguments = parser.parse_args()
-    global CELL_NETLISTS
+    global CELL_NETLISTS, SPICE_OPTIONS
     CELL_NETLISTS = cell_netlists(arguments.cells)
+    if arguments.spice_options is not None:
+        SPICE_OPTIONS = arguments.spice_options
     globals()[arguments.study](arguments)
 
 
