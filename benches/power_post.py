@@ -3,13 +3,13 @@
 Each code's run holds a staircase of available input power. We take the fundamental of the load
 voltage and the mean supply power over the last whole periods of each step, and interpolate the
 figures of the sweep at the point where the gain has fallen 1 dB below that of the first step.
-Two checks of the plan that no specification row can hold, on the stress bench's rated drive and
-on the current density of the straps, are made here, and a failed check fails the run.
+We also print the rated drive of the stress and ladder decks less the input 1 dB compression
+point of code 111, and the greatest supply current per um of enabled LV width over the codes,
+which rows of the specification hold.
 """
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -25,13 +25,10 @@ from post_inputs import WINDOW_SLACK, PostError, positive, whole  # noqa: E402
 COLUMNS = ("time", "vout", "pin_dbm", "idd", "vsupply")
 STEP_TOLERANCE_DB = 1e-6
 COMPRESSION_DB = 1.0
-CURRENT_FIGURE_CODE = "111"
 
-# The rated drive of the stress and ladder decks must lie this far above the input 1 dB
-# compression point of code 111, checked at the typical corner only.
+# Rated drive of the decks and the code whose input 1 dB point it is measured from
 RATED_PARAMETER = "rated_dbm"
-RATED_CORNER = "tt"
-RATED_MARGIN_DB = (0.0, 1.0)
+RATED_CODE = "111"
 PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
@@ -192,11 +189,8 @@ def arguments(argv):
     parser.add_argument("--code", type=code_width, action="append", required=True, metavar="CODE:WIDTH_UM",
                         help="a code and its enabled LV gate width in um, once for each code")
     parser.add_argument("--rated-drive", type=Path, action="append", metavar="DECK",
-                        help=f"deck driven at the rated drive, once for each, whose {RATED_PARAMETER} must lie {RATED_MARGIN_DB[0]:g} to "
-                             f"{RATED_MARGIN_DB[1]:g} dB above pin_p1db_{CURRENT_FIGURE_CODE}_dbm at the "
-                             f"{RATED_CORNER} corner")
-    parser.add_argument("--design-density", type=positive, metavar="MA_PER_UM",
-                        help="current density in mA per um of LV width that idd_max_ma_per_um must not exceed")
+                        help=f"deck driven at the rated drive, once for each, whose {RATED_PARAMETER} less "
+                             f"pin_p1db_{RATED_CODE}_dbm is printed as rated_drive_margin_db")
     return parser.parse_args(argv)
 
 
@@ -204,21 +198,18 @@ def measure(options, folder):
     codes = [code for code, _ in options.code]
     if len(set(codes)) != len(codes):
         raise PostError("a code is given twice")
-    for flag, value in (("--rated-drive", options.rated_drive), ("--design-density", options.design_density)):
-        if value is not None and CURRENT_FIGURE_CODE not in codes:
-            raise PostError(f"{flag} needs code {CURRENT_FIGURE_CODE} among the codes")
+    if options.rated_drive is not None and RATED_CODE not in codes:
+        raise PostError(f"--rated-drive needs code {RATED_CODE} among the codes")
 
     if options.rated_drive is not None:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise PostError("--rated-drive needs SIGNOFF_CORNER, which is not set")
         rated = {deck: rated_drive(deck) for deck in options.rated_drive}
         if len(set(rated.values())) > 1:
             raise PostError("the decks set different rated drives: "
                             + ", ".join(f"{deck} {dbm:.10g} dBm" for deck, dbm in rated.items()))
-        deck, rated_dbm = next(iter(rated.items()))
+        rated_dbm = next(iter(rated.values()))
 
     figures = []
+    currents = {}
     for code, width in options.code:
         path = folder / f"power_{code}.txt"
         table = read_table(path, COLUMNS)
@@ -230,32 +221,18 @@ def measure(options, folder):
             point = compression_point(steps)
         except PostError as error:
             raise PostError(f"{path}: {error}") from None
-        current = point.idd_a * 1e3 / width
+        currents[code] = point.idd_a * 1e3 / width
         figures += [(f"p1db_{code}_dbm", point.pout_dbm), (f"pin_p1db_{code}_dbm", point.pin_dbm),
                     (f"gain_{code}_db", steps[0].gain_db), (f"pae_p1db_{code}_pct", point.pae_pct),
-                    (f"idd_max_{code}_ma_per_um", current)]
-        if code == CURRENT_FIGURE_CODE:
-            figures.append(("idd_max_ma_per_um", current))
-            reference = point.pin_dbm, current
+                    (f"idd_max_{code}_ma_per_um", currents[code])]
+        if code == RATED_CODE:
+            rated_pin_dbm = point.pin_dbm
 
-    if options.rated_drive is not None and corner == RATED_CORNER:
-        pin_dbm, _ = reference
-        margin = rated_dbm - pin_dbm
-        figures.append(("rated_drive_margin_db", margin))
-        low, high = RATED_MARGIN_DB
-        if not low <= margin <= high:
-            raise PostError(f"the rated drive of {rated_dbm:.10g} dBm in {deck} less "
-                            f"pin_p1db_{CURRENT_FIGURE_CODE}_dbm of {pin_dbm:.4f} dBm is {margin:.4f} dB, "
-                            f"outside the required {low:g} to {high:g} dB")
-
-    if options.design_density is not None:
-        _, current = reference
-        if current <= 0:
-            raise PostError(f"idd_max_ma_per_um is {current:.6g}, so it has no margin to the design density")
-        figures.append(("design_density_margin", options.design_density / current))
-        if current > options.design_density:
-            raise PostError(f"idd_max_ma_per_um of {current:.6g} exceeds the design density of "
-                            f"{options.design_density:g} mA per um")
+    greatest = max(currents, key=currents.get)
+    figures.append(("idd_max_ma_per_um", currents[greatest]))
+    print(f"greatest current {currents[greatest]:.6g} mA per um, at code {greatest}", file=sys.stderr)
+    if options.rated_drive is not None:
+        figures.append(("rated_drive_margin_db", rated_dbm - rated_pin_dbm))
     return figures
 
 

@@ -124,20 +124,31 @@ def test_input_network_refuses_what_it_cannot_match(resistance):
         networks.input_network(complex(resistance, -30.0))
 
 
-# The layout's design current, where the configuration repeats it
+# The layout's design current and widths, where the configuration repeats them
 
-def test_configuration_holds_the_layout_design_current():
+def configuration():
     try:
         import tomllib
     except ImportError:
         import tomli as tomllib
+    return tomllib.loads((ROOT / "signoff" / "pa_stage.toml").read_text())
+
+
+def test_configuration_holds_the_layout_design_current():
     import power_cells
-    configuration = tomllib.loads((ROOT / "signoff" / "pa_stage.toml").read_text())
-    [power] = [bench for bench in configuration["bench"] if bench["name"] == "power"]
-    density = float(re.search(r"--design-density (\S+)", power["post"]).group(1))
-    assert density == power_cells.CURRENT_DENSITY_MA_PER_UM
-    [goal] = [goal for goal in configuration["goal"] if goal["figure"] == "power.idd_max_ma_per_um"]
-    assert goal["max"] == power_cells.CURRENT_DENSITY_MA_PER_UM
+    rows = {row["figure"]: row for row in configuration()["spec"]}
+    for figure in ("power.idd_max_ma_per_um", "ladder.idd_max_ma_per_um"):
+        assert rows[figure]["max"] == power_cells.CURRENT_DENSITY_MA_PER_UM, figure
+
+
+# ENA, ENB and ENC enable the cells of 400, 300 and 175 um in the stage's schematic
+def test_configuration_holds_the_cells_lv_widths():
+    import power_cells
+    widths = [power_cells.cell_sizes(name, 1.0, 1.0)[0][0] for name in ("pa_cell_400", "pa_cell_300", "pa_cell_175")]
+    posts = {bench["name"]: bench["post"] for bench in configuration()["bench"]}
+    assert re.search(r"--widths (\S+)", posts["ladder"]).group(1) == ",".join(f"{width:g}" for width in widths)
+    codes = dict(re.findall(r"--code (\d{3}):(\S+)", posts["power"]))
+    assert {code: float(width) for code, width in codes.items()} == {"111": sum(widths), "001": widths[2]}
 
 
 # Maximum gain of the network study by hand

@@ -186,29 +186,41 @@ def rated(folder, dbm):
     return ["--rated-drive", str(cases.rated_deck(folder, f".param rated_dbm={dbm:.17g}"))]
 
 
-@pytest.mark.parametrize("margin, passes", [(0.01, True), (0.99, True), (-0.01, False), (1.01, False)])
-def test_rated_drive_margin_at_tt(tmp_path, capsys, monkeypatch, margin, passes):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def printed(value):
+    return float(f"{value:.10g}")
+
+
+# The row holds the margin from 0 to 1 dB, so it is printed as it lies on either side of both bounds.
+@pytest.mark.parametrize("margin", [-0.001, 0.001, 0.999, 1.001])
+def test_rated_drive_margin_either_side_of_its_bounds(tmp_path, capsys, margin):
     point = compression(tmp_path)
-    options = rated(tmp_path, point.pin_dbm + margin)
-    if not passes:
-        assert "outside the required 0 to 1 dB" in fails(capsys, tmp_path, "111:875", options=options)
-        return
-    status, figures, _ = run(capsys, tmp_path, "111:875", options=options)
+    rated_dbm = float(f"{point.pin_dbm + margin:.17g}")
+    status, figures, _ = run(capsys, tmp_path, "111:875", options=rated(tmp_path, rated_dbm))
     assert status == 0
-    assert figures["rated_drive_margin_db"] == pytest.approx(margin, abs=1e-8)
-    assert figures["pin_p1db_111_dbm"] == pytest.approx(point.pin_dbm, abs=1e-8)
+    assert figures["rated_drive_margin_db"] == printed(rated_dbm - point.pin_dbm)
+    assert figures["rated_drive_margin_db"] == pytest.approx(margin, abs=1e-12)
+    assert figures["pin_p1db_111_dbm"] == printed(point.pin_dbm)
 
 
-def test_rated_drive_is_not_checked_away_from_tt(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+@pytest.mark.parametrize("corner", [None, "tt", "slow"])
+def test_rated_drive_margin_is_printed_at_every_corner(tmp_path, capsys, monkeypatch, corner):
+    if corner:
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    else:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     point = compression(tmp_path)
     status, figures, _ = run(capsys, tmp_path, "111:875", options=rated(tmp_path, point.pin_dbm + 2))
+    assert status == 0
+    assert figures["rated_drive_margin_db"] == pytest.approx(2, abs=1e-12)
+
+
+def test_no_rated_drive_prints_no_margin(tmp_path, capsys):
+    compression(tmp_path)
+    status, figures, _ = run(capsys, tmp_path, "111:875")
     assert status == 0
     assert "rated_drive_margin_db" not in figures and "pin_p1db_111_dbm" in figures
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow"])
 @pytest.mark.parametrize("lines, message", [
     (None, "cannot read"),
     ([".param frequency=2.4e9"], "does not set rated_dbm"),
@@ -221,8 +233,7 @@ def test_rated_drive_is_not_checked_away_from_tt(tmp_path, capsys, monkeypatch):
     ([".param rated_dbm="], "not a plain number"),
     ([".param rated_dbm=1e999"], "not a plain number"),
 ])
-def test_bad_stress_deck_fails_at_every_corner(tmp_path, capsys, monkeypatch, corner, lines, message):
-    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+def test_bad_stress_deck_fails(tmp_path, capsys, lines, message):
     compression(tmp_path)
     deck = tmp_path / "missing.sp" if lines is None else cases.rated_deck(tmp_path, *lines)
     assert message in fails(capsys, tmp_path, "111:875", options=["--rated-drive", str(deck)])
@@ -235,30 +246,20 @@ def test_deck_is_read_as_ngspice_reads_it(tmp_path):
     assert power_post.rated_drive(deck) == 4.5
 
 
-def test_rated_drive_needs_the_corner(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    compression(tmp_path)
-    assert "needs SIGNOFF_CORNER" in fails(capsys, tmp_path, "111:875", options=rated(tmp_path, 2.0))
-
-
-@pytest.mark.parametrize("option", ["--rated-drive", "--design-density"])
-def test_checks_need_code_111(tmp_path, capsys, monkeypatch, option):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def test_rated_drive_needs_code_111(tmp_path, capsys):
     cases.power_file(tmp_path, "001", [0.0, 1.0], [10.0, 8.0])
-    options = rated(tmp_path, 2.0) if option == "--rated-drive" else [option, "0.15"]
-    assert f"{option} needs code 111" in fails(capsys, tmp_path, "001:175", options=options)
+    assert "--rated-drive needs code 111" in fails(capsys, tmp_path, "001:175", options=rated(tmp_path, 2.0))
 
 
 @pytest.mark.parametrize("ladder_offset, passes", [(0.0, True), (1e-6, False), (-1e-6, False)])
-def test_rated_drive_decks_must_agree(tmp_path, capsys, monkeypatch, ladder_offset, passes):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def test_rated_drive_decks_must_agree(tmp_path, capsys, ladder_offset, passes):
     dbm = compression(tmp_path).pin_dbm + 0.5
     stress = cases.rated_deck(tmp_path, f".param rated_dbm={dbm:.17g}")
     ladder = cases.rated_deck(tmp_path, f".param rated_dbm={dbm + ladder_offset:.17g}", name="ladder.sp")
     options = ["--rated-drive", str(stress), "--rated-drive", str(ladder)]
     if passes:
         status, figures, _ = run(capsys, tmp_path, "111:875", options=options)
-        assert status == 0 and figures["rated_drive_margin_db"] == pytest.approx(0.5, abs=1e-8)
+        assert status == 0 and figures["rated_drive_margin_db"] == pytest.approx(0.5, abs=1e-12)
     else:
         assert "set different rated drives" in fails(capsys, tmp_path, "111:875", options=options)
 
@@ -272,34 +273,40 @@ def test_real_decks_set_the_rated_drive_once(deck):
     assert power_post.rated_drive(deck) == power_post.rated_drive(STRESS_DECK)
 
 
-# Design current density of the straps
+# Current density
 
-@pytest.mark.parametrize("ratio, passes", [(1 + 1e-6, True), (1 - 1e-6, False)])
-def test_design_density_just_above_and_below_the_current(tmp_path, capsys, ratio, passes):
-    current = compression(tmp_path).idd_a * 1e3 / 875
-    options = ["--design-density", f"{current * ratio:.17g}"]
-    if not passes:
-        assert "exceeds the design density" in fails(capsys, tmp_path, "111:875", options=options)
-        return
-    status, figures, _ = run(capsys, tmp_path, "111:875", options=options)
-    assert status == 0
-    assert figures["design_density_margin"] == pytest.approx(ratio, rel=1e-9)
-
-
-def test_design_density_margin_by_hand(tmp_path, capsys, monkeypatch):
+def test_current_density_by_hand(tmp_path, capsys):
     # The 1 dB point falls halfway between the steps drawing 80 and 100 mA, so 875 um draw 90 mA.
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
     compression(tmp_path, idd_a=[0.06, 0.08, 0.1])
-    status, figures, _ = run(capsys, tmp_path, "111:875", options=["--design-density", "0.15"])
+    status, figures, _ = run(capsys, tmp_path, "111:875")
     assert status == 0
-    assert figures["idd_max_ma_per_um"] == pytest.approx(90 / 875, rel=1e-3)
-    assert figures["design_density_margin"] == pytest.approx(0.15 * 875 / 90, rel=1e-3)
+    assert figures["idd_max_111_ma_per_um"] == pytest.approx(90 / 875, rel=1e-4)
+    assert figures["idd_max_ma_per_um"] == figures["idd_max_111_ma_per_um"]
 
 
-@pytest.mark.parametrize("density", ["0", "-0.15", "nan", "wide"])
-def test_design_density_must_be_positive(tmp_path, capsys, density):
-    compression(tmp_path)
-    assert "--design-density" in fails(capsys, tmp_path, "111:875", options=["--design-density", density])
+# The row holds the figure at 0.15 mA/um, so it is printed as it lies on either side.
+@pytest.mark.parametrize("ratio", [1 - 1e-4, 1 + 1e-4])
+def test_current_density_either_side_of_the_bound(tmp_path, capsys, ratio):
+    current_a = 0.15 * ratio * 875e-3
+    point = compression(tmp_path, idd_a=[current_a] * 3)
+    status, figures, _ = run(capsys, tmp_path, "111:875")
+    assert status == 0
+    assert figures["idd_max_ma_per_um"] == printed(point.idd_a * 1e3 / 875)
+    assert figures["idd_max_ma_per_um"] == pytest.approx(0.15 * ratio, rel=1e-6)
+    assert (figures["idd_max_ma_per_um"] > 0.15) == (ratio > 1)
+
+
+@pytest.mark.parametrize("current_111_a, current_001_a, greatest", [(0.1, 0.015, "111"), (0.1, 0.025, "001")])
+def test_current_density_is_the_greatest_of_the_codes(tmp_path, capsys, current_111_a, current_001_a, greatest):
+    # 100 mA over 875 um is 0.1143 mA/um, between 15 mA and 25 mA over 175 um
+    cases.power_file(tmp_path, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5], idd_a=[current_111_a] * 3)
+    cases.power_file(tmp_path, "001", [-10.0, -9.0], [12.0, 10.0], idd_a=[current_001_a] * 2)
+    status, figures, err = run(capsys, tmp_path, "111:875", "001:175")
+    assert status == 0
+    assert figures["idd_max_111_ma_per_um"] == pytest.approx(current_111_a * 1e3 / 875, rel=1e-5)
+    assert figures["idd_max_001_ma_per_um"] == pytest.approx(current_001_a * 1e3 / 175, rel=1e-5)
+    assert figures["idd_max_ma_per_um"] == figures[f"idd_max_{greatest}_ma_per_um"]
+    assert f"at code {greatest}" in err
 
 
 # Second simulation: an ideal clipper in ngspice

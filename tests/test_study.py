@@ -42,7 +42,8 @@ def test_bench_posts_name_each_bench_of_the_configuration():
     posts = study.bench_posts()
     assert set(posts) == {"power", "power_mc", "stress", "ladder", "stability"}
     assert posts["power_mc"][:2] == ("power_mc", "power_post.py")
-    assert "--design-density" in posts["power"][2]
+    assert "--rated-drive" in posts["power"][2]
+    assert posts["ladder"][2] == ["--widths", "400,300,175"]
 
 
 def test_hybrid_header_includes_the_extracted_cells(monkeypatch):
