@@ -204,7 +204,7 @@ def settling(arguments):
     def one(bench, name, count):
         folder = arguments.out / "settling" / f"{bench}_{name}_{count}"
         simulate(with_parameters(decks[bench], {"cycles": count}), name, folder)
-        return bench, name, count, post(f"{bench}_post.py", folder, [])
+        return bench, name, count, post(f"{bench}_post.py", folder, bench_posts()[bench][2])
 
     decks = {bench: (ROOT / "benches" / f"{bench}.sp").read_text() for bench in ("stress", "ladder")}
     work = []
@@ -319,7 +319,7 @@ def crossings(arguments):
     def other_run(bench, name):
         folder = arguments.out / "crossings" / f"{bench}_{name}"
         simulate((ROOT / "benches" / f"{bench}.sp").read_text(), name, folder)
-        return bench, name, post(f"{bench}_post.py", folder, [])
+        return bench, name, post(f"{bench}_post.py", folder, bench_posts()[bench][2])
 
     work = [lambda b=b, n=n: other_run(b, n) for b in ("ladder", "stability") for n in power_points]
     for bench, name, figures in run_all(arguments.jobs, work):
