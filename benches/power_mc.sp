@@ -1,6 +1,7 @@
 * power_mc: stepped-amplitude transient of code 111 at 2.4 GHz, for the mismatch samples
 .param frequency=2.4e9
-.param timestep=2p
+* A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
+.param timestep=4p
 .param hold=8
 .param steps=14
 .param coarse=3
