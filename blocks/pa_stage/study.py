@@ -12,7 +12,6 @@ import math
 import os
 import re
 import shlex
-import shutil
 import subprocess
 import sys
 import time
@@ -147,7 +146,8 @@ def with_parameters(deck, values):
 def simulate(deck, name, folder, stage=None, sample=None):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    # ngspice starts two OpenMP threads unless num_threads is set, whatever OMP_NUM_THREADS says
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "set num_threads=1\n")
     title, body = deck.split("\n", 1)
     (folder / "run.sp").write_text(header(name, title, stage, sample) + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
