@@ -2,9 +2,11 @@
 .param frequency=2.4e9
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
-.param hold=8
-.param steps=14
-.param coarse=3
+.param first_hold=8
+.param hold=4
+.param steps=13
+.param coarse=1
+.param rise=9
 .param first=-10
 .param ena=1 enb=1 enc=1
 
@@ -17,7 +19,10 @@ R2 a b {reactance*901/60}
 .ends inductor
 
 * Available power of each step, in dBm, and the 50 ohm source
-Bpin pin_dbm 0 V = {first} + 3*min(floor(time*{frequency}/{hold}), {coarse}) + max(min(floor(time*{frequency}/{hold}), {steps}-1) - {coarse}, 0)
+* The first step gives the reference gain, so it is held longer for the stage to settle from
+* its quiescent point.
+Bstep step 0 V = min(floor(time*{frequency}/{first_hold}), 1) + floor(max(time*{frequency} - {first_hold}, 0)/{hold})
+Bpin pin_dbm 0 V = {first} + {rise}*min(v(step), {coarse}) + max(min(v(step), {steps}-1) - {coarse}, 0)
 Bsource emf 0 V = 0.632455532*pow(10, v(pin_dbm)/20)*sin(2*pi*{frequency}*time)
 Rsource emf port_in 50
 
@@ -41,7 +46,7 @@ Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50
 
-.tran {timestep} {steps*hold/frequency} 0 {timestep}
+.tran {timestep} {(first_hold + (steps-1)*hold)/frequency} 0 {timestep}
 
 .control
 set wr_singlescale
@@ -55,7 +60,7 @@ wrdata power_111.txt vout pin_dbm idd vsupply
 alterparam ena=0
 alterparam enb=0
 alterparam first=-4
-alterparam coarse=5
+alterparam rise=12
 reset
 run
 let vout = v(port_out)

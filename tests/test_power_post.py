@@ -2,7 +2,6 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from benches import power_post
@@ -313,7 +312,7 @@ def test_current_density_is_the_greatest_of_the_codes(tmp_path, capsys, current_
 
 def test_clipper_against_closed_form(tmp_path, capsys):
     clipper = cases.CLIPPER
-    cases.run_deck(cases.clipper_deck("111", **clipper), tmp_path)
+    cases.run_deck(cases.clipper_deck(**clipper), tmp_path)
     status, figures, _ = run(capsys, tmp_path, "111:875")
     assert status == 0
 
@@ -330,9 +329,11 @@ def test_clipper_against_closed_form(tmp_path, capsys):
     assert figures["pae_p1db_111_pct"] == pytest.approx(efficiency(pin_dbm, pout_dbm), rel=0.02)
     assert figures["idd_max_111_ma_per_um"] == pytest.approx(current_ma / 875, rel=1e-4)
 
-    # The same interpolation of the closed form at the deck's steps leaves only the waveform error.
+    # The same interpolation of the closed form at the bench's steps leaves only the waveform error.
+    table = power_post.read_table(tmp_path / "power_111.txt", power_post.COLUMNS)
+    levels = [step.pin_dbm for step in power_post.measure_steps(table, cases.FREQUENCY, cases.LOAD_OHM, 2)]
     sweep = []
-    for pin in clipper["first_dbm"] + clipper["step_db"] * np.arange(clipper["steps"]):
+    for pin in levels:
         pout = cases.clipper_point(pin, clipper["gain"], clipper["limit_v"])
         sweep.append(power_post.Step(pin, pout, efficiency(pin, pout), current_ma * 1e-3))
     point = power_post.compression_point(sweep)

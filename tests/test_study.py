@@ -1,6 +1,10 @@
+import re
+
+import numpy as np
 import pytest
 
 from benches import post_inputs
+from cases import post_cases
 from cases.primitive_cases import load_block
 from test_stability_post import AT_1GHZ, UNDER_1GHZ, stability_files
 
@@ -116,3 +120,46 @@ def test_drawn_stage_counts_its_fingers():
     assert split["sg13_lv_nmos"] == 3 + 35 + 3 + 1
     # 35 HV instances of the cells, 170 decoupling fingers, the cascode clamp and 3 inverters
     assert split["sg13_hv_nmos"] == 35 + 170 + 1 + 3
+
+
+# Sweeps of the power deck
+
+POWER = post_cases.POWER_DECK.read_text()
+OLD_111 = [-10, -7, -4, -1] + list(range(0, 10))
+OLD_001 = [-4, -1, 2, 5, 8] + list(range(11, 20))
+
+
+def staircase(deck, folder):
+    """Each code's steps as (dBm, cycles), from the deck's own sources in ngspice."""
+    lines = [line for line in post_cases.sweep_lines(deck) if not line.startswith(("Bsource ", "Rsource "))]
+    second = re.findall(r"^alterparam (?!ena=|enb=).*$", deck, re.MULTILINE)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run", "wrdata sweep_111.txt pin_dbm",
+               *second, "reset", "run", "wrdata sweep_001.txt pin_dbm", ".endc", ".end"]
+    post_cases.run_deck("\n".join(["* sweep of the power bench", *lines, *control]) + "\n", folder)
+    steps = {}
+    for code in ("111", "001"):
+        table = post_inputs.read_table(folder / f"sweep_{code}.txt")
+        time, level = table["time"], table["pin_dbm"]
+        starts = np.concatenate(([0], np.nonzero(np.diff(level))[0] + 1))
+        ends = np.append(time[starts[1:]], time[-1])
+        steps[code] = [(float(level[start]), round((end - time[start]) * post_cases.FREQUENCY))
+                       for start, end in zip(starts, ends)]
+    return steps
+
+
+def test_reference_sweep_is_the_old_staircase(tmp_path):
+    deck = study.with_sweep(POWER, study.REFERENCE_SWEEP, study.REFERENCE_SWEEP_001)
+    steps = staircase(deck, tmp_path)
+    for code, levels in (("111", OLD_111), ("001", OLD_001)):
+        assert [level for level, _ in steps[code]] == pytest.approx(levels, abs=1e-9)
+        assert [cycles for _, cycles in steps[code]] == [8] * 14
+
+
+def test_study_reads_the_sweep_that_the_deck_runs(tmp_path):
+    shared, second = study.sweep_of(POWER)
+    steps = staircase(POWER, tmp_path)
+    for code, values in (("111", shared), ("001", {**shared, **second})):
+        holds = [values["first_hold"]] + [values["hold"]] * (int(values["steps"]) - 1)
+        assert [level for level, _ in steps[code]] == pytest.approx(study.sweep_levels(values), abs=1e-9)
+        assert [cycles for _, cycles in steps[code]] == holds
+        assert sum(holds) == study.sweep_cycles(values)

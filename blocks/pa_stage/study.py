@@ -36,6 +36,13 @@ LADDER = ["001", "010", "100", "011", "101", "110", "111"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
+# The sweep that the power bench ran up to 5c9b20a, against which study sweep compares the deck's.
+# Code 111 takes the .param values and code 001 changes some of them with alterparam.
+REFERENCE_SWEEP = {"first_hold": 8, "hold": 8, "steps": 14, "coarse": 3, "rise": 3, "first": -10}
+REFERENCE_SWEEP_001 = {"first": -4, "coarse": 5}
+POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_111_db", "idd_max_111_ma_per_um",
+                 "p1db_001_dbm", "pin_p1db_001_dbm", "gain_001_db", "idd_max_001_ma_per_um"]
+
 CASCODE_DECK = """* cascode bias over the supply
 Vdd VDD 0 {vdd}
 Xbias VDD CG 0 cascode_bias
@@ -223,21 +230,90 @@ def settling(arguments):
 
 
 def hold(arguments):
-    """The power bench's figures with its hold and with three times that hold."""
+    """The power bench's figures with its holds and with three times those holds."""
     deck = (ROOT / "benches" / "power.sp").read_text()
-    steps = int(re.search(r"^\.param hold=(\d+)$", deck, re.MULTILINE).group(1))
+    shared, _ = sweep_of(deck)
     names = arguments.points or ["tt", "slow", "fast"]
 
-    def one(name, count):
-        folder = arguments.out / "hold" / f"{name}_{count}"
-        simulate(with_parameters(deck, {"hold": count}), name, folder)
-        return name, count, post("power_post.py", folder, ["--code", "111:875", "--code", "001:175"])
+    def one(name, factor):
+        holds = {"first_hold": factor * shared["first_hold"], "hold": factor * shared["hold"]}
+        folder = arguments.out / "hold" / f"{name}_{factor}"
+        simulate(with_parameters(deck, {key: f"{value:g}" for key, value in holds.items()}), name, folder)
+        return name, holds, post("power_post.py", folder, ["--code", "111:875", "--code", "001:175"])
 
-    work = [lambda n=n, c=c: one(n, c) for n in names for c in (steps, 3 * steps)]
-    for name, count, figures in run_all(arguments.jobs, work):
-        print(f"{name}, hold {count}: P1dB 111 {figures['p1db_111_dbm']:.3f} dBm at "
+    work = [lambda n=n, f=f: one(n, f) for n in names for f in (1, 3)]
+    for name, holds, figures in run_all(arguments.jobs, work):
+        print(f"{name}, first hold {holds['first_hold']:g}, hold {holds['hold']:g}: P1dB 111 {figures['p1db_111_dbm']:.3f} dBm at "
               f"{figures['pin_p1db_111_dbm']:.3f} dBm in, PAE {figures['pae_p1db_111_pct']:.2f} %, "
               f"P1dB 001 {figures['p1db_001_dbm']:.3f} dBm")
+
+
+def sweep_of(deck):
+    """The power deck's sweep, as its .param values and the values that code 001 sets with alterparam."""
+    shared = {}
+    for name in REFERENCE_SWEEP:
+        match = re.search(rf"^\.param {name}=({NUMBER})$", deck, re.MULTILINE)
+        if not match:
+            raise SystemExit(f"the power deck has no line '.param {name}=' with a plain number")
+        shared[name] = float(match.group(1))
+    names = "|".join(REFERENCE_SWEEP)
+    second = {name: float(value) for name, value in re.findall(rf"^alterparam ({names})=({NUMBER})$", deck, re.MULTILINE)}
+    return shared, second
+
+
+def with_sweep(deck, shared, second):
+    """The power deck with another sweep, given as in sweep_of."""
+    deck = with_parameters(deck, {name: f"{value:g}" for name, value in shared.items()})
+    names = "|".join(REFERENCE_SWEEP)
+    lines = [line for line in deck.splitlines() if not re.match(rf"alterparam ({names})=", line)]
+    place = lines.index("alterparam enb=0") + 1
+    lines[place:place] = [f"alterparam {name}={value:g}" for name, value in second.items()]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_levels(values):
+    """Input power of each step in dBm, as the deck's Bpin source sets it."""
+    return [values["first"] + values["rise"] * min(step, values["coarse"]) + max(step - values["coarse"], 0)
+            for step in range(int(values["steps"]))]
+
+
+def sweep_cycles(values):
+    return values["first_hold"] + (values["steps"] - 1) * values["hold"]
+
+
+def sweep(arguments):
+    """The power bench with the reference sweep and with its own, and the differences of their figures."""
+    deck = (ROOT / "benches" / "power.sp").read_text()
+    sweeps = {"reference": (REFERENCE_SWEEP, REFERENCE_SWEEP_001), "deck": sweep_of(deck)}
+    names = arguments.points or ["slow", "fast"]
+
+    for variant, (shared, second) in sweeps.items():
+        levels = {"111": sweep_levels(shared), "001": sweep_levels({**shared, **second})}
+        print(f"{variant} sweep: " + ", ".join(f"{name} {value:g}" for name, value in shared.items())
+              + ", and for code 001 " + ", ".join(f"{name} {value:g}" for name, value in second.items())
+              + f", {sweep_cycles(shared):g} cycles a code")
+        for code, steps in levels.items():
+            print(f"  code {code}: " + " ".join(f"{level:g}" for level in steps) + " dBm")
+
+    def one(name, variant):
+        folder = arguments.out / "sweep" / f"{variant}_{name}"
+        simulate(with_sweep(deck, *sweeps[variant]), name, folder)
+        figures = post("power_post.py", folder, ["--code", "111:875", "--code", "001:175"])
+        shared, second = sweeps[variant]
+        for code, values in (("111", shared), ("001", {**shared, **second})):
+            figures[f"top_past_pin_p1db_{code}_db"] = sweep_levels(values)[-1] - figures[f"pin_p1db_{code}_dbm"]
+        return name, variant, figures
+
+    work = [lambda n=n, v=v: one(n, v) for n in names for v in sweeps]
+    results = {(name, variant): figures for name, variant, figures in run_all(arguments.jobs, work)}
+    print()
+    print("| Point | Figure | Reference sweep | Deck's sweep | Difference |")
+    print("|---|---|---|---|---|")
+    for name in names:
+        for figure in POWER_FIGURES + ["top_past_pin_p1db_111_db", "top_past_pin_p1db_001_db"]:
+            reference, own = results[name, "reference"][figure], results[name, "deck"][figure]
+            digits = 5 if figure.endswith("_ma_per_um") else 2 if figure.endswith("_pct") else 3
+            print(f"| {name} | {figure} | {reference:.{digits}f} | {own:.{digits}f} | {own - reference:+.{digits + 1}f} |")
 
 
 def network(arguments):
@@ -472,7 +548,7 @@ def bench(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("study", choices=["cascode", "settling", "hold", "network", "crossings", "bench", "cost"])
+    parser.add_argument("study", choices=["cascode", "settling", "hold", "sweep", "network", "crossings", "bench", "cost"])
     parser.add_argument("--points", nargs="*", help="corners, or PROCESS_VDD_TEMP such as ff_1.98_-40")
     parser.add_argument("--bench", action="append", default=[], help="with study bench: a bench of signoff/pa_stage.toml")
     parser.add_argument("--samples", type=int, default=5, help="with study bench: mismatch samples of power_mc")

@@ -124,37 +124,32 @@ def run_deck(deck, folder, name="run.sp"):
 
 # Hard clipper
 
-CLIPPER = {"gain": 4.0, "limit_v": 1.0, "first_dbm": -10.0, "step_db": 0.5, "steps": 29, "hold": 3,
-           "supply_v": 1.8, "supply_ohm": 36.0}
+POWER_DECK = Path(__file__).resolve().parents[2] / "benches" / "power.sp"
+
+# A limit of 2 V puts the clipper's compression at 6.0 dBm of input, among the bench's 1 dB steps.
+CLIPPER = {"gain": 4.0, "limit_v": 2.0, "supply_v": 1.8, "supply_ohm": 36.0}
 
 
-def clipper_deck(code, gain, limit_v, first_dbm, step_db, steps, hold, supply_v, supply_ohm):
-    """A staircase source into 50 ohm, an ideal clipper of the input voltage and a resistive supply."""
-    emf = math.sqrt(8 * LOAD_OHM * 10 ** ((first_dbm - 30) / 10))
-    return f"""* hard clipper against its closed form
-.param f={FREQUENCY:.10g} hold={hold} a0={emf:.15g} p0={first_dbm:g} step_db={step_db:g}
-.param gain={gain:g} vc={limit_v:g}
-.options reltol=1e-6
-B1 emf 0 V = a0*pow(10,(step_db*floor(time*f/hold))/20)*sin(2*pi*f*time)
-B2 pin_dbm 0 V = p0 + step_db*floor(time*f/hold)
-Rsource emf in 50
-Rinput in 0 50
-B3 out 0 V = max(-vc, min(vc, gain*v(in)))
-Rload out 0 50
-Vdd vdd 0 dc {supply_v:g}
-Rsupply vdd 0 {supply_ohm:g}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-tran 1p {steps * hold / FREQUENCY:.10g} 0 1p
-let vout = v(out)
-let idd = -i(Vdd)
-let vsupply = v(vdd)
-wrdata power_{code}.txt vout pin_dbm idd vsupply
-.endc
-.end
-"""
+def sweep_lines(text):
+    """The parameters of a power deck, its source and sweep for code 111 and its transient."""
+    parameters = [line for line in text.split(".subckt", 1)[0].splitlines() if line.startswith(".param ")]
+    return parameters + [line for line in text.splitlines() if re.match(r"(Bstep|Bpin|Bsource|Rsource|\.tran) ", line)]
+
+
+def clipper_deck(gain, limit_v, supply_v, supply_ohm):
+    """The power bench's sweep into 50 ohm, an ideal clipper of the input voltage and a resistive supply."""
+    lines = ["* hard clipper against its closed form", *sweep_lines(POWER_DECK.read_text()),
+             f".param gain={gain:g} vc={limit_v:g}",
+             ".options reltol=1e-6",
+             "Rinput port_in 0 50",
+             "Bclip out 0 V = max(-vc, min(vc, gain*v(port_in)))",
+             "Rload out 0 50",
+             f"Vdd vdd 0 dc {supply_v:g}",
+             f"Rsupply vdd 0 {supply_ohm:g}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
+             "let vout = v(out)", "let idd = -i(Vdd)", "let vsupply = v(vdd)",
+             "wrdata power_111.txt vout pin_dbm idd vsupply", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def clipped_fundamental(amplitude, limit):

@@ -65,7 +65,8 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the stage's schematic and prints their values |
 | `python3 blocks/pa_stage/study.py cascode` | prints the cascode bias over the supply at five corners |
 | `python3 blocks/pa_stage/study.py settling` | runs the stress and ladder benches at their cycle count and at ten times as many |
-| `python3 blocks/pa_stage/study.py hold` | runs the power bench with its hold and with three times that hold |
+| `python3 blocks/pa_stage/study.py hold` | runs the power bench with its holds and with three times those holds |
+| `python3 blocks/pa_stage/study.py sweep` | runs the power bench with the sweep it ran up to 5c9b20a and with its own at the slow and fast corners or at `--points`, and prints both sets of figures and their differences |
 | `python3 blocks/pa_stage/study.py network` | prints the stage's input impedance and bare gain at 2.4 GHz and its mu figures, with and without its stability network |
 | `python3 blocks/pa_stage/study.py crossings` | runs the power, stress, ladder and stability benches at the crossings of the operating ranges |
 | `python3 blocks/pa_stage/study.py bench --bench NAME` | runs a bench of signoff/pa_stage.toml with its post script at the CI corners, at the six stress points for stress, at the mismatch samples for power_mc, or at `--points`, with `--set NAME=VALUE` for a parameter of its deck, and for stability also prints the least of each column that the deck wrote |
