@@ -22,6 +22,7 @@ CODES = ("000", "001", "010", "011", "100", "101", "110", "111")
 KINDS = ("lv", "hv")
 TERMINAL = re.compile(r"((lv|hv)\w*)_([dgs])")
 PAIRS = (("|Vds|", "d", "s"), ("|Vgs|", "g", "s"), ("|Vgd|", "g", "d"))
+WINDOW_CYCLES = 2
 
 @dataclass
 class Peak:
@@ -98,7 +99,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="Prints the peak terminal voltages of the LV and HV devices of the stress bench.")
     parser.add_argument("--dir", help="folder of the run, by default $SIGNOFF_DIR")
     parser.add_argument("--frequency", type=positive, default=2.4e9, help="carrier in Hz")
-    parser.add_argument("--window-cycles", type=whole, default=4)
+    parser.add_argument("--window-cycles", type=whole, default=WINDOW_CYCLES)
     parser.add_argument("--codes", nargs="+", default=list(CODES), help="three-bit codes, space or comma separated")
     return parser.parse_args(argv)
 

@@ -17,6 +17,8 @@ HV_LOW = {"d": (2.0, 0.7, 0), "g": (0.6, 0.3, 180), "s": (1.0, 0.0, 0)}
 # Sampled peaks of a 2.4 GHz sine at steps up to 1.4 ps fall short of the true peak by under 0.1 mV.
 SAMPLED = 1e-4
 
+WINDOW = stress_post.WINDOW_CYCLES
+
 
 def run(capsys, folder, *options):
     status = stress_post.main(["--dir", str(folder), *options])
@@ -64,8 +66,8 @@ def test_greatest_over_devices_and_codes(tmp_path, capsys, flip):
     assert re.search(rf"^hv peak 2\.\d+ V at code {worst}, device hv400, \|Vgd\|$", err, re.MULTILINE)
 
 
-# A single sample of the drain of LV_HIGH is raised to volts, as the first sample inside the last
-# four periods, or two samples before them so that the interpolated start point does not see it.
+# A single sample of the drain of LV_HIGH is raised to volts, as the first sample inside the
+# default window, or two samples before it so that the interpolated start point does not see it.
 @pytest.mark.parametrize("place, volts, peak", [
     ("inside", 1.51, 1.51),
     ("inside", 1.49, 1.5),
@@ -75,7 +77,7 @@ def test_greatest_over_devices_and_codes(tmp_path, capsys, flip):
 def test_window_takes_only_the_last_periods(tmp_path, capsys, place, volts, peak):
     columns = cases.stress_columns({"lv1": LV_HIGH, "hv1": HV_LOW})
     time = columns["time"]
-    first = int(np.nonzero(time > time[-1] - 4 * cases.PERIOD)[0][0])
+    first = int(np.nonzero(time > time[-1] - WINDOW * cases.PERIOD)[0][0])
     columns["lv1_d"][first if place == "inside" else first - 2] = volts
     cases.write_table(tmp_path / "stress_111.txt", columns)
     status, figures, _ = run(capsys, tmp_path, "--codes", "111")
@@ -83,13 +85,13 @@ def test_window_takes_only_the_last_periods(tmp_path, capsys, place, volts, peak
     assert figures["lv_peak_v"] == pytest.approx(peak, abs=SAMPLED)
 
 
-@pytest.mark.parametrize("cycles, passes", [(4.0, True), (3.99, False)])
+@pytest.mark.parametrize("cycles, passes", [(WINDOW, True), (WINDOW - 0.01, False)])
 def test_run_shorter_than_window_fails(tmp_path, capsys, cycles, passes):
     cases.stress_file(tmp_path, "111", {"lv1": LV_HIGH, "hv1": HV_HIGH}, cycles=cycles)
     if passes:
         assert run(capsys, tmp_path, "--codes", "111")[0] == 0
     else:
-        assert "shorter than the window of 4 periods" in fails(capsys, tmp_path, "--codes", "111")
+        assert f"shorter than the window of {WINDOW} periods" in fails(capsys, tmp_path, "--codes", "111")
 
 
 # Inputs that must fail

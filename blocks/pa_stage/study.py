@@ -43,6 +43,11 @@ REFERENCE_SWEEP_001 = {"first": -4, "coarse": 5}
 POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_111_db", "idd_max_111_ma_per_um",
                  "p1db_001_dbm", "pin_p1db_001_dbm", "gain_001_db", "idd_max_001_ma_per_um"]
 
+# The stress bench's run and the post script's window up to 5c9b20a, against which study stress
+# compares the deck's
+REFERENCE_STRESS_CYCLES = 12
+REFERENCE_STRESS_WINDOW = 4
+
 CASCODE_DECK = """* cascode bias over the supply
 Vdd VDD 0 {vdd}
 Xbias VDD CG 0 cascode_bias
@@ -316,6 +321,50 @@ def sweep(arguments):
             print(f"| {name} | {figure} | {reference:.{digits}f} | {own:.{digits}f} | {own - reference:+.{digits + 1}f} |")
 
 
+def stress(arguments):
+    """The stress bench at the reference cycles and window and at its own, and the differences of its peaks.
+
+    With --ladder-cycles the ladder bench also runs at its own cycles and at that count.
+    """
+    names = arguments.points or ["ss_1.98_125", "ff_1.98_-40"]
+    stress_deck = (ROOT / "benches" / "stress.sp").read_text()
+    ladder_deck = (ROOT / "benches" / "ladder.sp").read_text()
+    cycles = {bench: int(re.search(r"^\.param cycles=(\d+)$", deck, re.MULTILINE).group(1))
+              for bench, deck in (("stress", stress_deck), ("ladder", ladder_deck))}
+    runs = {("stress", "reference"): (with_parameters(stress_deck, {"cycles": REFERENCE_STRESS_CYCLES}),
+                                      ["--window-cycles", str(REFERENCE_STRESS_WINDOW)]),
+            ("stress", "deck"): (stress_deck, [])}
+    if arguments.ladder_cycles:
+        runs[("ladder", "reference")] = (ladder_deck, [])
+        runs[("ladder", "deck")] = (with_parameters(ladder_deck, {"cycles": arguments.ladder_cycles}), [])
+    print(f"stress: reference {REFERENCE_STRESS_CYCLES} cycles a code with a window of {REFERENCE_STRESS_WINDOW} "
+          f"cycles, the deck {cycles['stress']} cycles a code with the post script's window")
+    if arguments.ladder_cycles:
+        print(f"ladder: reference {cycles['ladder']} cycles a code, against {arguments.ladder_cycles}")
+
+    def one(bench, variant, name):
+        folder = arguments.out / "stress" / f"{bench}_{variant}_{name}"
+        deck, options = runs[bench, variant]
+        simulate(deck, name, folder)
+        return bench, variant, name, post(f"{bench}_post.py", folder, options)
+
+    work = [lambda b=b, v=v, n=n: one(b, v, n) for b, v in runs for n in names]
+    results = {(bench, variant, name): figures for bench, variant, name, figures in run_all(arguments.jobs, work)}
+    for bench, unit, scale, digits in (("stress", "mV", 1e3, 2), ("ladder", "dB", 1, 4)):
+        if (bench, "deck") not in runs:
+            continue
+        figures = [figure for figure in results[bench, "reference", names[0]] if not figure.startswith("pdc_")]
+        print()
+        print("| Figure | " + " | ".join(f"{name} reference | {name} deck | Difference in {unit}" for name in names) + " |")
+        print("|---|" + "---|---|---|" * len(names))
+        for figure in figures:
+            cells = []
+            for name in names:
+                reference, own = results[bench, "reference", name][figure], results[bench, "deck", name][figure]
+                cells += [f"{reference:.4f}", f"{own:.4f}", f"{scale * (own - reference):+.{digits}f}"]
+            print(f"| {figure} | " + " | ".join(cells) + " |")
+
+
 def network(arguments):
     """The stage with and without its stability network: input impedance, bare gain and mu."""
     names = arguments.points or ["tt", "slow", "fast"]
@@ -548,12 +597,13 @@ def bench(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("study", choices=["cascode", "settling", "hold", "sweep", "network", "crossings", "bench", "cost"])
+    parser.add_argument("study", choices=["cascode", "settling", "hold", "sweep", "stress", "network", "crossings", "bench", "cost"])
     parser.add_argument("--points", nargs="*", help="corners, or PROCESS_VDD_TEMP such as ff_1.98_-40")
     parser.add_argument("--bench", action="append", default=[], help="with study bench: a bench of signoff/pa_stage.toml")
     parser.add_argument("--samples", type=int, default=5, help="with study bench: mismatch samples of power_mc")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="with study bench or cost: a .param of the decks set to another value, such as timestep=4p")
+    parser.add_argument("--ladder-cycles", type=int, help="with study stress: also run the ladder at this many cycles")
     parser.add_argument("--cells", choices=["schematic", "extracted"], default="schematic",
                         help="the power cells' schematics, or their netlists from signoff extract (the hybrid)")
     parser.add_argument("--spice-options", help="ngspice options of every run in place of the configuration's [spice] options")

@@ -67,6 +67,7 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/study.py settling` | runs the stress and ladder benches at their cycle count and at ten times as many |
 | `python3 blocks/pa_stage/study.py hold` | runs the power bench with its holds and with three times those holds |
 | `python3 blocks/pa_stage/study.py sweep` | runs the power bench with the sweep it ran up to 5c9b20a and with its own at the slow and fast corners or at `--points`, and prints both sets of figures and their differences |
+| `python3 blocks/pa_stage/study.py stress` | runs the stress bench with the 12 cycles and the window of 4 cycles it had up to 5c9b20a and with its own at ss, 1.98 V, 125 C and ff, 1.98 V, -40 C or at `--points`, and prints both sets of peaks and their differences, with `--ladder-cycles N` also the ladder at its cycles and at N |
 | `python3 blocks/pa_stage/study.py network` | prints the stage's input impedance and bare gain at 2.4 GHz and its mu figures, with and without its stability network |
 | `python3 blocks/pa_stage/study.py crossings` | runs the power, stress, ladder and stability benches at the crossings of the operating ranges |
 | `python3 blocks/pa_stage/study.py bench --bench NAME` | runs a bench of signoff/pa_stage.toml with its post script at the CI corners, at the six stress points for stress, at the mismatch samples for power_mc, or at `--points`, with `--set NAME=VALUE` for a parameter of its deck, and for stability also prints the least of each column that the deck wrote |
