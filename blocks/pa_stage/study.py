@@ -611,6 +611,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "study")
     arguments = parser.parse_args()
+    arguments.out = arguments.out.resolve()
     global CELL_NETLISTS, SPICE_OPTIONS
     CELL_NETLISTS = cell_netlists(arguments.cells)
     if arguments.spice_options is not None:
