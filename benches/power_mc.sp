@@ -3,7 +3,7 @@
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
 .param first_hold=8
-.param hold=4
+.param hold=8
 .param steps=13
 .param coarse=1
 .param rise=9
