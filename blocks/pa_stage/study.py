@@ -335,8 +335,9 @@ def stress(arguments):
                                       ["--window-cycles", str(REFERENCE_STRESS_WINDOW)]),
             ("stress", "deck"): (stress_deck, [])}
     if arguments.ladder_cycles:
-        runs[("ladder", "reference")] = (ladder_deck, [])
-        runs[("ladder", "deck")] = (with_parameters(ladder_deck, {"cycles": arguments.ladder_cycles}), [])
+        options = bench_posts()["ladder"][2]
+        runs[("ladder", "reference")] = (ladder_deck, options)
+        runs[("ladder", "deck")] = (with_parameters(ladder_deck, {"cycles": arguments.ladder_cycles}), options)
     print(f"stress: reference {REFERENCE_STRESS_CYCLES} cycles a code with a window of {REFERENCE_STRESS_WINDOW} "
           f"cycles, the deck {cycles['stress']} cycles a code with the post script's window")
     if arguments.ladder_cycles:
