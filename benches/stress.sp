@@ -2,7 +2,7 @@
 .param frequency=2.4e9
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
-.param cycles=10
+.param cycles=12
 .param rated_dbm=6.1
 .param ena=1 enb=1 enc=1
 

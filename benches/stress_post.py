@@ -22,7 +22,7 @@ CODES = ("000", "001", "010", "011", "100", "101", "110", "111")
 KINDS = ("lv", "hv")
 TERMINAL = re.compile(r"((lv|hv)\w*)_([dgs])")
 PAIRS = (("|Vds|", "d", "s"), ("|Vgs|", "g", "s"), ("|Vgd|", "g", "d"))
-WINDOW_CYCLES = 2
+WINDOW_CYCLES = 4
 
 @dataclass
 class Peak:
