@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1 and V6 of its Fourth review. Seven cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, and B1 and B2 from the first runs of the stage's benches.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1, V4 to V6, V8 and V9 of its Fourth review. Seven cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, and B1 and B2 from the first runs of the stage's benches.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -77,10 +77,11 @@ Each row names the test, run or check that covers the case now, or else the key 
    * - M2
      - The rated drive is a number fixed in the ladder and stress benches, and a layout change can move the real compression point away from it.
      - minor
-     - A ``[[goal]]`` ties the fixed drive to the input P1dB that the power bench measures at tt.
-       S3 makes the goal one-sided.
-     - The goal is written in signoff/pa_stage.toml, but signoff's goals cannot read a bench figure that is not a row, so it is held by the 'tool:' row ``pa_stage:goals:rated_drive_margin_db``.
-       The power bench's post script makes the check at tt in its stead for both decks, and tests/test_power_post.py gives it cases just inside and just outside each bound and decks that disagree.
+     - The row rated_drive_margin of signoff/pa_stage.toml ties the fixed drive to the input P1dB that the power bench measures at tt.
+       S3 makes the bound one-sided.
+     - The power bench prints rated_drive_margin_db from the rated drive of both decks, and the row holds it at tt on the schematic in ``make test`` (finding V5).
+       test_rated_drive_margin_either_side_of_its_bounds and test_rated_drive_decks_must_agree in tests/test_power_post.py cover the figure's arithmetic and decks that disagree.
+       The row on the laid-out stage is held by ``pa_stage:spec:rated_drive_margin``.
    * - M3
      - With 20 points a decade a narrow notch in mu can fall between points.
      - minor
@@ -151,19 +152,18 @@ Each row names the test, run or check that covers the case now, or else the key 
    * - S3
      - The two-sided goal of M2 lets the stress benches drive below the true rated drive, where the LV peak can read under its limit although the true drive would take it over.
      - serious
-     - The goal is one-sided, so the fixed drive lies between 0 and 1 dB above the power bench's pin_p1db_111_dbm at tt.
-     - The one-sided bound is made by the power bench's post script, see M2, and tests/test_power_post.py fails margins of -0.01 and 1.01 dB.
-       The goal itself is held by ``pa_stage:goals:rated_drive_margin_db``.
+     - The bound is one-sided, so the fixed drive lies between 0 and 1 dB above the power bench's pin_p1db_111_dbm at tt.
+     - The row rated_drive_margin, see M2, whose figure tests/test_power_post.py gives at -0.001, 0.001, 0.999 and 1.001 dB.
    * - C1
      - The layout script sized every strap for a design current per um of LV width that it credited to a current-density study which did not exist.
        At the specification's PAE and the expected slow-corner P1dB, code 111 may draw enough current to leave the straps under-sized by more than two times.
      - serious
-     - The power bench prints idd_max_ma_per_um, and a ``[[goal]]`` keeps the layout's constant at or above it.
+     - The power and ladder benches print idd_max_ma_per_um, and the rows current_density_power and current_density_ladder keep it at or under the layout's constant (finding V9).
        Until the bench exists, the constant is an estimate, and the layout script says so beside it.
        The estimate is 0.15 mA/um, the largest supply current per um that the PAE row allows at the known P1dB and the least supply, worked out in the design notes, and the cells are drawn for it.
      - test_design_current_against_strap_height and test_middle_strap_current_against_hand_calculation in tests/test_primitives.py for the straps that the constant sizes.
-       The power bench measures at most 0.0629 mA/um on the schematic, at the fast corner, and its post script fails a run over the constant.
-       The goal itself is held by ``pa_stage:goals:power.idd_max_ma_per_um``, and test_configuration_holds_the_layout_design_current in tests/test_benches.py keeps the post script's bound equal to the constant.
+       Both rows are judged on the schematic in ``make test``, and test_configuration_holds_the_layout_design_current in tests/test_benches.py keeps their bound equal to the constant.
+       The rows on the laid-out stage are held by ``pa_stage:spec:current_density_power`` and ``pa_stage:spec:current_density_ladder``.
    * - G1
      - One power cell is drawn without its guard ring.
        The kit's latch-up rule LU.b, at most 20 um from N+ Activ to a substrate tie, can still pass, because the ring of a neighbouring cell may lie within that distance.
@@ -236,7 +236,9 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The first run of each bench compares a short and a long run at code 111, ff, 1.98 V and -40 C.
        The stress bench's peaks moved by at most 4.5 mV between 12 and 120 cycles, at ff, 1.98 V and -40 C and at ss, 1.98 V and 125 C, under the 10 mV allowed, so it starts from the quiescent bias.
        At the same points the ladder's least step rose by at most 0.026 dB from 12 to 120 cycles, against its margin of 1.19 dB, so the ladder also starts from the quiescent bias.
-     - `python3 blocks/pa_stage/study.py settling` for the stress and ladder benches (Design notes for the power cells and the primitives, sections Stress and Ladder).
+       At ff, 1.98 V and 125 C, a crossing outside the CI corners, the LV peak of code 111 rose by 97 mV and the ladder's least step fell from 1.517 dB to 0.487 dB between 12 and 120 cycles, and the power sweep with its holds tripled gave P1dB of code 111 under 10 dBm at ff, 1.62 V and 125 C, so the case is open at the hot, fast crossings.
+     - `python3 blocks/pa_stage/study.py settling` for the stress and ladder benches and `python3 blocks/pa_stage/study.py hold` for the power bench (Design notes for the power cells and the primitives, sections Power sweep, Stress and Ladder).
+       The hot, fast crossings are held by ``unbuilt:study:corner_crossings``.
    * - T7
      - The sensitivity of the LV peak to a reference voltage was understated, which would have allowed the reference too wide a tolerance.
      - serious
@@ -247,13 +249,13 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The kit's HV model card gives each instance a gate resistance of about 35 ohm that does not fall with the finger count, so one HV instance of many fingers overstates the gate resistance of a drawn array by the finger count.
        With the cascode decoupling and the HV arrays each written as one instance, the cascode gate swung over 0.84 V from peak to peak at 3 dBm of input.
      - serious
-     - The cell schematics write their HV arrays as one instance a count of four fingers, and the decoupling as 34 instances of ten fingers.
+     - The cell schematics write their HV arrays as one instance a count of four fingers, and the decoupling one instance a finger.
        The LV card has no such resistance, so the LV arrays stay one instance.
      - test_power_cell_subcircuit_matches_schematic in tests/test_primitives.py, which holds each cell's HV instances to its count and their total to the layout's device, and lvs of the three cells in ``make test``.
    * - B2
      - An off cell's gate follows the RF input through its DC block, so under a large drive the off cells conduct over the top of each cycle and code 001's gain rose by 4 dB before it fell.
      - serious
-     - An LV clamp of three quarters of the cell's width holds each off cell's gate at VSS, turned on by an inverted enable at 0.6 of VDD, which keeps the clamp's own |Vgd| well under the LV limit.
+     - An LV clamp of three quarters of the cell's width holds each off cell's gate at VSS, turned on by an inverted enable at 0.6 of VDD, which keeps the clamp's own ``|Vgd|`` well under the LV limit.
      - test_off_cells_hold_their_gates in tests/test_stage.py, which holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and the fault gate_clamps_removed in signoff/pa_stage.toml, which plants the stage without its clamps and must fail that test.
    * - V1
      - The HV array's source lines (the middle node) and drain lines (the output) of a power cell carried Metal1 to Metal5 side by side at 0.24 um, which coupled MID to OUT by 0.958 pF in pa_cell_400.
@@ -264,6 +266,23 @@ Each row names the test, run or check that covers the case now, or else the key 
        The stage's own stability network and the networks designed on the hybrid are the next step, since the bare stage's mu on the hybrid is still under 1.
      - test_drawn_cells_meet_half_of_the_first_coupling and test_extraction_against_facing_metal in tests/test_coupling.py, `make coupling`, and `python3 blocks/pa_stage/study.py bench --cells extracted --bench stability` (Design notes for the power cells and the primitives, section Coupling of the middle node).
        The stretch row on the laid-out stage is held by ``unbuilt:row:stability_bare``, and the binding row by ``pa_stage:spec:stability``.
+   * - V4
+     - The benches ran with ngspice's default solver, Sparse 1.3, and an extraction writes every finger as its own device, so the clamps' 105 fingers and the decoupling's 340 would have come to 733 MOS devices in the stage with its extracted cells.
+       A cycle of the ladder on that netlist took 3.605 s alone in one thread.
+     - serious
+     - The stage's configuration selects KLU, whose figures agreed with Sparse at tt on the schematic.
+       The decoupling is drawn as 170 fingers of 20 um and the clamps with fingers of 18.75 um, 493 devices in all, and the transient benches take a step of 4 ps, which agreed with 2 ps on the hybrid at the slow and fast corners.
+       A cycle of the ladder now takes 0.912 s, and the benches are projected at 35 minutes on one thread.
+     - `python3 blocks/pa_stage/study.py cost` for the cost a cycle, `python3 blocks/pa_stage/study.py bench --cells extracted` at both steps, and the stress and off-gate tests for the new drawing (Design notes for the power cells and the primitives, sections Decoupling and Wall time).
+       test_split_fingers_by_hand and test_drawn_stage_counts_its_fingers in tests/test_study.py for the device count.
+   * - V5
+     - The goals on the rated drive's margin and on the current density stood in signoff/pending as 'tool:' rows, although a row of the project's own configuration can bound any figure that a bench prints.
+     - serious
+     - Both goals are rows of signoff/pa_stage.toml, rated_drive_margin at tt alone and current_density_power and current_density_ladder at every corner.
+       The post scripts print the figures and no longer check them.
+     - The rows' schematic items in ``make test``, with the tests of M2 and V9.
+       signoff fails a row of the stage until the stage has a layout, and its lock takes a pending row only for a row of the locked list unless the reason names a fault of signoff.
+       The rows on the laid-out stage are therefore held by the 'tool:' rows ``pa_stage:spec:rated_drive_margin``, ``pa_stage:spec:current_density_power`` and ``pa_stage:spec:current_density_ladder``.
    * - V6
      - In an off cell the middle node followed the output through the same coupling, and its HV device rectified, which lifted the off LV device's drain.
        On the hybrid the LV peak reached 1.602 V at ff, 1.98 V and 125 C, over the specification's 1.6 V.
@@ -271,9 +290,25 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The coupling of V1 was cut to a third.
        On the hybrid with the drawn cells the LV peak is at most 1.365 V over the six stress points at the rated drive of 6.1 dBm, and 1.367 V at 1 dB over the input P1dB of code 111, so the off cells need no lower cascode gate.
      - `python3 blocks/pa_stage/study.py bench --cells extracted --bench stress` at the six stress points (Design notes for the power cells and the primitives, section Coupling of the middle node), and the row on the laid-out stage, which ``pa_stage:spec:lv_stress`` holds.
+   * - V8
+     - The plan's budget counted about 12 steps of the power sweep, where the bench ran 14 steps of 8 cycles for each of two codes, and no table counted the finger fault's rebuild and extraction.
+     - minor
+     - The design notes count the benches' cycles as landed, 2224 with the fault's ladder, and the fault's rebuild and the extraction of the three cells.
+       The power sweep dropped its 3 dB steps below -1 dBm for code 111 and below 8 dBm for code 001.
+       The stress bench keeps 12 cycles, since 10 moved a peak by 7.88 mV.
+     - `python3 blocks/pa_stage/study.py sweep` and `python3 blocks/pa_stage/study.py stress` for the shorter benches against the old ones, and test_reference_sweep_is_the_old_staircase and test_study_reads_the_sweep_that_the_deck_runs in tests/test_study.py (Design notes for the power cells and the primitives, sections Power sweep, Stress and Wall time).
+       The real time on the extracted stage is held by ``unbuilt:cell:pa_stage``.
+   * - V9
+     - The current-density figure read code 111 alone, while code 001 at its own 1 dB point draws more per um of enabled width.
+     - serious
+     - The power bench's figure is the greatest over its two codes and the ladder's the greatest over its seven, each held by its own row.
+     - test_current_density_is_the_greatest_of_the_codes and test_current_density_either_side_of_the_bound in tests/test_power_post.py and tests/test_ladder_post.py, and the rows current_density_power and current_density_ladder on the schematic in ``make test``.
 
 Open cases
 ----------
+
+The stage's bias drifts under drive at the hot, fast crossings for more than a hundred cycles, so the power and ladder benches read those points high, and with every step held 24 cycles the P1dB of code 111 at ff, 1.62 V and 125 C is 8.834 dBm, under the specification's 10 dBm (Design notes for the power cells and the primitives, sections Power sweep and Ladder).
+The CI corners do not include those points, and the cause has not been found.
 
 The time limit of .ci/run ends a run that has already taken an hour, so the budget of each bench still rests on its measured time, taken when that bench is added.
 

@@ -67,10 +67,11 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/study.py settling` | runs the stress and ladder benches at their cycle count and at ten times as many |
 | `python3 blocks/pa_stage/study.py hold` | runs the power bench with its holds and with three times those holds |
 | `python3 blocks/pa_stage/study.py sweep` | runs the power bench with the sweep it ran up to 5c9b20a and with its own at the slow and fast corners or at `--points`, and prints both sets of figures and their differences |
-| `python3 blocks/pa_stage/study.py stress` | runs the stress bench with the 12 cycles and the window of 4 cycles it had up to 5c9b20a and with its own at ss, 1.98 V, 125 C and ff, 1.98 V, -40 C or at `--points`, and prints both sets of peaks and their differences, with `--ladder-cycles N` also the ladder at its cycles and at N |
+| `python3 blocks/pa_stage/study.py stress` | runs the stress bench with 12 cycles read over a window of 4 cycles and with its own at ss, 1.98 V, 125 C and ff, 1.98 V, -40 C or at `--points`, and prints both sets of peaks and their differences, with `--ladder-cycles N` also the ladder at its cycles and at N |
 | `python3 blocks/pa_stage/study.py network` | prints the stage's input impedance and bare gain at 2.4 GHz and its mu figures, with and without its stability network |
 | `python3 blocks/pa_stage/study.py crossings` | runs the power, stress, ladder and stability benches at the crossings of the operating ranges |
 | `python3 blocks/pa_stage/study.py bench --bench NAME` | runs a bench of signoff/pa_stage.toml with its post script at the CI corners, at the six stress points for stress, at the mismatch samples for power_mc, or at `--points`, with `--set NAME=VALUE` for a parameter of its deck, and for stability also prints the least of each column that the deck wrote |
+| `python3 blocks/pa_stage/study.py cost` | writes the stage with every MOS instance split one device a finger, prints its device count and times the ladder deck on it at tt or at `--points`, one run alone, with `--stage PATH` for another stage netlist and `--spice-options TEXT` in place of the configuration's ngspice options |
 | `python3 blocks/pa_stage/coupling.py --variants` | compares the drawings of the HV array of pa_cell_400 on coupling, area and cuts |
 
 Each needs `PYTHONPATH` set to the project's root, and study.py takes `--jobs N` for the ngspice runs it makes side by side. With `--cells extracted`, study.py and networks.py run on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them into build/extracted, in place of their hand-written subcircuits. CI keeps signing off the stage's schematic until the stage is laid out.

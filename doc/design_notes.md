@@ -58,7 +58,7 @@ The rows bound the supply current only through the power-added efficiency at the
 
 The least supply gives the largest current, so we take 0.15 mA/um, which holds a P1dB of up to 11.8 dBm at the least PAE and the least supply. The cells share it in proportion to their LV width, since all three have one bias. The reduced model of the sizing notes reached 0.1 mA/um at tt at the largest drive of its sweep, which is under the constant.
 
-The power bench now prints idd_max_ma_per_um, the supply current at the 1 dB point of code 111 divided by the enabled LV width of 875 um. On the stage's schematic it is 0.0540 mA/um at tt, 0.0375 mA/um at the slow corner and 0.0629 mA/um at the fast corner (section Sizing study). The supply current counts the bias and the gate clamps as well as the cells. The fast corner's figure is 0.42 of the constant, so we keep 0.15 mA/um. signoff's goals cannot read a bench figure that is not a row, so the goal of duiprimkit architecture, section 6 stands in signoff/pending as a 'tool:' row, and the power bench's post script fails any corner where the figure exceeds the constant. A unit test holds the number in signoff/pa_stage.toml equal to the constant of the layout script.
+The power and ladder benches print idd_max_ma_per_um, the greatest supply current per um of enabled LV width over their codes. The power bench takes codes 111 and 001 each at its own 1 dB point, and the ladder takes its seven codes at the rated drive. The supply current counts the bias and the gate clamps as well as the cells. Two rows of our own configuration, current_density_power and current_density_ladder, hold both figures at or under the constant at every corner, and a unit test keeps their bound equal to the constant of the layout script. The first figure read code 111 alone, but code 001 at its own 1 dB point draws the most per um (Design review of the plan, finding V9). Both figures are in section Sizing study.
 
 ### Limits
 
@@ -328,10 +328,10 @@ blocks/pa_stage/pa_stage.spice is the hand-written schematic of the whole stage.
 |---|---|---|
 | DC block of each cell, RFIN to the cell's IN | cap_cmim of 36 x 36, 31 x 31 and 24 x 24 um | 1.95, 1.45 and 0.87 pF |
 | Common-source bias of each cell | diode-connected sg13_lv_nmos of 5 / 0.13 um fed from the cell's enable through rppd 1 x 64 um, and rppd 1 x 19 um to IN | 16.5 kohm and 4.9 kohm |
-| Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of three quarters of the cell's LV width, 300, 225 and 131.25 um at l = 0.13 um, with its gate on an inverted enable | |
+| Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of three quarters of the cell's LV width, 300, 225 and 131.25 um at l = 0.13 um in 16, 12 and 7 fingers of 18.75 um, with its gate on an inverted enable | |
 | Inverted enable of each cell | sg13_hv_nmos of 10 / 0.45 um under rppd 1 x 80 um, with rppd 1 x 120 um to VSS | 20.6 and 30.9 kohm |
 | Cascode bias | sg13_hv_nmos of 30 / 0.45 um under rppd 1 x 8 um from VDD, its gate on rppd 1 x 48 um from VDD over rppd 1 x 12 um and a diode-connected sg13_lv_nmos of 16 / 0.13 um | 2.09, 12.4 and 3.1 kohm |
-| Cascode gate decoupling | 34 sg13_hv_nmos of 100 / 2 um with 10 fingers, gate on CG | 30.3 pF at 1 MHz, 24.6 pF at 2.4 GHz |
+| Cascode gate decoupling | 170 sg13_hv_nmos fingers of 20 / 2 um, one instance a finger, gate on CG | 31.1 pF at 1 MHz, 0.31 - j2.13 ohm at 2.4 GHz |
 | Stability network | rppd 4 x 1.5 um from RFIN to VSS, and rppd 1 x 2 um in series with cap_cmim of 18 x 18 um from RFIN to RFOUT | 106 ohm, 549 ohm and 0.49 pF |
 
 The rppd values are the hand values of section rppd divider and the cap_cmim values those of section cap_cmim bank.
@@ -340,7 +340,7 @@ The rppd values are the hand values of section rppd divider and the cap_cmim val
 
 Each cell is switched by its common-source bias, and all three cascode gates stay biased, which is the second way of duiprimkit architecture, section 1. An enable at VDD feeds the cell's LV replica through its rppd, so the replica sets the cell's gate near 0.55 V at a current density that follows the process, and the feed resistor of about 5 kohm passes the bias to the gate behind the cell's DC block. An enable at VSS takes the replica's current and the bias away.
 
-That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.070 of it at tt. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
+That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.066 of it at tt. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
 
 The clamps were first half the cell's width with their gates at 0.75 of VDD. Once the stress bench probed them, an off clamp's |Vgd| was the LV peak, 1.525 V at ss, 1.98 V and 125 C, because its gate sat at 1.485 V while the RF input pulled its drain below VSS. At 0.6 of VDD the clamp of half width let the off gate follow 0.104 of the RF input, over the test's 0.1, so the clamps were widened to three quarters.
 
@@ -358,9 +358,22 @@ The output stays below VDD everywhere, by 0.07 V at ss, 125 C and 1.62 V and by 
 
 ### Decoupling
 
-The cascode gates need an RF ground. The first runs decoupled them with one sg13_hv_nmos of 1000 um and 100 fingers, and the cascode gate swung from 1.27 V to 2.11 V at 3 dBm of input. The kit's HV model card gives each instance a gate resistance of 35 ohm (rgo of sg13g2_hv_nmos_psp) that does not fall with the finger count. In ngspice at 2.4 GHz and tt, with 1.64 V on the gate, one device of 3400 um and 340 fingers measured 35.0 - j2.19 ohm, 34 instances of 10 fingers 1.06 - j2.19 ohm and 340 single fingers 0.13 - j2.13 ohm. One HV array of pa_cell_400, 1000 um in 64 fingers, measured 35.9 - j31.8 ohm at its gate as one instance and 1.44 - j28.5 ohm as 64. An extracted layout has one device a finger, so one instance of many fingers overstates the gate resistance of a drawn array by the finger count. The decoupling is therefore written as 34 instances, and the cell schematics write their HV arrays as one instance a count of 4 fingers. The LV card's gate resistance is zero. With both changes the cascode gate stays within 1.566 to 1.681 V at the same drive.
+The cascode gates need an RF ground. The first runs decoupled them with one sg13_hv_nmos of 1000 um and 100 fingers, and the cascode gate swung from 1.27 V to 2.11 V at 3 dBm of input. The kit's HV model card gives each instance a gate resistance of 35 ohm (rgo of sg13g2_hv_nmos_psp) that does not fall with the finger count. In ngspice at 2.4 GHz and tt, with 1.64 V on the gate, one device of 3400 um and 340 fingers measured 35.0 - j2.19 ohm, 34 instances of 10 fingers 1.06 - j2.19 ohm and 340 single fingers 0.13 - j2.13 ohm. One HV array of pa_cell_400, 1000 um in 64 fingers, measured 35.9 - j31.8 ohm at its gate as one instance and 1.44 - j28.5 ohm as 64. An extracted layout has one device a finger, so one instance of many fingers overstates the gate resistance of a drawn array by the finger count. The decoupling was therefore written as 34 instances, and the cell schematics write their HV arrays as one instance a count of 4 fingers. The LV card's gate resistance is zero. With both changes the cascode gate stayed within 1.566 to 1.681 V at the same drive.
 
-The 34 devices are 6800 um2 of gate, which the stretch row area_stage will have to carry. MOS capacitance is 4.5 fF/um2 at 1 MHz against 1.5 fF/um2 for cap_cmim, so a cap_cmim bank of the same value would take about 20000 um2.
+An extraction writes every finger as its own device, and the device count sets the cost of a transient on the extracted stage (section Wall time). The 340 fingers of 10 um would have been 340 devices, so the decoupling is now drawn as 170 fingers of 20 um, the widest finger that nmos_array draws, and written one instance a finger, as an extraction will write it. Alone at tt with 1.64 V on the gate it measures 31.1 pF at 1 MHz and 0.31 - j2.13 ohm at 2.4 GHz. The off-cell clamps went from fingers of 6.25 um to fingers of 18.75 um, from 105 fingers to 35, which leaves an off cell's gate at 0.066 of the RF input against 0.070 before. The stress deck was run at the six stress points with three stage netlists, today's first, then the same split one device a finger as an extraction gives it, and then the new drawing, from a script outside the repository that swapped the stage netlist under the same deck. The table gives the cascode gate's range over the last four cycles of code 111 and the stress peaks over all codes.
+
+| Point | Cascode gate, 34 instances | 340 fingers | 170 fingers | LV peak, 340 fingers | 170 fingers | HV peak, 340 fingers | 170 fingers |
+|---|---|---|---|---|---|---|---|
+| tt, 1.98 V, -40 C | 1.596 to 1.753 V | 1.612 to 1.735 V | 1.611 to 1.735 V | 1.2137 V | 1.2133 V | 2.3235 V | 2.3206 V |
+| tt, 1.98 V, 125 C | 1.636 to 1.770 V | 1.648 to 1.759 V | 1.648 to 1.759 V | 1.2396 V | 1.2391 V | 2.1450 V | 2.1468 V |
+| ss, 1.98 V, -40 C | 1.677 to 1.836 V | 1.692 to 1.819 V | 1.692 to 1.819 V | 1.2750 V | 1.2742 V | 2.3245 V | 2.3215 V |
+| ss, 1.98 V, 125 C | 1.687 to 1.820 V | 1.698 to 1.810 V | 1.698 to 1.811 V | 1.2986 V | 1.2977 V | 2.1600 V | 2.1613 V |
+| ff, 1.98 V, -40 C | 1.505 to 1.656 V | 1.519 to 1.637 V | 1.519 to 1.638 V | 1.2041 V | 1.2032 V | 2.3231 V | 2.3198 V |
+| ff, 1.98 V, 125 C | 1.575 to 1.707 V | 1.588 to 1.695 V | 1.588 to 1.694 V | 1.2122 V | 1.2106 V | 2.1303 V | 2.1332 V |
+
+The 170 wider fingers swing the cascode gate as the 340 narrow ones would once extracted, within 1 mV, and less than the 34 instances of the schematic before them. Half the decoupling, 85 fingers, let the gate swing from 1.500 to 1.699 V at tt, 1.8 V and 27 C, against 1.561 to 1.672 V with 170, so the capacitance was kept.
+
+The 170 fingers are 6800 um2 of gate, which the stretch row area_stage will have to carry. MOS capacitance is 4.5 fF/um2 at 1 MHz against 1.5 fF/um2 for cap_cmim, so a cap_cmim bank of the same value would take about 20000 um2.
 
 ### Stability network
 
@@ -387,11 +400,48 @@ The five benches are plain ngspice decks in benches/, each with a post script. T
 
 | Bench | Deck | Runs | Figures |
 |---|---|---|---|
-| power | benches/power.sp | codes 111 and 001, each a staircase of 14 steps of 8 cycles | p1db_111_dbm, pin_p1db_111_dbm, gain_111_db, pae_p1db_111_pct, idd_max_ma_per_um, p1db_001_dbm and the same for 001 |
+| power | benches/power.sp | codes 111 and 001, each a reference step and 12 steps of 1 dB, 8 cycles a step | p1db_111_dbm, pin_p1db_111_dbm, gain_111_db, pae_p1db_111_pct and idd_max_111_ma_per_um, the same for 001, idd_max_ma_per_um and rated_drive_margin_db |
 | power_mc | benches/power_mc.sp | code 111 alone, for the five mismatch samples | p1db_111_dbm |
 | stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v and each code's peaks |
-| ladder | benches/ladder.sp | the seven codes for 12 cycles at the rated drive | step_min_db, and pout_CODE_dbm and pdc_CODE_mw of each code |
+| ladder | benches/ladder.sp | the seven codes for 12 cycles at the rated drive | step_min_db, idd_max_ma_per_um, and pout_CODE_dbm, pdc_CODE_mw and idd_CODE_ma_per_um of each code |
 | stability | benches/stability.sp | sp analysis of all eight codes, with the bench networks from 1 Hz to 10 GHz and bare from 100 MHz to 10 GHz | mu_min, mu_bare_min, and mu_min_CODE, mu_min_above_1ghz_CODE and mu_bare_min_CODE of each code |
+
+### Solver and time step
+
+The stage's configuration selects KLU in its [spice] section, which signoff writes on the .option line of every run, and blocks/pa_stage/study.py gives its own runs the same options. On the stage with its extracted cells KLU took 2.275 s a cycle where Sparse 1.3, ngspice's default here, took 3.605 s (section Wall time). The kit's ngspice start-up file warns that KLU does not work correctly for every simulation, so every bench was run at tt on the schematic with both solvers, with `signoff sim signoff/pa_stage.toml BENCH --corner tt --schematic` and a copy of the configuration without its [spice] section, on 05691c1.
+
+| Row | KLU | Sparse 1.3 |
+|---|---|---|
+| p1db_111 | 14.74346 dBm | 14.74346 dBm |
+| p1db_111_mismatch, least of five samples | 14.60949 dBm | 14.60949 dBm |
+| p1db_001 | 4.86662 dBm | 4.86662 dBm |
+| pae_p1db_111 | 30.64669 % | 30.64669 % |
+| pout_monotonic | 1.415911 dB | 1.415911 dB |
+| lv_stress, greater of the two tt points | 1.239699 V | 1.239699 V |
+| hv_stress, greater of the two tt points | 2.342341 V | 2.342341 V |
+| stability | 1.054827 | 1.054827 |
+| stability_bare | 1.064199 | 1.064164 |
+| rated_drive_margin | 0.4245778 dB | 0.4245778 dB |
+| current_density_power | 0.08660609 mA/um | 0.08660609 mA/um |
+| current_density_ladder | 0.05760026 mA/um | 0.05760026 mA/um |
+
+Every figure of the transient benches, 85 of them with each code's and the ends of the mismatch spread, agrees to every digit that signoff prints. The sp analysis of the stability bench differs in the fourth decimal of mu at most, by 0.0005 in mu_bare_min_110, 1.0817 against 1.0822.
+
+The transient benches took a step of 2 ps. `python3 blocks/pa_stage/study.py bench --cells extracted --set timestep=4p` ran the power, stress and ladder benches on the hybrid at 2 ps and at 4 ps at the slow and fast corners, and the stress bench at its four points in ss and ff. The runs were made on 0d8efa4, with the power sweep of 14 steps and the stress bench of 12 cycles read over its last four.
+
+| Figure | slow, 2 ps | slow, 4 ps | fast, 2 ps | fast, 4 ps |
+|---|---|---|---|---|
+| P1dB of code 111 | 11.782 dBm | 11.760 dBm | 16.191 dBm | 16.189 dBm |
+| PAE of code 111 | 19.76 % | 19.71 % | 34.49 % | 34.49 % |
+| P1dB of code 001 | -0.760 dBm | -0.754 dBm | 6.617 dBm | 6.617 dBm |
+| Least ladder step | 1.9737 dB | 1.9714 dB | 1.3723 dB | 1.3718 dB |
+| Greatest change of a code's output power in the ladder | | 0.0028 dB | | 0.0064 dB |
+| LV peak at 1.98 V, -40 C | 1.3461 V | 1.3461 V | 1.2355 V | 1.2355 V |
+| LV peak at 1.98 V, 125 C | 1.3604 V | 1.3604 V | 1.2917 V | 1.2917 V |
+| HV peak at 1.98 V, -40 C | 2.0957 V | 2.0961 V | 2.1194 V | 2.1198 V |
+| HV peak at 1.98 V, 125 C | 2.1236 V | 2.1236 V | 2.0977 V | 2.0977 V |
+
+P1dB moves by at most 0.021 dB, PAE by 0.05 points and the ladder's steps by 0.007 dB, within the 0.05 dB and 0.2 points that we allowed, and no peak of any code moves by more than 0.38 mV, within 5 mV. The transient benches therefore take 4 ps, which cut the cost a cycle from 1.717 s to 0.912 s.
 
 ### Networks
 
@@ -409,41 +459,65 @@ In the last round the stage's output admittance was 8.656 + j14.604 mS and its i
 
 ### Power sweep
 
-The available input power rises in 3 dB steps and then in 1 dB steps. Code 111 starts at -10 dBm, takes three steps of 3 dB to -1 dBm and goes on to 9 dBm, which is about 4 dB past its input compression at every corner. Code 001 starts at -4 dBm, takes five steps of 3 dB to 11 dBm and goes on to 19 dBm, since its gain is about 18 dB lower. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
+The available input power starts with one reference step well below compression and then rises in 1 dB steps. Code 111 starts at -10 dBm and goes from -1 dBm to 10 dBm, at least 3.8 dB past its input compression at every corner and crossing and 3.7 dB past the 6.29 dBm of the stage with its extracted cells. Code 001 starts at -4 dBm and goes from 8 dBm to 19 dBm, since its gain is about 18 dB lower and it compresses at 9.3 dBm of input at ss, 1.62 V and 125 C with bcs passives. Each step is held 8 cycles, which makes 104 cycles a code. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
 
-The hold of 8 cycles was checked against 24 with `python3 blocks/pa_stage/study.py hold` on 6da0859, which runs the same deck with its hold changed.
+The sweep first rose in 3 dB steps to -1 dBm for code 111 and to 11 dBm for code 001, 14 steps and 112 cycles a code. The steps between the reference and the 1 dB steps carry no figure, so they were dropped. `python3 blocks/pa_stage/study.py sweep` runs that first staircase beside the deck's sweep, and the table gives both on 05691c1.
 
-| Corner | Hold | P1dB of code 111 | Its input power | PAE | P1dB of code 001 |
+| Point | P1dB of code 111, first staircase | deck | PAE, first staircase | deck | P1dB of code 001, first staircase | deck |
+|---|---|---|---|---|---|---|
+| tt | 14.746 dBm | 14.743 dBm | 30.66 % | 30.65 % | 4.874 dBm | 4.867 dBm |
+| slow | 11.435 dBm | 11.432 dBm | 20.55 % | 20.54 % | -0.647 dBm | -0.716 dBm |
+| fast | 16.089 dBm | 16.087 dBm | 33.71 % | 33.71 % | 6.907 dBm | 6.907 dBm |
+| ff, 1.62 V, 125 C | 10.259 dBm | 10.294 dBm | 17.71 % | 17.79 % | 0.547 dBm | 0.235 dBm |
+| ss, 1.62 V, 125 C, bcs passives | 10.954 dBm | 10.951 dBm | 18.87 % | 18.87 % | -1.463 dBm | -1.315 dBm |
+
+P1dB of code 111 moves by at most 0.035 dB and its PAE by at most 0.08 points at these points and at the other five crossings of section Crossings. Code 001 moves by at most 0.069 dB at the three corners. At the two crossings of the table the first staircase compressed code 001 between 8 and 11 dBm of input, across one of its 3 dB steps, which the 1 dB steps now resolve.
+
+We also tried steps of 4 cycles after a reference step of 8, which is 56 cycles a code. On the schematic of 5c9b20a at 2 ps it met the comparison at the slow and fast corners, within 0.069 dB and 0.19 points, but read P1dB of code 111 0.52 dB higher at ff, 1.62 V and 125 C and 0.38 dB higher at ff, 1.98 V and 125 C. The gate bias drifts with the drive there, so a shorter hold reads it less settled, and we kept 8 cycles. A reference step of 4 cycles, tried in a scratch deck outside the study, read the small-signal gain 0.06 to 0.07 dB low.
+
+`python3 blocks/pa_stage/study.py hold` runs the deck with every hold tripled, and the table gives it on 05691c1.
+
+| Point | Hold | P1dB of code 111 | Its input power | PAE | P1dB of code 001 |
 |---|---|---|---|---|---|
-| tt | 8 cycles | 14.685 dBm | 5.598 dBm | 30.42 % | 4.788 dBm |
-| tt | 24 cycles | 14.713 dBm | 5.631 dBm | 30.52 % | 4.674 dBm |
-| slow | 8 cycles | 11.394 dBm | 4.699 dBm | 20.44 % | -0.668 dBm |
-| slow | 24 cycles | 11.294 dBm | 4.602 dBm | 20.27 % | -0.855 dBm |
-| fast | 8 cycles | 16.021 dBm | 5.645 dBm | 33.43 % | 6.823 dBm |
-| fast | 24 cycles | 16.109 dBm | 5.742 dBm | 33.73 % | 6.772 dBm |
+| slow | 8 cycles | 11.432 dBm | 4.774 dBm | 20.54 % | -0.716 dBm |
+| slow | 24 cycles | 11.247 dBm | 4.594 dBm | 20.19 % | -0.908 dBm |
+| fast | 8 cycles | 16.087 dBm | 5.730 dBm | 33.71 % | 6.907 dBm |
+| fast | 24 cycles | 16.172 dBm | 5.824 dBm | 33.99 % | 6.888 dBm |
+| ff, 1.62 V, 125 C | 8 cycles | 10.294 dBm | 3.854 dBm | 17.79 % | 0.235 dBm |
+| ff, 1.62 V, 125 C | 24 cycles | 8.834 dBm | 2.432 dBm | 14.75 % | -0.184 dBm |
+| ff, 1.98 V, 125 C | 8 cycles | 12.902 dBm | 4.657 dBm | 21.73 % | 4.753 dBm |
+| ff, 1.98 V, 125 C | 24 cycles | 11.809 dBm | 3.593 dBm | 18.98 % | 4.951 dBm |
 
-At the slow corner the hold of 8 cycles reads code 111 0.100 dB higher and code 001 0.187 dB higher than the hold of 24, and elsewhere the two differ by at most 0.114 dB. The slow corner's margins of 1.4 dB and 2.3 dB cover that, so we keep 8 cycles, which the budget of section Wall time needs. The power rows on the laid-out stage will need the same comparison, since the extraction adds its own time constants.
+At the CI corners the two holds differ by at most 0.19 dB, which the slow corner's margins of 1.4 dB and 2.3 dB cover. At the hot, fast crossings they do not agree. With the longer hold, P1dB of code 111 falls by 1.46 dB at ff, 1.62 V and 125 C, to 8.834 dBm, under the specification's 10 dBm, and by 1.09 dB at ff, 1.98 V and 125 C. The gate bias of the cells is still drifting there after 8 cycles of each step, so the bench reads those points high, and read with the longer hold the stage's compression at ff, 1.62 V and 125 C misses the row's limit. The crossings are not among the corners that signoff runs, and the miss stands in signoff/pending under unbuilt:study:corner_crossings until the crossings are run again with a settled drive on the stage with its extracted cells.
 
-The unit tests check the post script against a hard clipper in ngspice, whose compression has a closed form. Its P1dB agreed with the closed form to 0.0015 dB and its PAE to 0.034 % of the value.
+The unit tests drive a hard clipper in ngspice, whose compression has a closed form, with the deck's own sweep lines. Its P1dB agreed with the closed form to 0.0027 dB and its PAE to 0.059 % of the value.
 
 ### Rated drive
 
-The stress and ladder benches drive the stage at a fixed 6.1 dBm of available power. The power bench at tt gives pin_p1db_111_dbm = 5.598 dBm in the run of .ci/run on a clean clone of 6da0859, so the rated drive lies 0.502 dB above it, within the 0 to 1 dB of Design review of the plan, finding S3. signoff's goals cannot read pin_p1db_111_dbm, since it is not a row, so the goal stands in signoff/pending as a 'tool:' row. The power bench's post script reads the rated drive from benches/stress.sp and benches/ladder.sp, and it fails the tt run when the two differ or the margin leaves that range.
+The stress and ladder benches drive the stage at a fixed 6.1 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). signoff fails a row of the stage until the stage has a layout, and its lock takes a pending row only for a row of the locked list, so this row and the two current-density rows stand in signoff/pending as faults of signoff while their schematic items gate in CI. In the run of .ci/run on a clean clone of d60d383 it is 0.425 dB on the schematic.
 
 ### Stress
 
 The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells, the bias, the clamps and the decoupling included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. tests/test_stress_probes.py flattens the schematic and fails if a device has no probe or a probe of the other kind. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
 
-The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` on 6da0859 runs the stress deck at 12 cycles and at ten times as many.
+The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many. The first runs on 6da0859 took the two points of the finding, and the runs on adb4b01 added ff, 1.98 V and 125 C.
 
-| Point | Cycles | LV peak of code 111 | HV peak of code 111 | LV peak of all codes | HV peak of all codes |
-|---|---|---|---|---|---|
-| ff, 1.98 V, -40 C | 12 | 0.9678 V | 2.3264 V | 1.2049 V | 2.3264 V |
-| ff, 1.98 V, -40 C | 120 | 0.9698 V | 2.3288 V | 1.2049 V | 2.3288 V |
-| ss, 1.98 V, 125 C | 12 | 1.0590 V | 2.1368 V | 1.3047 V | 2.1368 V |
-| ss, 1.98 V, 125 C | 120 | 1.0547 V | 2.1372 V | 1.3002 V | 2.1372 V |
+| Point | Run on | Cycles | LV peak of code 111 | HV peak of code 111 | LV peak of all codes | HV peak of all codes |
+|---|---|---|---|---|---|---|
+| ff, 1.98 V, -40 C | 6da0859 | 12 | 0.9678 V | 2.3264 V | 1.2049 V | 2.3264 V |
+| ff, 1.98 V, -40 C | 6da0859 | 120 | 0.9698 V | 2.3288 V | 1.2049 V | 2.3288 V |
+| ss, 1.98 V, 125 C | 6da0859 | 12 | 1.0590 V | 2.1368 V | 1.3047 V | 2.1368 V |
+| ss, 1.98 V, 125 C | 6da0859 | 120 | 1.0547 V | 2.1372 V | 1.3002 V | 2.1372 V |
+| ff, 1.98 V, -40 C | adb4b01 | 12 | 0.9642 V | 2.3432 V | 1.2037 V | 2.3432 V |
+| ff, 1.98 V, -40 C | adb4b01 | 120 | 0.9671 V | 2.3467 V | 1.2036 V | 2.3467 V |
+| ss, 1.98 V, 125 C | adb4b01 | 12 | 1.0539 V | 2.1384 V | 1.2973 V | 2.1384 V |
+| ss, 1.98 V, 125 C | adb4b01 | 120 | 1.0496 V | 2.1392 V | 1.2944 V | 2.1392 V |
+| ff, 1.98 V, 125 C | adb4b01 | 12 | 1.0920 V | 2.1110 V | 1.2111 V | 2.1110 V |
+| ff, 1.98 V, 125 C | adb4b01 | 120 | 1.1889 V | 2.1152 V | 1.2118 V | 2.1152 V |
 
-No figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6.
+At the first two points no figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6. At ff, 1.98 V and 125 C the LV peak of code 111 rises by 97 mV in the long run. The peaks over all codes, which the rows read, move by at most 4.2 mV there, because an off cell sets the LV peak, but code 111 itself has not settled after 12 cycles at that point. The ladder shows the same drift more strongly (section Ladder).
+
+We tried 10 cycles read over the last two with `python3 blocks/pa_stage/study.py stress`, which runs the deck beside 12 cycles read over four, at the six stress points on e36f350. At five points every peak of every code stayed within 0.7 mV, but at ff, 1.98 V and 125 C the LV peak of code 111 read 7.88 mV low, 1.0841 V against 1.0920 V, over the 5 mV that we allow. The bias there is still moving, as in section Power sweep, so the bench keeps 12 cycles read over four.
 
 ### Ladder
 
@@ -463,6 +537,8 @@ The ladder bench drives the seven codes for 12 cycles each at the rated drive an
 The least step lies between codes 110 and 111 at every corner, and the least of all is 1.294 dB at the fast corner, 1.194 dB above the row's 0.1 dB. The unit tests check the post script against sinusoids of known power.
 
 `python3 blocks/pa_stage/study.py settling` on 6da0859 also runs the ladder deck at 12 cycles and at 120. At ff, 1.98 V and -40 C every code's output power rose by 0.05 to 0.09 dB in the long run and the least step went from 1.2942 dB to 1.3017 dB. At ss, 1.98 V and 125 C the output power moved by at most 0.080 dB and the least step went from 1.7767 dB to 1.8022 dB. The short run reads the least step low by at most 0.026 dB, so the bench keeps 12 cycles (finding T6).
+
+On adb4b01 the same study also ran ff, 1.98 V and 125 C, which is a crossing of the operating ranges and not a CI corner. There the long run lowers the output power of code 100 from 6.813 dBm to 4.381 dBm and of code 101 from 10.634 dBm to 8.992 dBm, and the least step falls from 1.517 dB to 0.487 dB, between codes 011 and 101. At ff, 1.98 V and -40 C and at ss, 1.98 V and 125 C on the same commit the least step moved by at most 0.026 dB. The stage's bias drifts under drive at the hot, fast crossings over more than a hundred cycles, as the power sweep's hold study found (section Power sweep). We have not found its cause. The codes with the 400 cell on lose the most, from 1.1 dB for code 111 to 2.4 dB for code 100, against 0.1 dB for code 001, so the bias of that cell is the first place to look. The row still holds there after 120 cycles, but with less than half its margin at the CI corners, and the miss of P1dB at ff, 1.62 V and 125 C comes from the same drift. Both stand in signoff/pending under unbuilt:study:corner_crossings.
 
 The fault fingers_removed_300 of signoff/pa_stage.toml halves pa_cell_300 in its layout parameters and its schematic, to 150 um of LV width in 24 fingers. signoff runs the ladder on it, and on the schematic the ladder then falls between codes 100 and 011, by 0.632 dB at tt, 0.790 dB at slow and 0.639 dB at fast. The plan expected a fall of about 1.3 dB between codes 001 and 010, but code 010 stays 0.95 dB above code 001 at tt with half its cell, and we have not looked into why. The figures are from `signoff sim signoff/pa_stage.toml ladder --schematic` at the three corners on a copy of the working tree before 6da0859 with the patch applied, and the run of .ci/run on a clean clone of 6da0859 caught the fault with a least step between -0.790 dB and -0.632 dB at the three corners.
 
@@ -489,33 +565,37 @@ The unit tests run the deck with stand-ins for the stage. A lossy unilateral two
 
 ## Sizing study
 
-We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of 6da0859. The runs of blocks/pa_stage/study.py in this section and the last were made on the schematic and benches of that commit, apart from `study.py cascode`, which was run on 5008809, and the cascode bias has not changed since.
+We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below is the first that met every row that has a bench. The figures are from `signoff run signoff/pa_stage.toml` in the run of .ci/run on a clean clone of d60d383, with the clamps and decoupling of section Decoupling, the power sweep of section Power sweep and a step of 4 ps. The runs of blocks/pa_stage/study.py in the next two sections were made on the schematic and benches of 6da0859, apart from `study.py cascode`, which was run on 5008809, and the cascode bias has not changed since.
 
 | Row | Limit | tt | slow | fast | Closest margin |
 |---|---|---|---|---|---|
-| p1db_111 | at least 10 dBm | 14.685 | 11.394 | 16.021 | 1.394 dB at slow |
-| p1db_111_mismatch, five samples at tt | at least 10 dBm | 14.551 to 14.698 | | | 4.551 dB in sample 1 |
-| p1db_001 | at least -3 dBm | 4.788 | -0.668 | 6.823 | 2.332 dB at slow |
-| pae_p1db_111 | at least 7.1 % | 30.42 | 20.44 | 33.43 | 13.34 points at slow |
-| pout_monotonic | at least 0.1 dB | 1.433 | 1.822 | 1.294 | 1.194 dB at fast |
+| p1db_111 | at least 10 dBm | 14.743 | 11.432 | 16.087 | 1.432 dB at slow |
+| p1db_111_mismatch, five samples at tt | at least 10 dBm | 14.609 to 14.755 | | | 4.609 dB in sample 1 |
+| p1db_001 | at least -3 dBm | 4.867 | -0.716 | 6.907 | 2.284 dB at slow |
+| pae_p1db_111 | at least 7.1 % | 30.65 | 20.54 | 33.71 | 13.44 points at slow |
+| pout_monotonic | at least 0.1 dB | 1.416 | 1.812 | 1.280 | 1.180 dB at fast |
 | stability | at least 1.001 | 1.0548 | 1.0548 | 1.0548 | 0.0538 at every corner |
+| rated_drive_margin, our own | 0 to 1 dB at tt | 0.425 | | | 0.425 dB at tt |
+| current_density_power, our own | at most 0.15 mA/um | 0.0866 | 0.0480 | 0.1085 | 0.0415 mA/um at fast |
+| current_density_ladder, our own | at most 0.15 mA/um | 0.0576 | 0.0404 | 0.0688 | 0.0812 mA/um at fast |
 
 The stress rows run at 1.98 V at both temperature limits in each process corner.
 
 | Row | Limit | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C | Closest margin |
 |---|---|---|---|---|---|---|---|---|
-| lv_stress | at most 1.6 V | 1.219 | 1.246 | 1.281 | 1.305 | 1.205 | 1.212 | 0.295 V at ss, 125 C |
-| hv_stress | at most 3.0 V | 2.325 | 2.122 | 2.325 | 2.137 | 2.326 | 2.108 | 0.674 V at ff, -40 C |
+| lv_stress | at most 1.6 V | 1.214 | 1.240 | 1.272 | 1.297 | 1.204 | 1.211 | 0.303 V at ss, 125 C |
+| hv_stress | at most 3.0 V | 2.342 | 2.124 | 2.341 | 2.138 | 2.343 | 2.111 | 0.657 V at ff, -40 C |
 
 The other figures of the power bench are below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| pin_p1db_111_dbm | 5.598 | 4.699 | 5.645 |
-| gain_111_db | 10.09 | 7.69 | 11.38 |
-| idd_max_ma_per_um | 0.0538 | 0.0374 | 0.0628 |
+| pin_p1db_111_dbm | 5.675 | 4.774 | 5.730 |
+| gain_111_db | 10.07 | 7.66 | 11.36 |
+| idd_max_111_ma_per_um | 0.0541 | 0.0375 | 0.0632 |
+| idd_max_001_ma_per_um | 0.0866 | 0.0480 | 0.1085 |
 
-The slow corner binds every power row, and the stress rows keep more than 0.29 V. The LV peak comes from the LV device of an off cell, code 011 at ss, 125 C, and the HV peak from the HV device of a cell of code 111. The stretch row stability_bare gives 1.0767, 1.0756 and 1.0794 at the three corners. No layout parasitics are in these figures.
+The slow corner binds every power row, and the stress rows keep more than 0.30 V. The LV peak comes from the LV device of an off cell, code 011 at ss, 125 C, and the HV peak from the HV device of a cell of code 111. Code 001 at its own 1 dB point draws the most current per um at every corner, 0.72 of the layout's constant at the fast corner, and the ladder's greatest is code 101 at the fast corner. The stretch row stability_bare gives 1.0642, 1.0641 and 1.0662 at the three corners. No layout parasitics are in these figures.
 
 ### The cascode bias at the slow corner
 
@@ -541,31 +621,47 @@ Widening the clamps from half to three quarters of the cell's width and lowering
 
 ### Wall time
 
-Each run below was repeated alone in ngspice, one thread, from the deck that signoff wrote in a run of .ci/run on a clean clone, on 5008809 for power, power_mc and stress and on b79e9d4 for ladder and stability. The decks of power, power_mc and stress have changed since only in two inductor values. signoff runs the benches of one configuration side by side.
+An extraction writes every finger as its own device, so the stage's benches on its extracted layout cost far more a cycle than on its schematic. Until the stage is laid out, we measure that cost on the hybrid, the stage's schematic with the power cells as `signoff extract` writes them, with every other MOS instance split one device a finger as an extraction will split it. `python3 blocks/pa_stage/study.py cost --cells extracted` writes that netlist, counts its devices and times the ladder deck on it at tt, one run alone in one ngspice thread. The table gives the runs on 05691c1, the first with the stage's schematic of 5c9b20a (`--stage`) and the ngspice defaults (`--spice-options ""`). The four runs followed each other with no other study beside them.
 
-| Bench | Runs | Cycles a run | Time a run on the schematic | Estimate with the extracted stage at 2.2 s a cycle |
+| Stage | MOS devices | Solver | Step | Time of the ladder, 84 cycles | Cost a cycle |
+|---|---|---|---|---|---|
+| clamps in fingers of 6.25 um, decoupling in 340 fingers of 10 um | 733 | Sparse 1.3 | 2 ps | 302.9 s | 3.605 s |
+| the same | 733 | KLU | 2 ps | 191.1 s | 2.275 s |
+| clamps in fingers of 18.75 um, decoupling in 170 fingers of 20 um | 493 | KLU | 2 ps | 144.2 s | 1.717 s |
+| the same | 493 | KLU | 4 ps | 76.6 s | 0.912 s |
+
+The power cells hold 280 of the devices, the clamps 105 before and 35 after, the decoupling 340 before and 170 after, and the biases and inverters 8. Each step of the table cut the cost, and together they cut it from 3.605 s to 0.912 s a cycle.
+
+The projection below counts the benches' cycles as they stand and takes 0.912 s a cycle. The stability bench's sp analysis took 29.7 s a run on the same hybrid at tt, and the finger fault's rebuild takes 0.9 s for `make cells` and 5.7 s for the extraction of the three cells.
+
+| Bench | Runs | Cycles a run | Cycles | One-thread minutes |
 |---|---|---|---|---|
-| power | 3 corners | 224 | 35.0 to 40.9 s | 493 s |
-| power_mc | 5 samples | 112 | 20.0 to 21.6 s | 246 s |
-| stress | 6 points | 96 | 14.5 to 18.1 s | 211 s |
-| ladder | 3 corners | 84 | 14.0 to 16.7 s | 185 s |
-| stability | 3 corners | sp analysis, no cycles | 3.9 to 4.3 s | not estimated |
+| power | 3 corners | 208 | 624 | 9.5 |
+| power_mc | 5 samples | 104 | 520 | 7.9 |
+| stress | 6 points | 96 | 576 | 8.8 |
+| ladder | 3 corners | 84 | 252 | 3.8 |
+| ladder of the fault fingers_removed_300 | 3 corners | 84 | 252 | 3.8 |
+| stability | 3 corners | sp analysis | | 1.5 |
+| rebuild and extraction of fingers_removed_300 | 1 | | | 0.1 |
+| Total | | | 2224 | 35.4 |
 
-The estimate takes the 2.2 s a cycle that duiprimkit architecture, section 7 measured on the three extracted cells, before the bias, clamps and decoupling add their own devices. It comes to 1478 s for power, 1232 s for power_mc, 1267 s for stress and 554 s for the ladder, and the fault fingers_removed_300 runs the ladder once more. That is 85 minutes on one thread or about 43 minutes on two cores, before the stability bench, whose sp analysis grows with the netlist and not with a count of cycles. The power bench holds most of the cycles, so its hold and step count are the first levers when the stage is extracted.
+That is 35.4 minutes on one thread and about 18 minutes on two cores, since signoff runs the benches' runs side by side and the longest single run, a power run of 208 cycles, takes 3.2 minutes. The stage's own wiring adds devices and nets that the hybrid does not hold, and the whole stage's extraction will take longer than the three cells', so the table leaves about 15 minutes of the 50 that we allow the benches on one thread. The figures of the stage's layout replace this projection once it is drawn.
+
+The benches' cycles came down from 2312 to 2224 (Design review of the plan, finding V8), since the power sweep lost its 3 dB steps between the reference step and the 1 dB steps, 208 cycles a run against 224 (section Power sweep). The stress bench keeps its 12 cycles (section Stress).
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of e71fe29, which took 195.0 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The rows still to come are the plan's estimates at 2.0 s a cycle on the extracted stage.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of d60d383, which took 254 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The monitor's row is the plan's estimate.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 507 cases | 58.9 s |
+| unit tests | 541 cases | 67.1 s |
 | ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
 | XOR against the kit's PCells | 14 sizes | 0.6 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 12 s, 2 s and 29 s |
-| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 72 s |
-| faults guard_ring_removed, gate_clamps_removed and fingers_removed_300 | 3 patches | 41 s |
-| drc, lvs, pex and spec of the primitive size sweep | 24 cells, 4 benches at 3 corners | 8 s, 3 s, 4 s and 4 s |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 12 s, 2 s and 39 s |
+| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 100 s |
+| faults guard_ring_removed, gate_clamps_removed and fingers_removed_300 | 3 patches | 63 s |
+| drc, lvs, pex and spec of the primitive size sweep | 24 cells, 4 benches at 3 corners | 9 s, 3 s, 4 s and 5 s |
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
 
-Once the stage is laid out, its benches and the finger fault take about 85 minutes on one thread at 2.2 s a cycle (section Wall time), or about 43 minutes on two cores, before the stability and monitor benches. The power bench is the first lever. The extra metals gave the extracted netlists more wire resistors, 5518 in pa_cell_400 against 1042 in the first cells (Facts seen on this machine, section Simulation cost of extracted cells). Since its lines take two columns of each via, pa_cell_400 extracts to 1942 wire resistors (`signoff extract signoff/pa_stage.toml pa_cell_400` in the working tree of c118581), and with its stepped HV lines to 1941 on 6391be2, and the transient below, timed on the netlist of 5518, has not been run again. A 10-cycle transient at 2 ps steps of the three extracted cells with rc, driven at 2.4 GHz from ideal sources into a resistive load, took 22.7 s with KLU in one ngspice thread. That run was made outside CI, and its deck is not committed.
+Once the stage is laid out, its benches and the finger fault are projected at 35 minutes on one thread and about 18 minutes on two cores (section Wall time), before the monitor's bench. The projection counts 0.912 s a cycle on the hybrid, and the stage's own wiring will add to it.
