@@ -5,7 +5,7 @@ voltage and the mean supply power over the last whole periods of each step, and 
 figures of the sweep at the point where the gain has fallen 1 dB below that of the first step.
 We also print the rated drive of the stress and ladder decks less the input 1 dB compression
 point of code 111, and the greatest supply current per um of enabled LV width over the codes,
-which rows of the specification hold.
+which rows of our own configuration hold.
 """
 
 import argparse

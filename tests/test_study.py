@@ -163,3 +163,20 @@ def test_study_reads_the_sweep_that_the_deck_runs(tmp_path):
         assert [level for level, _ in steps[code]] == pytest.approx(study.sweep_levels(values), abs=1e-9)
         assert [cycles for _, cycles in steps[code]] == holds
         assert sum(holds) == study.sweep_cycles(values)
+
+
+@pytest.mark.parametrize("line", ["XMS GATE off VSS VSS sg13_lv_nmos w=0.3m l=0.13u ng=16",
+                                  "XMS GATE off VSS VSS sg13_lv_nmos w=300u l=0.13u ng=16 m=1"])
+def test_split_fingers_refuses_an_instance_it_cannot_split(line):
+    with pytest.raises(SystemExit, match="cannot split the MOS instance"):
+        study.split_fingers(line + "\n")
+
+
+@pytest.mark.parametrize("settings", [["timestep"], ["timestep=4p", "=4p"], ["timestep= 4p"]])
+def test_garbled_settings_fail(settings):
+    with pytest.raises(SystemExit, match="NAME=VALUE"):
+        study.parameter_values(settings)
+
+
+def test_settings_by_name():
+    assert study.parameter_values(["timestep=4p", "cycles=6"]) == {"timestep": "4p", "cycles": "6"}

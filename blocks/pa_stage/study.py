@@ -43,8 +43,8 @@ REFERENCE_SWEEP_001 = {"first": -4, "coarse": 5}
 POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_111_db", "idd_max_111_ma_per_um",
                  "p1db_001_dbm", "pin_p1db_001_dbm", "gain_001_db", "idd_max_001_ma_per_um"]
 
-# The stress bench's run and the post script's window up to 5c9b20a, against which study stress
-# compares the deck's
+# The stress bench's run and window as reviewed for finding T6, against which study stress compares
+# the deck's
 REFERENCE_STRESS_CYCLES = 12
 REFERENCE_STRESS_WINDOW = 4
 
@@ -144,6 +144,14 @@ def header(name, title, stage=None, sample=None):
     lines += [f".include {netlist}" for netlist in CELL_NETLISTS]
     lines.append(f".include {stage or ROOT / 'blocks' / 'pa_stage' / 'pa_stage.spice'}")
     return "\n".join(lines) + "\n"
+
+
+def parameter_values(settings):
+    """{name: value} of the NAME=VALUE settings of --set."""
+    malformed = [setting for setting in settings if not re.fullmatch(r"\w+=\S+", setting)]
+    if malformed:
+        raise SystemExit(f"--set takes NAME=VALUE, not {', '.join(malformed)}")
+    return dict(setting.split("=", 1) for setting in settings)
 
 
 def with_parameters(deck, values):
@@ -464,7 +472,12 @@ def split_fingers(text):
         return "\n".join(f"{name}_{index} {nets} {model} w={float(width) / count:.6g}u l={length} ng=1"
                          for index in range(1, count + 1))
 
-    return re.sub(r"^(X\w+) (.+) (sg13_(?:lv|hv)_nmos) w=([\d.]+)u l=(\S+) ng=(\d+)$", one, text, flags=re.MULTILINE)
+    split = re.sub(r"^(X\w+) (.+) (sg13_(?:lv|hv)_nmos) w=([\d.]+)u l=(\S+) ng=(\d+)$", one, text, flags=re.MULTILINE)
+    left = [line for line in split.splitlines()
+            if re.search(r"\bsg13_(?:lv|hv)_nmos\b", line) and not re.search(r"\bng=1$", line)]
+    if left:
+        raise SystemExit(f"cannot split the MOS instance '{left[0]}', which is not written as w=..u l=.. ng=N")
+    return split
 
 
 def device_count(texts, top="pa_stage"):
@@ -507,7 +520,7 @@ def cost(arguments):
     print(f"{stage} split one device a finger: {mos} MOS devices, "
           + ", ".join(f"{number} {model}" for model, number in sorted(counts.items())))
 
-    deck = with_parameters((ROOT / "benches" / "ladder.sp").read_text(), dict(s.split("=", 1) for s in arguments.set))
+    deck = with_parameters((ROOT / "benches" / "ladder.sp").read_text(), parameter_values(arguments.set))
     cycles = len(LADDER) * int(re.search(r"^\.param cycles=(\d+)$", deck, re.MULTILINE).group(1))
     for name in arguments.points or ["tt"]:
         start = time.perf_counter()
@@ -558,14 +571,11 @@ def bench_posts():
 def bench(arguments):
     """Stage benches as signoff runs them, at the CI corners, the stress points or the given points."""
     posts = bench_posts()
-    malformed = [setting for setting in arguments.set if not re.fullmatch(r"\w+=\S+", setting)]
-    if malformed:
-        raise SystemExit(f"--set takes NAME=VALUE, not {', '.join(malformed)}")
     unknown = [name for name in arguments.bench if name not in posts]
     if not arguments.bench or unknown:
         raise SystemExit(f"name benches with --bench from {', '.join(posts)}" + (f", not {', '.join(unknown)}" if unknown else ""))
 
-    values = dict(setting.split("=", 1) for setting in arguments.set)
+    values = parameter_values(arguments.set)
 
     def one(name, point, sample):
         deck, script, options = posts[name]
