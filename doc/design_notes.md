@@ -634,18 +634,18 @@ The power cells hold 280 of the devices, the clamps 105 before and 35 after, the
 
 The projection below counts the benches' cycles as they stand and takes 0.912 s a cycle. The stability bench's sp analysis took 29.7 s a run on the hybrid at tt, with the clamps written as drawn, and the finger fault's rebuild takes 0.9 s for `make cells` and 5.7 s for the extraction of the three cells.
 
-| Bench | Runs | Cycles a run | Cycles | One-thread minutes |
-|---|---|---|---|---|
-| power | 3 corners | 208 | 624 | 9.5 |
-| power_mc | 5 samples | 104 | 520 | 7.9 |
-| stress | 6 points | 96 | 576 | 8.8 |
-| ladder | 3 corners | 84 | 252 | 3.8 |
-| ladder of the fault fingers_removed_300 | 3 corners | 84 | 252 | 3.8 |
-| stability | 3 corners | sp analysis | | 1.5 |
-| rebuild and extraction of fingers_removed_300 | 1 | | | 0.1 |
-| Total | | | 2224 | 35.4 |
+| Bench | Runs | Cycles a run | Cycles | One-thread minutes | Two-core minutes |
+|---|---|---|---|---|---|
+| power | 3 corners | 208 | 624 | 9.5 | 4.7 |
+| power_mc | 5 samples | 104 | 520 | 7.9 | 4.0 |
+| stress | 6 points | 96 | 576 | 8.8 | 4.4 |
+| ladder | 3 corners | 84 | 252 | 3.8 | 1.9 |
+| ladder of the fault fingers_removed_300 | 3 corners | 84 | 252 | 3.8 | 1.9 |
+| stability | 3 corners | sp analysis | | 1.5 | 0.7 |
+| rebuild and extraction of fingers_removed_300 | 1 | | | 0.1 | 0.1 |
+| Total | | | 2224 | 35.4 | 17.7 |
 
-That is 35.4 minutes on one thread and about 18 minutes on two cores, since signoff runs the benches' runs side by side and the longest single run, a power run of 208 cycles, takes 3.2 minutes. The stage's own wiring adds devices and nets that the hybrid does not hold, and the whole stage's extraction will take longer than the three cells', so the table leaves about 15 minutes of the 50 that we allow the benches on one thread. At the cost of the table's first row, the 2312 cycles that the benches ran on 5c9b20a would have taken 139 minutes on one thread. The figures of the stage's layout replace this projection once it is drawn.
+The two-core column halves the one-thread time, since signoff runs the benches' runs side by side and the longest single run, a power run of 208 cycles, takes 3.2 minutes. The rebuild and extraction run alone, on one core. The stage's own wiring adds devices and nets that the hybrid does not hold, and the whole stage's extraction will take longer than the three cells', so the table leaves about 15 minutes of the 50 that we allow the benches on one thread. At the cost of the table's first row, the 2312 cycles that the benches ran on 5c9b20a would have taken 139 minutes on one thread. The figures of the stage's layout replace this projection once it is drawn.
 
 The benches' cycles came down from 2312 to 2224 (Design review of the plan, finding V8), since the power sweep lost its 3 dB steps between the reference step and the 1 dB steps, 208 cycles a run against 224 (section Power sweep). The stress bench keeps its 12 cycles (section Stress).
 
