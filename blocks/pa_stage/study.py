@@ -43,8 +43,8 @@ REFERENCE_SWEEP_001 = {"first": -4, "coarse": 5}
 POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_111_db", "idd_max_111_ma_per_um",
                  "p1db_001_dbm", "pin_p1db_001_dbm", "gain_001_db", "idd_max_001_ma_per_um"]
 
-# The stress bench's run and window as reviewed for finding T6, against which study stress compares
-# the deck's
+# The stress bench's run and window that the settling runs of finding T6 checked, against which
+# study stress compares the deck's
 REFERENCE_STRESS_CYCLES = 12
 REFERENCE_STRESS_WINDOW = 4
 
