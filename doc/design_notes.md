@@ -340,7 +340,7 @@ The rppd values are the hand values of section rppd divider and the cap_cmim val
 
 Each cell is switched by its common-source bias, and all three cascode gates stay biased, which is the second way of duiprimkit architecture, section 1. An enable at VDD feeds the cell's LV replica through its rppd, so the replica sets the cell's gate near 0.55 V at a current density that follows the process, and the feed resistor of about 5 kohm passes the bias to the gate behind the cell's DC block. An enable at VSS takes the replica's current and the bias away.
 
-That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.066 of it at tt. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
+That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.066 of it at tt on 09e6d67. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
 
 The clamps were first half the cell's width with their gates at 0.75 of VDD. Once the stress bench probed them, an off clamp's |Vgd| was the LV peak, 1.525 V at ss, 1.98 V and 125 C, because its gate sat at 1.485 V while the RF input pulled its drain below VSS. At 0.6 of VDD the clamp of half width let the off gate follow 0.104 of the RF input, over the test's 0.1, so the clamps were widened to three quarters.
 
@@ -360,7 +360,7 @@ The output stays below VDD everywhere, by 0.07 V at ss, 125 C and 1.62 V and by 
 
 The cascode gates need an RF ground. The first runs decoupled them with one sg13_hv_nmos of 1000 um and 100 fingers, and the cascode gate swung from 1.27 V to 2.11 V at 3 dBm of input. The kit's HV model card gives each instance a gate resistance of 35 ohm (rgo of sg13g2_hv_nmos_psp) that does not fall with the finger count. In ngspice at 2.4 GHz and tt, with 1.64 V on the gate, one device of 3400 um and 340 fingers measured 35.0 - j2.19 ohm, 34 instances of 10 fingers 1.06 - j2.19 ohm and 340 single fingers 0.13 - j2.13 ohm. One HV array of pa_cell_400, 1000 um in 64 fingers, measured 35.9 - j31.8 ohm at its gate as one instance and 1.44 - j28.5 ohm as 64. An extracted layout has one device a finger, so one instance of many fingers overstates the gate resistance of a drawn array by the finger count. The decoupling was therefore written as 34 instances, and the cell schematics write their HV arrays as one instance a count of 4 fingers. The LV card's gate resistance is zero. With both changes the cascode gate stayed within 1.566 to 1.681 V at the same drive.
 
-An extraction writes every finger as its own device, and the device count sets the cost of a transient on the extracted stage (section Wall time). The 340 fingers of 10 um would have been 340 devices, so the decoupling is now drawn as 170 fingers of 20 um, the widest finger that nmos_array draws, and written one instance a finger, as an extraction will write it. Alone at tt with 1.64 V on the gate it measures 31.1 pF at 1 MHz and 0.31 - j2.13 ohm at 2.4 GHz. The off-cell clamps went from fingers of 6.25 um to fingers of 18.75 um, from 105 fingers to 35, which leaves an off cell's gate at 0.066 of the RF input against 0.070 before. The stress deck was run at the six stress points with three stage netlists, today's first, then the same split one device a finger as an extraction gives it, and then the new drawing, from a script outside the repository that swapped the stage netlist under the same deck. The table gives the cascode gate's range over the last four cycles of code 111 and the stress peaks over all codes.
+An extraction writes every finger as its own device, and the device count sets the cost of a transient on the extracted stage (section Wall time). The 340 fingers of 10 um would have been 340 devices, so the decoupling is now drawn as 170 fingers of 20 um, the widest finger that nmos_array draws, and written one instance a finger, as an extraction will write it. Alone at tt with 1.64 V on the gate it measures 31.1 pF at 1 MHz and 0.31 - j2.13 ohm at 2.4 GHz, in an AC run of a deck outside the repository that held the 170 instances and nothing else, where the 34 instances of ten fingers measured 1.06 - j2.19 ohm. The off-cell clamps went from fingers of 6.25 um to fingers of 18.75 um, from 105 fingers to 35, which leaves an off cell's gate at 0.066 of the RF input against 0.071 before, from the deck of tests/test_stage.py on 09e6d67 and on 5c9b20a. The stress deck was run at the six stress points with three stage netlists, today's first, then the same split one device a finger as an extraction gives it, and then the new drawing, from a script outside the repository that swapped the stage netlist under the same deck. The table gives the cascode gate's range over the last four cycles of code 111 and the stress peaks over all codes.
 
 | Point | Cascode gate, 34 instances | 340 fingers | 170 fingers | LV peak, 340 fingers | 170 fingers | HV peak, 340 fingers | 170 fingers |
 |---|---|---|---|---|---|---|---|
