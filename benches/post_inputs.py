@@ -22,8 +22,11 @@ class TableError(PostError):
     pass
 
 
-def read_table(path, scale="time"):
-    """All columns of a wrdata file by name, refusing a line that does not parse or a scale that does not rise."""
+def read_table(path, scale="time", loose=()):
+    """All columns of a wrdata file by name, refusing a line that does not parse or a scale that does not rise.
+
+    A value of a column named in loose that is not a finite number reads as NaN, for the caller to judge.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -43,12 +46,19 @@ def read_table(path, scale="time"):
         fields = line.split()
         if len(fields) != len(header):
             raise TableError(f"{path} line {number} holds {len(fields)} values where the header names {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{path} line {number} holds a value that is not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise TableError(f"{path} line {number} holds a value that is not finite")
+        row = []
+        for name, field in zip(header, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                if name not in loose:
+                    raise TableError(f"{path} line {number} holds a value that is not a number") from None
+                value = math.nan
+            if not math.isfinite(value):
+                if name not in loose:
+                    raise TableError(f"{path} line {number} holds a value that is not finite")
+                value = math.nan
+            row.append(value)
         rows.append(row)
     if not rows:
         raise TableError(f"{path} holds no samples")

@@ -67,6 +67,13 @@ let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu = real((1 - abs(s_1_1)^2)/(abs(s_2_2 - delta*conj(s_1_1)) + abs(s_1_2*s_2_1)))
 let input_margin = real(1 - abs(s_1_1)^2)
 let output_margin = real(1 - abs(s_2_2)^2)
+
+* The bare stage's columns are read from 10 MHz on, since its ideal bias tees reflect all power near DC
+let bare_delta = s_3_3*s_4_4 - s_3_4*s_4_3
+let mu_bare = real((1 - abs(s_3_3)^2)/(abs(s_4_4 - bare_delta*conj(s_3_3)) + abs(s_3_4*s_4_3)))
+let bare_input_margin = real(1 - abs(s_3_3)^2)
+let bare_output_margin = real(1 - abs(s_4_4)^2)
+
 let s11_re = real(s_1_1)
 let s11_im = imag(s_1_1)
 let s21_re = real(s_2_1)
@@ -76,18 +83,7 @@ let s12_im = imag(s_1_2)
 let s22_re = real(s_2_2)
 let s22_im = imag(s_2_2)
 set file = stability_{$band}_{$a}{$b}{$c}.txt
-if $points eq 20
-wrdata $file mu input_margin output_margin s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
-else
-
-* The bare stage in the high band only, since its row starts at 1 GHz and its ideal bias
-* tees reflect all power near DC
-let bare_delta = s_3_3*s_4_4 - s_3_4*s_4_3
-let mu_bare = real((1 - abs(s_3_3)^2)/(abs(s_4_4 - bare_delta*conj(s_3_3)) + abs(s_3_4*s_4_3)))
-let bare_input_margin = real(1 - abs(s_3_3)^2)
-let bare_output_margin = real(1 - abs(s_4_4)^2)
 wrdata $file mu input_margin output_margin mu_bare bare_input_margin bare_output_margin s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
-end
 end
 end
 end

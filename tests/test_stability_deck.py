@@ -47,6 +47,21 @@ def test_lossy_unilateral_two_port(tmp_path, capsys):
         assert np.allclose(table["mu"], 1 / s22, rtol=1e-9)
 
 
+# The stand-in's -100 ohm output reflects more than it receives, and mu = 1 / |S22| is 1/3 bare
+def test_output_that_reflects_more_than_it_receives(tmp_path, capsys):
+    assert run_bench(tmp_path, [CASES / "negative_output_stage.spice"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["mu_bare_min"] == pytest.approx(1 / 3, rel=1e-9)
+    assert printed["mu_bare_min_low"] == pytest.approx(1 / 3, rel=1e-5)
+
+    tables = [stability_post.read_band(tmp_path, band, "111") for band in stability_post.BANDS]
+    mu = np.concatenate([table["mu"] for table in tables])
+    s22 = np.concatenate([np.abs(table["s22_re"] + 1j * table["s22_im"]) for table in tables])
+    assert np.concatenate([table["output_margin"] for table in tables]).min() < -1
+    assert np.allclose(mu, 1 / s22, rtol=1e-9)
+    assert printed["mu_min"] == pytest.approx(mu.min(), rel=1e-9) and printed["mu_min"] < 1
+
+
 # Behind a DC block the input port sees an open at 1 Hz, where mu is not defined
 def test_dc_blocked_port_fails(tmp_path, capsys):
     assert run_bench(tmp_path, [CASES / "dc_blocked_stage.spice"], drop=("Xshunt_in ",)) == 1
