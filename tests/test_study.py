@@ -11,7 +11,7 @@ from test_stability_post import AT_1GHZ, UNDER_1GHZ, stability_files
 study = load_block("study")
 
 
-# A bare output margin below zero voids the post script's run but is read here with its code
+# A bare output margin below zero is read here with its code
 def test_stability_leasts_read_a_port_that_reflects_more(tmp_path):
     stability_files(tmp_path, [("101", "high", "bare_output_margin", 150, -0.002),
                                ("101", "high", "mu_bare", 150, 0.9)])
@@ -28,9 +28,19 @@ def test_stability_leasts_take_the_least_code(tmp_path, first, second, expected)
     assert study.stability_leasts(tmp_path)["mu"][:2] == (min(first, second), expected)
 
 
-def test_stability_leasts_leave_the_bare_stage_under_1ghz(tmp_path):
-    stability_files(tmp_path, [("011", "high", "mu_bare", UNDER_1GHZ, 0.5), ("011", "high", "mu_bare", AT_1GHZ, 1.1)])
+@pytest.mark.parametrize("band, index", [("low", 150), ("high", UNDER_1GHZ)])
+def test_stability_leasts_leave_the_bare_stage_under_1ghz(tmp_path, band, index):
+    stability_files(tmp_path, [("011", band, "mu_bare", index, 0.5), ("011", "high", "mu_bare", AT_1GHZ, 1.1)])
     assert study.stability_leasts(tmp_path)["mu_bare"][:2] == (1.1, "011")
+
+
+def test_stability_leasts_missing_bare_column_fails(tmp_path):
+    path = stability_files(tmp_path)["100", "high"]
+    table = post_inputs.read_table(path, scale="frequency")
+    del table["bare_output_margin"]
+    post_cases.write_table(path, table)
+    with pytest.raises(Exception, match="code 100: the high band's column bare_output_margin is missing"):
+        study.stability_leasts(tmp_path)
 
 
 def test_stability_leasts_missing_table_fails(tmp_path):

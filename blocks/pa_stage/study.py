@@ -411,7 +411,12 @@ def network(arguments):
           "mu_min | mu_bare_min |")
     for name, variant, impedance, (gain, kind), s21_db, figures in run_all(arguments.jobs, work):
         print(f"| {name} | {variant} | {impedance.real:.2f} {impedance.imag:+.2f}j ohm | {gain:.2f} dB ({kind}) | "
-              f"{s21_db:.2f} dB | {figures['mu_min']:.4f} | {figures['mu_bare_min']:.4f} |")
+              f"{s21_db:.2f} dB | {figures['mu_min']:.4f} | {bare_figure(figures)} |")
+
+
+def bare_figure(figures):
+    """mu_bare_min as the post script printed it, or "left out" where it left the figure out."""
+    return f"{figures['mu_bare_min']:.4f}" if "mu_bare_min" in figures else "left out"
 
 
 def maximum_gain(s):
@@ -461,7 +466,7 @@ def crossings(arguments):
             print(f"ladder {name}: least step {figures['step_min_db']:.4f} dB, "
                   f"code 001 {figures['pout_001_dbm']:.3f} dBm, code 111 {figures['pout_111_dbm']:.3f} dBm")
         else:
-            print(f"stability {name}: mu_min {figures['mu_min']:.4f}, mu_bare_min {figures['mu_bare_min']:.4f}")
+            print(f"stability {name}: mu_min {figures['mu_min']:.4f}, mu_bare_min {bare_figure(figures)}")
 
 
 def split_fingers(text):
@@ -532,9 +537,9 @@ def cost(arguments):
 def stability_leasts(folder):
     """The least of each column that the stability deck wrote, over every code, as (value, code, Hz).
 
-    The post script voids a run where a port reflects more than it receives (Design review of the
-    plan, finding V2), so the deck's own mu and port margins are read here as well. mu with the
-    networks spans both bands and the bare stage's columns start at 1 GHz, as in the post script.
+    The port margins, which the post script does not print, are read here with mu. mu with the
+    networks spans both bands and the bare stage's columns start at 1 GHz, as for the post script's
+    mu_bare_min. A bare column that is missing or not a number there fails, as the networks' do.
     """
     sys.path.insert(0, str(ROOT / "benches"))
     import stability_post
@@ -547,6 +552,10 @@ def stability_leasts(folder):
         columns = {name: (np.concatenate([bands[band][name] for band in bands]),
                           np.concatenate([bands[band]["frequency"] for band in bands]))
                    for name in stability_post.NETWORK_COLUMNS}
+        for name in stability_post.BARE_COLUMNS:
+            if name not in high or np.isnan(high[name][bare]).any():
+                raise stability_post.PostError(f"code {code}: the high band's column {name} is missing "
+                                               f"or not a number from 1 GHz")
         columns.update({name: (high[name][bare], high["frequency"][bare]) for name in stability_post.BARE_COLUMNS})
         for name, (values, frequencies) in columns.items():
             value, frequency = stability_post.least(values, frequencies)
