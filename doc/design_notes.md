@@ -189,7 +189,7 @@ The extraction was checked once against the facing metal. For each pair of neigh
 
 Every LV peak is the |Vgd| of the LV device of an off cell. On the drawn cells the worst is 1.365 V, 0.235 V under the specification's 1.6 V, so the off cells need no lower cascode gate for now. The HV peaks move by at most 0.044 V and keep more than 0.87 V.
 
-The stability post script voids each run on the hybrid, because the bare stage's output reflects more than it receives (Design review of the plan, finding V2). The study therefore also prints the least of each column that the deck wrote, over all eight codes, and the table gives those. The margin is 1 - |S22|^2 at the output port.
+The stability post script of these runs voided each run on the hybrid, because the bare stage's output reflects more than it receives (Design review of the plan, finding V2). The study therefore also prints the least of each column that the deck wrote, over all eight codes, and the table gives those. The margin is 1 - |S22|^2 at the output port.
 
 | Corner | Least mu with the networks, first cells | drawn cells | Least bare mu, first cells | drawn cells | Least output margin with the networks, first cells | drawn cells |
 |---|---|---|---|---|---|---|
@@ -404,7 +404,7 @@ The five benches are plain ngspice decks in benches/, each with a post script. T
 | power_mc | benches/power_mc.sp | code 111 alone, for the five mismatch samples | p1db_111_dbm |
 | stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v and each code's peaks |
 | ladder | benches/ladder.sp | the seven codes for 12 cycles at the rated drive | step_min_db, idd_max_ma_per_um, and pout_CODE_dbm, pdc_CODE_mw and idd_CODE_ma_per_um of each code |
-| stability | benches/stability.sp | sp analysis of all eight codes, with the bench networks from 1 Hz to 10 GHz and bare from 100 MHz to 10 GHz | mu_min, mu_bare_min, and mu_min_CODE, mu_min_above_1ghz_CODE and mu_bare_min_CODE of each code |
+| stability | benches/stability.sp | sp analysis of all eight codes from 1 Hz to 10 GHz, with the bench networks and bare | mu_min, mu_bare_min, mu_bare_min_low, and mu_min_CODE, mu_min_above_1ghz_CODE, mu_bare_min_CODE and mu_bare_min_low_CODE of each code |
 
 ### Solver and time step
 
@@ -544,7 +544,9 @@ The fault fingers_removed_300 of signoff/pa_stage.toml halves pa_cell_300 in its
 
 ### Stability
 
-The stability bench holds two instances of the stage in one deck. One sits between the bench networks at ports 1 and 2, and the other between ideal bias tees of 1 H and 1 F at ports 3 and 4. For each code an sp analysis runs from 1 Hz to 100 MHz at 20 points a decade and from 100 MHz to 10 GHz at 100 points a decade. The deck computes mu in double precision from the S-parameters, and the post script fails the run where 1 - |S11|^2 or 1 - |S22|^2 falls below 1e-9, where mu is not defined (Design review of the plan, finding R1). The bare stage is read from 1 GHz, where its row starts, and its ideal bias tees reflect all the power near DC, so the deck computes its mu in the upper sweep only. The post script also writes each code's S-parameters between the networks to a Touchstone file at full precision.
+The stability bench holds two instances of the stage in one deck. One sits between the bench networks at ports 1 and 2, and the other between ideal bias tees of 1 H and 1 F at ports 3 and 4. For each code an sp analysis runs from 1 Hz to 100 MHz at 20 points a decade and from 100 MHz to 10 GHz at 100 points a decade. The deck computes mu and the port margins 1 - |S11|^2 and 1 - |S22|^2 of both instances in double precision over both bands. The bare stage is read from 1 GHz for the stretch row stability_bare as mu_bare_min, and from 10 MHz up to 1 GHz for mu_bare_min_low, which the bench prints for the datasheet and which gates nothing. Its ideal bias tees reflect all the power near DC, so its columns under 10 MHz are not read. The post script also writes each code's S-parameters between the networks to a Touchstone file at full precision.
+
+mu is read as the deck writes it, also where a port reflects more than it receives and its margin is negative, since that is what the rows exist to catch. The post script fails the run only where a margin of the stage between the networks lies within 1e-9 of zero, where mu is rounding noise (Design review of the plan, finding V2). A missing or garbled table or column of that stage fails the run as well, but a bare figure never voids it. Where a bare column is missing or not a number, or a bare margin lies within the same floor, in the span of a bare figure, that figure is left out with a line on stderr that names the code, the cause and the frequency, and the figures with the networks are still printed.
 
 mu_min, the least mu from 1 Hz to 10 GHz, is 1.0548 for every code at every corner, at 14 Hz to 100 Hz. It is the same without the stage's stability network (section Stability network), so the bench networks alone set it there. The table gives the least mu from 1 GHz to 10 GHz with the networks and that of the bare stage, from the run of .ci/run on a clean clone of b79e9d4.
 
@@ -561,7 +563,7 @@ mu_min, the least mu from 1 Hz to 10 GHz, is 1.0548 for every code at every corn
 
 With the networks the least mu above 1 GHz lies between 1.48 GHz and 1.58 GHz for every code, and it is 1.1529 at the least, for code 000 at the slow corner. The bare stage's least mu lies at 10 GHz for most codes, and at 1 GHz for codes 110 and 111 at the fast corner. Below 1 GHz, outside the row, the bare stage is not unconditionally stable. Its mu falls to 0.834 at 257 MHz for code 111 at the fast corner, in the same run's tables, while mu with the bench networks stays at or above 1.0548 there.
 
-The unit tests run the deck with stand-ins for the stage. A lossy unilateral two-port of 100 ohm at each side gives a bare mu of 3.000, which is 1 / |S22| by hand, and a stand-in whose input is DC-blocked fails at 1 Hz once the input network's shunt inductor is taken out. With the shunt inductor in, the same stand-in passes. scikit-rf reads the Touchstone files of a run of the stage at tt, and its S-parameters give the deck's mu to a relative 1e-9 at all 361 points of every code. mu lies above 1 exactly where scikit-rf's Rollet factor K lies above 1 and |delta| below 1.
+The unit tests run the deck with stand-ins for the stage. A lossy unilateral two-port of 100 ohm at each side gives a bare mu of 3.000, which is 1 / |S22| by hand. With -100 ohm at its output in place of 100 ohm, the output reflects more than it receives at both instances, and the run gives a bare mu of 1/3 and a least mu of 0.070 between the networks instead of failing. A stand-in whose input is DC-blocked fails at 1 Hz once the input network's shunt inductor is taken out. With the shunt inductor in, the same stand-in passes. scikit-rf reads the Touchstone files of a run of the stage at tt, and its S-parameters give the deck's mu to a relative 1e-9 at all 361 points of every code. mu lies above 1 exactly where scikit-rf's Rollet factor K lies above 1 and |delta| below 1.
 
 ## Sizing study
 
