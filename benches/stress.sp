@@ -3,7 +3,7 @@
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
 .param cycles=12
-.param rated_dbm=6.1
+.param rated_dbm=7.55
 .param ena=1 enb=1 enc=1
 
 * Bench inductor, Q = 10 at 2.4 GHz, with a third of its loss at DC
@@ -20,8 +20,8 @@ Rsource emf port_in 50
 Brated rated_dbm 0 V = {rated_dbm}
 
 * Input network
-Xshunt_in port_in 0 inductor l=3.53n
-Xseries_in port_in RFIN inductor l=0.35n
+Xshunt_in port_in 0 inductor l=3.20n
+Xseries_in port_in RFIN inductor l=0.20n
 
 * Stage
 Vdd VDD 0 {vdd}
@@ -34,7 +34,7 @@ Rtemp_n TEMP_N 0 1meg
 Rproc PROC 0 1meg
 
 * Choke and output network
-Xchoke VDD RFOUT inductor l=4.54n
+Xchoke VDD RFOUT inductor l=2.47n
 Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50

@@ -1,10 +1,12 @@
-"""Designs the bench's matching networks for code 111 at tt from AC runs of the stage's schematic.
+"""Designs the bench's matching networks for code 111 at tt from AC runs of the stage with its extracted power cells.
 
 The output network presents the load line to the drain through a series capacitor and a shunt inductor
 at the 50 ohm port, and the drain choke cancels the stage's output susceptance. The input network is a
 shunt inductor at the port and a series inductor to RFIN that match the stage's input impedance to
 50 ohm. Every inductor is the benches' Q = 10 model, so its loss is part of the design. The two halves
 depend on each other through the stage, so they are designed in turn until both settle.
+The networks only match, and the stage's own network keeps it stable (Design review of the plan,
+finding V7).
 """
 
 import argparse
@@ -131,8 +133,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--load-ohm", type=float, default=20.0, help="load line at the drain")
     parser.add_argument("--rounds", type=int, default=4)
-    parser.add_argument("--cells", choices=["schematic", "extracted"], default="schematic",
-                        help="the power cells' schematics, or their netlists from signoff extract (the hybrid)")
+    parser.add_argument("--cells", choices=["schematic", "extracted"], default="extracted",
+                        help="the power cells' netlists from signoff extract (the hybrid), or their schematics")
     arguments = parser.parse_args()
     study.CELL_NETLISTS = study.cell_netlists(arguments.cells)
     values = design(arguments.load_ohm, arguments.rounds)

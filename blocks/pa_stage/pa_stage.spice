@@ -41,10 +41,13 @@ Xdecoupling15 CG VSS decoupling_row
 Xdecoupling16 CG VSS decoupling_row
 Xdecoupling17 CG VSS decoupling_row
 
-* Stability network
-XRS RFIN VSS VSS rppd w=4u l=1.5u
-XRF RFIN feedback VSS rppd w=1u l=2u
+* Stability network. Its rppd widths keep the RF current at the rated drive under the process
+* specification's 1.2 mA/um for rppd.
+XRS RFIN VSS VSS rppd w=6u l=2.25u
+XRF RFIN feedback VSS rppd w=3u l=6u
 XCF feedback RFOUT cap_cmim w=18u l=18u
+XRD RFOUT damping VSS rppd w=8u l=1.75u
+XCD damping VSS cap_cmim w=18u l=18u
 .ends pa_stage
 
 * LV replica of the common-source device at a fixed current density, fed from the enable

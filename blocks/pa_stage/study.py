@@ -379,9 +379,10 @@ def network(arguments):
     names = arguments.points or ["tt", "slow", "fast"]
     drawn = ROOT / "blocks" / "pa_stage" / "pa_stage.spice"
     text = drawn.read_text()
-    network_lines = re.search(r"^\* Stability network\n(?:X\S+ .*\n)+", text, re.MULTILINE)
-    if not network_lines or len(network_lines.group(0).splitlines()) != 4:
-        raise SystemExit(f"{drawn} has no stability network of three elements under its label")
+    network_lines = re.search(r"^\* Stability network.*\n(?:\*.*\n)*(?:X\S+ .*\n)+", text, re.MULTILINE)
+    elements = [line for line in network_lines.group(0).splitlines() if line.startswith("X")] if network_lines else []
+    if len(elements) != 5:
+        raise SystemExit(f"{drawn} has no stability network of five elements under its label")
     bare = arguments.out / "network" / "pa_stage_without_network.spice"
     bare.parent.mkdir(parents=True, exist_ok=True)
     bare.write_text(text.replace(network_lines.group(0), "* Stability network removed\n"))
