@@ -84,7 +84,7 @@ XMD diode diode VSS VSS sg13_lv_nmos w=16u l=0.13u ng=1
 .subckt enable_inverter VDD EN OFF VSS
 XRU VDD OFF VSS rppd w=1u l=80u
 XRD OFF VSS VSS rppd w=1u l=120u
-XMI OFF EN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMI OFF EN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=2
 .ends enable_inverter
 
 .subckt gate_clamp_400 VDD EN GATE VSS
