@@ -4,12 +4,14 @@ from pathlib import Path
 import pytest
 
 from cases import passive_cases
+from cases.primitive_cases import load_block
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGE = ROOT / "blocks" / "pa_stage"
 CELLS = {"400": "A", "300": "B", "175": "C"}
 OFF_LIMIT = 0.1
 ON_LEAST = 0.3
+BARE_MU_LEAST = 1.001
 
 
 def stage_deck(code):
@@ -56,3 +58,15 @@ def test_stage_has_the_plan_pins():
     text = (STAGE / "pa_stage.spice").read_text()
     pins = re.search(r"^\.subckt pa_stage (.*)$", text, re.MULTILINE).group(1).split()
     assert pins == ["RFIN", "RFOUT", "VDD", "VSS", "ENA", "ENB", "ENC", "TEMP_P", "TEMP_N", "PROC"]
+
+
+# The cells' middle node couples to the output only once they are extracted, so the stage's output
+# damping is judged on the hybrid, the stage's schematic with the power cells as signoff extracts them.
+def test_bare_stage_on_extracted_cells_is_stable(tmp_path, monkeypatch):
+    study = load_block("study")
+    monkeypatch.setattr(study, "CELL_NETLISTS", study.cell_netlists("extracted"))
+    study.simulate((ROOT / "benches" / "stability.sp").read_text(), "fast", tmp_path)
+    figures = study.post("stability_post.py", tmp_path, [])
+    assert "mu_bare_min" in figures, "the stability post script left the bare stage's figure out"
+    assert figures["mu_bare_min"] >= BARE_MU_LEAST, (f"the bare stage on its extracted cells has a least mu of "
+                                                      f"{figures['mu_bare_min']:.4f} from 1 GHz to 10 GHz at the fast corner")
