@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1, V4 to V6, V8 and V9 of its Fourth review. Seven cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, and B1 and B2 from the first runs of the stage's benches.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1 to V9 of its Fourth review. Eight cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, and B3 from the power bench's hold study.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -19,7 +19,7 @@ Each row names the test, run or check that covers the case now, or else the key 
        A lossless output network also keeps mu just below the specification's limit over decades.
      - serious
      - Each bench network ends at its 50 ohm port in a shunt inductor with its DC resistance.
-       mu is computed in the deck in double precision, and a point where ``1 - |S11|^2`` or ``1 - |S22|^2`` is below 1e-9 fails the bench.
+       mu is computed in the deck in double precision, and a point where ``1 - |S11|^2`` or ``1 - |S22|^2`` between the networks lies within 1e-9 of zero fails the bench (finding V2).
        Two unit cases go with it, a DC-blocked port that must fail and a lossy unilateral two-port whose mu is ``1/|S22|``.
      - test_dc_blocked_port_fails, test_bench_shunt_inductor_gives_the_blocked_port_a_dc_path and test_lossy_unilateral_two_port in tests/test_stability_deck.py, which run benches/stability.sp with stand-ins for the stage, and the margin cases of tests/test_stability_post.py.
        test_mu_agrees_with_scikit_rf in the same file compares the deck's mu with scikit-rf's reading of the Touchstone files.
@@ -42,8 +42,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - The stage must be stable through its own on-chip network.
        The stretch row stability_bare judges the bare extracted stage between ideal bias tees.
-       It is not binding, because the specification judges stability with the stated-Q networks.
-     - The stretch row stability_bare of benches/stability.sp on the schematic in ``make test``, with the network of Design notes for the power cells and the primitives, section Stability network.
+       The specification does not bind it, so the row stability_bare_binding of our own configuration does, once it held at every corner on the hybrid (finding V7).
+     - The stretch row stability_bare and the row stability_bare_binding of benches/stability.sp on the schematic in ``make test``, with the network of Design notes for the power cells and the primitives, section Stability network, and test_bare_stage_on_extracted_cells_is_stable in tests/test_stage.py on the hybrid.
        The rows on the laid-out stage are held by ``unbuilt:row:stability_bare`` and ``pa_stage:spec:stability``.
    * - R5
      - In a reduced stage only class AB bias reached the P1dB row at the slow corner, and the same bias overstressed the LV drain and an off cell's HV device at the fast corner.
@@ -257,15 +257,35 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - An LV clamp of three quarters of the cell's width holds each off cell's gate at VSS, turned on by an inverted enable at 0.6 of VDD, which keeps the clamp's own ``|Vgd|`` well under the LV limit.
      - test_off_cells_hold_their_gates in tests/test_stage.py, which holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and the fault gate_clamps_removed in signoff/pa_stage.toml, which plants the stage without its clamps and must fail that test.
+   * - B3
+     - An on cell's clamp leaked its gate bias away under drive at the hot, fast corners, since the clamp's gate sat at 28 mV on a weak inverter and followed the cell's gate.
+       With every power step held 24 cycles, P1dB of code 111 at ff, 1.62 V and 125 C was 8.834 dBm, under the specification's 10 dBm, and at ff, 1.98 V and 125 C the ladder's least step fell from 1.517 dB after 12 cycles to 0.487 dB after 120.
+     - serious
+     - The enable inverter's HV device is 40 um wide in place of 10 um, which holds the clamp's gate at 7 mV and its swing at 0.046 V.
+     - `python3 blocks/pa_stage/study.py hold` and `python3 blocks/pa_stage/study.py settling` at ff, 1.62 V and 125 C and at ff, 1.98 V and 125 C (Design notes for the power cells and the primitives, sections Switching and bias, Power sweep and Ladder), and the crossings, which ``unbuilt:study:corner_crossings`` holds open for the monitor.
    * - V1
      - The HV array's source lines (the middle node) and drain lines (the output) of a power cell carried Metal1 to Metal5 side by side at 0.24 um, which coupled MID to OUT by 0.958 pF in pa_cell_400.
        With the three cells extracted into the stage's schematic, the stage with the bench networks reflected more than it received at its output above 2 GHz, and the bare stage's mu fell to about 0.8.
      - serious
      - The HV lines narrow in four steps away from their straps over Metal1 of 0.21 um and keep the LV array's pitch, so that neighbouring source and drain lines face each other across 0.7 um or more at no cost in area.
        MID to OUT is 0.304, 0.228 and 0.133 pF in the 400, 300 and 175 cells.
-       The stage's own stability network and the networks designed on the hybrid are the next step, since the bare stage's mu on the hybrid is still under 1.
+       The stage's own stability network, designed on the hybrid, takes the bare stage's mu over 1 (finding V7).
      - test_drawn_cells_meet_half_of_the_first_coupling and test_extraction_against_facing_metal in tests/test_coupling.py, `make coupling`, and `python3 blocks/pa_stage/study.py bench --cells extracted --bench stability` (Design notes for the power cells and the primitives, section Coupling of the middle node).
        The stretch row on the laid-out stage is held by ``unbuilt:row:stability_bare``, and the binding row by ``pa_stage:spec:stability``.
+   * - V2
+     - On the hybrid the bare stage's output reflected more than it received, and the post script voided the whole run where a port margin fell below 1e-9, so both stability rows read "not measured" where mu was below 1.
+     - serious
+     - The post script fails a run only where a port margin between the networks lies within 1e-9 of zero, where mu is rounding noise, and reads mu as the deck writes it elsewhere.
+       A bare figure that cannot be read is left out with a message and never voids the run, and the bench prints the bare stage's least mu from 10 MHz to 1 GHz for the datasheet.
+     - test_output_that_reflects_more_than_it_receives in tests/test_stability_deck.py, with -100 ohm behind the output of a stand-in, and test_network_margin_within_the_floor_fails, test_network_margin_outside_the_floor_reads_mu, test_bare_margin_within_the_floor_leaves_its_figure_out, test_bare_margin_outside_the_floor_reads_mu, test_unreadable_bare_column_leaves_its_figures_out, test_low_bare_figure_from_10mhz_to_1ghz and test_least_mu_whichever_comes_first in tests/test_stability_post.py.
+   * - V3
+     - The matching networks were designed on the schematic, where the stage's output admittance differs from the hybrid's, and with them the hybrid gave up to 0.6 dB less output at the rated drive.
+     - serious
+     - blocks/pa_stage/networks.py designs both networks on the hybrid by default, and the benches hold its values, a 2.48 nH choke in place of 4.54 nH among them.
+       The rated drive was set again on the hybrid to 7.55 dBm.
+       The sizing study gives every row on the schematic and on the hybrid side by side.
+     - `python3 blocks/pa_stage/networks.py` and `python3 blocks/pa_stage/study.py bench --cells extracted` with all five benches (Design notes for the power cells and the primitives, sections Networks, Rated drive and Sizing study), test_decks_share_networks_and_stage in tests/test_benches.py, and the row rated_drive_margin on the schematic in ``make test``.
+       The rows on the laid-out stage are held by their keys in signoff/pending until ``unbuilt:cell:pa_stage`` is built.
    * - V4
      - The benches ran with ngspice's default solver, Sparse 1.3, and an extraction writes every finger as its own device, so the clamps' 105 fingers and the decoupling's 340 would have come to 733 MOS devices in the stage with its extracted cells.
        A cycle of the ladder on that netlist took 3.605 s alone in one thread.
@@ -288,8 +308,15 @@ Each row names the test, run or check that covers the case now, or else the key 
        On the hybrid the LV peak reached 1.602 V at ff, 1.98 V and 125 C, over the specification's 1.6 V.
      - serious
      - The coupling of V1 was cut to a third.
-       On the hybrid with the drawn cells the LV peak is at most 1.365 V over the six stress points at the rated drive of 6.1 dBm, and 1.367 V at 1 dB over the input P1dB of code 111, so the off cells need no lower cascode gate.
-     - `python3 blocks/pa_stage/study.py bench --cells extracted --bench stress` at the six stress points (Design notes for the power cells and the primitives, section Coupling of the middle node), and the row on the laid-out stage, which ``pa_stage:spec:lv_stress`` holds.
+       On the hybrid with the drawn cells, the networks designed on it and the rated drive of 7.55 dBm, the LV peak is at most 1.388 V over the six stress points, 0.212 V under the limit, so the off cells need no lower cascode gate.
+     - `python3 blocks/pa_stage/study.py bench --cells extracted --bench stress` at the six stress points (Design notes for the power cells and the primitives, sections Coupling of the middle node and Sizing study), and the row on the laid-out stage, which ``pa_stage:spec:lv_stress`` holds.
+   * - V7
+     - A lossless network cannot make a potentially unstable stage stable, so with the bare stage's mu below 1 a pass of the binding row came from the loss of the bench's inductors alone.
+     - serious
+     - The stage damps its own output with rppd 8 x 1.75 um and cap_cmim 18 x 18 um from RFOUT to VSS, and its stability network's rppd were widened for their RF current.
+       On the hybrid the bare stage's least mu from 1 GHz to 10 GHz is 1.0187 at the fast corner, and the row stability_bare_binding of our own configuration makes the stretch row binding.
+     - test_bare_stage_on_extracted_cells_is_stable in tests/test_stage.py, which runs the stability bench on the hybrid at the fast corner, and the fault output_damping_removed in signoff/pa_stage.toml, which must fail it.
+       The row stability_bare_binding on the schematic in ``make test``, and on the laid-out stage the 'tool:' row ``pa_stage:spec:stability_bare_binding`` and ``unbuilt:row:stability_bare``.
    * - V8
      - The plan's budget counted about 12 steps of the power sweep, where the bench ran 14 steps of 8 cycles for each of two codes, and no table counted the finger fault's rebuild and extraction.
      - minor
@@ -307,9 +334,6 @@ Each row names the test, run or check that covers the case now, or else the key 
 Open cases
 ----------
 
-The stage's bias drifts under drive at the hot, fast crossings for more than a hundred cycles, so the power and ladder benches read those points high, and with every step held 24 cycles the P1dB of code 111 at ff, 1.62 V and 125 C is 8.834 dBm, under the specification's 10 dBm (Design notes for the power cells and the primitives, sections Power sweep and Ladder).
-The CI corners do not include those points, and the cause has not been found.
-
 The time limit of .ci/run ends a run that has already taken an hour, so the budget of each bench still rests on its measured time, taken when that bench is added.
 
 The ring check runs on each power cell alone, so the neighbouring-ring case of G1 is shown only by the unit test until the stage is drawn, which ``unbuilt:cell:pa_stage`` holds.
@@ -317,4 +341,4 @@ The ring check runs on each power cell alone, so the neighbouring-ring case of G
 The bank of one least unit, bank_least_unit, adds 13 % to its unit's capacitance, because TM1.a and MIM.c fix its plates.
 Its row is a stretch row, so it is printed and gates nothing (Design notes for the power cells and the primitives, section Primitive rows).
 
-On the schematic with the drawn power cells extracted, the input P1dB of code 111 at tt is 6.291 dBm, above the rated drive of 6.1 dBm, and the bare stage's least mu is 0.931, so the networks, the rated drive and the stability network are designed again on that hybrid before the stage is laid out (Design notes for the power cells and the primitives, section The stage with its extracted cells).
+The rated drive lies 0.151 dB above the input P1dB of code 111 at tt on the hybrid and 0.892 dB above it on the schematic, inside the 1 dB window of rated_drive_margin on both but near its two ends, so it is set again on the extracted stage once the stage is laid out (Design notes for the power cells and the primitives, section Rated drive).

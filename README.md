@@ -62,7 +62,7 @@ These run outside `make test` and write into build/.
 
 | Command | What it does |
 |---|---|
-| `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the stage's schematic and prints their values |
+| `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the hybrid, or with `--cells schematic` of the stage's schematic, and prints their values |
 | `python3 blocks/pa_stage/study.py cascode` | prints the cascode bias over the supply at five corners |
 | `python3 blocks/pa_stage/study.py settling` | runs the stress and ladder benches at their cycle count and at ten times as many |
 | `python3 blocks/pa_stage/study.py hold` | runs the power bench with its holds and with three times those holds |
@@ -74,4 +74,4 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/study.py cost` | writes the stage with every MOS instance split one device a finger, prints its device count and times the ladder deck on it at tt or at `--points`, one run alone, with `--stage PATH` for another stage netlist and `--spice-options TEXT` in place of the configuration's ngspice options |
 | `python3 blocks/pa_stage/coupling.py --variants` | compares the drawings of the HV array of pa_cell_400 on coupling, area and cuts |
 
-Each needs `PYTHONPATH` set to the project's root, and study.py takes `--jobs N` for the ngspice runs it makes side by side. With `--cells extracted`, study.py and networks.py run on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them into build/extracted, in place of their hand-written subcircuits. CI keeps signing off the stage's schematic until the stage is laid out.
+Each needs `PYTHONPATH` set to the project's root, and study.py takes `--jobs N` for the ngspice runs it makes side by side. With `--cells extracted`, study.py runs on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them into build/extracted, in place of their hand-written subcircuits, and networks.py always does unless given `--cells schematic`. Each such run extracts the cells again into that folder, so two of them must not run at once in one tree. CI keeps signing off the stage's schematic until the stage is laid out, and one unit test runs the stability bench on the hybrid.
