@@ -530,7 +530,7 @@ The drive was 6.1 dBm until the networks were designed on the hybrid, where the 
 
 The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells, the bias, the clamps and the decoupling included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. tests/test_stress_probes.py flattens the schematic and fails if a device has no probe or a probe of the other kind. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
 
-The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many. The first runs on 6da0859 took the two points of the finding, and the runs on adb4b01 added ff, 1.98 V and 125 C.
+The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many. The first runs on 6da0859 took the two points of the finding, the runs on adb4b01 added ff, 1.98 V and 125 C, and the runs on the schematic of 71a71b4 took the two hot, fast points again after the enable inverter was widened.
 
 | Point | Run on | Cycles | LV peak of code 111 | HV peak of code 111 | LV peak of all codes | HV peak of all codes |
 |---|---|---|---|---|---|---|
@@ -544,33 +544,37 @@ The bias nodes hold their charge through large resistors, so a short run could r
 | ss, 1.98 V, 125 C | adb4b01 | 120 | 1.0496 V | 2.1392 V | 1.2944 V | 2.1392 V |
 | ff, 1.98 V, 125 C | adb4b01 | 12 | 1.0920 V | 2.1110 V | 1.2111 V | 2.1110 V |
 | ff, 1.98 V, 125 C | adb4b01 | 120 | 1.1889 V | 2.1152 V | 1.2118 V | 2.1152 V |
+| ff, 1.98 V, 125 C | 71a71b4 | 12 | 1.1118 V | 2.1332 V | 1.2162 V | 2.1332 V |
+| ff, 1.98 V, 125 C | 71a71b4 | 120 | 1.1093 V | 2.1393 V | 1.2162 V | 2.1393 V |
+| ff, 1.62 V, 125 C | 71a71b4 | 12 | 0.9736 V | 1.6986 V | 1.0485 V | 1.6986 V |
+| ff, 1.62 V, 125 C | 71a71b4 | 120 | 0.9710 V | 1.7000 V | 1.0437 V | 1.7000 V |
 
-At the first two points no figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6. At ff, 1.98 V and 125 C the LV peak of code 111 rises by 97 mV in the long run. The peaks over all codes, which the rows read, move by at most 4.2 mV there, because an off cell sets the LV peak, but code 111 itself has not settled after 12 cycles at that point. The ladder shows the same drift more strongly (section Ladder).
+At the first two points no figure moves by more than 4.5 mV, under the 10 mV of finding T6, so the bench starts from the quiescent bias and runs 12 cycles. The cascode gate sits on the clamp device's drain and its rppd load of 2.1 kohm, not on a diode-connected replica as in finding T6. On adb4b01 the LV peak of code 111 rose by 97 mV in the long run at ff, 1.98 V and 125 C, while an on cell's clamp leaked its gate bias away (section Switching and bias). With the wider inverter no peak of code 111 or of all codes moves by more than 6.1 mV at either hot, fast point.
 
-We tried 10 cycles read over the last two with `python3 blocks/pa_stage/study.py stress`, which runs the deck beside 12 cycles read over four, at the six stress points on e36f350. At five points every peak of every code stayed within 0.7 mV, but at ff, 1.98 V and 125 C the LV peak of code 111 read 7.88 mV low, 1.0841 V against 1.0920 V, over the 5 mV that we allow. The bias there is still moving, as in section Power sweep, so the bench keeps 12 cycles read over four.
+We tried 10 cycles read over the last two with `python3 blocks/pa_stage/study.py stress`, which runs the deck beside 12 cycles read over four, at the six stress points on e36f350. At five points every peak of every code stayed within 0.7 mV, but at ff, 1.98 V and 125 C the LV peak of code 111 read 7.88 mV low, 1.0841 V against 1.0920 V, over the 5 mV that we allow. The bias there was still moving on e36f350, before the inverter was widened, so the bench keeps 12 cycles read over four.
 
 ### Ladder
 
-The ladder bench drives the seven codes for 12 cycles each at the rated drive and reads only the load voltage and the supply currents. signoff lets a deck probe only the nets labelled in the top cell under a layout fault, so the ladder runs unchanged on the faulted stage of fingers_removed_300 (Design review of the plan, finding R2), and tests/test_benches.py holds its control section to those probes. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles with the power bench's transforms. It gives the least rise of output power between neighbours in the order of total width of duiprimkit architecture, section 1. The figures are from the run of .ci/run on a clean clone of 6da0859.
+The ladder bench drives the seven codes for 12 cycles each at the rated drive and reads only the load voltage and the supply currents. signoff lets a deck probe only the nets labelled in the top cell under a layout fault, so the ladder runs unchanged on the faulted stage of fingers_removed_300 (Design review of the plan, finding R2), and tests/test_benches.py holds its control section to those probes. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles with the power bench's transforms. It gives the least rise of output power between neighbours in the order of total width of duiprimkit architecture, section 1. The figures are from the run of .ci/run on a clean clone of 496c783, on the schematic at the rated drive of 7.55 dBm.
 
 | Code | Total LV width | Output power at tt | at slow | at fast |
 |---|---|---|---|---|
-| 001 | 175 um | -0.460 dBm | -4.638 dBm | 1.925 dBm |
-| 010 | 300 um | 5.132 dBm | 1.107 dBm | 7.237 dBm |
-| 100 | 400 um | 8.296 dBm | 4.374 dBm | 10.187 dBm |
-| 011 | 475 um | 9.974 dBm | 6.229 dBm | 11.736 dBm |
-| 101 | 575 um | 11.818 dBm | 8.334 dBm | 13.428 dBm |
-| 110 | 700 um | 13.459 dBm | 10.221 dBm | 14.908 dBm |
-| 111 | 875 um | 14.892 dBm | 12.043 dBm | 16.202 dBm |
-| Least step | | 1.433 dB | 1.822 dB | 1.294 dB |
+| 001 | 175 um | 0.640 dBm | -3.795 dBm | 2.996 dBm |
+| 010 | 300 um | 6.056 dBm | 1.785 dBm | 8.162 dBm |
+| 100 | 400 um | 9.021 dBm | 4.869 dBm | 10.952 dBm |
+| 011 | 475 um | 10.606 dBm | 6.607 dBm | 12.420 dBm |
+| 101 | 575 um | 12.309 dBm | 8.570 dBm | 13.997 dBm |
+| 110 | 700 um | 13.843 dBm | 10.367 dBm | 15.388 dBm |
+| 111 | 875 um | 15.195 dBm | 12.107 dBm | 16.599 dBm |
+| Least step | | 1.352 dB | 1.738 dB | 1.211 dB |
 
-The least step lies between codes 110 and 111 at every corner, and the least of all is 1.294 dB at the fast corner, 1.194 dB above the row's 0.1 dB. The unit tests check the post script against sinusoids of known power.
+The least step lies between codes 110 and 111 at every corner, and the least of all is 1.211 dB at the fast corner, 1.111 dB above the row's 0.1 dB. The unit tests check the post script against sinusoids of known power.
 
 `python3 blocks/pa_stage/study.py settling` on 6da0859 also runs the ladder deck at 12 cycles and at 120. At ff, 1.98 V and -40 C every code's output power rose by 0.05 to 0.09 dB in the long run and the least step went from 1.2942 dB to 1.3017 dB. At ss, 1.98 V and 125 C the output power moved by at most 0.080 dB and the least step went from 1.7767 dB to 1.8022 dB. The short run reads the least step low by at most 0.026 dB, so the bench keeps 12 cycles (finding T6).
 
-On adb4b01 the same study also ran ff, 1.98 V and 125 C, which is a crossing of the operating ranges and not a CI corner. There the long run lowers the output power of code 100 from 6.813 dBm to 4.381 dBm and of code 101 from 10.634 dBm to 8.992 dBm, and the least step falls from 1.517 dB to 0.487 dB, between codes 011 and 101. At ff, 1.98 V and -40 C and at ss, 1.98 V and 125 C on the same commit the least step moved by at most 0.026 dB. The stage's bias drifts under drive at the hot, fast crossings over more than a hundred cycles, as the power sweep's hold study found (section Power sweep). We have not found its cause. The codes with the 400 cell on lose the most, from 1.1 dB for code 111 to 2.4 dB for code 100, against 0.1 dB for code 001, so the bias of that cell is the first place to look. The row still holds there after 120 cycles, but with less than half its margin at the CI corners, and the miss of P1dB at ff, 1.62 V and 125 C comes from the same drift. Both stand in signoff/pending under unbuilt:study:corner_crossings.
+On adb4b01 the same study also ran ff, 1.98 V and 125 C, which is a crossing of the operating ranges and not a CI corner. There the long run lowered the output power of code 100 from 6.813 dBm to 4.381 dBm, and the least step fell from 1.517 dB to 0.487 dB, because an on cell's clamp leaked its gate bias away (section Switching and bias). On the schematic of 71a71b4, with the wider inverter, the least step goes from 1.5538 dB after 12 cycles to 1.5694 dB after 120 at ff, 1.98 V and 125 C, and from 1.5974 dB to 1.6267 dB at ff, 1.62 V and 125 C. No code's output moves by more than 0.125 dB at either point, code 100 at ff, 1.62 V and 125 C.
 
-The fault fingers_removed_300 of signoff/pa_stage.toml halves pa_cell_300 in its layout parameters and its schematic, to 150 um of LV width in 24 fingers. signoff runs the ladder on it, and on the schematic the ladder then falls between codes 100 and 011, by 0.632 dB at tt, 0.790 dB at slow and 0.639 dB at fast. The plan expected a fall of about 1.3 dB between codes 001 and 010, but code 010 stays 0.95 dB above code 001 at tt with half its cell, and we have not looked into why. The figures are from `signoff sim signoff/pa_stage.toml ladder --schematic` at the three corners on a copy of the working tree before 6da0859 with the patch applied, and the run of .ci/run on a clean clone of 6da0859 caught the fault with a least step between -0.790 dB and -0.632 dB at the three corners.
+The fault fingers_removed_300 of signoff/pa_stage.toml halves pa_cell_300 in its layout parameters and its schematic, to 150 um of LV width in 24 fingers. signoff runs the ladder on it, and on the schematic the ladder then falls between codes 100 and 011, by 0.632 dB at tt, 0.790 dB at slow and 0.639 dB at fast. The plan expected a fall of about 1.3 dB between codes 001 and 010, but code 010 stays 0.95 dB above code 001 at tt with half its cell, and we have not looked into why. The figures are from `signoff sim signoff/pa_stage.toml ladder --schematic` at the three corners on a copy of the working tree before 6da0859 with the patch applied, and the run of .ci/run on a clean clone of 6da0859 caught the fault with a least step between -0.790 dB and -0.632 dB at the three corners. With the networks and the rated drive of the hybrid, the run on 496c783 caught it with a least step between -1.040 dB and -0.869 dB.
 
 ### Stability
 
@@ -633,21 +637,33 @@ At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD, and
 
 ### Crossings
 
-The crossings of duiprimkit architecture, section 2 were run for the power, stress, ladder and stability benches with `python3 blocks/pa_stage/study.py crossings` on 6da0859. The monitor bench does not exist yet, so unbuilt:study:corner_crossings stays open for it.
+The crossings of duiprimkit architecture, section 2 were run for the power, stress, ladder and stability benches with `python3 blocks/pa_stage/study.py crossings --cells extracted` on 71a71b4, and the power bench also on the schematic with `python3 blocks/pa_stage/study.py crossings` on the same commit. The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. The monitor bench does not exist yet, so unbuilt:study:corner_crossings stays open for it.
 
-| Point | P1dB of code 111 | PAE | P1dB of code 001 | LV peak | HV peak | Least ladder step | mu_bare_min |
-|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 13.992 dBm | 30.80 % | 3.470 dBm | 1.122 V | 1.865 V | 1.498 dB | 1.0750 |
-| ss, 1.98 V, -40 C | 16.298 dBm | 34.98 % | 6.915 dBm | in CI | in CI | 1.401 dB | 1.0756 |
-| ss, 1.98 V, 125 C | 14.169 dBm | 25.61 % | 3.108 dBm | in CI | in CI | 1.777 dB | 1.0756 |
-| ff, 1.62 V, 125 C | 10.973 dBm | 19.56 % | 0.446 dBm | 1.047 V | 1.764 V | 1.553 dB | 1.0788 |
-| ff, 1.98 V, 125 C | 13.471 dBm | 23.29 % | 4.009 dBm | in CI | in CI | 1.591 dB | 1.0793 |
-| ss, 1.62 V, 125 C, bcs passives | 10.915 dBm | 18.78 % | -1.486 dBm | 1.119 V | 1.760 V | 1.665 dB | 1.0780 |
-| ff, 1.98 V, -40 C, wcs passives | 16.175 dBm | 34.66 % | 7.269 dBm | 1.210 V | 2.403 V | 1.400 dB | 1.0761 |
+| Point | P1dB of code 111, schematic | hybrid | PAE, schematic | hybrid | P1dB of code 001, schematic | hybrid |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 14.063 dBm | 14.322 dBm | 27.52 % | 27.97 % | 2.731 dBm | 2.626 dBm |
+| ss, 1.98 V, -40 C | 16.479 dBm | 16.718 dBm | 32.30 % | 33.53 % | 6.257 dBm | 6.219 dBm |
+| ss, 1.98 V, 125 C | 14.193 dBm | 14.534 dBm | 22.85 % | 23.21 % | 2.457 dBm | 2.629 dBm |
+| ff, 1.62 V, 125 C | 12.174 dBm | 12.533 dBm | 19.90 % | 19.86 % | 0.939 dBm | 1.355 dBm |
+| ff, 1.98 V, 125 C | 14.567 dBm | 14.855 dBm | 23.99 % | 24.61 % | 4.570 dBm | 4.567 dBm |
+| ss, 1.62 V, 125 C, bcs passives | 10.901 dBm | 11.267 dBm | 16.55 % | 16.14 % | -1.862 dBm | -1.768 dBm |
+| ff, 1.98 V, -40 C, wcs passives | 16.361 dBm | 16.557 dBm | 32.07 % | 33.46 % | 6.925 dBm | 6.702 dBm |
 
-The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. mu_min is 1.0548 at every point. Every row that was run holds. The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 0.915 dB, which is 0.479 dB closer than the slow corner of CI, and ff at 1.62 V and 125 C comes next with 0.973 dB. The greatest HV peak is 2.403 V at ff, 1.98 V and -40 C with wcs passives, 0.077 V above that of CI's fast corner. The least ladder step is 1.400 dB at the same point.
+The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 1.267 dB on the hybrid and 0.901 dB on the schematic, 0.373 dB and 0.350 dB closer than the slow corner of CI. Code 001 keeps 1.232 dB there on the hybrid and PAE 9.04 points. With the clamp's leakage gone, ff at 1.62 V and 125 C keeps 2.533 dB on the hybrid, where it kept 0.973 dB on the schematic of 6da0859.
 
-Widening the clamps from half to three quarters of the cell's width and lowering their gates to 0.6 of VDD, with the input network designed again for them, cost 0.672 dB of P1dB at ff, 1.62 V and 125 C and 0.600 dB at ff, 1.98 V and 125 C against the same study on a26feac, and moved the CI corners by at most 0.05 dB. We have not told apart the clamp's leakage and its capacitance on the input as the cause, and the hot, fast corner is the one to watch when the stage is extracted.
+The other benches on the hybrid give the table below. The stress points at 1.98 V with the passives of their corner are those of section Sizing study.
+
+| Point | LV peak | HV peak | Least ladder step | mu_min | mu_bare_min |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 1.203 V | 1.822 V | 1.534 dB | 1.0548 | 1.0308 |
+| ss, 1.98 V, -40 C | in section Sizing study | | 1.402 dB | 1.0548 | 1.0245 |
+| ss, 1.98 V, 125 C | in section Sizing study | | 1.789 dB | 1.0548 | 1.0316 |
+| ff, 1.62 V, 125 C | 1.125 V | 1.690 V | 1.661 dB | 1.0548 | 1.0308 |
+| ff, 1.98 V, 125 C | in section Sizing study | | 1.635 dB | 1.0548 | 1.0271 |
+| ss, 1.62 V, 125 C, bcs passives | 1.176 V | 1.698 V | 1.664 dB | 1.0548 | 1.0331 |
+| ff, 1.98 V, -40 C, wcs passives | 1.249 V | 2.345 V | 1.404 dB | 1.0543 | 1.0202 |
+
+Every row that was run holds at every crossing on the hybrid. The greatest HV peak is 2.345 V at ff, 1.98 V and -40 C with wcs passives, 0.036 V above that of the fast corner on the hybrid, and the least ladder step is 1.402 dB at ss, 1.98 V and -40 C. The bare stage's least mu is 1.0202 at ff, 1.98 V and -40 C with wcs passives, 0.0015 over that of the fast corner.
 
 ### Wall time
 
@@ -660,7 +676,7 @@ An extraction writes every finger as its own device, so the stage's benches on i
 | clamps in fingers of 18.75 um, decoupling in 170 fingers of 20 um | 493 | KLU | 2 ps | 144.2 s | 1.717 s |
 | the same | 493 | KLU | 4 ps | 76.6 s | 0.912 s |
 
-The power cells hold 280 of the devices, the clamps 105 before and 35 after, the decoupling 340 before and 170 after, and the biases and inverters 8. Each step of the table cut the cost, and together they cut it from 3.605 s to 0.912 s a cycle.
+The power cells hold 280 of the devices, the clamps 105 before and 35 after, the decoupling 340 before and 170 after, and the biases and inverters 8. Each step of the table cut the cost, and together they cut it from 3.605 s to 0.912 s a cycle. The enable inverters were later drawn in two fingers each (section Switching and bias), which makes 496 devices, and the cost was not measured again.
 
 The projection below counts the benches' cycles as they stand and takes 0.912 s a cycle. The stability bench's sp analysis took 29.7 s a run on the hybrid at tt, with the clamps written as drawn, and the finger fault's rebuild takes 0.9 s for `make cells` and 5.7 s for the extraction of the three cells.
 
@@ -681,17 +697,17 @@ The benches' cycles came down from 2312 to 2224 (Design review of the plan, find
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of d60d383, which took 254 s in all with an empty HOME on this machine of eight cores. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The monitor's row is the plan's estimate.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of 496c783, which took 352 s in all with an empty HOME on this machine of eight cores, while other studies ran beside it. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The monitor's row is the plan's estimate.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests | 541 cases | 67.1 s |
+| unit tests, one of them the stability bench on the hybrid | 595 cases | 111 s |
 | ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
 | XOR against the kit's PCells | 14 sizes | 0.6 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 12 s, 2 s and 39 s |
-| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 100 s |
-| faults guard_ring_removed, gate_clamps_removed and fingers_removed_300 | 3 patches | 63 s |
-| drc, lvs, pex and spec of the primitive size sweep | 24 cells, 4 benches at 3 corners | 9 s, 3 s, 4 s and 5 s |
+| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 28 s, 2 s and 49 s |
+| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 137 s |
+| faults guard_ring_removed, gate_clamps_removed, fingers_removed_300 and output_damping_removed | 4 patches | 84 s |
+| drc, lvs, pex and spec of the primitive size sweep | 24 cells, 4 benches at 3 corners | 8 s, 2 s, 3 s and 4 s |
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
 
 Once the stage is laid out, its benches and the finger fault are projected at 35 minutes on one thread and about 18 minutes on two cores (section Wall time), before the monitor's bench. The projection counts 0.912 s a cycle on the hybrid, and the stage's own wiring will add to it.
