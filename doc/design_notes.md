@@ -633,7 +633,7 @@ The bare stage's least mu from 10 MHz to 1 GHz, which the stability bench prints
 
 ### The cascode bias at the slow corner
 
-At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD, and P1dB is 11.394 dBm. At the six 1.98 V points the LV peak is at most 1.305 V (Design review of the plan, finding T5). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
+At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD (`study.py cascode` on 5008809, and the cascode bias has not changed since), and P1dB is 11.251 dBm on the schematic and 11.640 dBm on the hybrid. At the six 1.98 V points the LV peak is at most 1.308 V on the schematic and 1.388 V on the hybrid (Design review of the plan, finding T5, and section Sizing study). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
 
 ### Crossings
 
