@@ -334,6 +334,10 @@ Each row names the test, run or check that covers the case now, or else the key 
 Open cases
 ----------
 
+With every power step held 24 cycles, the P1dB of code 001 at ff, 1.62 V and 125 C reads 0.270 dB higher than with the bench's 8 cycles, while its output at a fixed drive of 12 dBm holds to 0.001 dB over 120 cycles there, and the cause has not been found (Design notes for the power cells and the primitives, section Power sweep).
+
+No bench checks the RF current of the stability network's rppd against the process specification's 1.2 mA/um, so their widths rest on one run at 7.5 dBm of drive and 1.98 V (Design notes for the power cells and the primitives, section Stability network).
+
 The time limit of .ci/run ends a run that has already taken an hour, so the budget of each bench still rests on its measured time, taken when that bench is added.
 
 The ring check runs on each power cell alone, so the neighbouring-ring case of G1 is shown only by the unit test until the stage is drawn, which ``unbuilt:cell:pa_stage`` holds.
