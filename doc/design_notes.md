@@ -353,7 +353,7 @@ The inverter's device was first 10 / 0.45 um, and its low output sat at 28 mV. A
 | cap_cmim of 30 x 30 um on each inverter output | 7.539 dBm | 7.470 dBm |
 | inverter device of 40 / 0.45 um in two fingers | 7.743 dBm | 7.702 dBm |
 
-The wider device costs about 40 um2 of HV gate over the three inverters and lowered no figure at the three corners. Widening the clamps from half to three quarters of the cell's width had cost 0.67 dB of P1dB at ff, 1.62 V and 125 C (section Crossings). This leakage is the likely cause, since the drift grows with the clamp's width, but the narrower clamps were not run again to show it.
+The wider device costs about 40 um2 of HV gate over the three inverters and lowered no figure at the three corners on the same schematic. Widening the clamps from half to three quarters of the cell's width had cost 0.672 dB of P1dB at ff, 1.62 V and 125 C, in `python3 blocks/pa_stage/study.py crossings` on 6da0859 against the same study on a26feac. This leakage is the likely cause, since the drift grows with the clamp's width, but the narrower clamps were not run again to show it.
 
 The cascode bias is an rppd load from VDD into an HV device, whose gate sits on an rppd divider from VDD with a diode-connected LV device as its lower leg. The diode moves the gate with the threshold, so that the device starts to take current at about the same supply at every corner. Its output is drawn from NMOS devices and rppd only and is never set per corner (Design review of the plan, finding S1). The table gives it over the supply, from `python3 blocks/pa_stage/study.py cascode`.
 
@@ -603,7 +603,7 @@ The unit tests run the deck with stand-ins for the stage. A lossy unilateral two
 
 We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was first made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below was the first that met every row that has a bench. The specification judges the stage after extraction, so the stability network, the matching networks and the rated drive were then designed again on the hybrid, the stage's schematic with the power cells as `signoff extract` writes them with rc (sections Stability network, Networks and Rated drive).
 
-The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on a clean clone of 71a71b4, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted` with all five benches on the same commit. The margin is that of the hybrid, the closer of the two in every row but stability_bare.
+The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on a clean clone of 71a71b4, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted` with all five benches on the same commit. The last column gives the hybrid's closest margin, since the specification judges the stage after extraction. The schematic is the closer of the two in the P1dB of both codes, pout_monotonic, both current densities, hv_stress and rated_drive_margin, whose schematic figure lies 0.108 dB under the row's upper end. The hybrid is the closer in PAE, the three stability rows and lv_stress.
 
 | Row | Limit | Schematic, tt | slow | fast | Hybrid, tt | slow | fast | Closest margin on the hybrid |
 |---|---|---|---|---|---|---|---|---|
@@ -627,7 +627,7 @@ The five mismatch samples of p1db_111_mismatch at tt give 14.702 to 14.855 dBm o
 | hv_stress | at most 3.0 V | schematic | 2.479 | 2.129 | 2.463 | 2.116 | 2.497 | 2.133 | 0.503 V at ff, -40 C |
 | hv_stress | at most 3.0 V | hybrid | 2.283 | 2.043 | 2.264 | 2.051 | 2.309 | 2.034 | 0.691 V at ff, -40 C |
 
-The slow corner binds every power row, and the hybrid keeps at least 1.64 dB of P1dB there. On the hybrid the LV peak comes from the LV device of an off cell at every point, codes 100, 011 and 101, and it stays 0.212 V under the limit, so the off cells need no lower cascode gate. The HV peak comes from a cell of code 111, and the schematic's is the higher, 2.497 V at ff, -40 C. The rated drive lies 0.151 dB above the input P1dB of code 111 at tt on the hybrid and 0.892 dB above it on the schematic, inside the row's window on both. Code 001 at its own 1 dB point draws the most current per um at every corner, 0.74 of the layout's constant at the fast corner.
+The slow corner binds every power row, and the hybrid keeps at least 1.64 dB of P1dB there. On the hybrid the LV peak comes from codes 100, 011 and 101, each with a cell off, and it stays 0.212 V under the limit, so the off cells need no lower cascode gate. The HV peak comes from a cell of code 111, and the schematic's is the higher, 2.497 V at ff, -40 C. The rated drive lies 0.151 dB above the input P1dB of code 111 at tt on the hybrid and 0.892 dB above it on the schematic, inside the row's window on both. Code 001 at its own 1 dB point draws the most current per um at every corner, 0.74 of the layout's constant at the fast corner.
 
 The bare stage's least mu from 10 MHz to 1 GHz, which the stability bench prints for the datasheet and which no row judges, is 0.865, 0.902 and 0.839 at tt, slow and fast on the schematic and 0.878, 0.913 and 0.855 on the hybrid, each for code 111. Below 1 GHz the stage is therefore stable only with a source and load that hold it, as the bench networks do.
 
