@@ -392,7 +392,7 @@ The stage carries its own stability network, since the bench's networks only mat
 
 The first schematic, with only a small RC from RFOUT to RFIN, had an input of 0.53 - j51 ohm at 2.4 GHz for code 111 at tt, which no network of Q = 10 inductors can match without losing most of the drive in the inductors, so the shunt rppd was added. The feedback capacitor was first 15 x 15 um, which left the schematic's least bare mu at 1.0001 at 1 GHz, and from 18 x 18 um on a larger capacitor no longer moved it, in runs of the bench at 15 to 28 um from a script that is not committed.
 
-On the hybrid, with only those two branches, the bare stage's output reflected more than it received between about 3 and 5 GHz, 1 - |S22|^2 = -0.10 for code 111, and the least bare mu was 0.928 to 0.931 at the three corners. The power cells' middle node couples to the output through 0.30 pF in the 400 cell (section Couplings of the cells), and the HV device's current follows the middle node, which gives the output a conductance that is negative and grows with frequency. We added each candidate below to the stage of af8f1fc and ran the bare stage between ideal bias tees at 40 points a decade on the hybrid with the cells of af8f1fc, from scripts outside the repository. For the last column the matching networks were designed for each candidate with blocks/pa_stage/networks.py and the power bench run with them. The resistances are the hand values of section rppd divider.
+On the hybrid, with only those two branches, the bare stage's output reflected more than it received between about 3 and 5 GHz, 1 - |S22|^2 = -0.10 for code 111, and the least bare mu was 0.928 to 0.931 at the three corners. The power cells' middle node couples to the output through 0.30 pF in the 400 cell (section Couplings of the cells), and the HV device's current follows the middle node. We read that as an output conductance that is negative and grows with frequency, and the schematic with only the cells' couplings added had shown the same failure (Design review of the plan, finding V1). We added each candidate below to the stage of af8f1fc and ran the bare stage between ideal bias tees at 40 points a decade on the hybrid with the cells of af8f1fc, from scripts outside the repository. For the last column the matching networks were designed for each candidate with blocks/pa_stage/networks.py and the power bench run with them. The resistances are the hand values of section rppd divider.
 
 | Added to the stage | Least bare mu, 1 to 10 GHz, at tt | at fast | P1dB of code 111 at slow |
 |---|---|---|---|
