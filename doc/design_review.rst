@@ -259,7 +259,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - test_off_cells_hold_their_gates in tests/test_stage.py, which holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and the fault gate_clamps_removed in signoff/pa_stage.toml, which plants the stage without its clamps and must fail that test.
    * - B3
      - An on cell's clamp leaked its gate bias away under drive at the hot, fast corners, since the clamp's gate sat at 28 mV on a weak inverter and followed the cell's gate.
-       With every power step held 24 cycles, P1dB of code 111 at ff, 1.62 V and 125 C was 8.834 dBm, under the specification's 10 dBm, and at ff, 1.98 V and 125 C the ladder's least step fell from 1.517 dB after 12 cycles to 0.487 dB after 120.
+       With every power step held 24 cycles, P1dB of code 111 at ff, 1.62 V and 125 C was 8.834 dBm on 05691c1, under the specification's 10 dBm, and at ff, 1.98 V and 125 C the ladder's least step fell from 1.517 dB after 12 cycles to 0.487 dB after 120 on adb4b01.
      - serious
      - The enable inverter's HV device is 40 um wide in place of 10 um, which holds the clamp's gate at 7 mV and its swing at 0.046 V.
      - `python3 blocks/pa_stage/study.py hold` and `python3 blocks/pa_stage/study.py settling` at ff, 1.62 V and 125 C and at ff, 1.98 V and 125 C (Design notes for the power cells and the primitives, sections Switching and bias, Power sweep and Ladder), and the crossings, which ``unbuilt:study:corner_crossings`` holds open for the monitor.
@@ -308,13 +308,13 @@ Each row names the test, run or check that covers the case now, or else the key 
        On the hybrid the LV peak reached 1.602 V at ff, 1.98 V and 125 C, over the specification's 1.6 V.
      - serious
      - The coupling of V1 was cut to a third.
-       On the hybrid with the drawn cells, the networks designed on it and the rated drive of 7.55 dBm, the LV peak is at most 1.388 V over the six stress points, 0.212 V under the limit, so the off cells need no lower cascode gate.
+       On the hybrid with the drawn cells, the networks designed on it and the rated drive of 7.55 dBm, the LV peak is at most 1.388 V over the six stress points on 71a71b4, 0.212 V under the limit, so the off cells need no lower cascode gate.
      - `python3 blocks/pa_stage/study.py bench --cells extracted --bench stress` at the six stress points (Design notes for the power cells and the primitives, sections Coupling of the middle node and Sizing study), and the row on the laid-out stage, which ``pa_stage:spec:lv_stress`` holds.
    * - V7
      - A lossless network cannot make a potentially unstable stage stable, so with the bare stage's mu below 1 a pass of the binding row came from the loss of the bench's inductors alone.
      - serious
      - The stage damps its own output with rppd 8 x 1.75 um and cap_cmim 18 x 18 um from RFOUT to VSS, and its stability network's rppd were widened for their RF current.
-       On the hybrid the bare stage's least mu from 1 GHz to 10 GHz is 1.0187 at the fast corner, and the row stability_bare_binding of our own configuration makes the stretch row binding.
+       On the hybrid the bare stage's least mu from 1 GHz to 10 GHz is 1.0187 at the fast corner in `python3 blocks/pa_stage/study.py bench --cells extracted` on 71a71b4, and the row stability_bare_binding of our own configuration makes the stretch row binding.
      - test_bare_stage_on_extracted_cells_is_stable in tests/test_stage.py, which runs the stability bench on the hybrid at the fast corner, and the fault output_damping_removed in signoff/pa_stage.toml, which must fail it.
        The row stability_bare_binding on the schematic in ``make test``, and on the laid-out stage the 'tool:' row ``pa_stage:spec:stability_bare_binding`` and ``unbuilt:row:stability_bare``.
    * - V8

@@ -407,7 +407,7 @@ On the hybrid, with only those two branches, the bare stage's output reflected m
 
 A resistor in the cascode gate damps the stage, but the cascode gate then follows the drive, and P1dB at the slow corner falls by 3.8 dB. The damping at the middle nodes does not reach 1 even at a resistor shorter than the kit allows, and the input shunt does nothing above 1 GHz, since the negative conductance lies at the output. The RC from RFOUT to VSS takes the bare stage over 1 at a cost of 0.2 to 0.6 dB of P1dB at the slow corner. At 66 ohm with 0.49 pF its conductance at 2.4 GHz is 2.9 mS by hand, 6 % of the 20 ohm load line's. We took that pair, whose least bare mu over the three corners and the seven crossings was 1.0171, where rppd 6 x 0.75 um, 44 ohm, gave 1.0140 in the same runs.
 
-The rppd bodies were then sized for their RF current. The process specification rates rppd at 1.2 mA per um of width. At 7.5 dBm of drive with code 111 at 1.98 V, the RMS currents on the hybrid were 7.2 mA in the damping resistor at 4 um, 2.9 mA in the feedback resistor at 1 um and 5.4 mA in the shunt resistor at 4 um, from a script outside the repository that put a zero-volt source in series with each. Each was widened at the same resistance, to 8, 3 and 6 um, which keeps all three under 1 mA/um at those currents. No bench checks this current, and the widths hold it only at the drive and supply of that run.
+The rppd bodies were then sized for their RF current. The process specification rates rppd at 1.2 mA per um of width. At 7.5 dBm of drive with code 111 at 1.98 V, the RMS currents on the hybrid were 7.2 mA in the damping resistor at 4 um, 2.9 mA in the feedback resistor at 1 um and 5.4 mA in the shunt resistor at 4 um at the fast corner, from a script outside the repository that put a zero-volt source in series with each in the stage of af8f1fc with the 66 ohm damping of the table. Each was widened at the same resistance, to 8, 3 and 6 um, which keeps all three under 1 mA/um at those currents. No bench checks this current, and the widths hold it only at the drive and supply of that run.
 
 The table compares the stage with its network and without any of its five elements, on the hybrid, from `python3 blocks/pa_stage/study.py network --cells extracted` on 71a71b4, for code 111. The input impedance is taken at RFIN with the choke and the bench's output network in place. The bare maximum gain is that of the stage between ideal bias tees, the maximum available gain (MAG) where the stage is unconditionally stable and the maximum stable gain (MSG) where it is not. S21 is taken through the bench networks, which were designed for the stage with its network.
 
