@@ -363,10 +363,11 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
         fingers_on_line = (index > 0) + (index < ng)
         lines.append((x, terminal, fingers_on_line * finger_current))
 
+    thick_oxide = None
     if rules.DEVICES[device]["thick"]:
         grow = max(rules.TGO_A, rules.TGO_C)
-        rect(cell, rules.THICKGATEOX, min(0, poly_x0) - grow, poly_y0 - grow,
-             max(activ_x1, poly_x1) + grow, poly_y1 + grow)
+        thick_oxide = rect(cell, rules.THICKGATEOX, min(0, poly_x0) - grow, poly_y0 - grow,
+                           max(activ_x1, poly_x1) + grow, poly_y1 + grow)
 
     subcircuit = (f".subckt {name} d g s b\n"
                   f"XM1 d g s b {device} w={format_um(w)} l={format_um(l)} ng={ng}\n"
@@ -376,7 +377,8 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
              Port("g", rules.METAL1, bar)]
     (x0, y0), (x1, y1) = cell.bounding_box()
     geometry = {"activ": (0.0, 0.0, activ_x1, finger), "drain_strap": drain_box, "source_strap": source_box,
-                "gate_bar": bar, "bbox": (x0, y0, x1, y1), "line_width": line_width, "pitch": snap(pitch),
+                "gate_bar": bar, "gate_straps": gate_straps, "poly_span": (snap(poly_y0), snap(poly_y1)),
+                "thick_oxide": thick_oxide, "bbox": (x0, y0, x1, y1), "line_width": line_width, "pitch": snap(pitch),
                 "step_widths": widths, "metal1_widths": metal1_widths, "step_bounds": bounds,
                 "finger": finger, "finger_current_ma": finger_current, "strap_heights": heights,
                 "line_cuts": counts, "strap_cuts": strap_cuts, "lines": lines}

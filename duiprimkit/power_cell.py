@@ -1,4 +1,4 @@
-"""A cascode pair in its own guard ring, with the source strap tied to the ring and labelled pins."""
+"""A cascode pair in its own guard ring, with a substrate tie between its arrays and labelled pins."""
 
 import gdstk
 
@@ -7,7 +7,39 @@ from .cascode_pair import cascode_pair
 from .guard_ring import guard_ring
 from .nmos_array import draw_strap
 from .primitive import Port, Primitive
-from .shapes import centre, label, square_column
+from .shapes import centre, label, rect, snap_down, square_column, square_row
+
+
+def middle_tie(cell, pair, ring):
+    """A p+ strip with contacts and Metal1 between the two arrays, joined to both sides of the ring.
+
+    Without it the middle of a wide HV array lies more than LU.b from the ring, its only tie. The strip
+    fits between the gate straps below and above the middle strap, so the cell keeps its outline.
+    """
+    lower, upper = pair.geometry["lv"], pair.geometry["hv"]
+    dy = pair.geometry["hv_offset"][1]
+    lower_metal = lower["gate_straps"][1][3]
+    lower_poly = lower["poly_span"][1]
+    upper_metal = upper["gate_straps"][0][1] + dy
+    upper_poly = upper["poly_span"][0] + dy
+    floor = lower_poly + rules.GAT_D if lower["thick_oxide"] is None else lower["thick_oxide"][3] + rules.TGO_B
+    ceiling = upper_poly - rules.GAT_D if upper["thick_oxide"] is None else upper["thick_oxide"][1] + dy - rules.TGO_B
+
+    # contact row, spaced from the gate bars by M1.e since they are wider than 0.3 um
+    size = rules.CNT_A
+    low = max(lower_metal + rules.M1_E + rules.M1_C1, floor + rules.CNT_C, lower_poly + rules.CNT_F)
+    high = min(upper_metal - rules.M1_E - rules.M1_C1, ceiling - rules.CNT_C, upper_poly - rules.CNT_F) - size
+    if high < low - 1e-9:
+        raise ValueError(f"no substrate tie fits between the arrays of {cell.name}, from y = {low:.3f} to {high + size:.3f} um")
+    row = snap_down((low + high) / 2)
+
+    x0, _, x1, _ = ring.geometry["outer"]
+    width = ring.geometry["width"]
+    activ = rect(cell, rules.ACTIV, x0, row - rules.CNT_C, x1, row + size + rules.CNT_C)
+    rect(cell, rules.PSD, x0 - rules.PSD_C1, activ[1] - rules.PSD_C1, x1 + rules.PSD_C1, activ[3] + rules.PSD_C1)
+    rect(cell, rules.METAL1, x0, row - rules.M1_C1, x1, row + size + rules.M1_C1)
+    square_row(cell, rules.CONT, row + size / 2, x0 + width + rules.CNT_B, x1 - width - rules.CNT_B, size, rules.CNT_B)
+    return activ
 
 
 def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False):
@@ -17,6 +49,7 @@ def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False):
     cell.add(gdstk.Reference(pair.cell))
     cell.add(gdstk.Reference(ring.cell))
     cell.flatten()
+    substrate_tie = middle_tie(cell, pair, ring)
 
     # source strap out to both sides of the ring in all its metals, with Via1 in the ring's Metal1
     x0, y0, x1, y1 = ring.geometry["outer"]
@@ -40,6 +73,6 @@ def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False):
 
     subcircuit = pair.subcircuit.replace(f"{name}_pair", name)
     (bx0, by0), (bx1, by1) = cell.bounding_box()
-    geometry = dict(pair.geometry, ring=ring.geometry["outer"], bbox=(bx0, by0, bx1, by1),
+    geometry = dict(pair.geometry, ring=ring.geometry["outer"], middle_tie=substrate_tie, bbox=(bx0, by0, bx1, by1),
                     area_um2=(bx1 - bx0) * (by1 - by0))
     return Primitive(cell, ports, subcircuit, geometry)

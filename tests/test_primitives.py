@@ -238,6 +238,27 @@ def test_ring_activ_closed_under_psd(inner_box):
     assert (activ.sized(round(rules.PSD_C1 / cases.DBU)) - psd).is_empty()
 
 
+@pytest.mark.parametrize("name", CELLS)
+def test_power_cell_ties_the_substrate_between_its_arrays(built, name):
+    cell = built[name].cell
+    activ = cases.region(cell, rules.ACTIV)
+    psd = cases.region(cell, rules.PSD)
+    tie = built[name].geometry["middle_tie"]
+    p_plus = (activ & psd).merged()
+    assert p_plus.count() == 1 and next(iter(p_plus.each())).holes() == 2
+    contacts = cases.region(cell, rules.CONT) & cases.box_region(tie)
+    assert not contacts.is_empty() and (contacts - cases.region(cell, rules.METAL1)).is_empty()
+
+    # clearances to the gate straps and the thick oxide
+    tie_activ = cases.box_region(tie)
+    tie_metal1 = cases.region(cell, rules.METAL1).interacting(tie_activ)
+    gate_metal1 = cases.region(cell, rules.METAL1) - tie_metal1.merged()
+    assert tie_metal1.separation_check(gate_metal1, round(rules.M1_E / cases.DBU)).is_empty()
+    assert tie_activ.separation_check(cases.region(cell, rules.GATPOLY), round(rules.GAT_D / cases.DBU)).is_empty()
+    assert tie_activ.separation_check(cases.region(cell, rules.THICKGATEOX), round(rules.TGO_B / cases.DBU)).is_empty()
+    assert (tie_activ & cases.region(cell, rules.THICKGATEOX)).is_empty()
+
+
 # Strap and line sizing
 
 @pytest.mark.parametrize("height", [1.0, 1.5, 2.37])
