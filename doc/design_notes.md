@@ -2,7 +2,7 @@
 
 ## The cells
 
-Each power cell of the stage is an sg13_lv_nmos common-source array under an sg13_hv_nmos cascode array. The LV array has l = 0.13 um and the HV array l = 0.45 um on thick gate oxide. The LV drain strap and the HV source strap are one strap, the middle net, drawn once in Metal2 to Metal5. The two arrays are centred on each other, and each cell sits in its own closed p+ guard ring.
+Each power cell of the stage is an sg13_lv_nmos common-source array under an sg13_hv_nmos cascode array. The LV array has l = 0.13 um and the HV array l = 0.45 um on thick gate oxide. The LV drain strap and the HV source strap are one strap, the middle net, drawn once in Metal2 to Metal5. The two arrays are centred on each other, and each cell sits in its own closed p+ guard ring with a second p+ tie between its two arrays.
 
 The LV widths are in the ratio 16 : 12 : 7 at 25 um of LV width per count times the scale s, and each count takes 4 fingers in both devices. The HV widths are k times the LV widths. The cells are drawn at s = 1 and k = 2.5, and the hand-written schematics in blocks/pa_stage carry the same sizes. Each HV array is written there as one instance a count of four fingers, for the reason given in section Decoupling.
 
@@ -41,6 +41,10 @@ The source strap, the middle strap and the HV drain strap are each drawn in Meta
 ### Guard ring
 
 The ring is p+ Activ with a row of contacts and a closed Metal1 loop over it. A tie strap of the source strap's height, in Metal2 to Metal5, carries the source strap out to both sides of the ring, where a column of Via1 on each side lands on the ring's Metal1. This ties the LV source to the substrate. The VSS pin is on the tie strap's Metal2, so the stage takes the source current from the tie and the ring carries none of it.
+
+A second tie runs between the two arrays. It is a strip of p+ Activ, 0.30 um tall, with a row of contacts under Metal1, and it crosses the whole cell under the middle strap and joins the ring on both sides. Without it the ring was the only tie, and the middle of the HV array of pa_cell_400 lay up to 20.8 um from it, over the 20 um that rule LU.b allows between N+Activ and a substrate tie (SG13G2 Layout Rules, section 7.2). The kit's DRC deck that signoff runs passed the cell, since it judges each N+Activ polygon as a whole, while Magic's IHP rules flagged the strip in 31 boxes. The strip fits in the space that the gate straps and the middle strap already leave, M1.e from the gate straps' Metal1, Gat.d from the LV gate poly and TGO.b from the HV array's thick oxide, so every cell keeps its outline. power_cell draws it in all three power cells and in the sweep's cascode pairs, so that the cells stay alike. It adds 3 fF from MID to VSS in pa_cell_400 and leaves MID to OUT as it was (section Couplings of the cells). With it, Magic's DRC in its full style finds no error in pa_cell_400 of 75d03a2, in a run from a script outside the repository.
+
+`make latchup-check` runs our own check of LU.b, duiprimkit/latchup_check.py, on every cell we draw. It grows every contacted p+ tie by a 20 um circle and fails wherever any portion of N+Activ lies outside. The check stands in for the kit's deck here, and signoff/pending holds the row latchup_check:drc:LU.b while the deck reads the rule per polygon.
 
 ## Current density
 
@@ -125,7 +129,7 @@ The arithmetic here is from the drawn geometry. Signoff runs no current-density 
 
 ## Area
 
-In the same run of .ci/run, `signoff run signoff/pa_stage.toml` passed drc, lvs and pex with rc on all three cells and gave the areas below. The bounding boxes are those that `make cells` printed. The goals are the specification's stretch goals (duiprimkit architecture, section 3).
+In the same run of .ci/run, `signoff run signoff/pa_stage.toml` passed drc, lvs and pex with rc on all three cells and gave the areas below. The bounding boxes are those that `make cells` printed. The substrate tie between the arrays left them as they were, and on 75d03a2 `make cells` printed the same boxes and `signoff run signoff/pa_stage.toml --only drc,lvs,pex` passed drc, lvs and pex on all three cells. The goals are the specification's stretch goals (duiprimkit architecture, section 3).
 
 | Cell | Bounding box | Area | Stretch goal | Result |
 |---|---|---|---|---|
@@ -162,13 +166,13 @@ Steps alone halve the coupling at two steps, and a narrow Metal1 alone takes it 
 
 ### Couplings of the cells
 
-`make coupling` prints each cell's couplings. On 6391be2:
+`make coupling` prints each cell's couplings. The table gives them on 75d03a2, with the substrate tie between the arrays, and MID to VSS as it was on 6391be2 without it.
 
-| Cell | MID to OUT | MID to VSS | IN to OUT | MID to OUT as first drawn |
-|---|---|---|---|---|
-| pa_cell_400 | 0.304 pF | 0.405 pF | none | 0.958 pF |
-| pa_cell_300 | 0.228 pF | 0.306 pF | none | 0.718 pF |
-| pa_cell_175 | 0.133 pF | 0.181 pF | none | 0.419 pF |
+| Cell | MID to OUT | MID to VSS | MID to VSS without the tie | IN to OUT | MID to OUT as first drawn |
+|---|---|---|---|---|---|
+| pa_cell_400 | 0.304 pF | 0.408 pF | 0.405 pF | none | 0.958 pF |
+| pa_cell_300 | 0.228 pF | 0.307 pF | 0.306 pF | none | 0.718 pF |
+| pa_cell_175 | 0.133 pF | 0.182 pF | 0.181 pF | none | 0.419 pF |
 
 MID to OUT is 0.32 of the first drawing in all three cells, under the half of 0.48 pF that the plan asks of pa_cell_400, and test_drawn_cells_meet_half_of_the_first_coupling holds that in CI. Magic extracts no capacitor from IN to OUT, in this drawing or the first, because the middle strap lies between the LV gates and the HV drain lines. The script prints such a pair as none and fails on a garbled netlist, a missing port or a missing MID to OUT or MID to VSS.
 
