@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1 to V9 of its Fourth review. Eight cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, and B3 from the power bench's hold study.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, of the cases V1 to V9 of its Fourth review, and of the findings F1 and F2 of its Fifth review. Eight cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, and B3 from the power bench's hold study.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -301,8 +301,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - Both goals are rows of signoff/pa_stage.toml, rated_drive_margin at tt alone and current_density_power and current_density_ladder at every corner.
        The post scripts print the figures and no longer check them.
      - The rows' schematic items in ``make test``, with the tests of M2 and V9.
-       signoff fails a row of the stage until the stage has a layout, and its lock takes a pending row only for a row of the locked list unless the reason names a fault of signoff.
-       The rows on the laid-out stage are therefore held by the 'tool:' rows ``pa_stage:spec:rated_drive_margin``, ``pa_stage:spec:current_density_power`` and ``pa_stage:spec:current_density_ladder``.
+       signoff fails a row of the stage until the stage has a layout, so the rows on the laid-out stage are held by the plain rows ``pa_stage:spec:rated_drive_margin``, ``pa_stage:spec:current_density_power`` and ``pa_stage:spec:current_density_ladder``, which the locked list's ``pa_stage:spec:*`` admits (finding F2).
    * - V6
      - In an off cell the middle node followed the output through the same coupling, and its HV device rectified, which lifted the off LV device's drain.
        On the hybrid the LV peak reached 1.602 V at ff, 1.98 V and 125 C, over the specification's 1.6 V.
@@ -316,7 +315,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The stage damps its own output with rppd 8 x 1.75 um and cap_cmim 18 x 18 um from RFOUT to VSS, and its stability network's rppd were widened for their RF current.
        On the hybrid the bare stage's least mu from 1 GHz to 10 GHz is 1.0187 at the fast corner in `python3 blocks/pa_stage/study.py bench --cells extracted` on 71a71b4, and the row stability_bare_binding of our own configuration makes the stretch row binding.
      - test_bare_stage_on_extracted_cells_is_stable in tests/test_stage.py, which runs the stability bench on the hybrid at the fast corner, and the fault output_damping_removed in signoff/pa_stage.toml, which must fail it.
-       The row stability_bare_binding on the schematic in ``make test``, and on the laid-out stage the 'tool:' row ``pa_stage:spec:stability_bare_binding`` and ``unbuilt:row:stability_bare``.
+       The row stability_bare_binding on the schematic in ``make test``, and on the laid-out stage the rows ``pa_stage:spec:stability_bare_binding`` and ``unbuilt:row:stability_bare``.
    * - V8
      - The plan's budget counted about 12 steps of the power sweep, where the bench ran 14 steps of 8 cycles for each of two codes, and no table counted the finger fault's rebuild and extraction.
      - minor
@@ -330,6 +329,18 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - The power bench's figure is the greatest over its two codes and the ladder's the greatest over its seven, each held by its own row.
      - test_current_density_is_the_greatest_of_the_codes and test_current_density_either_side_of_the_bound in tests/test_power_post.py and tests/test_ladder_post.py, and the rows current_density_power and current_density_ladder on the schematic in ``make test``.
+   * - F1
+     - The only substrate tie of pa_cell_400 was its guard ring, and a strip of its HV array's N+Activ lay up to 20.8 um from it, over the 20 um of rule LU.b (SG13G2 Layout Rules, section 7.2).
+       The kit's DRC deck that signoff runs judges each N+Activ polygon as a whole, so it passed the cell.
+     - serious
+     - Every power cell and every ringed cascode pair has a p+ tie between its arrays, joined to the ring on both sides, in the space that the cell already had.
+       Our own check of LU.b judges every portion of N+Activ, and signoff/pending holds the 'tool:' row ``latchup_check:drc:LU.b`` while the kit's deck reads the rule per polygon.
+     - ``make latchup-check`` in ``make test`` on every cell we draw, with the cases of tests/test_latchup_check.py, and test_power_cell_ties_the_substrate_between_its_arrays in tests/test_primitives.py.
+   * - F2
+     - Our own rows rated_drive_margin, current_density_power, current_density_ladder and stability_bare_binding stood in signoff/pending as faults of signoff, though signoff judges them correctly and fails them only because the stage has no layout yet.
+     - minor
+     - The locked pending list carries ``pa_stage:spec:*`` for rows of our own configuration that wait for the stage's layout, and the four rows are plain rows that give the missing layout and the figures on the schematic and on the hybrid.
+     - ``signoff lock`` in the repository, which notes no other row as a fault of signoff.
 
 Open cases
 ----------

@@ -526,7 +526,7 @@ The unit tests drive a hard clipper in ngspice, whose compression has a closed f
 
 ### Rated drive
 
-The stress and ladder benches drive the stage at a fixed 7.55 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). signoff fails a row of the stage until the stage has a layout, and its lock takes a pending row only for a row of the locked list, so this row, the two current-density rows and stability_bare_binding stand in signoff/pending as faults of signoff while their schematic items gate in CI.
+The stress and ladder benches drive the stage at a fixed 7.55 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). signoff fails a row of the stage until the stage has a layout, so this row, the two current-density rows and stability_bare_binding stand in signoff/pending under the locked list's pa_stage:spec:*, with the figures on the schematic and on the hybrid, while their schematic items gate in CI.
 
 The drive was 6.1 dBm until the networks were designed on the hybrid, where the input P1dB of code 111 at tt rose to 7.399 dBm. On the schematic with the same networks it is 6.658 dBm. We set the drive to 7.55 dBm, which lies 0.151 dB above the hybrid's and 0.892 dB above the schematic's, inside the row's window on both (section Sizing study). The window is 1 dB wide and the two lie 0.74 dB apart, so the drive will be set again on the extracted stage once it is laid out.
 
