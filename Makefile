@@ -14,7 +14,8 @@ export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install cells coupling primitives primitives-config ring-check unit test draw pcell-xor pcell-xor-check clean
+.PHONY: all install cells coupling primitives primitives-config ring-check latchup-check unit test draw pcell-xor \
+	pcell-xor-check clean
 
 all: install cells primitives
 
@@ -56,11 +57,44 @@ ring-check: cells primitives
 		done; \
 	done
 
+# Rule LU.b, all N+Activ within 20 um of a contacted tie, on every cell we draw: the power cells, the
+# passive test cells of passive_cells.py and each cell of the sweep. The passive cells and the sweep's
+# banks and dividers hold no NMOS, so they are checked with --passive. Every cell is checked before the
+# target fails, and a GDS of build/gds or build/primitives/gds that none of the lists names fails it,
+# since it would go unjudged; make clean removes one left by an older build.
+PASSIVE_CELLS = cmim_bank_small cmim_bank_large rppd_divider_taps
+
+latchup-check: cells primitives
+	@failed=""; checked=""; \
+	powers=$$(ls build/gds/pa_cell_*.gds 2>/dev/null); \
+	[ -n "$$powers" ] || { echo "no power cell in build/gds to check" >&2; exit 1; }; \
+	for gds in $$powers; do \
+		$(PYTHON) -m duiprimkit.latchup_check $$gds || failed="$$failed $$gds"; checked="$$checked $$gds"; \
+	done; \
+	for cell in $(PASSIVE_CELLS); do \
+		gds=build/gds/$$cell.gds; checked="$$checked $$gds"; \
+		$(PYTHON) -m duiprimkit.latchup_check $$gds --passive || failed="$$failed $$gds"; \
+	done; \
+	for kind in sg13_lv_nmos sg13_hv_nmos cascode_pair cmim_bank rppd_divider; do \
+		names=$$($(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --names $$kind) || exit 1; \
+		[ -n "$$names" ] || { echo "no $$kind in $(PRIMITIVE_SIZES) to check" >&2; exit 1; }; \
+		case $$kind in cmim_bank|rppd_divider) passive=--passive;; *) passive=;; esac; \
+		for cell in $$names; do \
+			gds=build/primitives/gds/$$cell.gds; checked="$$checked $$gds"; \
+			$(PYTHON) -m duiprimkit.latchup_check $$gds $$passive || failed="$$failed $$gds"; \
+		done; \
+	done; \
+	for gds in build/gds/*.gds build/primitives/gds/*.gds; do \
+		case "$$checked " in *" $$gds "*) ;; *) echo "$$gds: not named by any list of the target" >&2; \
+			failed="$$failed $$gds";; esac; \
+	done; \
+	[ -z "$$failed" ] || { echo "latchup-check failed on:$$failed" >&2; exit 1; }
+
 # Some tests simulate the sweep's benches on its extracted cells, so they need the build
 unit: cells primitives
 	$(PYTHON) -m pytest -q tests
 
-test: unit ring-check pcell-xor-check
+test: unit ring-check latchup-check pcell-xor-check
 	signoff run signoff/pa_stage.toml
 	signoff run signoff/primitives.toml
 

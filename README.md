@@ -2,7 +2,7 @@
 
 ```
 make         # installs the Python dependencies and builds every layout and netlist into build/
-make test    # runs the unit tests, the ring check, the XOR against the kit's PCells, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
+make test    # runs the unit tests, the ring check, the latch-up check, the XOR against the kit's PCells, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
 ```
 
 duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the stage's schematic with its power, power_mc, stress, ladder and stability benches. The stage is not laid out yet, so signoff holds its schematic to the specification's rows.
@@ -34,7 +34,7 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 
 | Folder | Contents |
 |---|---|
-| duiprimkit/ | layer and rule values, the primitives, the ring check and the XOR against the kit's PCells |
+| duiprimkit/ | layer and rule values, the primitives, the ring check, the latch-up check and the XOR against the kit's PCells |
 | blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells, the hand-written schematic of the whole stage, the coupling script of the power cells, the design of the bench networks and the sizing study's own runs |
 | benches/ | the stage's ngspice benches and their post scripts |
 | blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, the writer of the sweep's bench decks and sign-off configuration, the random draw, and the sizes of the XOR |
@@ -51,6 +51,7 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 | `make primitives` | draws every size of the primitive sweep into build/primitives/gds, its schematic into build/primitives/spice and its bench decks into build/primitives/benches, and fails if signoff/primitives.toml is not the one that the sizes give |
 | `make primitives-config` | rewrites signoff/primitives.toml from the sizes and the locked corners |
 | `make ring-check` | requires a closed p+ ring around every NMOS array of each power cell and each cascode pair of the sweep, tied to VSS, and of each lone array of the sweep, tied to its bulk pin B |
+| `make latchup-check` | requires every portion of N+Activ in PWell of each power cell, passive test cell and cell of the sweep to lie within 20 um (rule LU.b) of a pSD-PWell tie that holds a contact, checks the passive cells and the sweep's banks and dividers with `--passive`, and fails on a GDS in build/gds or build/primitives/gds that it does not check |
 | `make unit` | runs the unit tests alone |
 | `make pcell-xor` | draws each size of blocks/primitives/pcell_xor.toml with nmos_array and with the kit's PCell, XORs them and writes doc/pcell_xor.md |
 | `make pcell-xor-check` | recomputes that report and fails if a channel differs or a table has changed |
