@@ -196,11 +196,6 @@ def test_unknown_cell(tmp_path):
 
 # The power cells of the generator
 
-@pytest.mark.parametrize("name", [
-    pytest.param("pa_cell_400", marks=pytest.mark.xfail(
-        strict=False, reason="a strip of the HV array's N+Activ, x 18.68 to 52.77 um and y 11.35 to 12.93 um, "
-                             "lies up to 20.8 um from the guard ring until a substrate tie between the arrays "
-                             "lands")),
-    "pa_cell_300", "pa_cell_175"])
+@pytest.mark.parametrize("name", ["pa_cell_400", "pa_cell_300", "pa_cell_175"])
 def test_power_cell(tmp_path, name):
     passes(latchup_cases.power_cell(tmp_path / f"{name}.gds", name))

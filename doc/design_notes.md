@@ -42,7 +42,7 @@ The source strap, the middle strap and the HV drain strap are each drawn in Meta
 
 The ring is p+ Activ with a row of contacts and a closed Metal1 loop over it. A tie strap of the source strap's height, in Metal2 to Metal5, carries the source strap out to both sides of the ring, where a column of Via1 on each side lands on the ring's Metal1. This ties the LV source to the substrate. The VSS pin is on the tie strap's Metal2, so the stage takes the source current from the tie and the ring carries none of it.
 
-A second tie runs between the two arrays. It is a strip of p+ Activ, 0.30 um tall, with a row of contacts under Metal1, and it crosses the whole cell under the middle strap and joins the ring on both sides. Without it the ring was the only tie, and the middle of the HV array of pa_cell_400 lay up to 20.8 um from it, over the 20 um that rule LU.b allows between N+Activ and a substrate tie (SG13G2 Layout Rules, section 7.2). The kit's DRC deck that signoff runs passed the cell, since it judges each N+Activ polygon as a whole, while Magic's IHP rules flagged the strip in 31 boxes. The strip fits in the space that the gate straps and the middle strap already leave, M1.e from the gate straps' Metal1, Gat.d from the LV gate poly and TGO.b from the HV array's thick oxide, so every cell keeps its outline. power_cell draws it in all three power cells and in the sweep's cascode pairs, so that the cells stay alike. It adds 3 fF from MID to VSS in pa_cell_400 and leaves MID to OUT as it was (section Couplings of the cells). With it, Magic's DRC in its full style finds no error in pa_cell_400 of 75d03a2, in a run from a script outside the repository.
+A second tie runs between the two arrays. It is a strip of p+ Activ, 0.30 um tall, with a row of contacts under Metal1, and it crosses the whole cell under the middle strap and joins the ring on both sides. Without it the ring was the only tie, and the middle of the HV array of pa_cell_400 lay up to 20.8 um from it, over the 20 um that rule LU.b allows between N+Activ and a substrate tie (SG13G2 Layout Rules, section 7.2). The kit's DRC deck that signoff runs passed the cell, since it judges each N+Activ polygon as a whole, while Magic's IHP rules flagged the strip in 31 boxes. The strip fits in the space that the gate straps and the middle strap already leave, M1.e from the gate straps' Metal1, Gat.d from the LV gate poly and TGO.b from the HV array's thick oxide, so every cell keeps its outline. power_cell draws it in all three power cells and in the sweep's cascode pairs, so that the cells stay alike. It adds 3 fF from MID to VSS in pa_cell_400 and leaves MID to OUT as it was (section Couplings of the cells). With it, the farthest N+Activ of each power cell lies 12.77 um from a tie by hand from the drawn boxes, midway between the tie and the top of the ring, and Magic's DRC in its full style finds no error in pa_cell_400 of 75d03a2, in a run from a script outside the repository.
 
 `make latchup-check` runs our own check of LU.b, duiprimkit/latchup_check.py, on every cell we draw. It grows every contacted p+ tie by a 20 um circle and fails wherever any portion of N+Activ lies outside. The check stands in for the kit's deck here, and signoff/pending holds the row latchup_check:drc:LU.b while the deck reads the rule per polygon.
 
