@@ -1,8 +1,13 @@
-"""Peak terminal voltages of the stage's LV and HV devices, read from the stress bench's transient runs.
+"""Peak terminal voltages of the stage's LV and HV devices, and the RF current of its rppd, read from the
+stress bench's transient runs.
 
 Each code's run holds the drain, gate and source voltages of every probed device. We take the peaks
 of |Vds|, |Vgs| and |Vgd| over the last whole periods of the run, and the greatest of each device
 kind over all codes.
+
+With --rppd NAME=WIDTH, each code's run also holds the body current of each named rppd in a file of
+its own. We take its RMS over the same window, divide it by the drawn width, and give the greatest
+over the resistors and codes in mA/um, for the process specification's rating of rppd.
 """
 
 import argparse
@@ -23,6 +28,7 @@ KINDS = ("lv", "hv")
 TERMINAL = re.compile(r"((lv|hv)\w*)_([dgs])")
 PAIRS = (("|Vds|", "d", "s"), ("|Vgs|", "g", "s"), ("|Vgd|", "g", "d"))
 WINDOW_CYCLES = 4
+RPPD_WIDTH = re.compile(r"(\w+)=(.*)")
 
 @dataclass
 class Peak:
@@ -83,6 +89,57 @@ def greatest(peaks, kind):
     return chosen
 
 
+@dataclass
+class Current:
+    code: str
+    resistor: str
+    ma_per_um: float
+
+
+def rms(time, values, start):
+    """RMS over the window from start to the last time, by the trapezoidal rule on the squared samples."""
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    squares = window(time, values, start) ** 2
+    return float(np.sqrt(np.sum((squares[1:] + squares[:-1]) * np.diff(times)) / 2 / (times[-1] - times[0])))
+
+
+def rppd_widths(texts):
+    """{NAME: width in um} of the NAME=WIDTH settings of --rppd, names in upper case."""
+    widths = {}
+    for text in texts:
+        match = RPPD_WIDTH.fullmatch(text)
+        if not match:
+            raise PostError(f"--rppd takes NAME=WIDTH in um, not {text!r}")
+        name, value = match.group(1).upper(), match.group(2)
+        try:
+            width = float(value)
+        except ValueError:
+            raise PostError(f"--rppd {text}: {value!r} is not a width in um") from None
+        if not (np.isfinite(width) and width > 0):
+            raise PostError(f"--rppd {text}: the width must be a positive number of um")
+        if name in widths:
+            raise PostError(f"--rppd gives the width of {name} twice")
+        widths[name] = width
+    return widths
+
+
+def code_currents(code, table, widths, frequency, cycles):
+    """RMS body current per um of width of each resistor in one code's table {"time": .., "xrs": ..}."""
+    columns = {name.upper(): name for name in table if name != "time"}
+    if len(columns) != len(table) - 1:
+        raise PostError("a resistor has two columns, in upper and lower case")
+    unknown = sorted(set(columns) - set(widths))
+    if unknown:
+        raise PostError(f"no --rppd gives the width of {', '.join(unknown)}")
+    missing = sorted(set(widths) - set(columns))
+    if missing:
+        raise PostError(f"no column holds the current of {', '.join(missing)}, of which --rppd gives the width")
+    time = table["time"]
+    start = window_start(time, frequency, cycles)
+    return [Current(code, name, rms(time, table[columns[name]], start) * 1e3 / width) for name, width in widths.items()]
+
+
 def code_list(texts):
     codes = [code for text in texts for code in re.split(r"[\s,]+", text) if code]
     for code in codes:
@@ -101,13 +158,17 @@ def arguments(argv):
     parser.add_argument("--frequency", type=positive, default=2.4e9, help="carrier in Hz")
     parser.add_argument("--window-cycles", type=whole, default=WINDOW_CYCLES)
     parser.add_argument("--codes", nargs="+", default=list(CODES), help="three-bit codes, space or comma separated")
+    parser.add_argument("--rppd", action="append", default=[], metavar="NAME=WIDTH",
+                        help="an rppd whose body current each code's rppd_CODE.txt holds, with its drawn width in um")
     return parser.parse_args(argv)
 
 
 def measure(options, folder):
     figures = []
     every = []
-    for code in code_list(options.codes):
+    codes = code_list(options.codes)
+    widths = rppd_widths(options.rppd)
+    for code in codes:
         path = folder / f"stress_{code}.txt"
         table = post_inputs.read_table(path)
         try:
@@ -122,6 +183,21 @@ def measure(options, folder):
         peak = greatest(every, kind)
         figures.append((f"{kind}_peak_v", peak.volts))
         print(f"{kind} peak {peak.volts:.6f} V at code {peak.code}, device {peak.device}, {peak.pair}", file=sys.stderr)
+
+    if widths:
+        currents = []
+        for code in codes:
+            path = folder / f"rppd_{code}.txt"
+            table = post_inputs.read_table(path)
+            try:
+                found = code_currents(code, table, widths, options.frequency, options.window_cycles)
+            except PostError as error:
+                raise PostError(f"{path}: {error}") from None
+            figures.append((f"rppd_current_{code}_ma_per_um", max(current.ma_per_um for current in found)))
+            currents += found
+        worst = max(currents, key=lambda current: current.ma_per_um)
+        figures.append(("rppd_current_ma_per_um", worst.ma_per_um))
+        print(f"rppd current {worst.ma_per_um:.6f} mA/um at code {worst.code}, resistor {worst.resistor}", file=sys.stderr)
     return figures
 
 

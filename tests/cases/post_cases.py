@@ -109,6 +109,20 @@ def stress_file(folder, code, devices, cycles=6.0):
     return write_table(Path(folder) / f"stress_{code}.txt", stress_columns(devices, cycles))
 
 
+def rppd_columns(currents, cycles=6.0):
+    """Body currents of resistors {column: (offset, amplitude, degrees)} in A."""
+    time = uneven_times(cycles * PERIOD)
+    return {"time": time, **{name: sine(time, *current) for name, current in currents.items()}}
+
+
+def rppd_file(folder, code, currents, cycles=6.0):
+    return write_table(Path(folder) / f"rppd_{code}.txt", rppd_columns(currents, cycles))
+
+
+def rms_of_sine(offset, amplitude):
+    return math.sqrt(offset ** 2 + amplitude ** 2 / 2)
+
+
 def run_deck(deck, folder, name="run.sp"):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
