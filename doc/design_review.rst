@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1 to V9 of its Fourth review. Eight cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, and B3 from the power bench's hold study.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, and of the cases V1 to V9 of its Fourth review. Nine cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, B3 from the power bench's hold study, and B5 from the unchecked RF current of the stage's rppd.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -263,6 +263,15 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - The enable inverter's HV device is 40 um wide in place of 10 um, which holds the clamp's gate at 7 mV and its swing at 0.046 V.
      - `python3 blocks/pa_stage/study.py hold` and `python3 blocks/pa_stage/study.py settling` at ff, 1.62 V and 125 C and at ff, 1.98 V and 125 C (Design notes for the power cells and the primitives, sections Switching and bias, Power sweep and Ladder), and the crossings, which ``unbuilt:study:corner_crossings`` holds open for the monitor.
+   * - B5
+     - No bench checked the RF current of the stability network's rppd against the 1.2 mA/um of SG13G2 Process Specification, section 2.8, so their widths rested on one run at 7.5 dBm of drive and 1.98 V at the fast corner, whose currents came under 1 mA/um at the widened widths.
+       At the rated drive of 7.55 dBm the feedback resistor carries 1.0317 mA/um on the hybrid at ff, 1.98 V and -40 C, and the damping resistor 1.0809 mA/um on the schematic at ss, 1.98 V and -40 C.
+     - serious
+     - The stress bench saves the body current of XRS, XRF and XRD, and its post script prints rppd_current_ma_per_um, the greatest RMS current per um of drawn width over the three bodies and all eight codes, with the widths from its post command.
+       The row rppd_current of our own configuration holds it at 1.2 mA/um at the six stress points.
+       The widths were kept, 0.119 mA/um under the rating on the schematic and 0.168 mA/um on the hybrid, in `python3 blocks/pa_stage/study.py bench --bench stress` and the same with ``--cells extracted`` on 207e0e8 (Design notes for the power cells and the primitives, sections Stability network and Stress).
+     - test_figure_against_v_over_r_of_the_stress_deck in tests/test_stress_rppd.py, which runs the stress deck for code 111 at tt and compares the figure with the RMS of V / R across each body, and test_configured_widths_are_the_schematic_widths and test_deck_saves_and_writes_the_configured_resistors in the same file, with its cases either side of the rating, of unequal currents in both orders and of inputs that must fail.
+       The row rppd_current on the schematic in ``make test``, and on the laid-out stage ``pa_stage:spec:rppd_current``.
    * - V1
      - The HV array's source lines (the middle node) and drain lines (the output) of a power cell carried Metal1 to Metal5 side by side at 0.24 um, which coupled MID to OUT by 0.958 pF in pa_cell_400.
        With the three cells extracted into the stage's schematic, the stage with the bench networks reflected more than it received at its output above 2 GHz, and the bare stage's mu fell to about 0.8.
@@ -335,8 +344,6 @@ Open cases
 ----------
 
 With every power step held 24 cycles, the P1dB of code 001 at ff, 1.62 V and 125 C reads 0.270 dB higher than with the bench's 8 cycles, while its output at a fixed drive of 12 dBm holds to 0.001 dB over 120 cycles there, and the cause has not been found (Design notes for the power cells and the primitives, section Power sweep).
-
-No bench checks the RF current of the stability network's rppd against the process specification's 1.2 mA/um, so their widths rest on one run at 7.5 dBm of drive and 1.98 V (Design notes for the power cells and the primitives, section Stability network).
 
 The time limit of .ci/run ends a run that has already taken an hour, so the budget of each bench still rests on its measured time, taken when that bench is added.
 
