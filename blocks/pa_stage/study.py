@@ -339,9 +339,10 @@ def stress(arguments):
     ladder_deck = (ROOT / "benches" / "ladder.sp").read_text()
     cycles = {bench: int(re.search(r"^\.param cycles=(\d+)$", deck, re.MULTILINE).group(1))
               for bench, deck in (("stress", stress_deck), ("ladder", ladder_deck))}
+    stress_options = bench_posts()["stress"][2]
     runs = {("stress", "reference"): (with_parameters(stress_deck, {"cycles": REFERENCE_STRESS_CYCLES}),
-                                      ["--window-cycles", str(REFERENCE_STRESS_WINDOW)]),
-            ("stress", "deck"): (stress_deck, [])}
+                                      [*stress_options, "--window-cycles", str(REFERENCE_STRESS_WINDOW)]),
+            ("stress", "deck"): (stress_deck, stress_options)}
     if arguments.ladder_cycles:
         options = bench_posts()["ladder"][2]
         runs[("ladder", "reference")] = (ladder_deck, options)
@@ -450,11 +451,12 @@ def crossings(arguments):
     def stress_run(name):
         folder = arguments.out / "crossings" / f"stress_{name}"
         simulate(stress, name, folder)
-        return name, post("stress_post.py", folder, [])
+        return name, post("stress_post.py", folder, bench_posts()["stress"][2])
 
     work = [lambda n=n: stress_run(n) for n in ["ss_1.62_-40", "ff_1.62_125", "ss_1.62_125_bcs", "ff_1.98_-40_wcs"]]
     for name, figures in run_all(arguments.jobs, work):
-        print(f"stress {name}: LV {figures['lv_peak_v']:.4f} V, HV {figures['hv_peak_v']:.4f} V")
+        print(f"stress {name}: LV {figures['lv_peak_v']:.4f} V, HV {figures['hv_peak_v']:.4f} V, "
+              f"rppd {figures['rppd_current_ma_per_um']:.4f} mA/um")
 
     def other_run(bench, name):
         folder = arguments.out / "crossings" / f"{bench}_{name}"
