@@ -434,7 +434,7 @@ The five benches are plain ngspice decks in benches/, each with a post script. T
 |---|---|---|---|
 | power | benches/power.sp | codes 111 and 001, each a reference step and 12 steps of 1 dB, 8 cycles a step | p1db_111_dbm, pin_p1db_111_dbm, gain_111_db, pae_p1db_111_pct and idd_max_111_ma_per_um, the same for 001, idd_max_ma_per_um and rated_drive_margin_db |
 | power_mc | benches/power_mc.sp | code 111 alone, for the five mismatch samples | p1db_111_dbm |
-| stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v and each code's peaks |
+| stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v, rppd_current_ma_per_um, and each code's peaks and rppd current |
 | ladder | benches/ladder.sp | the seven codes for 12 cycles at the rated drive | step_min_db, idd_max_ma_per_um, and pout_CODE_dbm, pdc_CODE_mw and idd_CODE_ma_per_um of each code |
 | stability | benches/stability.sp | sp analysis of all eight codes from 1 Hz to 10 GHz, with the bench networks and bare | mu_min, mu_bare_min, mu_bare_min_low, and mu_min_CODE, mu_min_above_1ghz_CODE, mu_bare_min_CODE and mu_bare_min_low_CODE of each code |
 
