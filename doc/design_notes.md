@@ -411,7 +411,7 @@ On the hybrid, with only those two branches, the bare stage's output reflected m
 
 A resistor in the cascode gate damps the stage, but the cascode gate then follows the drive, and P1dB at the slow corner falls by 3.8 dB. The damping at the middle nodes does not reach 1 even at a resistor shorter than the kit allows, and the input shunt does nothing above 1 GHz, since the negative conductance lies at the output. The RC from RFOUT to VSS takes the bare stage over 1 at a cost of 0.2 to 0.6 dB of P1dB at the slow corner. At 66 ohm with 0.49 pF its conductance at 2.4 GHz is 2.9 mS by hand, 6 % of the 20 ohm load line's. We took that pair, whose least bare mu over the three corners and the seven crossings was 1.0171, where rppd 6 x 0.75 um, 44 ohm, gave 1.0140 in the same runs.
 
-The rppd bodies were then sized for their RF current. The process specification rates rppd at 1.2 mA per um of width. At 7.5 dBm of drive with code 111 at 1.98 V, the RMS currents on the hybrid were 7.2 mA in the damping resistor at 4 um, 2.9 mA in the feedback resistor at 1 um and 5.4 mA in the shunt resistor at 4 um at the fast corner, from a script outside the repository that put a zero-volt source in series with each in the stage of af8f1fc with the 66 ohm damping of the table. Each was widened at the same resistance, to 8, 3 and 6 um, which kept all three under 1 mA/um at those currents. The stress bench now checks the current at every stress point (section Stress), and the row rppd_current of our own configuration holds its greatest RMS current per um of drawn width, over the three bodies and all eight codes, at the 1.2 mA/um of SG13G2 Process Specification, section 2.8 (Rppd). In `python3 blocks/pa_stage/study.py bench --bench stress --jobs 2` on 207e0e8 code 111 carries the most at every point, and the greatest on the schematic is 1.0809 mA/um, 8.65 mA, in the damping resistor at ss, 1.98 V and -40 C, 0.119 mA/um under the rating. On the hybrid, the same command with `--cells extracted`, it is 1.0317 mA/um, 3.10 mA, in the feedback resistor at ff, 1.98 V and -40 C, 0.168 mA/um under the rating. At that point, the fast corner, the hybrid's currents are 7.23, 3.10 and 5.58 mA against the first run's 7.2, 2.9 and 5.4 mA, so the feedback resistor lies above 1 mA/um at the rated drive of 7.55 dBm. The widths keep the rating on both netlists and were not changed.
+The rppd bodies were then sized for their RF current. The process specification rates rppd at 1.2 mA per um of width. At 7.5 dBm of drive with code 111 at 1.98 V, the RMS currents on the hybrid were 7.2 mA in the damping resistor at 4 um, 2.9 mA in the feedback resistor at 1 um and 5.4 mA in the shunt resistor at 4 um at the fast corner, from a script outside the repository that put a zero-volt source in series with each in the stage of af8f1fc with the 66 ohm damping of the table. Each was widened at the same resistance, to 8, 3 and 6 um, which kept all three under 1 mA/um at those currents. The stress bench now checks the current at every stress point (section Stress), and the row rppd_current of our own configuration holds its greatest RMS current per um of drawn width, over the three bodies and all eight codes, at the 1.2 mA/um of SG13G2 Process Specification, section 2.8 (Rppd). On both netlists the feedback resistor now lies above 1 mA/um at the rated drive of 7.55 dBm at the fast corner, and the greatest figure lies 0.119 mA/um under the rating (section Stress). The widths keep the rating on both netlists and were not changed.
 
 The table compares the stage with its network and without any of its five elements, on the hybrid, from `python3 blocks/pa_stage/study.py network --cells extracted` on 71a71b4, for code 111. The input impedance is taken at RFIN with the choke and the bench's output network in place. The bare maximum gain is that of the stage between ideal bias tees, the maximum available gain (MAG) where the stage is unconditionally stable and the maximum stable gain (MSG) where it is not. S21 is taken through the bench networks, which were designed for the stage with its network.
 
@@ -534,7 +534,7 @@ The drive was 6.1 dBm until the networks were designed on the hybrid, where the 
 
 The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells, the bias, the clamps and the decoupling included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. tests/test_stress_probes.py flattens the schematic and fails if a device has no probe or a probe of the other kind. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
 
-The bench also writes the body current of each rppd of the stability network, XRS, XRF and XRD, into rppd_CODE.txt for each code. ngspice gives it as the OSDI vector ibody of the r3_cmc device NR1 inside the kit's rppd subcircuit, such as `@n.xdut.xrs.nr1[ibody]`, which a transient keeps only under a .save line, and the deck saves all beside the three vectors, so that every voltage it wrote before is still there. In a scratch run at tt the deck of 207e0e8 wrote stress files byte for byte equal to those of the deck of 4b8c2a7 for all eight codes. The post script takes each body's RMS current over the same last four cycles as the peaks, divides it by the drawn width that the post command gives with `--rppd XRS=6 --rppd XRF=3 --rppd XRD=8`, and prints the greatest over the bodies and codes as rppd_current_ma_per_um, with each code's as rppd_current_CODE_ma_per_um, and names the resistor and code on stderr. A missing file, column or width, a garbled value, an unknown resistor or a width given twice fails the run, and without any `--rppd` the script reads the peaks alone, as the stress and crossings studies of blocks/pa_stage/study.py run it. tests/test_stress_rppd.py holds the post command's widths equal to the w of the same instances in blocks/pa_stage/pa_stage.spice and to the deck's saved vectors. It runs the deck for code 111 at tt on the schematic with the voltage across each body written beside its current, and the body currents' RMS agreed with that of V / R, with R the hand value of section rppd divider, within 0.014 %, where the test allows 0.1 %. signoff's help says that it renumbers the devices of an extracted netlist, so that a device vector needs --schematic, and the deck's three vectors will have to be read another way once the stage is laid out.
+The bench also writes the body current of each rppd of the stability network, XRS, XRF and XRD, into rppd_CODE.txt for each code. ngspice gives it as the OSDI vector ibody of the r3_cmc device NR1 inside the kit's rppd subcircuit, such as `@n.xdut.xrs.nr1[ibody]`, which a transient keeps only under a .save line, and the deck saves all beside the three vectors, so that every voltage it wrote before is still there. In a scratch run at tt the deck of 207e0e8 wrote stress files byte for byte equal to those of the deck of 4b8c2a7 for all eight codes. The post script takes each body's RMS current over the same last four cycles as the peaks, divides it by the drawn width that the post command gives with `--rppd XRS=6 --rppd XRF=3 --rppd XRD=8`, and prints the greatest over the bodies and codes as rppd_current_ma_per_um, with each code's as rppd_current_CODE_ma_per_um, and names the resistor and code on stderr. A missing file, column or width, a garbled value, an unknown resistor or a width given twice fails the run, and without any `--rppd` the script reads the peaks alone. The stress and crossings studies of blocks/pa_stage/study.py give it the configured widths. tests/test_stress_rppd.py holds the post command's widths equal to the w of the same instances in blocks/pa_stage/pa_stage.spice and to the deck's saved vectors. It runs the deck for code 111 at tt on the schematic with the voltage across each body written beside its current, and the body currents' RMS agreed with that of V / R, with R the hand value of section rppd divider, within 0.014 %, where the test allows 0.1 %. signoff's help says that it renumbers the devices of an extracted netlist, so that a device vector needs --schematic, and the deck's three vectors will have to be read another way once the stage is laid out.
 
 The table gives the greatest RMS current per um of each body over the eight codes, from `python3 blocks/pa_stage/study.py bench --bench stress --jobs 2` on 207e0e8 for the schematic and the same with `--cells extracted` for the hybrid. Code 111 gives the greatest of every body at every point.
 
