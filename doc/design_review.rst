@@ -363,4 +363,4 @@ The ring check runs on each power cell alone, so the neighbouring-ring case of G
 The bank of one least unit, bank_least_unit, adds 13 % to its unit's capacitance, because TM1.a and MIM.c fix its plates.
 Its row is a stretch row, so it is printed and gates nothing (Design notes for the power cells and the primitives, section Primitive rows).
 
-The rated drive lies 0.151 dB above the input P1dB of code 111 at tt on the hybrid and 0.892 dB above it on the schematic, inside the 1 dB window of rated_drive_margin on both but near its two ends, so it is set again on the extracted stage once the stage is laid out (Design notes for the power cells and the primitives, section Rated drive).
+The rated drive lies 0.148 dB above the input P1dB of code 111 at tt on the hybrid of 75d03a2 and 0.892 dB above it on the schematic, inside the 1 dB window of rated_drive_margin on both but near its two ends, so it is set again on the extracted stage once the stage is laid out (Design notes for the power cells and the primitives, section Rated drive).

@@ -547,7 +547,7 @@ The table gives the greatest RMS current per um of each body over the eight code
 | ff, 1.98 V, -40 C | 0.9326 | 1.0583 | 0.9865 | 0.9306 | 1.0317 | 0.9034 |
 | ff, 1.98 V, 125 C | 0.9390 | 0.9213 | 0.8042 | 0.9371 | 0.8886 | 0.7317 |
 
-The figures are in mA/um. The greatest is 1.0809 mA/um in XRD at ss, 1.98 V and -40 C on the schematic, 0.119 mA/um under the rating, and 1.0317 mA/um in XRF at ff, 1.98 V and -40 C on the hybrid, 0.168 mA/um under it. The cold points carry the most in XRF and XRD, and XRS changes little with temperature. The peaks of the same runs are those of section Sizing study to the digit. `signoff run signoff/pa_stage.toml --only spec -j 2` on 509a45b read the row's schematic item as 1.080874 mA/um at the slow corner, 1.98 V and -40 C, as the study did, and the row stands open in signoff/pending until the stage is laid out.
+The figures are in mA/um. The greatest is 1.0809 mA/um in XRD at ss, 1.98 V and -40 C on the schematic, 0.119 mA/um under the rating, and 1.0317 mA/um in XRF at ff, 1.98 V and -40 C on the hybrid, 0.168 mA/um under it. The same hybrid run on 9349734, whose power cells carry the substrate tie between their arrays, moved the greatest figure of each point by at most 0.0001 mA/um. The cold points carry the most in XRF and XRD, and XRS changes little with temperature. The peaks of the same runs are those of section Sizing study to the digit. `signoff run signoff/pa_stage.toml --only spec -j 2` on 509a45b read the row's schematic item as 1.080874 mA/um at the slow corner, 1.98 V and -40 C, as the study did, and the row stands open in signoff/pending until the stage is laid out.
 
 The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many. The first runs on 6da0859 took the two points of the finding, the runs on adb4b01 added ff, 1.98 V and 125 C, and the runs on the schematic of 71a71b4 took the two hot, fast points again after the enable inverter was widened.
 
@@ -622,20 +622,20 @@ The unit tests run the deck with stand-ins for the stage. A lossy unilateral two
 
 We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was first made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below was the first that met every row that has a bench. The specification judges the stage after extraction, so the stability network, the matching networks and the rated drive were then designed again on the hybrid, the stage's schematic with the power cells as `signoff extract` writes them with rc (sections Stability network, Networks and Rated drive).
 
-The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on a clean clone of 71a71b4, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted` with all five benches on the same commit. The last column gives the hybrid's closest margin, since the specification judges the stage after extraction. The schematic is the closer of the two in the P1dB of both codes, pout_monotonic, both current densities, hv_stress and rated_drive_margin, whose schematic figure lies 0.108 dB under the row's upper end. The hybrid is the closer in PAE, the three stability rows and lv_stress.
+The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on a clean clone of 71a71b4, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted` with all five benches on 75d03a2, whose power cells carry the substrate tie between their arrays. That tie moved no hybrid figure by more than 0.004 against the same run on 71a71b4. The last column gives the hybrid's closest margin, since the specification judges the stage after extraction. The schematic is the closer of the two in the P1dB of both codes, pout_monotonic, both current densities, hv_stress and rated_drive_margin, whose schematic figure lies 0.108 dB under the row's upper end. The hybrid is the closer in PAE, the three stability rows and lv_stress.
 
 | Row | Limit | Schematic, tt | slow | fast | Hybrid, tt | slow | fast | Closest margin on the hybrid |
 |---|---|---|---|---|---|---|---|---|
 | p1db_111 | at least 10 dBm | 14.843 | 11.251 | 16.282 | 15.088 | 11.640 | 16.477 | 1.640 dB at slow |
-| p1db_001 | at least -3 dBm | 4.331 | -1.418 | 6.406 | 4.363 | -1.302 | 6.265 | 1.698 dB at slow |
+| p1db_001 | at least -3 dBm | 4.331 | -1.418 | 6.406 | 4.359 | -1.303 | 6.263 | 1.697 dB at slow |
 | pae_p1db_111 | at least 7.1 % | 28.14 | 17.23 | 31.94 | 28.91 | 16.60 | 33.40 | 9.50 points at slow |
-| pout_monotonic | at least 0.1 dB | 1.352 | 1.738 | 1.211 | 1.445 | 1.823 | 1.291 | 1.191 dB at fast |
-| stability | at least 1.001 | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0522 | 0.0512 at fast |
-| stability_bare, a stretch row | at least 1.001 | 1.1512 | 1.1656 | 1.0903 | 1.0275 | 1.0365 | 1.0187 | 0.0177 at fast |
-| stability_bare_binding, our own | at least 1.001 | 1.1512 | 1.1656 | 1.0903 | 1.0275 | 1.0365 | 1.0187 | 0.0177 at fast |
-| rated_drive_margin, our own | 0 to 1 dB at tt | 0.892 | | | 0.151 | | | 0.151 dB at tt |
-| current_density_power, our own | at most 0.15 mA/um | 0.0894 | 0.0489 | 0.1110 | 0.0920 | 0.0515 | 0.1104 | 0.0396 mA/um at fast |
-| current_density_ladder, our own | at most 0.15 mA/um | 0.0649 | 0.0448 | 0.0779 | 0.0621 | 0.0435 | 0.0743 | 0.0757 mA/um at fast |
+| pout_monotonic | at least 0.1 dB | 1.352 | 1.738 | 1.211 | 1.446 | 1.824 | 1.293 | 1.193 dB at fast |
+| stability | at least 1.001 | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0521 | 0.0511 at fast |
+| stability_bare, a stretch row | at least 1.001 | 1.1512 | 1.1656 | 1.0903 | 1.0274 | 1.0364 | 1.0186 | 0.0176 at fast |
+| stability_bare_binding, our own | at least 1.001 | 1.1512 | 1.1656 | 1.0903 | 1.0274 | 1.0364 | 1.0186 | 0.0176 at fast |
+| rated_drive_margin, our own | 0 to 1 dB at tt | 0.892 | | | 0.148 | | | 0.148 dB at tt |
+| current_density_power, our own | at most 0.15 mA/um | 0.0894 | 0.0489 | 0.1110 | 0.0919 | 0.0515 | 0.1104 | 0.0396 mA/um at fast |
+| current_density_ladder, our own | at most 0.15 mA/um | 0.0649 | 0.0448 | 0.0779 | 0.0621 | 0.0434 | 0.0742 | 0.0758 mA/um at fast |
 
 The five mismatch samples of p1db_111_mismatch at tt give 14.702 to 14.855 dBm on the schematic and 14.979 to 15.233 dBm on the hybrid, 4.979 dB over the limit in sample 1. The stress rows run at 1.98 V at both temperature limits in each process corner.
 
@@ -644,9 +644,9 @@ The five mismatch samples of p1db_111_mismatch at tt give 14.702 to 14.855 dBm o
 | lv_stress | at most 1.6 V | schematic | 1.220 | 1.248 | 1.276 | 1.308 | 1.208 | 1.216 | 0.292 V at ss, 125 C |
 | lv_stress | at most 1.6 V | hybrid | 1.319 | 1.337 | 1.370 | 1.388 | 1.261 | 1.322 | 0.212 V at ss, 125 C |
 | hv_stress | at most 3.0 V | schematic | 2.479 | 2.129 | 2.463 | 2.116 | 2.497 | 2.133 | 0.503 V at ff, -40 C |
-| hv_stress | at most 3.0 V | hybrid | 2.283 | 2.043 | 2.264 | 2.051 | 2.309 | 2.034 | 0.691 V at ff, -40 C |
+| hv_stress | at most 3.0 V | hybrid | 2.283 | 2.043 | 2.263 | 2.051 | 2.309 | 2.034 | 0.691 V at ff, -40 C |
 
-The slow corner binds every power row, and the hybrid keeps at least 1.64 dB of P1dB there. On the hybrid the LV peak comes from codes 100, 011 and 101, each with a cell off, and it stays 0.212 V under the limit, so the off cells need no lower cascode gate. The HV peak comes from a cell of code 111, and the schematic's is the higher, 2.497 V at ff, -40 C. The rated drive lies 0.151 dB above the input P1dB of code 111 at tt on the hybrid and 0.892 dB above it on the schematic, inside the row's window on both. Code 001 at its own 1 dB point draws the most current per um at every corner, 0.74 of the layout's constant at the fast corner.
+The slow corner binds every power row, and the hybrid keeps at least 1.64 dB of P1dB there. On the hybrid the LV peak comes from codes 100, 011 and 101, each with a cell off, and it stays 0.212 V under the limit, so the off cells need no lower cascode gate. The HV peak comes from a cell of code 111, and the schematic's is the higher, 2.497 V at ff, -40 C. The rated drive lies 0.148 dB above the input P1dB of code 111 at tt on the hybrid and 0.892 dB above it on the schematic, inside the row's window on both. Code 001 at its own 1 dB point draws the most current per um at every corner, 0.74 of the layout's constant at the fast corner.
 
 The bare stage's least mu from 10 MHz to 1 GHz, which the stability bench prints for the datasheet and which no row judges, is 0.865, 0.902 and 0.839 at tt, slow and fast on the schematic and 0.878, 0.913 and 0.855 on the hybrid, each for code 111. Below 1 GHz the stage is therefore stable only with a source and load that hold it, as the bench networks do.
 
