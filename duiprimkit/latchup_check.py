@@ -9,12 +9,12 @@ python3 -m duiprimkit.latchup_check FILE.gds [CELL] [--passive].
 
 import argparse
 import math
-import os
 import sys
 
 import klayout.db as db
 
 from duiprimkit import rules
+from duiprimkit.layout_input import LayoutError, flat_top
 
 NWELL = (31, 0)
 
@@ -27,26 +27,10 @@ def fail(message):
 
 
 def load(path, cell_name):
-    if not os.path.isfile(path):
-        fail(f"no such file: {path}")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"cannot read {path}: {error}")
-
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            fail(f"no cell named {cell_name} in {path}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            fail(f"{path} needs exactly one top cell or a cell name, it has {len(tops)} ({names})")
-        top = tops[0]
-    top.flatten(True)
-    return layout, top
+        return flat_top(path, cell_name)
+    except LayoutError as error:
+        fail(str(error))
 
 
 def counted(count, noun):
