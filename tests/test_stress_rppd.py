@@ -159,7 +159,7 @@ def test_window_takes_only_the_last_periods(tmp_path, capsys, place, counted):
 
 
 def test_no_widths_leave_the_figure_out(tmp_path, capsys):
-    # The stress and crossings studies of blocks/pa_stage/study.py read the peaks alone
+    # Without --rppd the script reads the peaks alone
     cases.stress_file(tmp_path, "111", DEVICES)
     status, figures, _ = run(capsys, tmp_path, "--codes", "111")
     assert status == 0
