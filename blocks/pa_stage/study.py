@@ -43,6 +43,13 @@ REFERENCE_SWEEP_001 = {"first": -4, "coarse": 5}
 POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_111_db", "idd_max_111_ma_per_um",
                  "p1db_001_dbm", "pin_p1db_001_dbm", "gain_001_db", "idd_max_001_ma_per_um"]
 
+# Codes of study hold and the greatest change of their P1dB between the holds. The common-source
+# bias settles over about 5 to 25 cycles behind its DC block, so a step of 8 cycles leaves the
+# figures of code 001 up to 0.3 dB from those of steps three times as long (Design notes for the
+# power cells and the primitives, section Power sweep).
+HOLD_CODES = ("111", "001")
+HOLD_BOUND_DB = 0.4
+
 # The stress bench's run and window that the settling runs of finding T6 checked, against which
 # study stress compares the deck's
 REFERENCE_STRESS_CYCLES = 12
@@ -183,6 +190,7 @@ def post(script, folder, options, point=None):
     environment = dict(os.environ, SIGNOFF_CORNER=point) if point else None
     result = subprocess.run([sys.executable, str(ROOT / "benches" / script), "--dir", str(folder), *options],
                             capture_output=True, text=True, cwd=ROOT, env=environment)
+    (folder / "post.log").write_text(result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"{script} failed in {folder}:\n{result.stderr}")
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
@@ -243,7 +251,7 @@ def settling(arguments):
 
 
 def hold(arguments):
-    """The power bench's figures with its holds and with three times those holds."""
+    """The power bench's figures with its holds and with three times those holds, and their differences."""
     deck = (ROOT / "benches" / "power.sp").read_text()
     shared, _ = sweep_of(deck)
     names = arguments.points or ["tt", "slow", "fast"]
@@ -252,13 +260,47 @@ def hold(arguments):
         holds = {"first_hold": factor * shared["first_hold"], "hold": factor * shared["hold"]}
         folder = arguments.out / "hold" / f"{name}_{factor}"
         simulate(with_parameters(deck, {key: f"{value:g}" for key, value in holds.items()}), name, folder)
-        return name, holds, post("power_post.py", folder, ["--code", "111:875", "--code", "001:175"])
+        return name, factor, holds, post("power_post.py", folder, ["--code", "111:875", "--code", "001:175"])
 
     work = [lambda n=n, f=f: one(n, f) for n in names for f in (1, 3)]
-    for name, holds, figures in run_all(arguments.jobs, work):
+    results = {}
+    for name, factor, holds, figures in run_all(arguments.jobs, work):
+        results[name, factor] = figures
         print(f"{name}, first hold {holds['first_hold']:g}, hold {holds['hold']:g}: P1dB 111 {figures['p1db_111_dbm']:.3f} dBm at "
               f"{figures['pin_p1db_111_dbm']:.3f} dBm in, PAE {figures['pae_p1db_111_pct']:.2f} %, "
               f"P1dB 001 {figures['p1db_001_dbm']:.3f} dBm")
+
+    rows = hold_differences(results, names)
+    print()
+    print("| Point | Code | P1dB with the holds | with three times the holds | Difference |")
+    print("|---|---|---|---|---|")
+    for name, code, short, long, difference in rows:
+        print(f"| {name} | {code} | {short:.3f} dBm | {long:.3f} dBm | {difference:+.3f} dB |")
+    hold_verdict(rows)
+
+
+def hold_differences(results, names):
+    """(point, code, P1dB, P1dB with tripled holds, difference) for each point and code of study hold."""
+    rows = []
+    for name in names:
+        for code in HOLD_CODES:
+            figure = f"p1db_{code}_dbm"
+            values = [results.get((name, factor), {}).get(figure) for factor in (1, 3)]
+            if any(value is None or not math.isfinite(value) for value in values):
+                raise SystemExit(f"study hold has no finite {figure} at {name} for both holds")
+            rows.append((name, code, values[0], values[1], values[1] - values[0]))
+    return rows
+
+
+def hold_verdict(rows, bound=HOLD_BOUND_DB):
+    """Fail where a P1dB moves by more than the bound between the holds; the row that moves most is named."""
+    if not rows:
+        raise SystemExit("study hold has no figures to compare")
+    name, code, _, _, difference = max(rows, key=lambda row: abs(row[4]))
+    print(f"greatest difference {difference:+.3f} dB, code {code} at {name}, against {bound} dB")
+    if abs(difference) > bound:
+        raise SystemExit(f"P1dB of code {code} at {name} moves by {difference:+.3f} dB between the holds, "
+                         f"more than the {bound} dB that the power bench's step may leave unsettled")
 
 
 def sweep_of(deck):
@@ -297,7 +339,10 @@ def sweep_cycles(values):
 def sweep(arguments):
     """The power bench with the reference sweep and with its own, and the differences of their figures."""
     deck = (ROOT / "benches" / "power.sp").read_text()
-    sweeps = {"reference": (REFERENCE_SWEEP, REFERENCE_SWEEP_001), "deck": sweep_of(deck)}
+    # The reference staircase holds its first step as long as the deck does, since the power post
+    # script refuses a reference step that has not settled.
+    own = sweep_of(deck)
+    sweeps = {"reference": ({**REFERENCE_SWEEP, "first_hold": own[0]["first_hold"]}, REFERENCE_SWEEP_001), "deck": own}
     names = arguments.points or ["slow", "fast"]
 
     for variant, (shared, second) in sweeps.items():
