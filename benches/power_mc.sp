@@ -2,7 +2,7 @@
 .param frequency=2.4e9
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
-.param first_hold=8
+.param first_hold=16
 .param hold=8
 .param steps=13
 .param coarse=1

@@ -3,6 +3,9 @@
 Each code's run holds a staircase of available input power. We take the fundamental of the load
 voltage and the mean supply power over the last whole periods of each step, and interpolate the
 figures of the sweep at the point where the gain has fallen 1 dB below that of the first step.
+Each step up to the first one past that point must have settled, so its gain over the last window
+may differ from that over the window before by no more than REFERENCE_SETTLING_DB for the first step
+and STEP_SETTLING_DB for the others.
 We also print the rated drive of the stress and ladder decks less the input 1 dB compression
 point of code 111, and the greatest supply current per um of enabled LV width over the codes,
 which rows of our own configuration hold.
@@ -26,6 +29,12 @@ COLUMNS = ("time", "vout", "pin_dbm", "idd", "vsupply")
 STEP_TOLERANCE_DB = 1e-6
 COMPRESSION_DB = 1.0
 
+# Greatest change of a step's gain between its last two windows. The common-source bias settles
+# under drive over tens of cycles, and the reference gain sets the 1 dB target of every step, so
+# the reference is held to the tighter bound.
+REFERENCE_SETTLING_DB = 0.01
+STEP_SETTLING_DB = 0.02
+
 # Rated drive of the decks and the code whose input 1 dB point it is measured from
 RATED_PARAMETER = "rated_dbm"
 RATED_CODE = "111"
@@ -38,6 +47,7 @@ class Step:
     pout_dbm: float
     pae_pct: float
     idd_a: float
+    settling_db: float = 0.0
 
     @property
     def gain_db(self):
@@ -56,16 +66,19 @@ def trapezoid(values, time):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
 
 
-def window(time, columns, start):
-    """Samples from start to the last time, with the point at start interpolated."""
-    inside = time > start
-    times = np.concatenate(([start], time[inside]))
-    values = [np.concatenate(([np.interp(start, time, column)], column[inside])) for column in columns]
+def window(time, columns, start, stop=None):
+    """Samples from start to stop, by default the last time, with the points at both ends interpolated."""
+    if stop is None:
+        stop = time[-1]
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = [np.concatenate(([np.interp(start, time, column)], column[inside], [np.interp(stop, time, column)]))
+              for column in columns]
     return times, values
 
 
-def fundamental_amplitude(time, voltage, frequency, start):
-    times, (values,) = window(time, [voltage], start)
+def fundamental_amplitude(time, voltage, frequency, start, stop=None):
+    times, (values,) = window(time, [voltage], start, stop)
     duration = times[-1] - times[0]
     phase = 2 * math.pi * frequency * (times - times[0])
     cosine = 2 / duration * trapezoid(values * np.cos(phase), times)
@@ -96,39 +109,56 @@ def measure_steps(table, frequency, load_ohm, cycles):
     for number, (first, stop) in enumerate(split_steps(table["pin_dbm"]), start=1):
         time = table["time"][first:stop]
         start = time[-1] - cycles * period
-        if start < time[0] - WINDOW_SLACK * period:
+        if start - cycles * period < time[0] - WINDOW_SLACK * period:
             raise PostError(f"step {number} lasts {(time[-1] - time[0]) / period:.3f} periods, "
-                            f"shorter than the window of {cycles} periods")
-        start = max(start, time[0])
+                            f"shorter than the two windows of {cycles} periods that show whether it has settled")
+        before = max(start - cycles * period, time[0])
 
         amplitude = fundamental_amplitude(time, table["vout"][first:stop], frequency, start)
+        earlier = fundamental_amplitude(time, table["vout"][first:stop], frequency, before, start)
         pout = amplitude ** 2 / (2 * load_ohm)
         supply = table["vsupply"][first:stop] * table["idd"][first:stop]
         pdc = window_mean(time, supply, start)
         idd = window_mean(time, table["idd"][first:stop], start)
         pin_dbm = float(table["pin_dbm"][first])
         pin = 10 ** ((pin_dbm - 30) / 10)
-        if pout <= 0:
+        if pout <= 0 or earlier <= 0:
             raise PostError(f"step {number} has no output at the fundamental")
         if pdc <= 0:
             raise PostError(f"step {number} draws {pdc:.6g} W from the supply, so it has no PAE")
-        steps.append(Step(pin_dbm, 10 * math.log10(pout) + 30, 100 * (pout - pin) / pdc, idd))
+        steps.append(Step(pin_dbm, 10 * math.log10(pout) + 30, 100 * (pout - pin) / pdc, idd,
+                          20 * math.log10(amplitude / earlier)))
     return steps
 
 
 def compression_point(steps):
-    """Interpolate the sweep at the first fall of the gain to 1 dB below that of the first step."""
+    """Interpolate the sweep at the first fall of the gain to 1 dB below that of the first step.
+
+    Returns the point and the number of steps that it rests on, up to the first one past it.
+    """
     if len(steps) < 2:
         raise PostError(f"a sweep needs at least two steps, and this one holds {len(steps)}")
     target = steps[0].gain_db - COMPRESSION_DB
-    for before, after in zip(steps, steps[1:]):
+    for count, (before, after) in enumerate(zip(steps, steps[1:]), start=2):
         if after.gain_db <= target:
             fraction = (target - before.gain_db) / (after.gain_db - before.gain_db)
-            return Step(*(getattr(before, name) + fraction * (getattr(after, name) - getattr(before, name))
-                          for name in ("pin_dbm", "pout_dbm", "pae_pct", "idd_a")))
+            point = Step(*(getattr(before, name) + fraction * (getattr(after, name) - getattr(before, name))
+                           for name in ("pin_dbm", "pout_dbm", "pae_pct", "idd_a")))
+            return point, count
     least = min(step.gain_db for step in steps)
     raise PostError(f"the gain falls by at most {steps[0].gain_db - least:.4f} dB, "
                     f"so the sweep does not reach the 1 dB compression point")
+
+
+def check_settling(steps, count):
+    """Fail on the step among the first count whose gain moves most past its bound between its last two windows."""
+    excess = [(abs(step.settling_db) - (REFERENCE_SETTLING_DB if number == 1 else STEP_SETTLING_DB), number)
+              for number, step in enumerate(steps[:count], start=1)]
+    worst, number = max(excess)
+    if worst > 0:
+        bound = REFERENCE_SETTLING_DB if number == 1 else STEP_SETTLING_DB
+        raise PostError(f"step {number}'s gain moves by {steps[number - 1].settling_db:+.4f} dB between its last "
+                        f"two windows, more than the {bound} dB of a settled step")
 
 
 def deck_statements(text):
@@ -217,8 +247,10 @@ def measure(options, folder):
             steps = measure_steps(table, options.frequency, options.load_ohm, options.window_cycles)
             for number, step in enumerate(steps, start=1):
                 print(f"code {code} step {number}: pin {step.pin_dbm:.4f} dBm, pout {step.pout_dbm:.4f} dBm, "
-                      f"gain {step.gain_db:.4f} dB, pae {step.pae_pct:.3f} %", file=sys.stderr)
-            point = compression_point(steps)
+                      f"gain {step.gain_db:.4f} dB, pae {step.pae_pct:.3f} %, settling {step.settling_db:+.4f} dB",
+                      file=sys.stderr)
+            point, count = compression_point(steps)
+            check_settling(steps, count)
         except PostError as error:
             raise PostError(f"{path}: {error}") from None
         currents[code] = point.idd_a * 1e3 / width

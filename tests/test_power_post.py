@@ -55,7 +55,7 @@ def test_step_figures_by_hand(tmp_path):
 
 def test_compression_point_by_hand():
     # The gains are 10, 9.6, 9.2 and 8.4 dB, so 9 dB falls a quarter of the way from step 3 to step 4.
-    point = power_post.compression_point([
+    point, count = power_post.compression_point([
         power_post.Step(0.0, 10.0, 10.0, 0.020),
         power_post.Step(1.0, 10.6, 15.0, 0.030),
         power_post.Step(2.0, 11.2, 20.0, 0.040),
@@ -65,6 +65,7 @@ def test_compression_point_by_hand():
     assert point.pin_dbm == pytest.approx(2.25)
     assert point.pae_pct == pytest.approx(21.0)
     assert point.idd_a == pytest.approx(0.042)
+    assert count == 4
 
 
 @pytest.mark.parametrize("gains, pin", [
@@ -72,13 +73,15 @@ def test_compression_point_by_hand():
     ([10.0, 9.5, 8.5, 9.5, 8.8], 1.5),
 ])
 def test_first_crossing_is_taken(gains, pin):
-    point = power_post.compression_point(steps([0.0, 1.0, 2.0, 3.0, 4.0], gains))
+    point, count = power_post.compression_point(steps([0.0, 1.0, 2.0, 3.0, 4.0], gains))
     assert point.pin_dbm == pytest.approx(pin)
+    assert count == 3
 
 
 def test_gain_exactly_one_db_down_is_the_point():
-    point = power_post.compression_point(steps([0.0, 1.0, 2.0], [10.0, 9.5, 9.0]))
+    point, count = power_post.compression_point(steps([0.0, 1.0, 2.0], [10.0, 9.5, 9.0]))
     assert point.pin_dbm == 2.0
+    assert count == 3
 
 
 @pytest.mark.parametrize("drop, found", [(0.99, False), (1.01, True)])
@@ -147,14 +150,65 @@ def test_garbled_input_fails(tmp_path, capsys, spoil, message):
     assert message in fails(capsys, tmp_path, "111:875")
 
 
-@pytest.mark.parametrize("window, passes", [(2, True), (3, False)])
-def test_step_shorter_than_window_fails(tmp_path, capsys, window, passes):
-    cases.power_file(tmp_path, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5], cycles=3)
+# The last sample of a step lies one sample short of its nominal end, so a step of four periods
+# does not hold two windows of two.
+@pytest.mark.parametrize("cycles, window, passes", [(5, 2, True), (4, 2, False), (7, 3, True), (6, 3, False)])
+def test_step_shorter_than_two_windows_fails(tmp_path, capsys, cycles, window, passes):
+    cases.power_file(tmp_path, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5], cycles=cycles, settle=1.0)
     options = ["--window-cycles", str(window)]
     if passes:
         assert run(capsys, tmp_path, "111:875", options=options)[0] == 0
     else:
-        assert "shorter than the window of 3 periods" in fails(capsys, tmp_path, "111:875", options=options)
+        message = f"shorter than the two windows of {window} periods"
+        assert message in fails(capsys, tmp_path, "111:875", options=options)
+
+
+# Settling of the steps
+
+def settling_run(capsys, folder, drift_db, gains=(10.0, 9.6, 9.2, 8.4, 8.0)):
+    """Code 111 whose 1 dB point lies between steps 3 and 4, with each step's drift over its last window."""
+    cases.power_file(folder, "111", [0.0, 1.0, 2.0, 3.0, 4.0], list(gains), drift_db=drift_db)
+    return run(capsys, folder, "111:875")
+
+
+def test_settling_against_the_written_drift(tmp_path, capsys):
+    drift = [0.004, -0.012, 0.015, 0.018, 0.5]
+    status, _, err = settling_run(capsys, tmp_path, drift)
+    assert status == 0
+    read = [float(value) for value in re.findall(r"settling ([-+]\d+\.\d+) dB", err)]
+    assert read == pytest.approx(drift, abs=2e-4)
+
+
+@pytest.mark.parametrize("step, drift, passes", [
+    (1, 0.0099, True), (1, 0.0101, False), (1, -0.0101, False),
+    (2, 0.0199, True), (2, 0.0201, False), (4, -0.0201, False),
+])
+def test_settling_either_side_of_its_bounds(tmp_path, capsys, step, drift, passes):
+    drifts = [0.0] * 5
+    drifts[step - 1] = drift
+    status, figures, err = settling_run(capsys, tmp_path, drifts)
+    if passes:
+        assert status == 0 and "p1db_111_dbm" in figures
+    else:
+        assert status != 0 and not figures
+        assert f"step {step}'s gain moves by {drift:+.4f} dB" in err
+
+
+def test_steps_past_the_compression_point_may_move(tmp_path, capsys):
+    status, figures, _ = settling_run(capsys, tmp_path, [0.0, 0.0, 0.0, 0.0, 0.5])
+    assert status == 0 and "p1db_111_dbm" in figures
+
+
+# Two steps past their bound, in both orders: the one further past is named.
+@pytest.mark.parametrize("drifts, named", [
+    ([0.0, 0.025, 0.0, 0.03, 0.0], "step 4's gain moves by +0.0300"),
+    ([0.0, 0.03, 0.0, 0.025, 0.0], "step 2's gain moves by +0.0300"),
+    ([0.015, 0.024, 0.0, 0.0, 0.0], "step 1's gain moves by +0.0150"),
+    ([0.012, 0.026, 0.0, 0.0, 0.0], "step 2's gain moves by +0.0260"),
+])
+def test_settling_names_the_step_furthest_past_its_bound(tmp_path, capsys, drifts, named):
+    status, _, err = settling_run(capsys, tmp_path, drifts)
+    assert status != 0 and named in err
 
 
 @pytest.mark.parametrize("code", ["111:0", "111:-5", "11:875", "111", "111:wide"])
@@ -178,7 +232,7 @@ def compression(folder, idd_a=None):
     """Write code 111 with its input 1 dB point near 1.5 dBm, and return the point as the post finds it."""
     path = cases.power_file(folder, "111", [0.0, 1.0, 2.0], [10.0, 9.5, 8.5], idd_a=idd_a)
     table = power_post.read_table(path, power_post.COLUMNS)
-    return power_post.compression_point(power_post.measure_steps(table, cases.FREQUENCY, cases.LOAD_OHM, 2))
+    return power_post.compression_point(power_post.measure_steps(table, cases.FREQUENCY, cases.LOAD_OHM, 2))[0]
 
 
 def rated(folder, dbm):
@@ -336,6 +390,6 @@ def test_clipper_against_closed_form(tmp_path, capsys):
     for pin in levels:
         pout = cases.clipper_point(pin, clipper["gain"], clipper["limit_v"])
         sweep.append(power_post.Step(pin, pout, efficiency(pin, pout), current_ma * 1e-3))
-    point = power_post.compression_point(sweep)
+    point, _ = power_post.compression_point(sweep)
     assert figures["p1db_111_dbm"] == pytest.approx(point.pout_dbm, abs=0.001)
     assert figures["pae_p1db_111_pct"] == pytest.approx(point.pae_pct, rel=1e-3)

@@ -50,10 +50,13 @@ XRD RFOUT damping VSS rppd w=8u l=1.75u
 XCD damping VSS cap_cmim w=18u l=18u
 .ends pa_stage
 
-* LV replica of the common-source device at a fixed current density, fed from the enable
+* LV replica of the common-source device at a fixed current density, fed from the enable. The
+* capacitor keeps the RF that the feed passes back from the gate off the replica, which rectified
+* it and pulled the bias down under drive.
 .subckt cell_bias EN GATE VSS
 XRS EN replica VSS rppd w=1u l=64u
 XMR replica replica VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XCR replica VSS cap_cmim w=10u l=10u
 XRF replica GATE VSS rppd w=1u l=19u
 .ends cell_bias
 

@@ -36,8 +36,8 @@ LADDER = ["001", "010", "100", "011", "101", "110", "111"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
-# The sweep that the power bench ran up to 5c9b20a, against which study sweep compares the deck's.
-# Code 111 takes the .param values and code 001 changes some of them with alterparam.
+# The sweep that the power bench ran up to 5c9b20a, against which study sweep compares the deck's
+# levels. Code 111 takes the .param values and code 001 changes some of them with alterparam.
 REFERENCE_SWEEP = {"first_hold": 8, "hold": 8, "steps": 14, "coarse": 3, "rise": 3, "first": -10}
 REFERENCE_SWEEP_001 = {"first": -4, "coarse": 5}
 POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_111_db", "idd_max_111_ma_per_um",
@@ -253,20 +253,21 @@ def settling(arguments):
 def hold(arguments):
     """The power bench's figures with its holds and with three times those holds, and their differences."""
     deck = (ROOT / "benches" / "power.sp").read_text()
-    shared, _ = sweep_of(deck)
-    names = arguments.points or ["tt", "slow", "fast"]
+    shared, second = sweep_of(deck)
+    names = arguments.points or ["tt", "slow", "fast", "ff_1.62_125"]
 
     def one(name, factor):
-        holds = {"first_hold": factor * shared["first_hold"], "hold": factor * shared["hold"]}
+        held, held_second = held_sweep(shared, second, factor)
         folder = arguments.out / "hold" / f"{name}_{factor}"
-        simulate(with_parameters(deck, {key: f"{value:g}" for key, value in holds.items()}), name, folder)
-        return name, factor, holds, post("power_post.py", folder, ["--code", "111:875", "--code", "001:175"])
+        simulate(with_sweep(deck, held, held_second), name, folder)
+        return name, factor, (held, held_second), post("power_post.py", folder, ["--code", "111:875", "--code", "001:175"])
 
     work = [lambda n=n, f=f: one(n, f) for n in names for f in (1, 3)]
     results = {}
-    for name, factor, holds, figures in run_all(arguments.jobs, work):
+    for name, factor, (held, held_second), figures in run_all(arguments.jobs, work):
         results[name, factor] = figures
-        print(f"{name}, first hold {holds['first_hold']:g}, hold {holds['hold']:g}: P1dB 111 {figures['p1db_111_dbm']:.3f} dBm at "
+        print(f"{name}, first hold {held['first_hold']:g}, hold {held['hold']:g}, code 001's hold "
+              f"{held_second.get('hold', held['hold']):g}: P1dB 111 {figures['p1db_111_dbm']:.3f} dBm at "
               f"{figures['pin_p1db_111_dbm']:.3f} dBm in, PAE {figures['pae_p1db_111_pct']:.2f} %, "
               f"P1dB 001 {figures['p1db_001_dbm']:.3f} dBm")
 
@@ -277,6 +278,13 @@ def hold(arguments):
     for name, code, short, long, difference in rows:
         print(f"| {name} | {code} | {short:.3f} dBm | {long:.3f} dBm | {difference:+.3f} dB |")
     hold_verdict(rows)
+
+
+def held_sweep(shared, second, factor):
+    """The sweep of sweep_of with every hold, code 001's own included, taken factor times."""
+    held = {**shared, "first_hold": factor * shared["first_hold"], "hold": factor * shared["hold"]}
+    held_second = {**second, **({"hold": factor * second["hold"]} if "hold" in second else {})}
+    return held, held_second
 
 
 def hold_differences(results, names):
@@ -339,10 +347,12 @@ def sweep_cycles(values):
 def sweep(arguments):
     """The power bench with the reference sweep and with its own, and the differences of their figures."""
     deck = (ROOT / "benches" / "power.sp").read_text()
-    # The reference staircase holds its first step as long as the deck does, since the power post
-    # script refuses a reference step that has not settled.
+    # The reference staircase takes the deck's holds, since the power post script refuses a step
+    # that has not settled, so the two sweeps differ in their levels alone.
     own = sweep_of(deck)
-    sweeps = {"reference": ({**REFERENCE_SWEEP, "first_hold": own[0]["first_hold"]}, REFERENCE_SWEEP_001), "deck": own}
+    holds = {name: own[0][name] for name in ("first_hold", "hold")}
+    second_holds = {"hold": own[1]["hold"]} if "hold" in own[1] else {}
+    sweeps = {"reference": ({**REFERENCE_SWEEP, **holds}, {**REFERENCE_SWEEP_001, **second_holds}), "deck": own}
     names = arguments.points or ["slow", "fast"]
 
     for variant, (shared, second) in sweeps.items():

@@ -58,17 +58,21 @@ def mean_supply_w(idd_a):
     return SUPPLY_V * idd_a + SUPPLY_RIPPLE * CURRENT_RIPPLE / 2
 
 
-def power_columns(pin_dbm, amplitudes, idd_a, cycles=3, settle=1.5, degrees=40.0):
+def power_columns(pin_dbm, amplitudes, idd_a, cycles=5, settle=1.5, degrees=40.0, drift_db=None):
     """A staircase of steps of cycles periods each, whose load voltage is a sine of the step's amplitude.
 
-    The first half period of each step carries settle times the amplitude, which a window placed
-    at the end of the step never sees.
+    The first half period of each step carries settle times the amplitude, which the two windows of
+    two periods at the end of a step of five never see. drift_db gives each step an amplitude that
+    grows exponentially up to the step's at its end, so that its last window of two periods reads a
+    gain that many dB above the window before.
     """
     hold = cycles * PERIOD
     time = uneven_times(len(pin_dbm) * hold)
     index = np.minimum(np.floor(time / hold).astype(int), len(pin_dbm) - 1)
     into = time - index * hold
-    amplitude = np.asarray(amplitudes, dtype=float)[index] * np.where(into < PERIOD / 2, settle, 1.0)
+    drift = np.asarray(drift_db if drift_db is not None else [0.0] * len(pin_dbm), dtype=float)[index]
+    ramp = 10 ** (drift * (into - hold) / (2 * PERIOD) / 20)
+    amplitude = np.asarray(amplitudes, dtype=float)[index] * np.where(into < PERIOD / 2, settle, 1.0) * ramp
     return {
         "time": time,
         "vout": sine(time, 0.0, 1.0, degrees) * amplitude,
