@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, of the cases V1 to V9 of its Fourth review, and of the findings F1 and F2 of its Fifth review. Nine cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, B3 from the power bench's hold study, and B5 from the unchecked RF current of the stage's rppd.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, of the cases V1 to V9 of its Fourth review, and of the findings F1 and F2 of its Fifth review. Ten cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, B3 and B4 from the power bench's hold study, and B5 from the unchecked RF current of the stage's rppd.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -263,6 +263,16 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - The enable inverter's HV device is 40 um wide in place of 10 um, which holds the clamp's gate at 7 mV and its swing at 0.046 V.
      - `python3 blocks/pa_stage/study.py hold` and `python3 blocks/pa_stage/study.py settling` at ff, 1.62 V and 125 C and at ff, 1.98 V and 125 C (Design notes for the power cells and the primitives, sections Switching and bias, Power sweep and Ladder), and the crossings, which ``unbuilt:study:corner_crossings`` holds open for the monitor.
+   * - B4
+     - With every power step held 24 cycles, P1dB of code 001 read 0.270 dB higher at ff, 1.62 V and 125 C than with the bench's 8 cycles, and 0.158 dB lower at the slow corner, on the schematic of 71a71b4.
+       On the hybrid of 30b8f60 the 8-cycle bench read it 0.168 dB under the figure of 48-cycle steps at ff, 1.62 V and 125 C and 0.200 dB over it at the slow corner.
+       The on cell's gate bias moves under drive over tens of cycles, because its replica rectified the RF that the feed passed back and its clamp conducts once the gate swings below VSS, and the gain of code 001 falls only about 0.4 dB per dB near its 1 dB point, so a small lag of the gain moved the interpolated point.
+     - serious
+     - Each cell's replica has a cap_cmim of 10 x 10 um to VSS, which holds it under drive and raised P1dB of code 001 at the slow corner by 0.68 dB with 48-cycle steps.
+       The clamp's push on the gate starts above the rated drive and raises the compression point, so it stays.
+       The reference step and the steps of code 001 are held 16 cycles, and the power post script fails a run whose reference step moves by more than 0.01 dB over its last two cycles against the two before, or whose later steps up to the first one past the 1 dB point move by more than 0.02 dB.
+     - The settling cases of tests/test_power_post.py, which check the read movement against a written drift and cases either side of both bounds, past the 1 dB point and of two unsettled steps in both orders.
+       The power rows on the schematic in ``make test``, whose post script makes the check at every corner, and `python3 blocks/pa_stage/study.py hold --cells extracted` at tt, slow, fast and ff, 1.62 V and 125 C, which fails where a P1dB moves by more than 0.2 dB with every hold tripled (Design notes for the power cells and the primitives, sections Switching and bias and Power sweep).
    * - B5
      - No bench checked the RF current of the stability network's rppd against the 1.2 mA/um of SG13G2 Process Specification, section 2.8, so their widths rested on one run at 7.5 dBm of drive and 1.98 V at the fast corner, whose currents came under 1 mA/um at the widened widths.
        At the rated drive of 7.55 dBm the feedback resistor carries 1.0317 mA/um on the hybrid at ff, 1.98 V and -40 C, and the damping resistor 1.0809 mA/um on the schematic at ss, 1.98 V and -40 C.
@@ -301,7 +311,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - The stage's configuration selects KLU, whose figures agreed with Sparse at tt on the schematic.
        The decoupling is drawn as 170 fingers of 20 um and the clamps with fingers of 18.75 um, 493 devices in all, and the transient benches take a step of 4 ps, which agreed with 2 ps on the hybrid at the slow and fast corners.
-       A cycle of the ladder now takes 0.912 s, and the benches are projected at 35 minutes on one thread.
+       A cycle of the ladder now takes 0.912 s, and the benches are projected at 41 minutes on one thread with the longer power steps of B4.
      - `python3 blocks/pa_stage/study.py cost` for the cost a cycle, `python3 blocks/pa_stage/study.py bench --cells extracted` at both steps, and the stress and off-gate tests for the new drawing (Design notes for the power cells and the primitives, sections Decoupling and Wall time).
        test_split_fingers_by_hand and test_drawn_stage_counts_its_fingers in tests/test_study.py for the device count.
    * - V5
@@ -328,10 +338,10 @@ Each row names the test, run or check that covers the case now, or else the key 
    * - V8
      - The plan's budget counted about 12 steps of the power sweep, where the bench ran 14 steps of 8 cycles for each of two codes, and no table counted the finger fault's rebuild and extraction.
      - minor
-     - The design notes count the benches' cycles as landed, 2224 with the fault's ladder, and the fault's rebuild and the extraction of the three cells.
+     - The design notes count the benches' cycles as landed, 2600 with the fault's ladder and the longer power steps of B4, and the fault's rebuild and the extraction of the three cells.
        The power sweep dropped its 3 dB steps below -1 dBm for code 111 and below 8 dBm for code 001.
        The stress bench keeps 12 cycles, since 10 moved a peak by 7.88 mV.
-     - `python3 blocks/pa_stage/study.py sweep` and `python3 blocks/pa_stage/study.py stress` for the shorter benches against the old ones, and test_reference_sweep_is_the_old_staircase and test_study_reads_the_sweep_that_the_deck_runs in tests/test_study.py (Design notes for the power cells and the primitives, sections Power sweep, Stress and Wall time).
+     - `python3 blocks/pa_stage/study.py sweep` and `python3 blocks/pa_stage/study.py stress` for the shorter benches against the old ones, and test_reference_sweep_is_the_old_staircase_with_the_decks_holds and test_study_reads_the_sweep_that_the_deck_runs in tests/test_study.py (Design notes for the power cells and the primitives, sections Power sweep, Stress and Wall time).
        The real time on the extracted stage is held by ``unbuilt:cell:pa_stage``.
    * - V9
      - The current-density figure read code 111 alone, while code 001 at its own 1 dB point draws more per um of enabled width.
@@ -353,8 +363,6 @@ Each row names the test, run or check that covers the case now, or else the key 
 
 Open cases
 ----------
-
-With every power step held 24 cycles, the P1dB of code 001 at ff, 1.62 V and 125 C reads 0.270 dB higher than with the bench's 8 cycles, while its output at a fixed drive of 12 dBm holds to 0.001 dB over 120 cycles there, and the cause has not been found (Design notes for the power cells and the primitives, section Power sweep).
 
 The time limit of .ci/run ends a run that has already taken an hour, so the budget of each bench still rests on its measured time, taken when that bench is added.
 

@@ -157,12 +157,13 @@ def staircase(deck, folder):
     return steps
 
 
-def test_reference_sweep_is_the_old_staircase(tmp_path):
-    deck = study.with_sweep(POWER, study.REFERENCE_SWEEP, study.REFERENCE_SWEEP_001)
+def test_reference_sweep_is_the_old_staircase_with_the_decks_holds(tmp_path):
+    deck = study.with_sweep(POWER, *study.sweep_variants(POWER)["reference"])
     steps = staircase(deck, tmp_path)
-    for code, levels in (("111", OLD_111), ("001", OLD_001)):
+    shared, second = study.sweep_of(POWER)
+    for code, levels, hold in (("111", OLD_111, shared["hold"]), ("001", OLD_001, second["hold"])):
         assert [level for level, _ in steps[code]] == pytest.approx(levels, abs=1e-9)
-        assert [cycles for _, cycles in steps[code]] == [8] * 14
+        assert [cycles for _, cycles in steps[code]] == [shared["first_hold"]] + [hold] * 13
 
 
 def test_study_reads_the_sweep_that_the_deck_runs(tmp_path):
@@ -190,3 +191,64 @@ def test_garbled_settings_fail(settings):
 
 def test_settings_by_name():
     assert study.parameter_values(["timestep=4p", "cycles=6"]) == {"timestep": "4p", "cycles": "6"}
+
+
+# Hold study
+
+def hold_results(differences):
+    """Figures of study hold at one point, each code's tripled hold moved by its difference."""
+    results = {}
+    for factor in (1, 3):
+        results["tt", factor] = {f"p1db_{code}_dbm": 10.0 + (difference if factor == 3 else 0.0)
+                                 for code, difference in differences.items()}
+    return results
+
+
+def test_held_sweep_triples_every_hold():
+    shared, second = study.sweep_of(POWER)
+    held, held_second = study.held_sweep(shared, second, 3)
+    assert held["first_hold"] == 3 * shared["first_hold"] and held["hold"] == 3 * shared["hold"]
+    assert held_second["hold"] == 3 * second["hold"]
+    assert {name: value for name, value in held.items() if "hold" not in name} == \
+        {name: value for name, value in shared.items() if "hold" not in name}
+
+
+def test_hold_study_runs_the_tripled_sweep(tmp_path):
+    shared, second = study.sweep_of(POWER)
+    steps = staircase(study.with_sweep(POWER, *study.held_sweep(shared, second, 3)), tmp_path)
+    for code, values in (("111", shared), ("001", {**shared, **second})):
+        assert [cycles for _, cycles in steps[code]] == \
+            [3 * values["first_hold"]] + [3 * values["hold"]] * (int(values["steps"]) - 1)
+
+
+@pytest.mark.parametrize("difference, passes", [(0.199, True), (-0.199, True), (0.201, False), (-0.201, False)])
+def test_hold_verdict_either_side_of_its_bound(difference, passes):
+    rows = study.hold_differences(hold_results({"111": 0.01, "001": difference}), ["tt"])
+    if passes:
+        study.hold_verdict(rows)
+    else:
+        with pytest.raises(SystemExit, match="code 001 at tt moves by"):
+            study.hold_verdict(rows)
+
+
+# Two codes past the bound, in both orders: the one that moves most is named.
+@pytest.mark.parametrize("differences, named", [({"111": 0.25, "001": -0.3}, "001"), ({"111": 0.3, "001": -0.25}, "111")])
+def test_hold_verdict_names_the_code_that_moves_most(differences, named):
+    rows = study.hold_differences(hold_results(differences), ["tt"])
+    with pytest.raises(SystemExit, match=f"code {named} at tt"):
+        study.hold_verdict(rows)
+
+
+@pytest.mark.parametrize("spoil", [lambda results: results.pop(("tt", 3)),
+                                   lambda results: results["tt", 1].pop("p1db_001_dbm"),
+                                   lambda results: results["tt", 3].update(p1db_111_dbm=float("nan"))])
+def test_hold_study_without_both_figures_fails(spoil):
+    results = hold_results({"111": 0.0, "001": 0.0})
+    spoil(results)
+    with pytest.raises(SystemExit, match="no finite"):
+        study.hold_differences(results, ["tt"])
+
+
+def test_hold_verdict_without_rows_fails():
+    with pytest.raises(SystemExit, match="no figures"):
+        study.hold_verdict([])

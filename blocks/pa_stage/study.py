@@ -44,11 +44,11 @@ POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_1
                  "p1db_001_dbm", "pin_p1db_001_dbm", "gain_001_db", "idd_max_001_ma_per_um"]
 
 # Codes of study hold and the greatest change of their P1dB between the holds. The common-source
-# bias settles over about 5 to 25 cycles behind its DC block, so a step of 8 cycles leaves the
-# figures of code 001 up to 0.3 dB from those of steps three times as long (Design notes for the
-# power cells and the primitives, section Power sweep).
+# bias moves under drive over tens of cycles behind its feed, so the bench's steps read P1dB up to
+# about 0.15 dB under that of steps three times as long (Design notes for the power cells and the
+# primitives, section Power sweep).
 HOLD_CODES = ("111", "001")
-HOLD_BOUND_DB = 0.4
+HOLD_BOUND_DB = 0.2
 
 # The stress bench's run and window that the settling runs of finding T6 checked, against which
 # study stress compares the deck's
@@ -344,15 +344,22 @@ def sweep_cycles(values):
     return values["first_hold"] + (values["steps"] - 1) * values["hold"]
 
 
-def sweep(arguments):
-    """The power bench with the reference sweep and with its own, and the differences of their figures."""
-    deck = (ROOT / "benches" / "power.sp").read_text()
-    # The reference staircase takes the deck's holds, since the power post script refuses a step
-    # that has not settled, so the two sweeps differ in their levels alone.
+def sweep_variants(deck):
+    """The reference staircase and the deck's sweep, each as sweep_of gives it.
+
+    The reference takes the deck's holds, since the power post script refuses a step that has not
+    settled, so the two sweeps differ in their levels alone.
+    """
     own = sweep_of(deck)
     holds = {name: own[0][name] for name in ("first_hold", "hold")}
     second_holds = {"hold": own[1]["hold"]} if "hold" in own[1] else {}
-    sweeps = {"reference": ({**REFERENCE_SWEEP, **holds}, {**REFERENCE_SWEEP_001, **second_holds}), "deck": own}
+    return {"reference": ({**REFERENCE_SWEEP, **holds}, {**REFERENCE_SWEEP_001, **second_holds}), "deck": own}
+
+
+def sweep(arguments):
+    """The power bench with the reference sweep and with its own, and the differences of their figures."""
+    deck = (ROOT / "benches" / "power.sp").read_text()
+    sweeps = sweep_variants(deck)
     names = arguments.points or ["slow", "fast"]
 
     for variant, (shared, second) in sweeps.items():

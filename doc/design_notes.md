@@ -359,6 +359,13 @@ The inverter's device was first 10 / 0.45 um, and its low output sat at 28 mV. A
 
 The wider device costs about 40 um2 of HV gate over the three inverters and lowered no figure at the three corners on the same schematic. Widening the clamps from half to three quarters of the cell's width had cost 0.672 dB of P1dB at ff, 1.62 V and 125 C, in `python3 blocks/pa_stage/study.py crossings` on 6da0859 against the same study on a26feac. This leakage is the likely cause, since the drift grows with the clamp's width, but the narrower clamps were not run again to show it.
 
+Past the rated drive the bias of an on cell still moves, for two reasons that power sweeps of code 001 showed on the hybrid of 30b8f60 with the gate, the replica and the clamp's gate of the 175 cell written out, at the slow corner and at ff, 1.62 V and 125 C. The scripts and the variants of the schematic were outside the repository.
+
+- The feed passes part of the RF at the gate back to the replica, and the diode-connected replica rectifies it. At the slow corner its mean fell from 0.533 V to 0.480 V at 13 dBm of input, and it took the gate with it, so code 001 compressed early. Each replica now has a cap_cmim of 10 x 10 um to VSS, which holds it within 4 mV of its quiescent value up to 13 dBm there. A capacitor of 20 x 20 um raised P1dB of code 001 by at most 0.042 dB more.
+- Once the gate swings below VSS, the on cell's clamp conducts with its drain as the source. Like a diode behind a coupling capacitor, it pushes the gate's mean up, from 0.44 V at the reference step to 1.18 V at 19 dBm of input at ff, 1.62 V and 125 C. Any switch from a DC-blocked gate to VSS does this, and it starts well above the rated drive, so we keep it. With the clamp's gate held at -0.6 V by an ideal source and steps of 24 cycles, P1dB of code 001 there was -0.10 dBm, against 1.49 dBm as drawn, so this movement raises the compression point of code 001 at the hot, fast corner.
+
+Both movements reach the gate through the 4.9 kohm feed, over tens of cycles, so the power sweep holds its steps long enough for them (section Power sweep).
+
 The cascode bias is an rppd load from VDD into an HV device, whose gate sits on an rppd divider from VDD with a diode-connected LV device as its lower leg. The diode moves the gate with the threshold, so that the device starts to take current at about the same supply at every corner. Its output is drawn from NMOS devices and rppd only and is never set per corner (Design review of the plan, finding S1). The table gives it over the supply, from `python3 blocks/pa_stage/study.py cascode`.
 
 | Point | 1.62 V | 1.68 V | 1.74 V | 1.80 V | 1.86 V | 1.92 V | 1.98 V |
@@ -432,7 +439,7 @@ The five benches are plain ngspice decks in benches/, each with a post script. T
 
 | Bench | Deck | Runs | Figures |
 |---|---|---|---|
-| power | benches/power.sp | codes 111 and 001, each a reference step and 12 steps of 1 dB, 8 cycles a step | p1db_111_dbm, pin_p1db_111_dbm, gain_111_db, pae_p1db_111_pct and idd_max_111_ma_per_um, the same for 001, idd_max_ma_per_um and rated_drive_margin_db |
+| power | benches/power.sp | codes 111 and 001, each a reference step of 16 cycles and 12 steps of 1 dB, of 8 cycles for code 111 and 16 for code 001 | p1db_111_dbm, pin_p1db_111_dbm, gain_111_db, pae_p1db_111_pct and idd_max_111_ma_per_um, the same for 001, idd_max_ma_per_um and rated_drive_margin_db |
 | power_mc | benches/power_mc.sp | code 111 alone, for the five mismatch samples | p1db_111_dbm |
 | stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v, rppd_current_ma_per_um, and each code's peaks and rppd current |
 | ladder | benches/ladder.sp | the seven codes for 12 cycles at the rated drive | step_min_db, idd_max_ma_per_um, and pout_CODE_dbm, pdc_CODE_mw and idd_CODE_ma_per_um of each code |
@@ -491,9 +498,11 @@ In the last round on 71a71b4 the stage's output admittance was 7.273 + j26.737 m
 
 ### Power sweep
 
-The available input power starts with one reference step well below compression and then rises in 1 dB steps. Code 111 starts at -9 dBm and goes from 0 dBm to 11 dBm, at least 3.07 dB past its input compression at the corners and mismatch samples of the hybrid in section Sizing study. It started 1 dB lower until the networks were designed on the hybrid, which moved the input compression up by about 1 dB. Code 001 starts at -4 dBm and goes from 8 dBm to 19 dBm, since its gain is about 18 dB lower and it compresses at 9.3 dBm of input at ss, 1.62 V and 125 C with bcs passives. Each step is held 8 cycles, which makes 104 cycles a code. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
+The available input power starts with one reference step well below compression and then rises in 1 dB steps. Code 111 starts at -9 dBm and goes from 0 dBm to 11 dBm, at least 3.07 dB past its input compression at the corners and mismatch samples of the hybrid in section Sizing study. It started 1 dB lower until the networks were designed on the hybrid, which moved the input compression up by about 1 dB. Code 001 starts at -4 dBm and goes from 8 dBm to 19 dBm, since its gain is about 18 dB lower and it compresses at 9.3 dBm of input at ss, 1.62 V and 125 C with bcs passives. The reference step is held 16 cycles, each step of code 111 8 cycles and each step of code 001 16 cycles, which makes 112 cycles for code 111 and 208 for code 001. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
 
-The sweep first rose in 3 dB steps to -1 dBm for code 111 and to 11 dBm for code 001, 14 steps and 112 cycles a code. The steps between the reference and the 1 dB steps carry no figure, so they were dropped. `python3 blocks/pa_stage/study.py sweep` runs that first staircase beside the deck's sweep, and the table gives both on 05691c1.
+The post script also compares each step's gain over its last two cycles with its gain over the two before. It fails the run where the reference step moves by more than 0.01 dB, or where a later step up to the first one past the 1 dB point moves by more than 0.02 dB. The reference gain sets the target of every step, so it has the tighter bound. Steps past the 1 dB point carry no figure and may still move.
+
+The sweep first rose in 3 dB steps to -1 dBm for code 111 and to 11 dBm for code 001, 14 steps and 112 cycles a code. The steps between the reference and the 1 dB steps carry no figure, so they were dropped. `python3 blocks/pa_stage/study.py sweep` runs that first staircase beside the deck's sweep, and the table gives both on 05691c1, when every step was held 8 cycles. The study now holds the first staircase's steps as long as the deck's, so the two differ in their levels alone.
 
 | Point | P1dB of code 111, first staircase | deck | PAE, first staircase | deck | P1dB of code 001, first staircase | deck |
 |---|---|---|---|---|---|---|
@@ -507,20 +516,27 @@ P1dB of code 111 moves by at most 0.035 dB and its PAE by at most 0.08 points at
 
 We also tried steps of 4 cycles after a reference step of 8, which is 56 cycles a code. On the schematic of 5c9b20a at 2 ps it met the comparison at the slow and fast corners, within 0.069 dB and 0.19 points, but read P1dB of code 111 0.52 dB higher at ff, 1.62 V and 125 C and 0.38 dB higher at ff, 1.98 V and 125 C. The gate bias drifted with the drive there until the inverter was widened, so a shorter hold read it less settled, and we kept 8 cycles. A reference step of 4 cycles, tried in a scratch deck outside the study, read the small-signal gain 0.06 to 0.07 dB low.
 
-`python3 blocks/pa_stage/study.py hold` runs the deck with every hold tripled. On 05691c1 the two holds did not agree at the hot, fast crossings, where P1dB of code 111 fell by 1.46 dB with the longer hold at ff, 1.62 V and 125 C, to 8.834 dBm, under the specification's 10 dBm, and by 1.09 dB at ff, 1.98 V and 125 C. An on cell's clamp was leaking its gate bias away under drive there (section Switching and bias). With the wider inverter the table gives the study on the schematic of 71a71b4.
+`python3 blocks/pa_stage/study.py hold` runs the deck with every hold tripled, code 001's own included, at tt, slow, fast and ff, 1.62 V and 125 C, and fails where a P1dB moves by more than 0.2 dB between the two. On 05691c1 the two holds did not agree at the hot, fast crossings, where P1dB of code 111 fell by 1.46 dB with the longer hold at ff, 1.62 V and 125 C, to 8.834 dBm, under the specification's 10 dBm, and by 1.09 dB at ff, 1.98 V and 125 C. An on cell's clamp was leaking its gate bias away under drive there (section Switching and bias). With the wider inverter and every step held 8 cycles, on the schematic of 71a71b4, P1dB of code 111 moved by at most 0.068 dB between the two holds. Code 001 moved by 0.158 dB at the slow corner, where the longer hold read it lower, and by 0.270 dB at ff, 1.62 V and 125 C, where it read it higher.
 
-| Point | Hold | P1dB of code 111 | Its input power | PAE | P1dB of code 001 |
-|---|---|---|---|---|---|
-| slow | 8 cycles | 11.251 dBm | 5.573 dBm | 17.23 % | -1.418 dBm |
-| slow | 24 cycles | 11.183 dBm | 5.493 dBm | 17.15 % | -1.576 dBm |
-| fast | 8 cycles | 16.282 dBm | 6.737 dBm | 31.94 % | 6.406 dBm |
-| fast | 24 cycles | 16.319 dBm | 6.760 dBm | 32.07 % | 6.439 dBm |
-| ff, 1.62 V, 125 C | 8 cycles | 12.174 dBm | 6.168 dBm | 19.90 % | 0.939 dBm |
-| ff, 1.62 V, 125 C | 24 cycles | 12.140 dBm | 6.123 dBm | 19.86 % | 1.209 dBm |
-| ff, 1.98 V, 125 C | 8 cycles | 14.567 dBm | 6.801 dBm | 23.99 % | 4.570 dBm |
-| ff, 1.98 V, 125 C | 24 cycles | 14.624 dBm | 6.846 dBm | 24.15 % | 4.668 dBm |
+That was the on cell's bias moving under drive more slowly than the steps (section Switching and bias). Near its 1 dB point at ff, 1.62 V and 125 C the gain of code 001 falls by only about 0.4 dB per dB of drive, so a step whose gain lags its settled value by 0.09 dB moves the interpolated input point by about 0.2 dB. The reference step of 8 cycles also still moved by 0.023 to 0.028 dB over its last two cycles against the two before. The interpolation is not the cause, since it acts alike on both holds. The table gives P1dB of code 001 on the hybrid of 30b8f60 with three sweeps, as drawn and with the replica's capacitor written into a copy of the schematic, from a script outside the repository. The first sweep holds every step 8 cycles, the second the reference and the steps 16 cycles, and the third the reference 24 cycles and the steps 48.
 
-P1dB of code 111 now moves by at most 0.068 dB and its PAE by at most 0.16 points between the two holds, and the bench keeps its 8 cycles. Code 001 moves by 0.158 dB at the slow corner, where the longer hold reads it lower and its row keeps 1.42 dB, and by 0.270 dB at ff, 1.62 V and 125 C, where the longer hold reads it higher. At a fixed drive of 12 dBm its output moved by 0.001 dB over 120 cycles at that point, in a run outside the repository on the schematic of af8f1fc with the wider inverter, so we have not found what moves its compression point there.
+| Stage | Point | 8 cycles | 16 cycles | 48 cycles |
+|---|---|---|---|---|
+| as drawn on 30b8f60 | slow | -1.304 dBm | -1.415 dBm | -1.504 dBm |
+| as drawn on 30b8f60 | ff, 1.62 V, 125 C | 1.351 dBm | 1.463 dBm | 1.518 dBm |
+| with the replica's capacitor | slow | -0.893 dBm | -0.868 dBm | -0.825 dBm |
+| with the replica's capacitor | ff, 1.62 V, 125 C | 1.475 dBm | 1.570 dBm | 1.619 dBm |
+
+With the capacitor, steps of 16 cycles read P1dB of code 001 0.043 dB and 0.049 dB under that of steps of 48, on the safe side, where steps of 8 read it up to 0.144 dB under. Code 001 therefore takes steps of 16 cycles. Code 111 keeps steps of 8, since 16 would add 768 cycles to the benches (section Wall time). The table gives the hold study on the hybrid of fc961da, with `--cells extracted`.
+
+| Point | P1dB of code 111 | with the holds tripled | P1dB of code 001 | with the holds tripled |
+|---|---|---|---|---|
+| tt | 15.270 dBm | 15.353 dBm | 4.745 dBm | 4.797 dBm |
+| slow | 11.879 dBm | 11.968 dBm | -0.868 dBm | -0.834 dBm |
+| fast | 16.597 dBm | 16.679 dBm | 6.610 dBm | 6.653 dBm |
+| ff, 1.62 V, 125 C | 12.762 dBm | 12.916 dBm | 1.570 dBm | 1.610 dBm |
+
+Every figure is higher with the longer holds, so the bench reads P1dB on the safe side, by at most 0.090 dB at the corners of CI and 0.154 dB for code 111 at ff, 1.62 V and 125 C. With the replicas held, the clamp's push on the gate now sets the lag of code 111 too, which had moved by at most 0.068 dB on 71a71b4. A run at a fixed drive of 12 dBm, which had held the output of code 001 to 0.001 dB over 120 cycles on the schematic of af8f1fc, was not made again, so we have no reading of why it did not show the movement.
 
 The unit tests drive a hard clipper in ngspice, whose compression has a closed form, with the deck's own sweep lines. Its P1dB agreed with the closed form to 0.0027 dB and its PAE to 0.059 % of the value.
 
@@ -701,18 +717,18 @@ The projection below counts the benches' cycles as they stand and takes 0.912 s 
 
 | Bench | Runs | Cycles a run | Cycles | One-thread minutes | Two-core minutes |
 |---|---|---|---|---|---|
-| power | 3 corners | 208 | 624 | 9.5 | 4.7 |
-| power_mc | 5 samples | 104 | 520 | 7.9 | 4.0 |
+| power | 3 corners | 320 | 960 | 14.6 | 7.3 |
+| power_mc | 5 samples | 112 | 560 | 8.5 | 4.3 |
 | stress | 6 points | 96 | 576 | 8.8 | 4.4 |
 | ladder | 3 corners | 84 | 252 | 3.8 | 1.9 |
 | ladder of the fault fingers_removed_300 | 3 corners | 84 | 252 | 3.8 | 1.9 |
 | stability | 3 corners | sp analysis | | 1.5 | 0.7 |
 | rebuild and extraction of fingers_removed_300 | 1 | | | 0.1 | 0.1 |
-| Total | | | 2224 | 35.4 | 17.7 |
+| Total | | | 2600 | 41.1 | 20.6 |
 
-The two-core column halves the one-thread time, since signoff runs the benches' runs side by side and the longest single run, a power run of 208 cycles, takes 3.2 minutes. The rebuild and extraction run alone, on one core. The stage's own wiring adds devices and nets that the hybrid does not hold, and the whole stage's extraction will take longer than the three cells', so the table leaves about 15 minutes of the 50 that we allow the benches on one thread. At the cost of the table's first row, the 2312 cycles that the benches ran on 5c9b20a would have taken 139 minutes on one thread. The figures of the stage's layout replace this projection once it is drawn.
+The two-core column halves the one-thread time, since signoff runs the benches' runs side by side and the longest single run, a power run of 320 cycles, takes 4.9 minutes. The rebuild and extraction run alone, on one core. The stage's own wiring adds devices and nets that the hybrid does not hold, and the whole stage's extraction will take longer than the three cells', so the table leaves about 9 minutes of the 50 that we allow the benches on one thread. At the cost of the table's first row, the 2312 cycles that the benches ran on 5c9b20a would have taken 139 minutes on one thread. The figures of the stage's layout replace this projection once it is drawn.
 
-The benches' cycles came down from 2312 to 2224 (Design review of the plan, finding V8), since the power sweep lost its 3 dB steps between the reference step and the 1 dB steps, 208 cycles a run against 224 (section Power sweep). The stress bench keeps its 12 cycles (section Stress).
+The benches' cycles came down from 2312 to 2224 (Design review of the plan, finding V8), since the power sweep lost its 3 dB steps between the reference step and the 1 dB steps, 208 cycles a run against 224 (section Power sweep). They rose again to 2600 when the reference step and the steps of code 001 were held 16 cycles, 320 cycles a power run and 112 a mismatch run. The stress bench keeps its 12 cycles (section Stress).
 
 ## CI time
 
@@ -729,4 +745,4 @@ CI must end within 60 minutes on a machine of two cores (duiprimkit architecture
 | drc, lvs, pex and spec of the primitive size sweep | 24 cells, 4 benches at 3 corners | 8 s, 2 s, 3 s and 4 s |
 | monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
 
-Once the stage is laid out, its benches and the finger fault are projected at 35 minutes on one thread and about 18 minutes on two cores (section Wall time), before the monitor's bench. The projection counts 0.912 s a cycle on the hybrid, and the stage's own wiring will add to it.
+Once the stage is laid out, its benches and the finger fault are projected at 41 minutes on one thread and about 21 minutes on two cores (section Wall time), before the monitor's bench. The projection counts 0.912 s a cycle on the hybrid, and the stage's own wiring will add to it.
