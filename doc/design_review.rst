@@ -280,6 +280,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The stress bench saves the body current of XRS, XRF and XRD, and its post script prints rppd_current_ma_per_um, the greatest RMS current per um of drawn width over the three bodies and all eight codes, with the widths from its post command.
        The row rppd_current of our own configuration holds it at 1.2 mA/um at the six stress points.
        The widths were kept, 0.119 mA/um under the rating on the schematic and 0.168 mA/um on the hybrid, in `python3 blocks/pa_stage/study.py bench --bench stress` and the same with ``--cells extracted`` on 207e0e8 (Design notes for the power cells and the primitives, sections Stability network and Stress).
+       At the rated drive of 7.72 dBm of B4 they keep 0.109 mA/um on the schematic and 0.153 mA/um on the hybrid on d73500b.
      - test_figure_against_v_over_r_of_the_stress_deck in tests/test_stress_rppd.py, which runs the stress deck for code 111 at tt and compares the figure with the RMS of V / R across each body, and test_configured_widths_are_the_schematic_widths and test_deck_saves_and_writes_the_configured_resistors in the same file, with its cases either side of the rating, of unequal currents in both orders and of inputs that must fail.
        The row rppd_current on the schematic in ``make test``, and on the laid-out stage ``pa_stage:spec:rppd_current``.
    * - V1
@@ -301,7 +302,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The matching networks were designed on the schematic, where the stage's output admittance differs from the hybrid's, and with them the hybrid gave up to 0.6 dB less output at the rated drive.
      - serious
      - blocks/pa_stage/networks.py designs both networks on the hybrid by default, and the benches hold its values, a 2.48 nH choke in place of 4.54 nH among them.
-       The rated drive was set again on the hybrid to 7.55 dBm.
+       The rated drive was set again on the hybrid to 7.55 dBm, and to 7.72 dBm once the replicas were decoupled (case B4).
        The sizing study gives every row on the schematic and on the hybrid side by side.
      - `python3 blocks/pa_stage/networks.py` and `python3 blocks/pa_stage/study.py bench --cells extracted` with all five benches (Design notes for the power cells and the primitives, sections Networks, Rated drive and Sizing study), test_decks_share_networks_and_stage in tests/test_benches.py, and the row rated_drive_margin on the schematic in ``make test``.
        The rows on the laid-out stage are held by their keys in signoff/pending until ``unbuilt:cell:pa_stage`` is built.
@@ -371,4 +372,4 @@ The ring check runs on each power cell alone, so the neighbouring-ring case of G
 The bank of one least unit, bank_least_unit, adds 13 % to its unit's capacitance, because TM1.a and MIM.c fix its plates.
 Its row is a stretch row, so it is printed and gates nothing (Design notes for the power cells and the primitives, section Primitive rows).
 
-The rated drive lies 0.148 dB above the input P1dB of code 111 at tt on the hybrid of 75d03a2 and 0.892 dB above it on the schematic, inside the 1 dB window of rated_drive_margin on both but near its two ends, so it is set again on the extracted stage once the stage is laid out (Design notes for the power cells and the primitives, section Rated drive).
+The rated drive of 7.72 dBm lies 0.144 dB above the input P1dB of code 111 at tt on the hybrid of d73500b and 0.854 dB above it on the schematic, inside the 1 dB window of rated_drive_margin on both but near its two ends, so it is set again on the extracted stage once the stage is laid out (Design notes for the power cells and the primitives, section Rated drive).

@@ -66,7 +66,7 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the hybrid, or with `--cells schematic` of the stage's schematic, and prints their values |
 | `python3 blocks/pa_stage/study.py cascode` | prints the cascode bias over the supply at five corners |
 | `python3 blocks/pa_stage/study.py settling` | runs the stress and ladder benches at their cycle count and at ten times as many |
-| `python3 blocks/pa_stage/study.py hold` | runs the power bench with its holds and with three times those holds |
+| `python3 blocks/pa_stage/study.py hold` | runs the power bench with its holds and with three times those holds at tt, slow, fast and ff, 1.62 V, 125 C or at `--points`, prints each code's change of P1dB, and fails where one moves by more than 0.2 dB |
 | `python3 blocks/pa_stage/study.py sweep` | runs the power bench with the sweep it ran up to 5c9b20a and with its own at the slow and fast corners or at `--points`, and prints both sets of figures and their differences |
 | `python3 blocks/pa_stage/study.py stress` | runs the stress bench with 12 cycles read over a window of 4 cycles and with its own at ss, 1.98 V, 125 C and ff, 1.98 V, -40 C or at `--points`, and prints both sets of peaks and their differences, with `--ladder-cycles N` also the ladder at its cycles and at N |
 | `python3 blocks/pa_stage/study.py network` | prints the stage's input impedance and bare gain at 2.4 GHz and its mu figures, with and without its stability network |

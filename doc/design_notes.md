@@ -542,9 +542,11 @@ The unit tests drive a hard clipper in ngspice, whose compression has a closed f
 
 ### Rated drive
 
-The stress and ladder benches drive the stage at a fixed 7.55 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). signoff fails a row of the stage until the stage has a layout, so this row, the two current-density rows and stability_bare_binding stand in signoff/pending under the locked list's pa_stage:spec:*, with the figures on the schematic and on the hybrid, while their schematic items gate in CI.
+The stress and ladder benches drive the stage at a fixed 7.72 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). signoff fails a row of the stage until the stage has a layout, so this row, the two current-density rows and stability_bare_binding stand in signoff/pending under the locked list's pa_stage:spec:*, with the figures on the schematic and on the hybrid, while their schematic items gate in CI.
 
-The drive was 6.1 dBm until the networks were designed on the hybrid, where the input P1dB of code 111 at tt rose to 7.399 dBm. On the schematic with the same networks it is 6.658 dBm. We set the drive to 7.55 dBm, which lies 0.151 dB above the hybrid's and 0.892 dB above the schematic's, inside the row's window on both (section Sizing study). The window is 1 dB wide and the two lie 0.74 dB apart, so the drive will be set again on the extracted stage once it is laid out.
+The drive was 6.1 dBm until the networks were designed on the hybrid, where the input P1dB of code 111 at tt rose to 7.399 dBm. On the schematic with the same networks it is 6.658 dBm. We set the drive to 7.55 dBm, which lay 0.151 dB above the hybrid's and 0.892 dB above the schematic's.
+
+The replicas' capacitors and the reference step of 16 cycles raised the input P1dB of code 111 at tt to 7.576 dBm on the hybrid and to 6.866 dBm on the schematic, in `python3 blocks/pa_stage/study.py bench --cells extracted` and `signoff run signoff/pa_stage.toml --only spec` on fc961da, so the hybrid's margin fell to -0.026 dB. We set the drive to 7.72 dBm, midway between the least drive that holds the row on the hybrid and the greatest that holds it on the schematic (section Sizing study). The window is 1 dB wide and the two lie 0.71 dB apart, so the drive will be set again on the extracted stage once it is laid out.
 
 ### Stress
 
@@ -563,7 +565,7 @@ The table gives the greatest RMS current per um of each body over the eight code
 | ff, 1.98 V, -40 C | 0.9326 | 1.0583 | 0.9865 | 0.9306 | 1.0317 | 0.9034 |
 | ff, 1.98 V, 125 C | 0.9390 | 0.9213 | 0.8042 | 0.9371 | 0.8886 | 0.7317 |
 
-The figures are in mA/um. The greatest is 1.0809 mA/um in XRD at ss, 1.98 V and -40 C on the schematic, 0.119 mA/um under the rating, and 1.0317 mA/um in XRF at ff, 1.98 V and -40 C on the hybrid, 0.168 mA/um under it. The same hybrid run on 9349734, whose power cells carry the substrate tie between their arrays, moved the greatest figure of each point by at most 0.0001 mA/um. The cold points carry the most in XRF and XRD, and XRS changes little with temperature. The peaks of the same runs are those of section Sizing study to the digit. `signoff run signoff/pa_stage.toml --only spec -j 2` on 509a45b read the row's schematic item as 1.080874 mA/um at the slow corner, 1.98 V and -40 C, as the study did, and the row stands open in signoff/pending until the stage is laid out.
+The figures are in mA/um. The greatest is 1.0809 mA/um in XRD at ss, 1.98 V and -40 C on the schematic, 0.119 mA/um under the rating, and 1.0317 mA/um in XRF at ff, 1.98 V and -40 C on the hybrid, 0.168 mA/um under it. The same hybrid run on 9349734, whose power cells carry the substrate tie between their arrays, moved the greatest figure of each point by at most 0.0001 mA/um. The cold points carry the most in XRF and XRD, and XRS changes little with temperature. The peaks of the same runs are those of section Sizing study to the digit. `signoff run signoff/pa_stage.toml --only spec -j 2` on 509a45b read the row's schematic item as 1.080874 mA/um at the slow corner, 1.98 V and -40 C, as the study did, and the row stands open in signoff/pending until the stage is laid out. With the replicas' capacitors and the rated drive of 7.72 dBm, on d73500b, the greatest is 1.0914 mA/um in XRD at ss, 1.98 V and -40 C on the schematic, 0.109 mA/um under the rating, in `signoff run signoff/pa_stage.toml --only spec`, and 1.0466 mA/um in XRF at ff, 1.98 V and -40 C on the hybrid, 0.153 mA/um under it, in `python3 blocks/pa_stage/study.py bench --cells extracted --bench stress`. Code 111 still gives the greatest at every point.
 
 The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many. The first runs on 6da0859 took the two points of the finding, the runs on adb4b01 added ff, 1.98 V and 125 C, and the runs on the schematic of 71a71b4 took the two hot, fast points again after the enable inverter was widened.
 
@@ -638,67 +640,69 @@ The unit tests run the deck with stand-ins for the stage. A lossy unilateral two
 
 We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was first made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below was the first that met every row that has a bench. The specification judges the stage after extraction, so the stability network, the matching networks and the rated drive were then designed again on the hybrid, the stage's schematic with the power cells as `signoff extract` writes them with rc (sections Stability network, Networks and Rated drive).
 
-The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on a clean clone of 71a71b4, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted` with all five benches on 75d03a2, whose power cells carry the substrate tie between their arrays. That tie moved no hybrid figure by more than 0.004 against the same run on 71a71b4. The last column gives the hybrid's closest margin, since the specification judges the stage after extraction. The schematic is the closer of the two in the P1dB of both codes, pout_monotonic, both current densities, hv_stress and rated_drive_margin, whose schematic figure lies 0.108 dB under the row's upper end. The hybrid is the closer in PAE, the three stability rows and lv_stress.
+The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on d73500b, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted`, with the power, power_mc and stability benches on fc961da and the stress and ladder benches again on d73500b, which moved the rated drive from 7.55 dBm to 7.72 dBm and changed nothing else. Both commits carry the replicas' capacitors and the power sweep's longer holds (sections Switching and bias and Power sweep). The last column gives the hybrid's closest margin, since the specification judges the stage after extraction. The schematic is the closer of the two in the P1dB of both codes, pout_monotonic, both current densities, hv_stress and rated_drive_margin, whose schematic figure lies 0.146 dB under the row's upper end. The hybrid is the closer in PAE, the three stability rows and lv_stress.
 
 | Row | Limit | Schematic, tt | slow | fast | Hybrid, tt | slow | fast | Closest margin on the hybrid |
 |---|---|---|---|---|---|---|---|---|
-| p1db_111 | at least 10 dBm | 14.843 | 11.251 | 16.282 | 15.088 | 11.640 | 16.477 | 1.640 dB at slow |
-| p1db_001 | at least -3 dBm | 4.331 | -1.418 | 6.406 | 4.359 | -1.303 | 6.263 | 1.697 dB at slow |
-| pae_p1db_111 | at least 7.1 % | 28.14 | 17.23 | 31.94 | 28.91 | 16.60 | 33.40 | 9.50 points at slow |
-| pout_monotonic | at least 0.1 dB | 1.352 | 1.738 | 1.211 | 1.446 | 1.824 | 1.293 | 1.193 dB at fast |
+| p1db_111 | at least 10 dBm | 15.058 | 11.519 | 16.431 | 15.270 | 11.879 | 16.597 | 1.879 dB at slow |
+| p1db_001 | at least -3 dBm | 4.808 | -0.964 | 6.810 | 4.745 | -0.868 | 6.610 | 2.132 dB at slow |
+| pae_p1db_111 | at least 7.1 % | 28.65 | 17.66 | 32.35 | 29.30 | 16.95 | 33.70 | 9.85 points at slow |
+| pout_monotonic | at least 0.1 dB | 1.346 | 1.744 | 1.199 | 1.435 | 1.842 | 1.277 | 1.177 dB at fast |
 | stability | at least 1.001 | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0521 | 0.0511 at fast |
-| stability_bare, a stretch row | at least 1.001 | 1.1512 | 1.1656 | 1.0903 | 1.0274 | 1.0364 | 1.0186 | 0.0176 at fast |
-| stability_bare_binding, our own | at least 1.001 | 1.1512 | 1.1656 | 1.0903 | 1.0274 | 1.0364 | 1.0186 | 0.0176 at fast |
-| rated_drive_margin, our own | 0 to 1 dB at tt | 0.892 | | | 0.148 | | | 0.148 dB at tt |
-| current_density_power, our own | at most 0.15 mA/um | 0.0894 | 0.0489 | 0.1110 | 0.0919 | 0.0515 | 0.1104 | 0.0396 mA/um at fast |
-| current_density_ladder, our own | at most 0.15 mA/um | 0.0649 | 0.0448 | 0.0779 | 0.0621 | 0.0434 | 0.0742 | 0.0758 mA/um at fast |
+| stability_bare, a stretch row | at least 1.001 | 1.1511 | 1.1656 | 1.0902 | 1.0274 | 1.0365 | 1.0186 | 0.0176 at fast |
+| stability_bare_binding, our own | at least 1.001 | 1.1511 | 1.1656 | 1.0902 | 1.0274 | 1.0365 | 1.0186 | 0.0176 at fast |
+| rated_drive_margin, our own | 0 to 1 dB at tt | 0.854 | | | 0.144 | | | 0.144 dB at tt |
+| current_density_power, our own | at most 0.15 mA/um | 0.0966 | 0.0522 | 0.1187 | 0.0986 | 0.0549 | 0.1169 | 0.0331 mA/um at fast |
+| current_density_ladder, our own | at most 0.15 mA/um | 0.0665 | 0.0458 | 0.0796 | 0.0635 | 0.0444 | 0.0759 | 0.0741 mA/um at fast |
 
-The five mismatch samples of p1db_111_mismatch at tt give 14.702 to 14.855 dBm on the schematic and 14.979 to 15.233 dBm on the hybrid, 4.979 dB over the limit in sample 1. The stress rows run at 1.98 V at both temperature limits in each process corner.
+The five mismatch samples of p1db_111_mismatch at tt give 14.950 to 15.047 dBm on the schematic and 15.210 to 15.359 dBm on the hybrid, 5.210 dB over the limit in sample 1. The stress rows run at 1.98 V at both temperature limits in each process corner.
 
 | Row | Limit | Cells | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C | Closest margin |
 |---|---|---|---|---|---|---|---|---|---|
-| lv_stress | at most 1.6 V | schematic | 1.220 | 1.248 | 1.276 | 1.308 | 1.208 | 1.216 | 0.292 V at ss, 125 C |
-| lv_stress | at most 1.6 V | hybrid | 1.319 | 1.337 | 1.370 | 1.388 | 1.261 | 1.322 | 0.212 V at ss, 125 C |
-| hv_stress | at most 3.0 V | schematic | 2.479 | 2.129 | 2.463 | 2.116 | 2.497 | 2.133 | 0.503 V at ff, -40 C |
-| hv_stress | at most 3.0 V | hybrid | 2.283 | 2.043 | 2.263 | 2.051 | 2.309 | 2.034 | 0.691 V at ff, -40 C |
+| lv_stress | at most 1.6 V | schematic | 1.221 | 1.249 | 1.277 | 1.309 | 1.208 | 1.217 | 0.291 V at ss, 125 C |
+| lv_stress | at most 1.6 V | hybrid | 1.322 | 1.340 | 1.373 | 1.387 | 1.264 | 1.325 | 0.213 V at ss, 125 C |
+| hv_stress | at most 3.0 V | schematic | 2.500 | 2.147 | 2.484 | 2.132 | 2.519 | 2.152 | 0.481 V at ff, -40 C |
+| hv_stress | at most 3.0 V | hybrid | 2.300 | 2.044 | 2.281 | 2.053 | 2.324 | 2.035 | 0.676 V at ff, -40 C |
 
-The slow corner binds every power row, and the hybrid keeps at least 1.64 dB of P1dB there. On the hybrid the LV peak comes from codes 100, 011 and 101, each with a cell off, and it stays 0.212 V under the limit, so the off cells need no lower cascode gate. The HV peak comes from a cell of code 111, and the schematic's is the higher, 2.497 V at ff, -40 C. The rated drive lies 0.148 dB above the input P1dB of code 111 at tt on the hybrid and 0.892 dB above it on the schematic, inside the row's window on both. Code 001 at its own 1 dB point draws the most current per um at every corner, 0.74 of the layout's constant at the fast corner.
+The slow corner binds every power row, and the hybrid keeps at least 1.88 dB of P1dB there. On the hybrid the LV peak comes from codes 100, 011 and 101, each with a cell off, and it stays 0.213 V under the limit, so the off cells need no lower cascode gate. The HV peak comes from a cell of code 111, and the schematic's is the higher, 2.519 V at ff, -40 C. The rated drive lies 0.144 dB above the input P1dB of code 111 at tt on the hybrid and 0.854 dB above it on the schematic, inside the row's window on both. Code 001 at its own 1 dB point draws the most current per um at every corner, 0.79 of the layout's constant at the fast corner on the schematic.
+
+Against the same runs on 75d03a2, before the replicas' capacitors and the longer holds, the hybrid's P1dB at the slow corner rose by 0.435 dB for code 001 and by 0.239 dB for code 111.
 
 The bare stage's least mu from 10 MHz to 1 GHz, which the stability bench prints for the datasheet and which no row judges, is 0.865, 0.902 and 0.839 at tt, slow and fast on the schematic and 0.878, 0.913 and 0.855 on the hybrid, each for code 111. Below 1 GHz the stage is therefore stable only with a source and load that hold it, as the bench networks do.
 
 ### The cascode bias at the slow corner
 
-At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD (`study.py cascode` on 5008809, and the cascode bias has not changed since), and P1dB is 11.251 dBm on the schematic and 11.640 dBm on the hybrid. At the six 1.98 V points the LV peak is at most 1.308 V on the schematic and 1.388 V on the hybrid (Design review of the plan, finding T5, and section Sizing study). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
+At ss, 125 C and 1.62 V the cascode gates sit at 1.548 V, 0.072 V below VDD (`study.py cascode` on 5008809, and the cascode bias has not changed since), and P1dB is 11.519 dBm on the schematic and 11.879 dBm on the hybrid. At the six 1.98 V points the LV peak is at most 1.309 V on the schematic and 1.387 V on the hybrid (Design review of the plan, finding T5, and section Sizing study). The bias has no reference voltage of its own. Both biases are taken from VDD and the enables through rppd, so the stress rows at 1.98 V already cover the top of the supply, and finding T7 asks for nothing more here.
 
 ### Crossings
 
-The crossings of duiprimkit architecture, section 2 were run for the power, stress, ladder and stability benches with `python3 blocks/pa_stage/study.py crossings --cells extracted` on 71a71b4, and the power bench also on the schematic with `python3 blocks/pa_stage/study.py crossings` on the same commit. The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. The monitor bench does not exist yet, so unbuilt:study:corner_crossings stays open for it.
+The crossings of duiprimkit architecture, section 2 were run for the power, stress, ladder and stability benches with `python3 blocks/pa_stage/study.py crossings --cells extracted` on d73500b, and on the schematic with `python3 blocks/pa_stage/study.py crossings` on the same commit, whose replicas carry their capacitors. The first five points take the passives of their process corner, wcs with ss and bcs with ff, and the last two the other passives. The monitor bench does not exist yet, so unbuilt:study:corner_crossings stays open for it.
 
 | Point | P1dB of code 111, schematic | hybrid | PAE, schematic | hybrid | P1dB of code 001, schematic | hybrid |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 14.063 dBm | 14.322 dBm | 27.52 % | 27.97 % | 2.731 dBm | 2.626 dBm |
-| ss, 1.98 V, -40 C | 16.479 dBm | 16.718 dBm | 32.30 % | 33.53 % | 6.257 dBm | 6.219 dBm |
-| ss, 1.98 V, 125 C | 14.193 dBm | 14.534 dBm | 22.85 % | 23.21 % | 2.457 dBm | 2.629 dBm |
-| ff, 1.62 V, 125 C | 12.174 dBm | 12.533 dBm | 19.90 % | 19.86 % | 0.939 dBm | 1.355 dBm |
-| ff, 1.98 V, 125 C | 14.567 dBm | 14.855 dBm | 23.99 % | 24.61 % | 4.570 dBm | 4.567 dBm |
-| ss, 1.62 V, 125 C, bcs passives | 10.901 dBm | 11.267 dBm | 16.55 % | 16.14 % | -1.862 dBm | -1.768 dBm |
-| ff, 1.98 V, -40 C, wcs passives | 16.361 dBm | 16.557 dBm | 32.07 % | 33.46 % | 6.925 dBm | 6.702 dBm |
+| ss, 1.62 V, -40 C | 14.360 dBm | 14.590 dBm | 28.15 % | 28.50 % | 3.293 dBm | 3.136 dBm |
+| ss, 1.98 V, -40 C | 16.660 dBm | 16.881 dBm | 32.73 % | 33.90 % | 6.720 dBm | 6.550 dBm |
+| ss, 1.98 V, 125 C | 14.394 dBm | 14.710 dBm | 23.27 % | 23.55 % | 2.913 dBm | 3.084 dBm |
+| ff, 1.62 V, 125 C | 12.433 dBm | 12.762 dBm | 20.37 % | 20.23 % | 1.399 dBm | 1.570 dBm |
+| ff, 1.98 V, 125 C | 14.760 dBm | 15.013 dBm | 24.44 % | 24.96 % | 4.712 dBm | 4.649 dBm |
+| ss, 1.62 V, 125 C, bcs passives | 11.169 dBm | 11.508 dBm | 16.99 % | 16.50 % | -1.432 dBm | -1.344 dBm |
+| ff, 1.98 V, -40 C, wcs passives | 16.518 dBm | 16.687 dBm | 32.47 % | 33.76 % | 7.029 dBm | 6.805 dBm |
 
-The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 1.267 dB on the hybrid and 0.901 dB on the schematic, 0.373 dB and 0.350 dB closer than the slow corner of CI. Code 001 keeps 1.232 dB there on the hybrid and PAE 9.04 points. With the clamp's leakage gone, ff at 1.62 V and 125 C keeps 2.533 dB on the hybrid, where it kept 0.973 dB on the schematic of 6da0859.
+The least margin is the P1dB of code 111 at ss, 1.62 V and 125 C with bcs passives, 1.508 dB on the hybrid and 1.169 dB on the schematic, 0.371 dB and 0.350 dB closer than the slow corner of CI. Code 001 keeps 1.656 dB there on the hybrid and PAE 9.40 points.
 
 The other benches on the hybrid give the table below. The stress points at 1.98 V with the passives of their corner are those of section Sizing study.
 
-| Point | LV peak | HV peak | Least ladder step | mu_min | mu_bare_min |
-|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 1.203 V | 1.822 V | 1.534 dB | 1.0548 | 1.0308 |
-| ss, 1.98 V, -40 C | in section Sizing study | | 1.402 dB | 1.0548 | 1.0245 |
-| ss, 1.98 V, 125 C | in section Sizing study | | 1.789 dB | 1.0548 | 1.0316 |
-| ff, 1.62 V, 125 C | 1.125 V | 1.690 V | 1.661 dB | 1.0548 | 1.0308 |
-| ff, 1.98 V, 125 C | in section Sizing study | | 1.635 dB | 1.0548 | 1.0271 |
-| ss, 1.62 V, 125 C, bcs passives | 1.176 V | 1.698 V | 1.664 dB | 1.0548 | 1.0331 |
-| ff, 1.98 V, -40 C, wcs passives | 1.249 V | 2.345 V | 1.404 dB | 1.0543 | 1.0202 |
+| Point | LV peak | HV peak | rppd current | Least ladder step | mu_min | mu_bare_min |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 1.212 V | 1.839 V | 0.873 mA/um | 1.533 dB | 1.0548 | 1.0307 |
+| ss, 1.98 V, -40 C | in section Sizing study | | | 1.390 dB | 1.0548 | 1.0244 |
+| ss, 1.98 V, 125 C | in section Sizing study | | | 1.779 dB | 1.0548 | 1.0316 |
+| ff, 1.62 V, 125 C | 1.127 V | 1.691 V | 0.970 mA/um | 1.643 dB | 1.0548 | 1.0306 |
+| ff, 1.98 V, 125 C | in section Sizing study | | | 1.623 dB | 1.0548 | 1.0270 |
+| ss, 1.62 V, 125 C, bcs passives | 1.178 V | 1.699 V | 0.977 mA/um | 1.688 dB | 1.0548 | 1.0329 |
+| ff, 1.98 V, -40 C, wcs passives | 1.249 V | 2.359 V | 1.019 mA/um | 1.393 dB | 1.0543 | 1.0202 |
 
-Every row that was run holds at every crossing on the hybrid. The greatest HV peak is 2.345 V at ff, 1.98 V and -40 C with wcs passives, 0.036 V above that of the fast corner on the hybrid, and the least ladder step is 1.402 dB at ss, 1.98 V and -40 C. The bare stage's least mu is 1.0202 at ff, 1.98 V and -40 C with wcs passives, 0.0015 over that of the fast corner.
+Every row that was run holds at every crossing on the hybrid. The greatest HV peak is 2.359 V at ff, 1.98 V and -40 C with wcs passives, 0.035 V above that of the fast corner on the hybrid, and the least ladder step is 1.390 dB at ss, 1.98 V and -40 C. The bare stage's least mu is 1.0202 at ff, 1.98 V and -40 C with wcs passives, 0.0016 over that of the fast corner. On the schematic the greatest HV peak is 2.558 V and the greatest rppd current 1.096 mA/um, both at ff, 1.98 V and -40 C with wcs passives, and the least ladder step is 1.284 dB at ss, 1.98 V and -40 C.
 
 ### Wall time
 
