@@ -152,12 +152,11 @@ def compression_point(steps):
 
 def check_settling(steps, count):
     """Fail on the step among the first count whose gain moves most past its bound between its last two windows."""
-    excess = [(abs(step.settling_db) - (REFERENCE_SETTLING_DB if number == 1 else STEP_SETTLING_DB), number)
-              for number, step in enumerate(steps[:count], start=1)]
-    worst, number = max(excess)
-    if worst > 0:
-        bound = REFERENCE_SETTLING_DB if number == 1 else STEP_SETTLING_DB
-        raise PostError(f"step {number}'s gain moves by {steps[number - 1].settling_db:+.4f} dB between its last "
+    bounds = [REFERENCE_SETTLING_DB] + [STEP_SETTLING_DB] * (count - 1)
+    excess, number, step, bound = max((abs(step.settling_db) - bound, number, step, bound)
+                                      for number, (step, bound) in enumerate(zip(steps, bounds), start=1))
+    if excess > 0:
+        raise PostError(f"step {number}'s gain moves by {step.settling_db:+.4f} dB between its last "
                         f"two windows, more than the {bound} dB of a settled step")
 
 

@@ -40,6 +40,7 @@ NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 # levels. Code 111 takes the .param values and code 001 changes some of them with alterparam.
 REFERENCE_SWEEP = {"first_hold": 8, "hold": 8, "steps": 14, "coarse": 3, "rise": 3, "first": -10}
 REFERENCE_SWEEP_001 = {"first": -4, "coarse": 5}
+HOLDS = ("first_hold", "hold")
 POWER_FIGURES = ["p1db_111_dbm", "pin_p1db_111_dbm", "pae_p1db_111_pct", "gain_111_db", "idd_max_111_ma_per_um",
                  "p1db_001_dbm", "pin_p1db_001_dbm", "gain_001_db", "idd_max_001_ma_per_um"]
 
@@ -282,9 +283,8 @@ def hold(arguments):
 
 def held_sweep(shared, second, factor):
     """The sweep of sweep_of with every hold, code 001's own included, taken factor times."""
-    held = {**shared, "first_hold": factor * shared["first_hold"], "hold": factor * shared["hold"]}
-    held_second = {**second, **({"hold": factor * second["hold"]} if "hold" in second else {})}
-    return held, held_second
+    return tuple({name: factor * value if name in HOLDS else value for name, value in values.items()}
+                 for values in (shared, second))
 
 
 def hold_differences(results, names):
@@ -351,9 +351,9 @@ def sweep_variants(deck):
     settled, so the two sweeps differ in their levels alone.
     """
     own = sweep_of(deck)
-    holds = {name: own[0][name] for name in ("first_hold", "hold")}
-    second_holds = {"hold": own[1]["hold"]} if "hold" in own[1] else {}
-    return {"reference": ({**REFERENCE_SWEEP, **holds}, {**REFERENCE_SWEEP_001, **second_holds}), "deck": own}
+    reference = tuple({**levels, **{name: value for name, value in values.items() if name in HOLDS}}
+                      for levels, values in zip((REFERENCE_SWEEP, REFERENCE_SWEEP_001), own))
+    return {"reference": reference, "deck": own}
 
 
 def sweep(arguments):
