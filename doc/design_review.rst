@@ -268,7 +268,7 @@ Each row names the test, run or check that covers the case now, or else the key 
        On the hybrid of 30b8f60 the 8-cycle bench read it 0.168 dB under the figure of 48-cycle steps at ff, 1.62 V and 125 C and 0.200 dB over it at the slow corner.
        The on cell's gate bias moves under drive over tens of cycles, because its replica rectified the RF that the feed passed back and its clamp conducts once the gate swings below VSS, and the gain of code 001 falls only about 0.4 dB per dB near its 1 dB point, so a small lag of the gain moved the interpolated point.
      - serious
-     - Each cell's replica has a cap_cmim of 10 x 10 um to VSS, which holds it under drive and raised P1dB of code 001 at the slow corner by 0.68 dB with 48-cycle steps.
+     - Each cell's replica has a cap_cmim of 10 x 10 um to VSS, which holds it under drive and raised P1dB of code 001 at the slow corner by 0.68 dB with 48-cycle steps on the hybrid of 30b8f60.
        The clamp's push on the gate starts above the rated drive and raises the compression point, so it stays.
        The reference step and the steps of code 001 are held 16 cycles, and the power post script fails a run whose reference step moves by more than 0.01 dB over its last two cycles against the two before, or whose later steps up to the first one past the 1 dB point move by more than 0.02 dB.
      - The settling cases of tests/test_power_post.py, which check the read movement against a written drift and cases either side of both bounds, past the 1 dB point and of two unsettled steps in both orders.

@@ -640,7 +640,7 @@ The unit tests run the deck with stand-ins for the stage. A lossy unilateral two
 
 We kept s = 1 and k = 2.5 and the unit fingers of section The cells, with a 20 ohm load line. The study was first made on the schematic with `signoff sim signoff/pa_stage.toml BENCH --schematic` at all three corners together, and the point below was the first that met every row that has a bench. The specification judges the stage after extraction, so the stability network, the matching networks and the rated drive were then designed again on the hybrid, the stage's schematic with the power cells as `signoff extract` writes them with rc (sections Stability network, Networks and Rated drive).
 
-The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on d73500b, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted`, with the power, power_mc and stability benches on fc961da and the stress and ladder benches again on d73500b, which moved the rated drive from 7.55 dBm to 7.72 dBm and changed nothing else. Both commits carry the replicas' capacitors and the power sweep's longer holds (sections Switching and bias and Power sweep). The last column gives the hybrid's closest margin, since the specification judges the stage after extraction. The schematic is the closer of the two in the P1dB of both codes, pout_monotonic, both current densities, hv_stress and rated_drive_margin, whose schematic figure lies 0.146 dB under the row's upper end. The hybrid is the closer in PAE, the three stability rows and lv_stress.
+The tables give every row on both. The schematic's figures are from `signoff run signoff/pa_stage.toml --only spec` on d73500b, and the hybrid's from `python3 blocks/pa_stage/study.py bench --cells extracted`, with the power, power_mc and stability benches on fc961da and the stress and ladder benches again on d73500b, which moved the rated drive from 7.55 dBm to 7.72 dBm and changed no other deck, netlist or post script. Both commits carry the replicas' capacitors and the power sweep's longer holds (sections Switching and bias and Power sweep). The last column gives the hybrid's closest margin, since the specification judges the stage after extraction. The schematic is the closer of the two in the P1dB of both codes, pout_monotonic, both current densities, hv_stress and rated_drive_margin, whose schematic figure lies 0.146 dB under the row's upper end. The hybrid is the closer in PAE, the three stability rows and lv_stress.
 
 | Row | Limit | Schematic, tt | slow | fast | Hybrid, tt | slow | fast | Closest margin on the hybrid |
 |---|---|---|---|---|---|---|---|---|
