@@ -15,7 +15,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
 .PHONY: all install cells coupling primitives primitives-config ring-check latchup-check unit test draw pcell-xor \
-	pcell-xor-check clean
+	pcell-xor-check picture clean
 
 all: install cells primitives
 
@@ -26,6 +26,7 @@ install:
 cells:
 	$(PYTHON) blocks/pa_stage/power_cells.py --out build
 	$(PYTHON) blocks/pa_stage/passive_cells.py --out build
+	$(PYTHON) blocks/pa_stage/stage.py --out build
 
 # MID to OUT, MID to VSS and IN to OUT of each power cell from a capacitance-only extraction
 coupling: cells
@@ -41,11 +42,11 @@ primitives-config:
 	$(PYTHON) blocks/primitives/benches.py --sizes $(PRIMITIVE_SIZES) --out build/primitives/benches \
 		--config signoff/primitives.toml
 
-# The power cells and the sweep's cascode pairs tie their rings to VSS. A lone array of the sweep ties
+# The power cells, the whole stage and the sweep's cascode pairs tie their rings to VSS. A lone array of the sweep ties
 # its ring to its bulk pin B, so its arrays are checked with --net B. The rppd dividers hold no NMOS
 # and are left out, since the check fails a cell without an array.
 ring-check: cells primitives
-	for cell in $(CELLS); do $(PYTHON) -m duiprimkit.ring_check build/gds/$$cell.gds || exit 1; done
+	for cell in $(CELLS) pa_stage; do $(PYTHON) -m duiprimkit.ring_check build/gds/$$cell.gds $$cell || exit 1; done
 	pairs=$$($(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --names cascode_pair) || exit 1; \
 	[ -n "$$pairs" ] || { echo "no cascode pair in $(PRIMITIVE_SIZES) to check" >&2; exit 1; }; \
 	for cell in $$pairs; do $(PYTHON) -m duiprimkit.ring_check build/primitives/gds/$$cell.gds || exit 1; done
@@ -58,7 +59,7 @@ ring-check: cells primitives
 	done
 
 # Rule LU.b, all N+Activ within 20 um of a contacted tie, on every cell we draw: the power cells, the
-# passive test cells of passive_cells.py and each cell of the sweep. The passive cells and the sweep's
+# whole stage, the passive test cells of passive_cells.py and each cell of the sweep. The passive cells and the sweep's
 # banks and dividers hold no NMOS, so they are checked with --passive. Every cell is checked before the
 # target fails, and a GDS of build/gds or build/primitives/gds that none of the lists names fails it,
 # since it would go unjudged; make clean removes one left by an older build.
@@ -66,7 +67,7 @@ PASSIVE_CELLS = cmim_bank_small cmim_bank_large rppd_divider_taps
 
 latchup-check: cells primitives
 	@failed=""; checked=""; \
-	powers=$$(ls build/gds/pa_cell_*.gds 2>/dev/null); \
+	powers=$$(ls build/gds/pa_cell_*.gds build/gds/pa_stage.gds 2>/dev/null); \
 	[ -n "$$powers" ] || { echo "no power cell in build/gds to check" >&2; exit 1; }; \
 	for gds in $$powers; do \
 		$(PYTHON) -m duiprimkit.latchup_check $$gds || failed="$$failed $$gds"; checked="$$checked $$gds"; \
@@ -108,6 +109,10 @@ pcell-xor:
 
 pcell-xor-check:
 	$(PYTHON) -m duiprimkit.pcell_xor --sizes blocks/primitives/pcell_xor.toml --out build/pcell_xor --check doc/pcell_xor.md
+
+# A picture of the stage's layout for the design notes
+picture: cells
+	$(PYTHON) blocks/pa_stage/picture.py --gds build/gds/pa_stage.gds --cell pa_stage --out doc/pa_stage.png
 
 clean:
 	rm -rf build

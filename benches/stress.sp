@@ -3,7 +3,7 @@
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
 .param cycles=12
-.param rated_dbm=7.72
+.param rated_dbm=8.30
 .param ena=1 enb=1 enc=1
 
 * Bench inductor, Q = 10 at 2.4 GHz, with a third of its loss at DC
@@ -39,9 +39,17 @@ Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50
 
-* Body current of the stability network's rppd, the OSDI vector of the r3_cmc device NR1 inside the
-* kit's rppd subcircuit. A .save line keeps only what it names, so it saves all as well.
-.save all @n.xdut.xrs.nr1[ibody] @n.xdut.xrf.nr1[ibody] @n.xdut.xrd.nr1[ibody]
+* Body current of the stability network's rppd. An extraction renumbers the stage's devices, so each
+* rppd has a copy of its own size here, driven with the voltage across its terminals' nets, and the
+* bench reads the OSDI vector of the r3_cmc device NR1 inside the copy. A .save line keeps only what it
+* names, so it saves all as well.
+Bacross_xrs across_xrs 0 V = v(RFIN)
+Xcopy_xrs across_xrs 0 0 rppd w=6u l=2.25u
+Bacross_xrf across_xrf 0 V = v(RFIN) - v(xdut.feedback)
+Xcopy_xrf across_xrf 0 0 rppd w=3u l=6u
+Bacross_xrd across_xrd 0 V = v(RFOUT) - v(xdut.damping)
+Xcopy_xrd across_xrd 0 0 rppd w=8u l=1.75u
+.save all @n.xcopy_xrs.nr1[ibody] @n.xcopy_xrf.nr1[ibody] @n.xcopy_xrd.nr1[ibody]
 .tran {timestep} {cycles/frequency} 0 {timestep}
 
 .control
@@ -113,9 +121,9 @@ let hvinverter175_g = v(ENC)
 let hvinverter175_s = ground
 set file = stress_{$a}{$b}{$c}.txt
 wrdata $file lv400_d lv400_g lv400_s hv400_d hv400_g hv400_s lv300_d lv300_g lv300_s hv300_d hv300_g hv300_s lv175_d lv175_g lv175_s hv175_d hv175_g hv175_s hvclamp_d hvclamp_g hvclamp_s lvdiode_d lvdiode_g lvdiode_s hvdecouple_d hvdecouple_g hvdecouple_s lvreplica400_d lvreplica400_g lvreplica400_s lvreplica300_d lvreplica300_g lvreplica300_s lvreplica175_d lvreplica175_g lvreplica175_s lvgateclamp400_d lvgateclamp400_g lvgateclamp400_s hvinverter400_d hvinverter400_g hvinverter400_s lvgateclamp300_d lvgateclamp300_g lvgateclamp300_s hvinverter300_d hvinverter300_g hvinverter300_s lvgateclamp175_d lvgateclamp175_g lvgateclamp175_s hvinverter175_d hvinverter175_g hvinverter175_s
-let xrs = @n.xdut.xrs.nr1[ibody]
-let xrf = @n.xdut.xrf.nr1[ibody]
-let xrd = @n.xdut.xrd.nr1[ibody]
+let xrs = @n.xcopy_xrs.nr1[ibody]
+let xrf = @n.xcopy_xrf.nr1[ibody]
+let xrd = @n.xcopy_xrd.nr1[ibody]
 set currents = rppd_{$a}{$b}{$c}.txt
 wrdata $currents xrs xrf xrd
 end

@@ -14,12 +14,15 @@ def middle_current(lower, upper, dx):
     return lateral_current(feeds)
 
 
-def cascode_pair(lv, hv, current_ma, name="cascode_pair", hv_lines=None, match_pitch=False):
+def cascode_pair(lv, hv, current_ma, name="cascode_pair", hv_lines=None, match_pitch=False, backed=False,
+                 outer_strap=None):
     """lv and hv are (w, l, ng). The LV drain strap is the HV source strap, drawn once in Metal2 to
     Metal5, so the middle net runs on the shortest and widest metal there is.
 
     hv_lines gives the HV array's taper, metal1_width and pitch, as nmos_array takes them, and
-    match_pitch draws the HV array at least at the LV array's pitch."""
+    match_pitch draws the HV array at least at the LV array's pitch, and backed sizes the outer source
+    and drain straps for TopMetal1 that the level above draws over them. outer_strap gives both of
+    them a greater height."""
     hv_lines = dict(hv_lines or {})
     unknown = set(hv_lines) - {"taper", "metal1_width", "pitch"}
     if unknown:
@@ -27,18 +30,19 @@ def cascode_pair(lv, hv, current_ma, name="cascode_pair", hv_lines=None, match_p
 
     # The middle strap carries only what flows between the LV drain lines and the HV source lines
     # beside them, so it is sized from the line positions once both arrays are placed.
-    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv")
+    lower_backed, upper_backed = (("s",), ("d",)) if backed else ((), ())
+    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv", backed=lower_backed)
     if match_pitch:
         hv_lines["pitch"] = max(hv_lines.get("pitch") or 0.0, lower.geometry["pitch"])
-    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", **hv_lines)
+    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", backed=upper_backed, **hv_lines)
     lower_centre = (lower.geometry["activ"][0] + lower.geometry["activ"][2]) / 2
     upper_centre = (upper.geometry["activ"][0] + upper.geometry["activ"][2]) / 2
     dx = snap(lower_centre - upper_centre)
     along_middle = middle_current(lower, upper, dx)
-    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv", strap_vias=("s",),
-                       strap_current={"d": along_middle})
-    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", strap_vias=("d",),
-                       strap_current={"s": along_middle}, **hv_lines)
+    lower = nmos_array("sg13_lv_nmos", *lv, current_ma=current_ma, name=f"{name}_lv", strap_vias=("s",), backed=lower_backed,
+                       strap_current={"d": along_middle}, strap={"s": outer_strap})
+    upper = nmos_array("sg13_hv_nmos", *hv, current_ma=current_ma, name=f"{name}_hv", strap_vias=("d",), backed=upper_backed,
+                       strap_current={"s": along_middle}, strap={"d": outer_strap}, **hv_lines)
 
     # HV source strap onto the LV drain strap
     dy = snap(lower.geometry["drain_strap"][1] - upper.geometry["source_strap"][1])

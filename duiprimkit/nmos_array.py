@@ -87,10 +87,18 @@ def finger_line_width(line_current_ma, metal1_width=None, gap=True):
     raise ValueError(f"a finger line would need more than {LINE_WMAX} um for {line_current_ma:.3f} mA; use more fingers")
 
 
-def strap_height(lateral_current_ma):
-    """Least height of a strap of Metal2 to Metal5 that carries lateral_current_ma at 125 C."""
+def strap_height(lateral_current_ma, backed=False):
+    """Least height of a strap of Metal2 to Metal5 that carries lateral_current_ma at 125 C.
+
+    A strap backed by TopMetal1 over its whole length shares the current with it, and is at least as
+    tall as TopMetal1 is wide.
+    """
     per_um = len(STRAP_METALS) * rules.DERATE_125C * rules.JMAXMN
-    return max(STRAP_MIN, _round_up(lateral_current_ma / per_um))
+    least = STRAP_MIN
+    if backed:
+        per_um += rules.DERATE_125C * rules.JMAXTM1
+        least = max(least, rules.TM1_A)
+    return max(least, _round_up(lateral_current_ma / per_um))
 
 
 def lateral_current(feeds):
@@ -174,14 +182,15 @@ def runs(widths, bounds):
 
 
 def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vias=("s", "d"), strap_current=None,
-               taper=1, metal1_width=None, pitch=None):
+               taper=1, metal1_width=None, pitch=None, backed=()):
     """Draw an array of total width w (um), length l and ng fingers.
 
     current_ma is the largest average drain current over all corners. The straps are sized for half
     of it flowing along them, so the level above must tap them at their middle, at both ends or
     along their length, and take the current from all four metals. strap_current gives another
     current along a strap as {"s": mA, "d": mA}. strap gives other heights, as one number or in the
-    same form, and a height below what the strap's current needs is refused.
+    same form, and a height below what the strap's current needs is refused. backed names the straps,
+    "s" or "d", that the level above covers with TopMetal1 and TopVia1 along their whole length.
 
     taper splits each line into that many steps along the finger, each as wide as the largest current
     it carries needs. metal1_width draws Metal1 of one width under every step, and pitch is the least
@@ -282,7 +291,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     along.update(strap_current or {})
     heights = dict(strap) if isinstance(strap, dict) else {"s": strap, "d": strap}
     for terminal in ("s", "d"):
-        needed = strap_height(along[terminal])
+        needed = strap_height(along[terminal], terminal in backed)
         if heights.get(terminal) is None:
             heights[terminal] = needed
         elif heights[terminal] < needed - 1e-9:

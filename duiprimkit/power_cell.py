@@ -1,5 +1,7 @@
 """A cascode pair in its own guard ring, with a substrate tie between its arrays and labelled pins."""
 
+import math
+
 import gdstk
 
 from . import rules
@@ -7,7 +9,7 @@ from .cascode_pair import cascode_pair
 from .guard_ring import guard_ring
 from .nmos_array import draw_strap
 from .primitive import Port, Primitive
-from .shapes import centre, label, rect, snap_down, square_column, square_row
+from .shapes import centre, label, rect, row_count, snap_down, square_array, square_column, square_row
 
 
 def middle_tie(cell, pair, ring):
@@ -42,8 +44,45 @@ def middle_tie(cell, pair, ring):
     return activ
 
 
-def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False):
-    pair = cascode_pair(lv, hv, current_ma, name=f"{name}_pair", hv_lines=hv_lines, match_pitch=match_pitch)
+def top_metal_strap(cell, box, current_ma):
+    """TopMetal1 over a strap with TopVia1 over its whole length; returns the via count.
+
+    Every milliamp of the strap is taken to pass a TopVia1, which a count too small for refuses.
+    """
+    rect(cell, rules.TOPMETAL1, *box)
+    return square_array(cell, rules.TOPVIA1, top_via_box(box), rules.TV1_A, rules.TV1_B)
+
+
+def top_via_box(box):
+    return (box[0] + rules.TV1_D, box[1] + rules.TV1_D, box[2] - rules.TV1_D, box[3] - rules.TV1_D)
+
+
+def top_vias_fit(box):
+    x0, y0, x1, y1 = top_via_box(box)
+    return row_count(x1 - x0, rules.TV1_A, rules.TV1_B) * row_count(y1 - y0, rules.TV1_A, rules.TV1_B)
+
+
+def backed_pair(name, lv, hv, current_ma, hv_lines, match_pitch):
+    """The pair with outer straps tall enough for TopVia1 rows that pass the whole current at 125 C."""
+    needed = math.ceil(current_ma / (rules.DERATE_125C * rules.JMAXTV1) - 1e-9)
+    outer = None
+    for _ in range(40):
+        pair = cascode_pair(lv, hv, current_ma, name=f"{name}_pair", hv_lines=hv_lines, match_pitch=match_pitch,
+                            backed=True, outer_strap=outer)
+        straps = [pair.geometry["source_strap"], pair.geometry["drain_strap"]]
+        if min(top_vias_fit(box) for box in straps) >= needed:
+            return pair
+        outer = round(max(box[3] - box[1] for box in straps) + 0.1, 2)
+    raise ValueError(f"no outer strap of {name} up to {outer:.2f} um holds the {needed} TopVia1 of {current_ma:.2f} mA")
+
+
+def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False, backed=False):
+    """A cascode pair in its ring. backed covers the source and drain straps with TopMetal1, where the
+    supply and output currents leave the cell, and lets the straps shrink to what both carry."""
+    if backed:
+        pair = backed_pair(name, lv, hv, current_ma, hv_lines, match_pitch)
+    else:
+        pair = cascode_pair(lv, hv, current_ma, name=f"{name}_pair", hv_lines=hv_lines, match_pitch=match_pitch)
     ring = guard_ring(pair.geometry["bbox"], name=f"{name}_ring")
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pair.cell))
@@ -60,6 +99,11 @@ def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False):
     for x in (x0 + width / 2, x1 - width / 2):
         square_column(cell, rules.VIA1, x, source[1] + rules.MN_C1, source[3] - rules.MN_C1, rules.V1_A, rules.V1_B)
 
+    top_vias = {}
+    if backed:
+        top_vias = {"source": top_metal_strap(cell, tie, current_ma),
+                    "drain": top_metal_strap(cell, pair.geometry["drain_strap"], current_ma)}
+
     # pins
     pins = {"IN": (rules.METAL1, pair.geometry["lv_gate_bar"]),
             "MID": (rules.METAL2, pair.geometry["middle_strap"]),
@@ -73,6 +117,7 @@ def power_cell(name, lv, hv, current_ma, hv_lines=None, match_pitch=False):
 
     subcircuit = pair.subcircuit.replace(f"{name}_pair", name)
     (bx0, by0), (bx1, by1) = cell.bounding_box()
-    geometry = dict(pair.geometry, ring=ring.geometry["outer"], middle_tie=substrate_tie, bbox=(bx0, by0, bx1, by1),
+    geometry = dict(pair.geometry, ring=ring.geometry["outer"], middle_tie=substrate_tie, top_vias=top_vias, tie=tie,
+                    bbox=(bx0, by0, bx1, by1),
                     area_um2=(bx1 - bx0) * (by1 - by0))
     return Primitive(cell, ports, subcircuit, geometry)

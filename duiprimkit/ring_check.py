@@ -16,7 +16,11 @@ from duiprimkit.layout_input import LayoutError, flat_top
 # Channels closer than twice this distance belong to one array
 ARRAY_MERGE = 1.0
 
-METALS = [rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3]
+# Conductors from Metal1 to TopMetal2, each cut between its two metals, so that a ring tied to VSS
+# only through the upper metals of a whole stage counts as tied
+METALS = [rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3, rules.VIA3, rules.METAL4, rules.VIA4,
+          rules.METAL5, rules.TOPVIA1, rules.TOPMETAL1, rules.TOPVIA2, rules.TOPMETAL2]
+LABELLED = [rules.METAL1, rules.METAL2, rules.METAL3, rules.METAL4, rules.METAL5, rules.TOPMETAL1, rules.TOPMETAL2]
 
 
 def fail(message):
@@ -35,7 +39,7 @@ def region(layout, top, layer):
 
 
 def labelled_nets(layout, top, net):
-    """Net extraction over Metal1 to Metal3, returning the extractor and the cluster ids of nets labelled net."""
+    """Net extraction over Metal1 to TopMetal2, returning the extractor and the cluster ids of nets labelled net."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = [extractor.make_layer(layout.layer(*layer), f"{layer[0]}_{layer[1]}") for layer in METALS]
     for lower, upper in zip(layers, layers[1:]):
@@ -46,7 +50,7 @@ def labelled_nets(layout, top, net):
 
     # A label counts only where it lies on its own metal
     labelled = set()
-    for metal in (rules.METAL1, rules.METAL2, rules.METAL3):
+    for metal in LABELLED:
         conductor = layers[METALS.index(metal)]
         for text in db.Texts(top.begin_shapes_rec(layout.layer(*rules.TEXT_OF[metal]))).each():
             if text.string == net:

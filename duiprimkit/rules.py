@@ -33,11 +33,14 @@ EXTBLOCK = (111, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_TEXT = (134, 25)
 POLYRES = (128, 0)
 VMIM = (129, 0)
 
 TEXT_OF = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
-           METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT}
+           METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT, TOPMETAL2: TOPMETAL2_TEXT}
 
 # Activ
 ACT_A = 0.15    # Act.a  min width
@@ -104,6 +107,14 @@ TV1_D = 0.42    # TV1.d  min TopMetal1 enclosure
 TM1_A = 1.64    # TM1.a  min width
 TM1_B = 1.64    # TM1.b  min space
 
+# TopVia2 and TopMetal2
+TV2_A = 0.90    # TV2.a  width
+TV2_B = 1.06    # TV2.b  min space
+TV2_C = 0.50    # TV2.c  min TopMetal1 enclosure
+TV2_D = 0.50    # TV2.d  min TopMetal2 enclosure
+TM2_A = 2.00    # TM2.a  min width
+TM2_B = 2.00    # TM2.b  min space
+
 # MIM
 MIM_A = 1.14    # MIM.a  min width
 MIM_B = 0.60    # MIM.b  min space
@@ -130,6 +141,8 @@ IMAXM1 = 0.36   # Metal1 line of 0.16 to 0.36 um
 JMAXM1 = 1.0    # Metal1 wider than 0.36 um
 IMAXMN = 0.6    # Metal2 to Metal5 line of 0.2 to 0.3 um
 JMAXMN = 2.0    # Metal2 to Metal5 wider than 0.3 um
+JMAXTM1 = 15.0  # TopMetal1
+JMAXTV1 = 1.4   # per TopVia1
 JMAXCNT = 0.3   # per Cont
 JMAXVIA = 0.4   # per Via1 to Via4
 CUT_LIMIT = {"contact": JMAXCNT, "Via1": JMAXVIA, "Via2": JMAXVIA, "Via3": JMAXVIA, "Via4": JMAXVIA}

@@ -560,3 +560,38 @@ def test_power_cell_hv_lines_face_at_least_half_a_micron():
 def test_pair_refuses_unknown_hv_line_option():
     with pytest.raises(ValueError, match="hv_lines takes taper, metal1_width and pitch, not steps"):
         cascode_pair((25.0, 0.13, 4), (62.5, 0.45, 4), 3.75, hv_lines={"steps": 4})
+
+
+# A strap backed by TopMetal1 adds 0.5 x 15 mA/um to the 4 mA/um of its four metals, so 2 um holds
+# 2 x 11.5 = 23 mA along it, and it is never under TopMetal1's least width.
+@pytest.mark.parametrize("along, height", [(22.99, 2.0), (23.01, 2.01)])
+def test_backed_strap_height(along, height):
+    assert strap_height(along, backed=True) == pytest.approx(height)
+    assert strap_height(along) > 5.0
+
+
+def test_backed_strap_not_under_top_metal_width():
+    assert strap_height(0.1, backed=True) == pytest.approx(rules.TM1_A)
+    assert strap_height(0.1) == pytest.approx(STRAP_MIN)
+
+
+# Each backed outer strap of a power cell carries the whole array current up through its TopVia1,
+# at 0.5 x 1.4 mA a cut at 125 C.
+@pytest.mark.parametrize("name", ["pa_cell_400", "pa_cell_300", "pa_cell_175"])
+def test_power_cell_top_vias_carry_the_design_current(name):
+    module = power_cells
+    cell = module.build(name, 1.0, 2.5)
+    current = module.CURRENT_DENSITY_MA_PER_UM * module.cell_sizes(name, 1.0, 2.5)[0][0]
+    for strap in ("source", "drain"):
+        assert cell.geometry["top_vias"][strap] * rules.DERATE_125C * rules.JMAXTV1 >= current
+    for box in (cell.geometry["tie"], cell.geometry["drain_strap"]):
+        assert cases.covers(cases.region(cell.cell, rules.TOPMETAL1), box)
+
+
+def test_backed_pair_grows_a_strap_too_short_for_its_top_vias():
+    module = power_cells
+    # 300 um of LV width at 0.15 mA/um needs 65 cuts, more than one row over the 1.96 um its lateral
+    # current alone needs
+    cell = module.build("pa_cell_300", 1.0, 2.5)
+    assert cell.geometry["strap_heights"]["source"] > strap_height(45.0 / 2, backed=True)
+    assert cell.geometry["top_vias"]["source"] >= 65

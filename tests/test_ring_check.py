@@ -57,6 +57,14 @@ def test_tied_through_metal2(tmp_path):
     passes(ring_cases.good_ring(tmp_path / "metal2.gds", label_layer=(10, 25), via_strap="joined"))
 
 
+def test_tied_through_top_metal2(tmp_path):
+    passes(ring_cases.top_metal_ring(tmp_path / "top_metal2.gds"))
+
+
+def test_top_metal2_label_without_its_cut(tmp_path):
+    assert "not connected to a VSS label" in fails(ring_cases.top_metal_ring(tmp_path / "open.gds", joined=False))
+
+
 def test_hierarchy_flattened(tmp_path):
     out = passes(ring_cases.hierarchy(tmp_path / "hierarchy.gds"))
     assert out.count("ring ok") == 2

@@ -264,8 +264,8 @@ def test_deck_saves_and_writes_the_configured_resistors():
     [save] = re.findall(r"^\.save (.*)$", deck, re.MULTILINE)
     words = save.split()
     assert words[0] == "all"
-    saved = [re.fullmatch(r"@n\.xdut\.(\w+)\.nr1\[ibody\]", word).group(1) for word in words[1:]]
-    lets = dict(re.findall(r"^let (\w+) = @n\.xdut\.(\w+)\.nr1\[ibody\]$", deck, re.MULTILINE))
+    saved = [re.fullmatch(r"@n\.xcopy_(\w+)\.nr1\[ibody\]", word).group(1) for word in words[1:]]
+    lets = dict(re.findall(r"^let (\w+) = @n\.xcopy_(\w+)\.nr1\[ibody\]$", deck, re.MULTILINE))
     [written] = re.findall(r"^wrdata \$currents (.*)$", deck, re.MULTILINE)
     assert re.search(r"^set currents = rppd_\{\$a\}\{\$b\}\{\$c\}\.txt$", deck, re.MULTILINE)
     assert written.split() == list(lets) == [name for name in lets.values()]
@@ -290,7 +290,16 @@ def one_code_deck(code):
     written = "wrdata $currents xrs xrf xrd\n"
     assert deck.count(written) == 1
     columns = " ".join(f"across_{name.lower()}" for name in ACROSS)
-    return deck.replace(written, written + lets + f"wrdata across_{code}.txt {columns}\n")
+    deck = deck.replace(written, written + lets + f"wrdata across_{code}.txt {columns}\n")
+
+    # the stage's own rppd beside their copies, which the schematic alone can name
+    own = " ".join(f"@n.xdut.{name.lower()}.nr1[ibody]" for name in ACROSS)
+    saved = "\n.save all "
+    assert deck.count(saved) == 1
+    deck = deck.replace(saved, f"{saved}{own} ")
+    lets = "".join(f"let own_{name.lower()} = @n.xdut.{name.lower()}.nr1[ibody]\n" for name in ACROSS)
+    columns = " ".join(f"own_{name.lower()}" for name in ACROSS)
+    return deck.replace(written, written + lets + f"wrdata own_{code}.txt {columns}\n")
 
 
 def hand_ma_per_um(time, volts, ohm, width_um, start):
@@ -325,3 +334,10 @@ def test_figure_against_v_over_r_of_the_stress_deck(tmp_path, capsys):
     assert f"at code 111, resistor {worst}" in err
     # Each body carries enough current for the agreement to mean something
     assert min(hand.values()) > 0.1
+
+    # The bench reads copies of the rppd driven with their terminal voltages, which must carry the body
+    # current of the stage's own rppd
+    own = post_inputs.read_table(tmp_path / "own_111.txt")
+    copies = {name: hand_ma_per_um(time, own[f"own_{name.lower()}"], 1.0, width, start)
+              for name, (width, _) in schematic_rppd().items()}
+    assert measured == pytest.approx(copies, rel=AGREEMENT)

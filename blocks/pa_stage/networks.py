@@ -133,8 +133,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--load-ohm", type=float, default=20.0, help="load line at the drain")
     parser.add_argument("--rounds", type=int, default=4)
-    parser.add_argument("--cells", choices=["schematic", "extracted"], default="extracted",
-                        help="the power cells' netlists from signoff extract (the hybrid), or their schematics")
+    parser.add_argument("--cells", choices=["schematic", "extracted", "stage"], default="extracted",
+                        help="the power cells' netlists from signoff extract (the hybrid), their schematics, or the "
+                             "whole extracted stage")
     arguments = parser.parse_args()
     study.CELL_NETLISTS = study.cell_netlists(arguments.cells)
     values = design(arguments.load_ohm, arguments.rounds)

@@ -33,7 +33,8 @@ HV_LINES = {"taper": 4, "metal1_width": 0.21}
 
 def build(name, s, k, hv_lines=HV_LINES, match_pitch=True):
     lv, hv = cell_sizes(name, s, k)
-    return power_cell(name, lv, hv, CURRENT_DENSITY_MA_PER_UM * lv[0], hv_lines=hv_lines, match_pitch=match_pitch)
+    return power_cell(name, lv, hv, CURRENT_DENSITY_MA_PER_UM * lv[0], hv_lines=hv_lines, match_pitch=match_pitch,
+                      backed=True)
 
 
 def main():

@@ -108,18 +108,25 @@ def point(name):
     return fields[0], float(fields[1]), float(fields[2]), passives
 
 
+EXTRACTED_STAGE = ROOT / "build" / "extracted" / "pa_stage.spice"
+
+
 def cell_netlists(cells):
-    """The power cells' schematics, or their netlists as `signoff extract` writes them into build/extracted."""
+    """The power cells' schematics, or their netlists as `signoff extract` writes them into build/extracted.
+
+    cells = "stage" gives the whole extracted stage, which holds its cells, in place of both.
+    """
     if cells == "schematic":
         return [ROOT / "blocks" / "pa_stage" / f"{cell}.spice" for cell in POWER_CELLS]
-    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in POWER_CELLS]
+    names = ["pa_stage"] if cells == "stage" else POWER_CELLS
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in names]
     for netlist in netlists:
         netlist.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "extract", str(CONFIGURATION.relative_to(ROOT)), *POWER_CELLS],
+    result = subprocess.run(["signoff", "extract", str(CONFIGURATION.relative_to(ROOT)), *names],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    for netlist, cell in zip(netlists, POWER_CELLS):
+    for netlist, cell in zip(netlists, names):
         if not netlist.is_file() or f".subckt {cell} " not in netlist.read_text():
             raise SystemExit(f"signoff extract wrote no subcircuit {cell} into {netlist}")
     return netlists
@@ -150,7 +157,8 @@ def header(name, title, stage=None, sample=None):
              f".lib cornerRES.lib res_{passives}{mismatch}", f".lib cornerCAP.lib cap_{passives}{mismatch}",
              f".option seed={sample or 1} {SPICE_OPTIONS}".rstrip(), f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines += [f".include {netlist}" for netlist in CELL_NETLISTS]
-    lines.append(f".include {stage or ROOT / 'blocks' / 'pa_stage' / 'pa_stage.spice'}")
+    if EXTRACTED_STAGE not in CELL_NETLISTS:
+        lines.append(f".include {stage or ROOT / 'blocks' / 'pa_stage' / 'pa_stage.spice'}")
     return "\n".join(lines) + "\n"
 
 
@@ -689,8 +697,9 @@ def main():
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="with study bench or cost: a .param of the decks set to another value, such as timestep=4p")
     parser.add_argument("--ladder-cycles", type=int, help="with study stress: also run the ladder at this many cycles")
-    parser.add_argument("--cells", choices=["schematic", "extracted"], default="schematic",
-                        help="the power cells' schematics, or their netlists from signoff extract (the hybrid)")
+    parser.add_argument("--cells", choices=["schematic", "extracted", "stage"], default="schematic",
+                        help="the power cells' schematics, their netlists from signoff extract (the hybrid), or the "
+                             "whole extracted stage")
     parser.add_argument("--spice-options", help="ngspice options of every run in place of the configuration's [spice] options")
     parser.add_argument("--stage", type=Path, help="with study cost: a stage netlist in place of the drawn schematic")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")

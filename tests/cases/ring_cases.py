@@ -3,7 +3,7 @@
 import gdstk
 
 from cases import sweep_cases
-from duiprimkit import rules
+from duiprimkit import rules, wiring
 
 FINGER_PITCH = 0.8
 RING_WIDTH = 0.3
@@ -92,6 +92,25 @@ def ring(cell, inside, p_plus=True, gap=False, contacts=True, metal=True, label=
         label_x -= 4.0
     if label:
         cell.add(gdstk.Label(label, (label_x, label_y), layer=label_layer[0], texttype=label_layer[1]))
+
+
+def top_metal_ring(path, joined=True):
+    """A good ring whose VSS label lies on TopMetal2, over a stack from a Metal1 tab on the ring's left
+    side; without joined the stack lacks its TopVia2."""
+    top = gdstk.Cell("top")
+    inside = array(top, 0, 0)
+    ring(top, inside, label=None)
+    (x0, y0), (_, y1) = inside
+    left = x0 - RING_SPACE - RING_WIDTH
+    middle = (y0 + y1) / 2
+    tab = (left - 2.5, middle - 1.25, left + 0.1, middle + 1.25)
+    layer(top, rules.METAL1, ((tab[0], tab[1]), (tab[2], tab[3])))
+    wiring.stack(top, tab, rules.METAL1, rules.TOPMETAL2 if joined else rules.TOPMETAL1)
+    if not joined:
+        wiring.wire(top, rules.TOPMETAL2, tab)
+    text = rules.TOPMETAL2_TEXT
+    top.add(gdstk.Label("VSS", ((tab[0] + tab[2]) / 2, middle), layer=text[0], texttype=text[1]))
+    return write(path, top)
 
 
 def write(path, *cells):

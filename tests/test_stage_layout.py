@@ -1,0 +1,59 @@
+import gdstk
+import klayout.db as db
+import pytest
+
+from cases.primitive_cases import load_block
+from duiprimkit import rules
+
+stage = load_block("stage")
+PINS = ["RFIN", "RFOUT", "VDD", "VSS", "ENA", "ENB", "ENC", "TEMP_P", "TEMP_N", "PROC"]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    top, places = stage.draw()
+    path = tmp_path_factory.mktemp("stage") / "pa_stage.gds"
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return top, layout, places
+
+
+def test_every_pin_labelled_once_on_its_metal_in_the_top_cell(drawn):
+    top, layout, _ = drawn
+    texts = {layer: metal for metal, layer in rules.TEXT_OF.items()}
+    found = {}
+    for text in top.labels:
+        metal = texts[(text.layer, text.texttype)]
+        found.setdefault(text.text, []).append((metal, text.origin))
+    assert sorted(found) == sorted(PINS)
+    cell = layout.cell("pa_stage")
+    for name, places in found.items():
+        [(metal, (x, y))] = places
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*metal)))
+        point = db.Box(db.Point(round(x / layout.dbu), round(y / layout.dbu)), db.Point(round(x / layout.dbu) + 1,
+                                                                                        round(y / layout.dbu) + 1))
+        assert not (region & db.Region(point)).is_empty(), f"{name} lies off its metal"
+
+
+def test_monitor_place_holds_only_its_pins(drawn):
+    _, layout, places = drawn
+    x0, y0, x1, y1 = (round(value / layout.dbu) for value in places["monitor"])
+    place = db.Region(db.Box(x0, y0, x1, y1))
+    cell = layout.cell("pa_stage")
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        inside = db.Region(cell.begin_shapes_rec(index)) & place
+        if (info.layer, info.datatype) == rules.METAL2:
+            assert inside.count() == 3
+        else:
+            assert inside.is_empty(), f"layer {info.layer}/{info.datatype} reaches into the monitor's place"
+
+
+def test_stage_drawn_with_a_narrower_cell(monkeypatch):
+    # The finger fault draws the 300 cell at half its width, which leaves a gap before the next channel
+    monkeypatch.setitem(stage.power_cells.RATIO, "pa_cell_300", 6)
+    top, _ = stage.draw()
+    assert top.bounding_box() is not None

@@ -55,6 +55,7 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 | `make unit` | runs the unit tests alone |
 | `make pcell-xor` | draws each size of blocks/primitives/pcell_xor.toml with nmos_array and with the kit's PCell, XORs them and writes doc/pcell_xor.md |
 | `make pcell-xor-check` | recomputes that report and fails if a channel differs or a table has changed |
+| `make picture` | draws doc/pa_stage.png, a picture of the stage's layout in the kit's layer colours, from build/gds/pa_stage.gds with blocks/pa_stage/picture.py, and writes the command line and the cell into its tEXt chunks |
 | `make draw SEED=N COUNT=M` | draws M cells of random legal sizes from seed N into build/draw and prints each size with its DRC and LVS verdict, as a score that gates nothing |
 
 ## Stage studies
