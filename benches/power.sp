@@ -4,9 +4,9 @@
 .param timestep=4p
 .param first_hold=16
 .param hold=8
-.param steps=13
+.param steps=9
 .param coarse=1
-.param rise=9
+.param rise=13
 .param first=-9
 .param ena=1 enb=1 enc=1
 
@@ -27,8 +27,8 @@ Bsource emf 0 V = 0.632455532*pow(10, v(pin_dbm)/20)*sin(2*pi*{frequency}*time)
 Rsource emf port_in 50
 
 * Input network
-Xshunt_in port_in 0 inductor l=3.15n
-Xseries_in port_in RFIN inductor l=0.21n
+Xshunt_in port_in 0 inductor l=2.39n
+Xseries_in port_in RFIN inductor l=0.18n
 
 * Stage
 Vdd VDD 0 {vdd}
@@ -41,7 +41,7 @@ Rtemp_n TEMP_N 0 1meg
 Rproc PROC 0 1meg
 
 * Choke and output network
-Xchoke VDD RFOUT inductor l=2.48n
+Xchoke VDD RFOUT inductor l=2.37n
 Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50
@@ -60,7 +60,8 @@ wrdata power_111.txt vout pin_dbm idd vsupply
 alterparam ena=0
 alterparam enb=0
 alterparam first=-4
-alterparam rise=12
+alterparam rise=15
+alterparam steps=10
 alterparam hold=16
 reset
 run

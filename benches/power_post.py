@@ -141,6 +141,12 @@ def compression_point(steps):
     target = steps[0].gain_db - COMPRESSION_DB
     for count, (before, after) in enumerate(zip(steps, steps[1:]), start=2):
         if after.gain_db <= target:
+            # Where the reference lies further below the first swept step than the steps lie apart,
+            # a crossing before that step is not resolved and would be read off a line across the jump
+            jump = len(steps) > 2 and steps[1].pin_dbm - steps[0].pin_dbm > steps[2].pin_dbm - steps[1].pin_dbm + 1e-9
+            if count == 2 and jump:
+                raise PostError(f"the gain is already {steps[0].gain_db - after.gain_db:.4f} dB down at the first "
+                                f"swept step, {after.pin_dbm:.2f} dBm, so the sweep starts past the 1 dB compression point")
             fraction = (target - before.gain_db) / (after.gain_db - before.gain_db)
             point = Step(*(getattr(before, name) + fraction * (getattr(after, name) - getattr(before, name))
                            for name in ("pin_dbm", "pout_dbm", "pae_pct", "idd_a")))

@@ -11,8 +11,8 @@ R2 a b {reactance*901/60}
 
 * Port 1 and input network
 V1 port_in 0 dc 0 ac 1 portnum 1 z0 50
-Xshunt_in port_in 0 inductor l=3.15n
-Xseries_in port_in RFIN inductor l=0.21n
+Xshunt_in port_in 0 inductor l=2.39n
+Xseries_in port_in RFIN inductor l=0.18n
 
 * Stage
 Vdd VDD 0 {vdd}
@@ -25,7 +25,7 @@ Rtemp_n TEMP_N 0 1meg
 Rproc PROC 0 1meg
 
 * Choke, output network and port 2
-Xchoke VDD RFOUT inductor l=2.48n
+Xchoke VDD RFOUT inductor l=2.37n
 Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 V2 port_out 0 dc 0 ac 0 portnum 2 z0 50

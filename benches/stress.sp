@@ -20,8 +20,8 @@ Rsource emf port_in 50
 Brated rated_dbm 0 V = {rated_dbm}
 
 * Input network
-Xshunt_in port_in 0 inductor l=3.15n
-Xseries_in port_in RFIN inductor l=0.21n
+Xshunt_in port_in 0 inductor l=2.39n
+Xseries_in port_in RFIN inductor l=0.18n
 
 * Stage
 Vdd VDD 0 {vdd}
@@ -34,7 +34,7 @@ Rtemp_n TEMP_N 0 1meg
 Rproc PROC 0 1meg
 
 * Choke and output network
-Xchoke VDD RFOUT inductor l=2.48n
+Xchoke VDD RFOUT inductor l=2.37n
 Cseries RFOUT port_out 3.0p
 Xshunt_out port_out 0 inductor l=2.66n
 Rload port_out 0 50

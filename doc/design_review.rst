@@ -30,7 +30,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - Stress has its own bench, and the ladder reads only RFOUT and the supply.
        Each fault is run once outside CI before its pending row is removed.
-     - The fault fingers_removed_300 in signoff/pa_stage.toml, which ``make test`` runs on the stage's schematic until the stage is laid out, and test_ladder_reads_only_the_load_and_the_supplies in tests/test_benches.py.
+     - The fault fingers_removed_300 in signoff/pa_stage.toml, which ``make test`` runs on the extracted layout of the faulted stage, and test_ladder_reads_only_the_load_and_the_supplies in tests/test_benches.py.
    * - R3
      - A choke whose Q is modelled as one series resistor carries the whole drain current, and its DC drop takes the headroom of code 111 at the slow corner.
      - serious
@@ -170,8 +170,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - Our own ring check requires a closed p+ ring tied to VSS around every NMOS array.
      - tests/test_ring_check.py, among them test_one_of_two_arrays_ringed for an array without a ring beside a ringed one.
-       ``make ring-check`` runs the check on the three power cells and on every NMOS array and cascode pair of the primitive sweep in ``make test``.
-       The fault guard_ring_removed removes one cell's ring with tests/faults/guard_ring_removed.patch, and its ``[[fault]]`` in signoff/pa_stage.toml runs ``make ring-check``.
+       ``make ring-check`` runs the check on the three power cells, on the whole stage and on every NMOS array and cascode pair of the primitive sweep in ``make test``.
+       The fault guard_ring_removed removes the 300 cell's ring with tests/faults/guard_ring_removed.patch, and its ``[[fault]]`` in signoff/pa_stage.toml runs the check on the whole stage, where the 400 cell's ring lies 3 um away and ``make latchup-check`` still passes the faulted stage, as a run on a patched copy of cfab835 showed.
    * - D1
      - A finger narrower than about 0.47 um got a 0.21 um Metal1 line shorter than the Metal1 area rule M1.d allows.
        The first ``make draw SEED=1 COUNT=12`` found it in two cells, and the fixed sweep then showed it in five more.
@@ -320,8 +320,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - serious
      - Both goals are rows of signoff/pa_stage.toml, rated_drive_margin at tt alone and current_density_power and current_density_ladder at every corner.
        The post scripts print the figures and no longer check them.
-     - The rows' schematic items in ``make test``, with the tests of M2 and V9.
-       signoff fails a row of the stage until the stage has a layout, so the rows on the laid-out stage are held by the plain rows ``pa_stage:spec:rated_drive_margin``, ``pa_stage:spec:current_density_power`` and ``pa_stage:spec:current_density_ladder``, which the locked list's ``pa_stage:spec:*`` admits (finding F2).
+     - The rows on the extracted stage in ``make test``, with the tests of M2 and V9.
+       Until the stage had a layout they were held by plain rows of signoff/pending under the locked list's ``pa_stage:spec:*`` (finding F2), which left with the layout.
    * - V6
      - In an off cell the middle node followed the output through the same coupling, and its HV device rectified, which lifted the off LV device's drain.
        On the hybrid the LV peak reached 1.602 V at ff, 1.98 V and 125 C, over the specification's 1.6 V.
@@ -367,9 +367,7 @@ Open cases
 
 The time limit of .ci/run ends a run that has already taken an hour, so the budget of each bench still rests on its measured time, taken when that bench is added.
 
-The ring check runs on each power cell alone, so the neighbouring-ring case of G1 is shown only by the unit test until the stage is drawn, which ``unbuilt:cell:pa_stage`` holds.
-
 The bank of one least unit, bank_least_unit, adds 13 % to its unit's capacitance, because TM1.a and MIM.c fix its plates.
 Its row is a stretch row, so it is printed and gates nothing (Design notes for the power cells and the primitives, section Primitive rows).
 
-The rated drive of 7.72 dBm lies 0.144 dB above the input P1dB of code 111 at tt on the hybrid of d73500b and 0.854 dB above it on the schematic, inside the 1 dB window of rated_drive_margin on both but near its two ends, so it is set again on the extracted stage once the stage is laid out (Design notes for the power cells and the primitives, section Rated drive).
+The rated drive is set on the extracted stage alone, so its margin on the schematic and on the hybrid is no longer held (Design notes for the power cells and the primitives, section Rated drive).

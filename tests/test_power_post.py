@@ -78,6 +78,24 @@ def test_first_crossing_is_taken(gains, pin):
     assert count == 3
 
 
+# The deck's reference step lies 13 dB below its first 1 dB step, a jump that no crossing may span
+@pytest.mark.parametrize("first_gain, refused", [(9.01, False), (8.99, True)])
+def test_crossing_across_the_reference_jump(first_gain, refused):
+    swept = steps([-9.0, 4.0, 5.0, 6.0], [10.0, first_gain, 8.5, 8.0])
+    if refused:
+        with pytest.raises(power_post.PostError, match="starts past the 1 dB compression point"):
+            power_post.compression_point(swept)
+    else:
+        point, count = power_post.compression_point(swept)
+        assert count == 3
+
+
+def test_crossing_after_an_even_first_step_is_read():
+    point, count = power_post.compression_point(steps([0.0, 1.0, 2.0], [10.0, 8.0, 7.0]))
+    assert count == 2
+    assert point.pin_dbm == pytest.approx(0.5)
+
+
 def test_gain_exactly_one_db_down_is_the_point():
     point, count = power_post.compression_point(steps([0.0, 1.0, 2.0], [10.0, 9.5, 9.0]))
     assert point.pin_dbm == 2.0

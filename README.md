@@ -5,7 +5,7 @@ make         # installs the Python dependencies and builds every layout and netl
 make test    # runs the unit tests, the ring check, the latch-up check, the XOR against the kit's PCells, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
 ```
 
-duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the stage's schematic with its power, power_mc, stress, ladder and stability benches. The stage is not laid out yet, so signoff holds its schematic to the specification's rows.
+duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the whole stage, drawn by blocks/pa_stage/stage.py from those cells and primitives, with its hand-written schematic and its power, power_mc, stress, ladder and stability benches. signoff holds the stage's layout, extracted with rc, to the specification's rows. The temperature and process monitor is not drawn yet, and a room beside the power cells is kept for it.
 
 ## Using the library
 
@@ -35,7 +35,7 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 | Folder | Contents |
 |---|---|
 | duiprimkit/ | layer and rule values, the primitives, the ring check, the latch-up check and the XOR against the kit's PCells |
-| blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells and the passive test cells, the hand-written schematic of the whole stage, the coupling script of the power cells, the design of the bench networks and the sizing study's own runs |
+| blocks/pa_stage/ | layout scripts and hand-written schematics of the power cells, the passive test cells and the whole stage, the picture of the stage's layout, the coupling script of the power cells, the design of the bench networks and the sizing study's own runs |
 | benches/ | the stage's ngspice benches and their post scripts |
 | blocks/primitives/ | the sweep generator, which draws each size of tests/cases/primitive_sizes.toml with its schematic, the writer of the sweep's bench decks and sign-off configuration, the random draw, and the sizes of the XOR |
 | signoff/ | the sign-off configurations of the stage and the primitive sweep, the locked limits and the pending list |
@@ -46,12 +46,12 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 
 | Target | What it does |
 |---|---|
-| `make cells` | draws the three power cells and the passive test cells into build/gds, and the power cells' subcircuits into build/spice |
+| `make cells` | draws the three power cells, the passive test cells and the whole stage into build/gds, and the power cells' subcircuits into build/spice |
 | `make coupling` | prints each power cell's capacitance from MID to OUT, MID to VSS and IN to OUT from a capacitance-only extraction |
 | `make primitives` | draws every size of the primitive sweep into build/primitives/gds, its schematic into build/primitives/spice and its bench decks into build/primitives/benches, and fails if signoff/primitives.toml is not the one that the sizes give |
 | `make primitives-config` | rewrites signoff/primitives.toml from the sizes and the locked corners |
-| `make ring-check` | requires a closed p+ ring around every NMOS array of each power cell and each cascode pair of the sweep, tied to VSS, and of each lone array of the sweep, tied to its bulk pin B |
-| `make latchup-check` | requires every portion of N+Activ in PWell of each power cell, passive test cell and cell of the sweep to lie within 20 um (rule LU.b) of a pSD-PWell tie that holds a contact, checks the passive cells and the sweep's banks and dividers with `--passive`, and fails on a GDS in build/gds or build/primitives/gds that it does not check |
+| `make ring-check` | requires a closed p+ ring around every NMOS array of each power cell, of the whole stage and of each cascode pair of the sweep, tied to VSS through any metal up to TopMetal2, and of each lone array of the sweep, tied to its bulk pin B |
+| `make latchup-check` | requires every portion of N+Activ in PWell of each power cell, of the whole stage, of each passive test cell and of each cell of the sweep to lie within 20 um (rule LU.b) of a pSD-PWell tie that holds a contact, checks the passive cells and the sweep's banks and dividers with `--passive`, and fails on a GDS in build/gds or build/primitives/gds that it does not check |
 | `make unit` | runs the unit tests alone |
 | `make pcell-xor` | draws each size of blocks/primitives/pcell_xor.toml with nmos_array and with the kit's PCell, XORs them and writes doc/pcell_xor.md |
 | `make pcell-xor-check` | recomputes that report and fails if a channel differs or a table has changed |
@@ -64,7 +64,7 @@ These run outside `make test` and write into build/.
 
 | Command | What it does |
 |---|---|
-| `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the hybrid, or with `--cells schematic` of the stage's schematic, and prints their values |
+| `python3 blocks/pa_stage/networks.py` | designs the benches' matching networks for code 111 at tt from AC runs of the hybrid, or with `--cells stage` of the extracted stage and with `--cells schematic` of the stage's schematic, and prints their values |
 | `python3 blocks/pa_stage/study.py cascode` | prints the cascode bias over the supply at five corners |
 | `python3 blocks/pa_stage/study.py settling` | runs the stress and ladder benches at their cycle count and at ten times as many |
 | `python3 blocks/pa_stage/study.py hold` | runs the power bench with its holds and with three times those holds at tt, slow, fast and ff, 1.62 V, 125 C or at `--points`, prints each code's change of P1dB, and fails where one moves by more than 0.2 dB |
@@ -76,4 +76,4 @@ These run outside `make test` and write into build/.
 | `python3 blocks/pa_stage/study.py cost` | writes the stage with every MOS instance split one device a finger, prints its device count and times the ladder deck on it at tt or at `--points`, one run alone, with `--stage PATH` for another stage netlist and `--spice-options TEXT` in place of the configuration's ngspice options |
 | `python3 blocks/pa_stage/coupling.py --variants` | compares the drawings of the HV array of pa_cell_400 on coupling, area and cuts |
 
-Each needs `PYTHONPATH` set to the project's root, and study.py takes `--jobs N` for the ngspice runs it makes side by side. With `--cells extracted`, study.py runs on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them into build/extracted, in place of their hand-written subcircuits, and networks.py always does unless given `--cells schematic`. Each such run extracts the cells again into that folder, so two of them must not run at once in one tree. CI keeps signing off the stage's schematic until the stage is laid out, and one unit test runs the stability bench on the hybrid.
+Each needs `PYTHONPATH` set to the project's root, and study.py takes `--jobs N` for the ngspice runs it makes side by side. With `--cells extracted`, study.py runs on the hybrid, the stage's schematic with the three power cells as `signoff extract signoff/pa_stage.toml` writes them into build/extracted, in place of their hand-written subcircuits, and networks.py always does unless given `--cells schematic`. With `--cells stage` they run on the whole stage as `signoff extract` writes it. Each such run extracts again into that folder, so two of them must not run at once in one tree. One unit test runs the stability bench on the hybrid.

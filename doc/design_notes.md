@@ -104,7 +104,7 @@ The HV line is 0.6 um at its strap end, where the gap to the strap binds it, and
 
 A drain line has the same steps from its own strap at the top. The HV line carries its 1.875 mA over 46 contacts and 38 Via1 along its whole length and over 9 of each of Via2 to Via4 in each step, where the load of one step is at most 0.543 mA against 1.8 mA.
 
-The source and drain straps each carry half of the cell current, 30 mA, along their length. A strap 7.5 um tall in four metals may carry 4 x 0.5 x 2 mA/um x 7.5 um = 30 mA, which meets it with no margin, and the tie strap to the ring has the same height and metals. For the strap vias the whole cell current is taken to cross one via layer, as if the stage tapped a single metal of the strap.
+The source and drain straps each carry half of the cell current, 30 mA, along their length. They are backed by TopMetal1 (section Outer straps on TopMetal1), so a strap 2.61 um tall may carry 2.61 um x 11.5 mA/um = 30.0 mA, which meets it with no margin, and the tie strap to the ring has the same height and metals. Before cfab835 the straps were 7.5 um tall in four metals alone. For the strap vias the whole cell current is taken to cross one via layer, as if the stage tapped a single metal of the strap.
 
 The table gives each element of the 400 cell at the design current. The margin is the derated limit over the current, and a margin below 1 is over the limit.
 
@@ -112,18 +112,19 @@ The table gives each element of the 400 cell at the design current. The margin i
 |---|---|---|---|---|
 | LV finger line, Metal1 over the finger | 0.88 um | 1.892 mA per line | 1.875 mA | 1.01 |
 | LV finger line, Metal2 to Metal5 in the gap | 0.88 um | 2.751 mA per line | 1.875 mA | 1.47 |
-| Source or drain strap, and the tie strap | 7.5 um | 30 mA | 30 mA | 1.00 |
+| Source or drain strap with its TopMetal1, and the tie strap | 2.61 um | 30 mA | 30 mA | 1.00 |
+| TopVia1 over the source strap | 176 | 0.7 mA each | 0.341 mA each | 2.05 |
 | Middle strap | 1.0 um | 4 mA | 0.9375 mA | 4.3 |
 | Contacts on the end line of the LV array | 18 | 0.15 mA each | 0.104 mA each | 1.44 |
 | Each via layer on one LV line | 30 | 0.2 mA each | 0.0625 mA each | 3.2 |
 | Contacts on one HV line | 46 | 0.15 mA each | 0.0408 mA each | 3.7 |
 | Via1 on one HV line | 38 | 0.2 mA each | 0.0493 mA each | 4.1 |
 | Each of Via2 to Via4 in one step of an HV line | 9 | 0.2 mA each | 0.0603 mA each | 3.3 |
-| Each via layer of the source strap | 2432 | 0.2 mA each | 0.025 mA each | 8.1 |
+| Each via layer of the source strap | 760 | 0.2 mA each | 0.079 mA each | 2.5 |
 
 Every element is within its derated limit. The lines and the outer straps have the least margin, since they are drawn at the least size that carries the design current. The contacts set a ceiling for this finger whatever the metal, since 18 contacts at 0.15 mA carry 2.7 mA, or 0.216 mA per um of LV gate width.
 
-The vias of the source strap are the one element that is not worst in the 400 cell. The source strap of the 175 cell holds 476 of each via for 0.15 mA/um x 175 um = 26.25 mA, or 0.055 mA each, with a margin of 3.6.
+The vias of the source strap are the one element that is not worst in the 400 cell. The source strap of the 175 cell holds 204 of each via for 0.15 mA/um x 175 um = 26.25 mA, or 0.129 mA each, with a margin of 1.55, and its 40 TopVia1 carry 0.656 mA each, with a margin of 1.07.
 
 The arithmetic here is from the drawn geometry. Signoff runs no current-density check, and no bench has simulated these currents.
 
@@ -137,7 +138,7 @@ In the same run of .ci/run, `signoff run signoff/pa_stage.toml` passed drc, lvs 
 | pa_cell_300 | 56.950 x 38.615 um | 2199.1 um2 | at most 1500 um2 | missed |
 | pa_cell_175 | 34.550 x 33.935 um | 1172.5 um2 | at most 875 um2 | missed |
 
-All three cells miss their stretch area goals and stand in signoff/pending as unbuilt:row:area_cell_400, unbuilt:row:area_cell_300 and unbuilt:row:area_cell_175. At the first estimate of 0.05 mA/um the cells were 2320.4, 1610.6 and 863.6 um2. Three times the current makes the finger pitch 1.12 um instead of 0.72 um in the LV array and 0.83 um in the HV array, and the outer straps 7.5 um instead of 5.0 um tall. The next lever is the outer straps. A TopMetal1 strap may carry 7.5 mA per um at 125 C, so outer straps in TopMetal1 over the via stack would be about half as tall, and the stage's output already runs on TopMetal1.
+All three cells miss their stretch area goals and stand in signoff/pending as unbuilt:row:area_cell_400, unbuilt:row:area_cell_300 and unbuilt:row:area_cell_175. At the first estimate of 0.05 mA/um the cells were 2320.4, 1610.6 and 863.6 um2. Three times the current makes the finger pitch 1.12 um instead of 0.72 um in the LV array and 0.83 um in the HV array, and the outer straps 7.5 um instead of 5.0 um tall. The outer straps were the next lever. Since cfab835 they are backed by TopMetal1, and the cells are 2438.9, 1803.9 and 1058.4 um2 (section Outer straps on TopMetal1), still over their goals.
 
 ## Coupling of the middle node
 
@@ -326,15 +327,15 @@ The unit tests in tests/test_passives.py simulate each subcircuit in ngspice wit
 
 ## The stage
 
-blocks/pa_stage/pa_stage.spice is the hand-written schematic of the whole stage. It holds the three power cells, their bias, the off-cell clamps, the cascode bias and its decoupling, and the stability network, drawn from kit devices as the library's primitives will draw them. It has the ten pins of duiprimkit architecture, section 1. TEMP_P, TEMP_N and PROC are left open until the monitor is drawn. signoff/pa_stage.toml lists the stage with no layout, so signoff holds its schematic to every row of the specification.
+blocks/pa_stage/pa_stage.spice is the hand-written schematic of the whole stage. It holds the three power cells, their bias, the off-cell clamps, the cascode bias and its decoupling, and the stability network, drawn from kit devices as the library's primitives will draw them. It has the ten pins of duiprimkit architecture, section 1. TEMP_P, TEMP_N and PROC are left open until the monitor is drawn. It is the LVS reference of the drawn stage (section The stage layout), which signoff/pa_stage.toml gives the stage, so signoff holds the extracted layout to every row of the specification. Each long rppd is drawn as a string of equal bodies, and the schematic writes it body by body.
 
 | Part | Devices | Value by hand at typical |
 |---|---|---|
 | DC block of each cell, RFIN to the cell's IN | cap_cmim of 36 x 36, 31 x 31 and 24 x 24 um | 1.95, 1.45 and 0.87 pF |
-| Common-source bias of each cell | diode-connected sg13_lv_nmos of 5 / 0.13 um fed from the cell's enable through rppd 1 x 64 um, and rppd 1 x 19 um to IN | 16.5 kohm and 4.9 kohm |
+| Common-source bias of each cell | diode-connected sg13_lv_nmos of 5 / 0.13 um fed from the cell's enable through four rppd of 1 x 16 um, and two rppd of 1 x 9.5 um to IN | 16.7 kohm and 5.0 kohm |
 | Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of three quarters of the cell's LV width, 300, 225 and 131.25 um at l = 0.13 um in 16, 12 and 7 fingers of 18.75 um, with its gate on an inverted enable | |
-| Inverted enable of each cell | sg13_hv_nmos of 40 / 0.45 um in two fingers under rppd 1 x 80 um, with rppd 1 x 120 um to VSS | 20.6 and 30.9 kohm |
-| Cascode bias | sg13_hv_nmos of 30 / 0.45 um under rppd 1 x 8 um from VDD, its gate on rppd 1 x 48 um from VDD over rppd 1 x 12 um and a diode-connected sg13_lv_nmos of 16 / 0.13 um | 2.09, 12.4 and 3.1 kohm |
+| Inverted enable of each cell | sg13_hv_nmos of 40 / 0.45 um in two fingers under four rppd of 1 x 20 um, with six rppd of 1 x 20 um to VSS | 20.8 and 31.3 kohm |
+| Cascode bias | sg13_hv_nmos of 30 / 0.45 um in two fingers under two rppd of 1 x 4 um from VDD, its gate on four rppd of 1 x 12 um from VDD over two rppd of 1 x 6 um and a diode-connected sg13_lv_nmos of 16 / 0.13 um | 2.20, 12.6 and 3.2 kohm |
 | Cascode gate decoupling | 170 sg13_hv_nmos fingers of 20 / 2 um, one instance a finger, gate on CG | 31.1 pF at 1 MHz, 0.31 - j2.13 ohm at 2.4 GHz |
 | Stability network | rppd 6 x 2.25 um from RFIN to VSS, rppd 3 x 6 um in series with cap_cmim of 18 x 18 um from RFIN to RFOUT, and rppd 8 x 1.75 um in series with cap_cmim of 18 x 18 um from RFOUT to VSS | 109 ohm, 541 ohm and 0.49 pF, 65.5 ohm and 0.49 pF |
 
@@ -433,6 +434,42 @@ The table compares the stage with its network and without any of its five elemen
 
 At the fast corner the network raises the stage's own input resistance at 2.4 GHz from 2.62 ohm to 23.19 ohm. It costs 10.9 dB of maximum gain and 5.8 dB of S21 through the bench networks, and the power rows keep their margins with it. Without the network the bare stage's mu falls to 0.39 on the hybrid, and the stage between the bench networks falls to 0.63, so the loss of the bench's inductors no longer carries the binding row as it did on the schematic (Design review of the plan, findings R4 and V7).
 
+## The stage layout
+
+blocks/pa_stage/stage.py draws the whole stage into build/gds/pa_stage.gds, and `make cells` runs it after the power cells. It follows the floorplan of duiprimkit architecture, section 6, and draws every part from the library's primitives: nmos_array in its own guard ring for every MOS device, rppd_divider for every rppd and cmim_bank for every cap_cmim. The hand-written schematic stays the LVS reference and is never written from the layout. doc/pa_stage.png is a picture of the layout that `make picture` draws with KLayout.
+
+| Part | Place | Wiring |
+|---|---|---|
+| Power cells 400, 300 and 175 | side by side, rings on one line, each with a channel of 3 um on its left | gate and cascode gate bars covered in Metal2 and led into the channel, then down and up on Metal4 |
+| RF input | below the cells on Metal2 and Metal3, 4 um wide | the bus reaches each DC block's bottom plate through a Metal5 neck and the stability network at the right |
+| DC blocks | under each cell at its channel | top plate, the gate, led left over the plate's whole side to a stack from the channel's Metal4 line |
+| Output | TopMetal1 over each drain strap, joined on TopMetal2 | RFOUT comes down on TopMetal2 at the right onto the feedback capacitor |
+| VSS | TopMetal1 over each source strap, a TopMetal1 bus along the cells' bottom and TopMetal2 over it | Metal4 risers at both sides from the bias groups' Metal3 rail, and Metal2 droppers from the decoupling onto the cells' rings |
+| Bias groups, one a cell, and the cascode bias | in a row under the DC blocks | pins led straight down to Metal3 tracks, a track a net, and each clamp's drain up on TopMetal1 to its DC block's plate |
+| Cascode gate decoupling | 17 rings of ten 20 / 2 um fingers in three rows above the cells | rings of a row share VSS rails in Metal2 to Metal5, gates led to TopMetal1 strips down to a TopMetal1 bus over the cells' tops |
+| Stability network | right of the last DC block | the two capacitors in a column with the rppd beside them |
+| Monitor | a room of 50 um by the tallest cell's height right of the cells | its three pins stand there on Metal2 until issue 30 draws it |
+
+Each pin is labelled on metal in the top cell: RFIN on Metal3, RFOUT and VSS on TopMetal1 over the 300 cell's straps, VDD and the three enables on their Metal3 tracks, and the monitor's pins on Metal2 in its room. The schematic was changed in three places to say what is drawn. Each rppd longer than 20 um is a string of equal bodies, since a bias group is no taller than its clamp, which adds one head pair a body, 1 to 1.4 % of each string's resistance. The cascode clamp has two fingers of 15 um, since nmos_array draws no finger over 20 um. The DC blocks and the feedback capacitor carry the node of the drawn top plate first, as LVS reads a MIM, which swaps the plates of the written XCB and XCF (the kit's model differs only by 55 mohm on its first pin).
+
+On cfab835 `signoff run signoff/pa_stage.toml` passed drc, lvs and pex with rc on the stage and its three cells, simulated every bench on the extracted stage and caught all four faults, and both `make ring-check` and `make latchup-check` pass on the stage. A narrower 300 cell, as the finger fault draws it, leaves a gap before the next channel, so that its DC block keeps clear of the next cell's gate line, and tests/test_stage_layout.py draws that stage too.
+
+### Outer straps on TopMetal1
+
+The supply and output currents leave each cell on TopMetal1 over its source and drain straps, with TopVia1 over their whole length. power_cell draws the TopMetal1 and the cuts, and nmos_array sizes a strap so backed for its Metal2 to Metal5 and the TopMetal1 over it together, at 0.5 x (4 x 2 + 15) mA/um, or 11.5 mA per um of height at 125 C (SG13G2 Process Specification, section 2.15). Every milliamp of the array is taken to pass a TopVia1 at 0.5 x 1.4 mA, and a strap too short for that many cuts is drawn taller. The design current stays 0.15 mA/um, over the greatest that the benches print on the extracted stage, 0.097 mA/um (section Figures on the extracted stage).
+
+| Cell | Outer straps before | Outer straps now | TopVia1, source and drain, for the cuts needed | Area before | Area now |
+|---|---|---|---|---|---|
+| pa_cell_400 | 7.50 um | 2.61 um, by the current along it | 176 and 172 for 86 | 3171.1 um2 | 2438.9 um2 |
+| pa_cell_300 | 5.63 um | 2.16 um, by its TopVia1 | 134 and 128 for 65 | 2199.1 um2 | 1803.9 um2 |
+| pa_cell_175 | 3.29 um | 1.64 um, TopMetal1's least width | 40 and 38 for 38 | 1172.5 um2 | 1058.4 um2 |
+
+The three cells gain 1241.5 um2. A strap shorter than TopVia2 needs has its TopMetal1 widened over the ring in the stage, where TopMetal2 joins the cells.
+
+### Area of the stage
+
+The stage's bounding box is 246.830 x 206.455 um, 50959.3 um2, against the stretch goal of 15000 um2, and stands in signoff/pending as unbuilt:row:area_stage. The decoupling's 17 rings, each 27.47 x 25.08 um with its gate's lead, fill a box of 210.3 x 77.2 um, 16243 um2, and the cells take 5301.2 um2. Two levers are left. The plan lets the DC blocks and the stability capacitors sit over the decoupling once its lines stop at Metal2, which would free the 105 x 44 um of the DC blocks' row, and the bias groups fit in the gaps of that row. The monitor's room is kept free whatever is moved.
+
 ## Benches of the stage
 
 The five benches are plain ngspice decks in benches/, each with a post script. They share the inductor model, the networks and the stage's supplies line for line, which tests/test_benches.py checks. The stability bench has its two ports in place of the source and load resistors of the others. Every bench inductor is L in series with X / 30 and shunted by 901 X / 60, where X is its reactance at 2.4 GHz, which gives Q = 10 at 2.4 GHz and a DC resistance of a third of its loss there (Design review of the plan, finding R3). The unit tests compare that model in ngspice with its hand values.
@@ -444,6 +481,44 @@ The five benches are plain ngspice decks in benches/, each with a post script. T
 | stress | benches/stress.sp | all eight codes for 12 cycles at the rated drive | lv_peak_v, hv_peak_v, rppd_current_ma_per_um, and each code's peaks and rppd current |
 | ladder | benches/ladder.sp | the seven codes for 12 cycles at the rated drive | step_min_db, idd_max_ma_per_um, and pout_CODE_dbm, pdc_CODE_mw and idd_CODE_ma_per_um of each code |
 | stability | benches/stability.sp | sp analysis of all eight codes from 1 Hz to 10 GHz, with the bench networks and bare | mu_min, mu_bare_min, mu_bare_min_low, and mu_min_CODE, mu_min_above_1ghz_CODE, mu_bare_min_CODE and mu_bare_min_low_CODE of each code |
+
+### Figures on the extracted stage
+
+signoff simulates every bench on the stage as it extracts the layout with rc, 497 MOS devices, 59 rppd, 8 cap_cmim, 9059 resistors and 1202 capacitors. The table gives each row's worst figure on the schematic and on the hybrid, both with the networks of the hybrid and the drive of 7.72 dBm, and on the extracted stage twice. The first extracted run, `signoff run signoff/pa_stage.toml` on the layout of cfab835, kept the hybrid's networks with the drive of 8.30 dBm. The second ran on the same layout with the networks designed again on the extracted stage and the shorter sweeps of section Power sweep, in `signoff run signoff/pa_stage.toml` on the commit that adds this table. Every row holds in both.
+
+| Row | Schematic, d73500b | Hybrid, fc961da and d73500b | Extracted, hybrid's networks | Extracted, own networks | Where, own networks |
+|---|---|---|---|---|---|
+| p1db_111 | 11.519 dBm | 11.879 dBm | 10.930 dBm | 10.895 dBm | slow |
+| p1db_111_mismatch | 14.950 dBm | 15.210 dBm | 14.264 dBm | 14.245 dBm | tt, sample 4 |
+| p1db_001 | -0.964 dBm | -0.868 dBm | -0.901 dBm | -0.941 dBm | slow |
+| pae_p1db_111 | 17.66 % | 16.95 % | 13.06 % | 12.88 % | slow |
+| pout_monotonic | 1.199 dB | 1.277 dB | 1.616 dB | 1.505 dB | fast |
+| stability | 1.0548 | 1.0521 | 1.0548 | 1.0548 | every corner |
+| stability_bare and its binding row | 1.0902 | 1.0186 | 1.0255 | 1.0256 | fast |
+| lv_stress | 1.309 V | 1.387 V | 1.443 V | 1.458 V | ss, 1.98 V, -40 C |
+| hv_stress | 2.519 V | 2.324 V | 2.178 V | 2.200 V | ff, 1.98 V, -40 C |
+| rppd_current | 1.0914 mA/um | 1.0466 mA/um | 1.0601 mA/um | 1.0506 mA/um | ff, 1.98 V, 125 C |
+| rated_drive_margin | 0.854 dB | 0.144 dB | 0.612 dB | 0.583 dB | tt |
+| current_density_power | 0.1187 mA/um | 0.1169 mA/um | 0.0971 mA/um | 0.0969 mA/um | fast |
+| current_density_ladder | 0.0796 mA/um | 0.0759 mA/um | 0.0653 mA/um | 0.0669 mA/um | fast |
+
+The second extracted run at each corner is below. The stress rows and rppd_current are the greater of the two temperatures at 1.98 V.
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| p1db_111 | 14.350 dBm | 10.895 dBm | 15.432 dBm |
+| p1db_001 | 3.879 dBm | -0.941 dBm | 5.089 dBm |
+| pae_p1db_111 | 24.60 % | 12.88 % | 28.07 % |
+| pout_monotonic | 1.634 dB | 1.811 dB | 1.505 dB |
+| stability | 1.0548 | 1.0548 | 1.0548 |
+| stability_bare | 1.0561 | 1.0697 | 1.0256 |
+| lv_stress | 1.388 V | 1.458 V | 1.349 V |
+| hv_stress | 2.177 V | 2.160 V | 2.200 V |
+| rppd_current | 0.980 mA/um | 0.984 mA/um | 1.051 mA/um |
+| current_density_power | 0.0858 mA/um | 0.0520 mA/um | 0.0969 mA/um |
+| current_density_ladder | 0.0574 mA/um | 0.0414 mA/um | 0.0669 mA/um |
+
+The five mismatch samples at tt gave 14.378, 14.263, 14.385, 14.245 and 14.268 dBm, and rated_drive_margin is judged at tt alone. The layout costs code 111 about 1 dB of P1dB and 4 points of PAE at the slow corner against the hybrid, and the worst LV peak is 0.071 V higher. We have not split that loss between the wiring of the output, of the source and of the input. The stability row reads 1.0548 at every corner, as it did on the schematic.
 
 ### Solver and time step
 
@@ -484,21 +559,28 @@ P1dB moves by at most 0.021 dB, PAE by 0.05 points and the ladder's steps by 0.0
 
 ### Networks
 
-blocks/pa_stage/networks.py designs both networks once, for code 111 at tt, from AC runs of the hybrid, since the specification asks for matching after extraction (Design review of the plan, finding V3). It sets the choke to cancel the stage's output susceptance, a series capacitor and a shunt inductor at the 50 ohm port to present a 20 ohm load line, and a shunt inductor at the input port with a series inductor to RFIN to match the stage's input. Each network ends at its port in a shunt inductor, so both ports see a resistive DC path (Design review of the plan, finding R1). The networks only match, and the stage's own network keeps it stable (section Stability network). The two halves depend on each other through the stage, and four rounds settle them to the digits below. The benches hold these values for every code and corner.
+blocks/pa_stage/networks.py designs both networks once, for code 111 at tt, from AC runs of the extracted stage, since the specification asks for matching after extraction (Design review of the plan, finding V3). Before the stage was laid out it ran on the hybrid. It sets the choke to cancel the stage's output susceptance, a series capacitor and a shunt inductor at the 50 ohm port to present a 20 ohm load line, and a shunt inductor at the input port with a series inductor to RFIN to match the stage's input. Each network ends at its port in a shunt inductor, so both ports see a resistive DC path (Design review of the plan, finding R1). The networks only match, and the stage's own network keeps it stable (section Stability network). The two halves depend on each other through the stage, and four rounds settle them to the digits below. The benches hold these values for every code and corner.
 
-| Element | Value | Designed on the schematic of 6da0859 |
-|---|---|---|
-| Input shunt inductor at the port | 3.15 nH | 3.53 nH |
-| Input series inductor to RFIN | 0.21 nH | 0.35 nH |
-| Drain choke from VDD | 2.48 nH | 4.54 nH |
-| Output series capacitor | 3.00 pF | 3.00 pF |
-| Output shunt inductor at the port | 2.66 nH | 2.66 nH |
+| Element | Value, on the extracted stage | On the hybrid of 71a71b4 | On the schematic of 6da0859 |
+|---|---|---|---|
+| Input shunt inductor at the port | 2.39 nH | 3.15 nH | 3.53 nH |
+| Input series inductor to RFIN | 0.18 nH | 0.21 nH | 0.35 nH |
+| Drain choke from VDD | 2.37 nH | 2.48 nH | 4.54 nH |
+| Output series capacitor | 3.00 pF | 3.00 pF | 3.00 pF |
+| Output shunt inductor at the port | 2.66 nH | 2.66 nH | 2.66 nH |
 
 In the last round on 71a71b4 the stage's output admittance was 7.273 + j26.737 mS and its input impedance 23.19 - j30.77 ohm, where the schematic had given 8.656 + j14.604 mS and 26.11 - j32.79 ohm. The extracted cells and the output's damping add capacitance at the output, so the choke fell to about half. The output network depends only on the load line and did not change.
 
+On the layout of cfab835, `python3 blocks/pa_stage/networks.py --cells extracted` and `--cells stage` ran one after the other. The RF input bus, the DC blocks' necks and the gate lines in the channels take the input resistance down by a third, and the output lines add about 1.8 mS of conductance, so both networks were designed again on the extracted stage.
+
+| Last round | Hybrid | Extracted stage |
+|---|---|---|
+| Output admittance | 7.159 + j26.629 mS | 8.940 + j27.933 mS |
+| Input impedance | 23.20 - j30.82 ohm | 15.87 - j28.76 ohm |
+
 ### Power sweep
 
-The available input power starts with one reference step well below compression and then rises in 1 dB steps. Code 111 starts at -9 dBm and goes from 0 dBm to 11 dBm, at least 3.07 dB past its input compression at the corners and mismatch samples of the hybrid in section Sizing study. It started 1 dB lower until the networks were designed on the hybrid, which moved the input compression up by about 1 dB. Code 001 starts at -4 dBm and goes from 8 dBm to 19 dBm, since its gain is about 18 dB lower and it compresses at 9.3 dBm of input at ss, 1.62 V and 125 C with bcs passives. The reference step is held 16 cycles, each step of code 111 8 cycles and each step of code 001 16 cycles, which makes 112 cycles for code 111 and 208 for code 001. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
+The available input power starts with one reference step well below compression and then rises in 1 dB steps. Code 111 starts at -9 dBm and goes from 4 dBm to 11 dBm, and code 001 starts at -4 dBm and goes from 11 dBm to 19 dBm, since its gain is about 18 dB lower. On the extracted stage of cfab835 the input compression of code 111 lay at 7.10 to 7.69 dBm and that of code 001 at 14.11 to 15.38 dBm over the three corners, so each sweep starts about 3 dB below the least and ends at least 3.3 dB above the greatest. The sweeps rose from 0 dBm and from 8 dBm until the whole stage was laid out, and the 1 dB steps below 4 dBm and 11 dBm were dropped to bring CI within the specification's hour on two cores (section CI time). Where the reference step lies further below the first 1 dB step than the steps lie apart, the post script fails a run whose gain is already 1 dB down at that first step, since the crossing would be read off a line across the jump. The reference step is held 16 cycles, each step of code 111 8 cycles and each step of code 001 16 cycles, which makes 80 cycles for code 111 and 160 for code 001. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
 
 The post script also compares each step's gain over its last two cycles with its gain over the two before. It fails the run where the reference step moves by more than 0.01 dB, or where a later step up to the first one past the 1 dB point moves by more than 0.02 dB. The reference gain sets the target of every step, so it has the tighter bound. Steps past the 1 dB point carry no figure and may still move.
 
@@ -542,11 +624,13 @@ The unit tests drive a hard clipper in ngspice, whose compression has a closed f
 
 ### Rated drive
 
-The stress and ladder benches drive the stage at a fixed 7.72 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). signoff fails a row of the stage until the stage has a layout, so this row, the two current-density rows and stability_bare_binding stand in signoff/pending under the locked list's pa_stage:spec:*, with the figures on the schematic and on the hybrid, while their schematic items gate in CI.
+The stress and ladder benches drive the stage at a fixed 8.30 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). The row is judged on the extracted stage.
 
 The drive was 6.1 dBm until the networks were designed on the hybrid, where the input P1dB of code 111 at tt rose to 7.399 dBm. On the schematic with the same networks it is 6.658 dBm. We set the drive to 7.55 dBm, which lay 0.151 dB above the hybrid's and 0.892 dB above the schematic's.
 
-The replicas' capacitors and the reference step of 16 cycles raised the input P1dB of code 111 at tt to 7.576 dBm on the hybrid and to 6.866 dBm on the schematic, in `python3 blocks/pa_stage/study.py bench --cells extracted` and `signoff run signoff/pa_stage.toml --only spec` on fc961da, so the hybrid's margin fell to -0.026 dB. We set the drive to 7.72 dBm, midway between the least drive that holds the row on the hybrid and the greatest that holds it on the schematic (section Sizing study). The window is 1 dB wide and the two lie 0.71 dB apart, so the drive will be set again on the extracted stage once it is laid out.
+The replicas' capacitors and the reference step of 16 cycles raised the input P1dB of code 111 at tt to 7.576 dBm on the hybrid and to 6.866 dBm on the schematic, in `python3 blocks/pa_stage/study.py bench --cells extracted` and `signoff run signoff/pa_stage.toml --only spec` on fc961da, so the hybrid's margin fell to -0.026 dB. We set the drive to 7.72 dBm, midway between the least drive that holds the row on the hybrid and the greatest that holds it on the schematic (section Sizing study). The window is 1 dB wide and the two lay 0.71 dB apart, so the drive was set again on the extracted stage.
+
+On the first run of the laid-out stage, `signoff run signoff/pa_stage.toml --only spec` on the layout of cfab835 with the networks of the hybrid, the input P1dB of code 111 at tt was 7.804 dBm and the margin -0.084 dB. We set the drive to 8.30 dBm, 0.5 dB above it. With the networks designed again on the extracted stage (section Networks), `signoff sim signoff/pa_stage.toml power --corner tt` gave an input P1dB of 7.743 dBm and a margin of 0.557 dB, so the drive stayed. The drive is no longer held on the schematic or on the hybrid.
 
 ### Stress
 
@@ -733,6 +817,8 @@ The projection below counts the benches' cycles as they stand and takes 0.912 s 
 The two-core column halves the one-thread time, since signoff runs the benches' runs side by side and the longest single run, a power run of 320 cycles, takes 4.9 minutes. The rebuild and extraction run alone, on one core. The stage's own wiring adds devices and nets that the hybrid does not hold, and the whole stage's extraction will take longer than the three cells', so the table leaves about 9 minutes of the 50 that we allow the benches on one thread. At the cost of the table's first row, the 2312 cycles that the benches ran on 5c9b20a would have taken 139 minutes on one thread. The figures of the stage's layout replace this projection once it is drawn.
 
 The benches' cycles came down from 2312 to 2224 (Design review of the plan, finding V8), since the power sweep lost its 3 dB steps between the reference step and the 1 dB steps, 208 cycles a run against 224 (section Power sweep). They rose again to 2600 when the reference step and the steps of code 001 were held 16 cycles, 320 cycles a power run and 112 a mismatch run. The stress bench keeps its 12 cycles (section Stress).
+
+On the extracted stage, `signoff sim signoff/pa_stage.toml power --corner tt`, one run alone on this machine of eight cores, took 623 s for the 320 cycles of the sweeps before they were shortened, 1.95 s a cycle, about twice the hybrid's 0.912 s. The stage's extraction holds 9059 resistors against the three cells' 2375, so its wiring, and not its device count, doubled the cost. At that cost the benches' 2600 cycles would take about 85 minutes on one thread, more than the hour that CI has on two cores, so the power sweeps lost the 1 dB steps that lay more than about 3 dB below the least compression of the extracted stage (section Power sweep). A power run now holds 240 cycles and a mismatch run 80, and the benches hold 2200 cycles with the finger fault's ladder.
 
 ## CI time
 
