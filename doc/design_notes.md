@@ -822,17 +822,25 @@ On the extracted stage, `signoff sim signoff/pa_stage.toml power --corner tt`, o
 
 ## CI time
 
-CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. The rows below are from the run of .ci/run on a clean clone of 496c783, which took 352 s in all with an empty HOME on this machine of eight cores, while other studies ran beside it. signoff runs the benches of one configuration side by side, so the spec time of the stage is the wall time of its runs in parallel. The times of the ring check and the XOR are from the run on c118581 and have not been taken again. The monitor's row is the plan's estimate.
+CI must end within 60 minutes on a machine of two cores (duiprimkit architecture, section 7), and .ci/run fails when `make` and `make test` together pass that limit. `.ci/run` on a clean clone of 1248a26, with an empty HOME and under `taskset -c 0,1` on this machine of eight cores, passed in 58 min 25 s. Under that mask signoff ran two benches side by side, so each run's wall time below is close to its time alone on one core.
 
 | Step | Runs | Time |
 |---|---|---|
-| unit tests, one of them the stability bench on the hybrid | 595 cases | 111 s |
-| ring check, with the cells drawn again | 3 power cells and 15 cells of the sweep | 7.9 s |
-| XOR against the kit's PCells | 14 sizes | 0.6 s |
-| drc, lvs and pex of the power cells and the passive test cells | 6 cells | 28 s, 2 s and 49 s |
-| power, power_mc, stress, ladder and stability on the stage's schematic | 3 corners, 5 samples, 6 points, 3 corners and 3 corners | 137 s |
-| faults guard_ring_removed, gate_clamps_removed, fingers_removed_300 and output_damping_removed | 4 patches | 84 s |
-| drc, lvs, pex and spec of the primitive size sweep | 24 cells, 4 benches at 3 corners | 8 s, 2 s, 3 s and 4 s |
-| monitor | temperatures x 3 corners, 10 samples, DC only | 1 min, estimated |
+| unit tests | 726 cases | 140 s |
+| drc, lvs and pex of the stage, its cells and the passive test cells | 7 cells | 43 s, 10 s and 34 s |
+| spec of the extracted stage | 20 runs, two at a time | 2616 s |
+| faults guard_ring_removed, gate_clamps_removed, fingers_removed_300 and output_damping_removed | 4 patches | 694 s |
+| drc, lvs, pex and spec of the primitive size sweep | 24 cells | 23 s, 15 s, 19 s and 22 s |
 
-Once the stage is laid out, its benches and the finger fault are projected at 41 minutes on one thread and about 21 minutes on two cores (section Wall time), before the monitor's bench. The projection counts 0.912 s a cycle on the hybrid, and the stage's own wiring will add to it.
+| Bench on the extracted stage | tt | slow | fast |
+|---|---|---|---|
+| power, 240 cycles | 562 s | 562 s | 621 s |
+| power_mc, 80 cycles, five samples at tt | 202, 237, 234, 208 and 217 s | | |
+| stress, 96 cycles, at 1.98 V and -40 C | 220 s | 211 s | 252 s |
+| stress, 96 cycles, at 1.98 V and 125 C | 231 s | 219 s | 244 s |
+| ladder, 84 cycles | 212 s | 219 s | 203 s |
+| stability, sp analysis | 101 s | 81 s | 80 s |
+| ladder of fingers_removed_300 | 233 s | 213 s | 209 s |
+
+The faulted copy of fingers_removed_300 was drawn again in 3 s, and its extraction and its three ladders took 683 s. The two-core run leaves 1 min 35 s of the hour, so it has no room for the monitor's bench. The next levers are the cycles of the power sweeps above each code's compression, about 40 cycles a power run, and the resistors of the stage's VSS, 5923 of the extraction's 9059. Stopping the decoupling's finger lines at Metal2 raised that count to 6747 in a trial that was not kept, and we have not traced where the pieces come from or measured what either lever would save. The same .ci/run on all eight cores takes about 25 minutes, as the runs of section Figures on the extracted stage suggest, but no whole .ci/run on eight cores of 1248a26 was timed.
+
