@@ -47,7 +47,7 @@ def middle_tie(cell, pair, ring):
 def top_metal_strap(cell, box, current_ma):
     """TopMetal1 over a strap with TopVia1 over its whole length; returns the via count.
 
-    Every milliamp of the strap is taken to pass a TopVia1, which a count too small for refuses.
+    backed_pair has already made the strap tall enough for the cuts that its current needs.
     """
     rect(cell, rules.TOPMETAL1, *box)
     return square_array(cell, rules.TOPVIA1, top_via_box(box), rules.TV1_A, rules.TV1_B)

@@ -464,11 +464,11 @@ The supply and output currents leave each cell on TopMetal1 over its source and 
 | pa_cell_300 | 5.63 um | 2.16 um, by its TopVia1 | 134 and 128 for 65 | 2199.1 um2 | 1803.9 um2 |
 | pa_cell_175 | 3.29 um | 1.64 um, TopMetal1's least width | 40 and 38 for 38 | 1172.5 um2 | 1058.4 um2 |
 
-The three cells gain 1241.5 um2. A strap shorter than TopVia2 needs has its TopMetal1 widened over the ring in the stage, where TopMetal2 joins the cells.
+The three cells gain 1241.5 um2. The heights and areas are those that `make cells` printed on cfab835, and the TopVia1 counts those of power_cell's geometry on the same commit, read in a Python session outside the repository. A strap shorter than TopVia2 needs has its TopMetal1 widened over the ring in the stage, where TopMetal2 joins the cells.
 
 ### Area of the stage
 
-The stage's bounding box is 246.830 x 206.455 um, 50959.3 um2, against the stretch goal of 15000 um2, and stands in signoff/pending as unbuilt:row:area_stage. The decoupling's 17 rings, each 27.47 x 25.08 um with its gate's lead, fill a box of 210.3 x 77.2 um, 16243 um2, and the cells take 5301.2 um2. Two levers are left. The plan lets the DC blocks and the stability capacitors sit over the decoupling once its lines stop at Metal2, which would free the 105 x 44 um of the DC blocks' row, and the bias groups fit in the gaps of that row. The monitor's room is kept free whatever is moved.
+The stage's bounding box, as `make cells` printed it on cfab835, is 246.830 x 206.455 um, 50959.3 um2, against the stretch goal of 15000 um2, and stands in signoff/pending as unbuilt:row:area_stage. The decoupling's 17 rings, each 27.47 x 25.08 um with its gate's lead, fill a box of 210.3 x 77.2 um, 16243 um2, read from stage.py's drawing on cfab835 in a Python session outside the repository, and the cells take 5301.2 um2. Two levers are left. The plan lets the DC blocks and the stability capacitors sit over the decoupling once its lines stop at Metal2, which would free the 105 x 44 um of the DC blocks' row, and the bias groups fit in the gaps of that row. The monitor's room is kept free whatever is moved.
 
 ## Benches of the stage
 
