@@ -60,7 +60,8 @@ ring-check: cells primitives
 
 # Rule LU.b, all N+Activ within 20 um of a contacted tie, on every cell we draw: the power cells, the
 # whole stage, the passive test cells of passive_cells.py and each cell of the sweep. The passive cells and the sweep's
-# banks and dividers hold no NMOS, so they are checked with --passive. Every cell is checked before the
+# banks and dividers hold no NMOS, so they are checked with --passive. A tie counts only where its contacts' Metal1 is
+# on VSS, or on B for a lone array of the sweep, which ties its ring to its bulk pin. Every cell is checked before the
 # target fails, and a GDS of build/gds or build/primitives/gds that none of the lists names fails it,
 # since it would go unjudged; make clean removes one left by an older build.
 PASSIVE_CELLS = cmim_bank_small cmim_bank_large rppd_divider_taps
@@ -79,10 +80,11 @@ latchup-check: cells primitives
 	for kind in sg13_lv_nmos sg13_hv_nmos cascode_pair cmim_bank rppd_divider; do \
 		names=$$($(PYTHON) blocks/primitives/sizes.py --sizes $(PRIMITIVE_SIZES) --names $$kind) || exit 1; \
 		[ -n "$$names" ] || { echo "no $$kind in $(PRIMITIVE_SIZES) to check" >&2; exit 1; }; \
-		case $$kind in cmim_bank|rppd_divider) passive=--passive;; *) passive=;; esac; \
+		case $$kind in cmim_bank|rppd_divider) option=--passive;; sg13_lv_nmos|sg13_hv_nmos) option="--net B";; \
+			*) option=;; esac; \
 		for cell in $$names; do \
 			gds=build/primitives/gds/$$cell.gds; checked="$$checked $$gds"; \
-			$(PYTHON) -m duiprimkit.latchup_check $$gds $$passive || failed="$$failed $$gds"; \
+			$(PYTHON) -m duiprimkit.latchup_check $$gds $$option || failed="$$failed $$gds"; \
 		done; \
 	done; \
 	for gds in build/gds/*.gds build/primitives/gds/*.gds; do \

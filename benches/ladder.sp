@@ -3,7 +3,7 @@
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
 .param cycles=12
-.param rated_dbm=8.30
+.param rated_dbm=8.85
 .param ena=1 enb=1 enc=1
 
 * Bench inductor, Q = 10 at 2.4 GHz, with a third of its loss at DC

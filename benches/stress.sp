@@ -3,7 +3,7 @@
 * A step of 4 ps agreed with 2 ps within 0.03 dB, 0.06 points of PAE and 0.4 mV on the stage with its extracted cells
 .param timestep=4p
 .param cycles=12
-.param rated_dbm=8.30
+.param rated_dbm=8.85
 .param ena=1 enb=1 enc=1
 
 * Bench inductor, Q = 10 at 2.4 GHz, with a third of its loss at DC
@@ -126,6 +126,12 @@ let xrf = @n.xcopy_xrf.nr1[ibody]
 let xrd = @n.xcopy_xrd.nr1[ibody]
 set currents = rppd_{$a}{$b}{$c}.txt
 wrdata $currents xrs xrf xrd
+let rfin = v(RFIN)
+let gate400 = v(xdut.gate400)
+let gate300 = v(xdut.gate300)
+let gate175 = v(xdut.gate175)
+set gates = gates_{$a}{$b}{$c}.txt
+wrdata $gates rfin gate400 gate300 gate175
 end
 end
 end

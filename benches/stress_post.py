@@ -8,6 +8,10 @@ kind over all codes.
 With --rppd NAME=WIDTH, each code's run also holds the body current of each named rppd in a file of
 its own. We take its RMS over the same window, divide it by the drawn width, and give the greatest
 over the resistors and codes in mA/um, for the process specification's rating of rppd.
+
+With --off-gates, each code's run also holds RFIN and the gate of each power cell in gates_CODE.txt.
+We take the amplitude of the carrier at each off cell's gate as a fraction of that at RFIN, and give
+the greatest over the off cells of each code and over all codes.
 """
 
 import argparse
@@ -29,6 +33,10 @@ TERMINAL = re.compile(r"((lv|hv)\w*)_([dgs])")
 PAIRS = (("|Vds|", "d", "s"), ("|Vgs|", "g", "s"), ("|Vgd|", "g", "d"))
 WINDOW_CYCLES = 4
 RPPD_WIDTH = re.compile(r"(\w+)=(.*)")
+CELL_NAME = re.compile(r"\w+")
+
+# Least carrier at RFIN in V for a ratio to mean anything; the rated drive gives about 1 V
+LEAST_DRIVE = 1e-3
 
 @dataclass
 class Peak:
@@ -140,6 +148,51 @@ def code_currents(code, table, widths, frequency, cycles):
     return [Current(code, name, rms(time, table[columns[name]], start) * 1e3 / width) for name, width in widths.items()]
 
 
+def carrier(time, values, start, frequency):
+    """Amplitude of the carrier over the window from start, by the trapezoidal rule on the product
+    with a complex exponential. The window holds whole periods, so the mean and the harmonics drop out."""
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    product = window(time, values, start) * np.exp(-2j * np.pi * frequency * times)
+    integral = np.sum((product[1:] + product[:-1]) * np.diff(times)) / 2
+    return float(2 * abs(integral) / (times[-1] - times[0]))
+
+
+@dataclass
+class OffGate:
+    code: str
+    cell: str
+    ratio: float
+
+
+def cell_list(text):
+    """Power cells in the order of the code's bits, as --off-gates 400,300,175 names them."""
+    cells = [cell for cell in re.split(r"[\s,]+", text) if cell]
+    for cell in cells:
+        if not CELL_NAME.fullmatch(cell):
+            raise PostError(f"--off-gates: {cell!r} is not a cell name")
+    if len(cells) != 3:
+        raise PostError(f"--off-gates names {len(cells)} cells, one for each of a code's three bits")
+    if len(set(cells)) != len(cells):
+        raise PostError("--off-gates names a cell twice")
+    return cells
+
+
+def code_off_gates(code, table, cells, frequency, cycles):
+    """Carrier at each off cell's gate as a fraction of that at RFIN, from a table with the columns
+    rfin and gateCELL."""
+    missing = [name for name in ["rfin"] + [f"gate{cell}" for cell in cells] if name not in table]
+    if missing:
+        raise PostError(f"no column {', '.join(missing)}")
+    time = table["time"]
+    start = window_start(time, frequency, cycles)
+    drive = carrier(time, table["rfin"], start, frequency)
+    if not drive >= LEAST_DRIVE:
+        raise PostError(f"RFIN carries no carrier, {drive:.3g} V")
+    return [OffGate(code, cell, carrier(time, table[f"gate{cell}"], start, frequency) / drive)
+            for cell, bit in zip(cells, code) if bit == "0"]
+
+
 def code_list(texts):
     codes = [code for text in texts for code in re.split(r"[\s,]+", text) if code]
     for code in codes:
@@ -160,7 +213,19 @@ def arguments(argv):
     parser.add_argument("--codes", nargs="+", default=list(CODES), help="three-bit codes, space or comma separated")
     parser.add_argument("--rppd", action="append", default=[], metavar="NAME=WIDTH",
                         help="an rppd whose body current each code's rppd_CODE.txt holds, with its drawn width in um")
+    parser.add_argument("--off-gates", metavar="CELLS",
+                        help="the power cells of the code's bits in order, whose gates gates_CODE.txt holds")
     return parser.parse_args(argv)
+
+
+def from_file(folder, stem, code, reader):
+    """reader applied to the table of stem_CODE.txt, with the file named in any error."""
+    path = folder / f"{stem}_{code}.txt"
+    table = post_inputs.read_table(path)
+    try:
+        return reader(table)
+    except PostError as error:
+        raise PostError(f"{path}: {error}") from None
 
 
 def measure(options, folder):
@@ -169,12 +234,8 @@ def measure(options, folder):
     codes = code_list(options.codes)
     widths = rppd_widths(options.rppd)
     for code in codes:
-        path = folder / f"stress_{code}.txt"
-        table = post_inputs.read_table(path)
-        try:
-            peaks = code_peaks(code, table, options.frequency, options.window_cycles)
-        except PostError as error:
-            raise PostError(f"{path}: {error}") from None
+        peaks = from_file(folder, "stress", code, lambda table: code_peaks(
+            code, table, options.frequency, options.window_cycles))
         for kind in KINDS:
             figures.append((f"{kind}_peak_{code}_v", greatest(peaks, kind).volts))
         every += peaks
@@ -187,17 +248,29 @@ def measure(options, folder):
     if widths:
         currents = []
         for code in codes:
-            path = folder / f"rppd_{code}.txt"
-            table = post_inputs.read_table(path)
-            try:
-                found = code_currents(code, table, widths, options.frequency, options.window_cycles)
-            except PostError as error:
-                raise PostError(f"{path}: {error}") from None
+            found = from_file(folder, "rppd", code, lambda table: code_currents(
+                code, table, widths, options.frequency, options.window_cycles))
             figures.append((f"rppd_current_{code}_ma_per_um", max(current.ma_per_um for current in found)))
             currents += found
         worst = max(currents, key=lambda current: current.ma_per_um)
         figures.append(("rppd_current_ma_per_um", worst.ma_per_um))
         print(f"rppd current {worst.ma_per_um:.6f} mA/um at code {worst.code}, resistor {worst.resistor}", file=sys.stderr)
+
+    if options.off_gates is not None:
+        cells = cell_list(options.off_gates)
+        gates = []
+        for code in codes:
+            if "0" not in code:
+                continue
+            found = from_file(folder, "gates", code, lambda table: code_off_gates(
+                code, table, cells, options.frequency, options.window_cycles))
+            figures.append((f"off_gate_ratio_{code}", max(gate.ratio for gate in found)))
+            gates += found
+        if not gates:
+            raise PostError("no code of the run has a cell off")
+        worst = max(gates, key=lambda gate: gate.ratio)
+        figures.append(("off_gate_ratio", worst.ratio))
+        print(f"off gate {worst.ratio:.6f} of RFIN at code {worst.code}, cell {worst.cell}", file=sys.stderr)
     return figures
 
 

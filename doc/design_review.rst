@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, of the cases V1 to V9 of its Fourth review, and of the findings F1 and F2 of its Fifth review. Ten cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, B3 and B4 from the power bench's hold study, and B5 from the unchecked RF current of the stage's rppd.
+This is our table of the cases found in the Design review of the plan, in its Second review and in its Review of the first cells, of the five findings W1 to W5 of the review of the work up to e6f7806, of the three cases T5 to T7 of its Third review, of the cases V1 to V9 of its Fourth review, of the findings F1 and F2 of its Fifth review, and of the cases L1 to L5 of its Sixth review. Ten cases are our own, G1 from duiprimkit architecture, section 6, D1 from the first random draw of the primitives, P1 from the passive primitives, A1 and P2 from the sweep's rows, B1 and B2 from the first runs of the stage's benches, B3 and B4 from the power bench's hold study, and B5 from the unchecked RF current of the stage's rppd.
 The review's minor findings carry no IDs of their own, so they are numbered M1 to M10 here in the review's order.
 Each row names the test, run or check that covers the case now, or else the key in signoff/pending that holds it open until that test exists.
 
@@ -361,6 +361,38 @@ Each row names the test, run or check that covers the case now, or else the key 
      - minor
      - The locked pending list carries ``pa_stage:spec:*`` for rows of our own configuration that wait for the stage's layout, and the four rows are plain rows that give the missing layout and the figures on the schematic and on the hybrid.
      - ``signoff lock`` in the repository, which notes no other row as a fault of signoff.
+   * - L1
+     - The budget of CI on two cores rested on a lever with no measured yield, and the only measured change to the decoupling's metals raised the VSS resistors of the extraction from 5923 to 6747.
+     - serious
+     - Each lever is tried on a trial layout, extracted with ``signoff extract`` and timed over ten cycles of one power run before it is adopted.
+     - Held open for the issue on the compact stage that follows the review repairs.
+       The clamps under the cells and the sized buses raised the resistors of the extraction that signoff simulates from the review's 9090 to 10531, in `signoff run signoff/pa_stage.toml` on the working tree of the review repairs.
+   * - L2
+     - The RFOUT bus crossed the channel between the 400 and 300 cells on 3.58 um of TopMetal2 alone and carried the 400 cell's supply current to the label, 60 mA at the design current, 16.8 mA/um against 16 mA/um at 105 C and 8 mA/um at 125 C.
+       The VSS crossing, 1.64 um of TopMetal1 under 2.87 um of TopMetal2, carried the same current back, and the rows on current density bound only the current per um inside each cell.
+     - serious
+     - TopMetal2's rating joins the rule table, and stage.py draws each bus's TopMetal2 in pieces between the cells' ring edges, each sized for the summed design current of the cells beyond it on its way to the label, with the factor for 125 C.
+       The RFOUT bus is now 7.60 um of TopMetal2 over that channel and the VSS bus 6.10 um over 1.64 um of TopMetal1 (Design notes for the power cells and the primitives, section Buses between the cells).
+     - tests/test_buses.py, which measures every cut of both buses in the drawn stage against its current, with a bus just too narrow, the label between two unequal sides in both orders, and TopMetal1 off the net.
+   * - L3
+     - The latch-up check counted any contacted p+ tie, so a tie on a Metal1 line that joins nothing passed it, and LVS passed it too, since the strip joins the substrate net.
+       Two N+ blocks of 104 by 33.5 um, 7 um apart in a ring tied to VSS, with such a strip between them, passed where the blocks lie 35.5 um from the ring.
+     - serious
+     - A tie counts only where the Metal1 over one of its contacts is on the VSS net, or on the net that ``--net`` names, found by the net extraction that the ring check uses.
+       ``make latchup-check`` gives the sweep's lone arrays ``--net B``, and every cell we draw still passes.
+     - The L3 cases of tests/test_latchup_check.py, the strip floating and bare, which must fail, and wired to the ring, which must pass, and ``make latchup-check`` in ``make test``.
+   * - L4
+     - An off cell's clamp was judged only on the schematic, and on the extracted stage of 41fc23c the off gates followed 0.266, 0.230 and 0.184 of RFIN at tt in an AC run, where the schematic gives 0.066.
+       The clamps stood in the bias groups, reached through Metal3 tracks of 0.5 um and returned to VSS through the groups' rail.
+     - serious
+     - Each clamp stands right under its cell, meets the gate line where the gate leaves the cell and returns its current on TopMetal1 into the cell's VSS tie, and the clamps are nine eighths of the cell's width.
+       The gates are labelled where the gate bar leaves the cell, and the stress bench prints the greatest off gate as a fraction of RFIN on the extracted stage (Design notes for the power cells and the primitives, section Gate clamps under the cells).
+     - The row off_gate_ratio of our own configuration at 0.1 at the six stress points, in ``signoff run signoff/pa_stage.toml``, with tests/test_stress_off_gates.py for the post script, and the fault gate_clamps_removed.
+   * - L5
+     - The stretch row area_stage cannot be met with 31 pF of MOS decoupling, since the cells, the decoupling's gate area and the monitor's room come to 13727 um2 before clamps, bias strings, rings and lines.
+     - minor
+     - The design notes are to state this floor beside the missed figure, and each attempt on the area to say which of the decoupling, the cells or the monitor it moves.
+     - Held open for the issue on the compact stage, with the figure in ``unbuilt:row:area_stage``.
 
 Open cases
 ----------

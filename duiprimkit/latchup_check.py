@@ -1,10 +1,11 @@
 """Latch-up check, rule LU.b of the SG13G2 Layout Rules, section 7.2.
 
 Every portion of N+Activ in PWell of the flattened top cell must lie within 20 um of a pSD-PWell tie
-that holds a contact. The kit's deck flags only N+Activ polygons that touch no grown tie at all; this
-check judges every point. Layers are derived as the kit's deck derives them: N+Activ is Activ not
-pSD, a tie is Activ and pSD, both inside PWell, which is everywhere outside NWell. Run as
-python3 -m duiprimkit.latchup_check FILE.gds [CELL] [--passive].
+that holds a contact whose Metal1 is on the net labelled VSS, or the net that --net names. The kit's
+deck flags only N+Activ polygons that touch no grown tie at all; this check judges every point.
+Layers are derived as the kit's deck derives them: N+Activ is Activ not pSD, a tie is Activ and pSD,
+both inside PWell, which is everywhere outside NWell. Run as
+python3 -m duiprimkit.latchup_check FILE.gds [CELL] [--net NAME] [--passive].
 """
 
 import argparse
@@ -15,6 +16,7 @@ import klayout.db as db
 
 from duiprimkit import rules
 from duiprimkit.layout_input import LayoutError, flat_top
+from duiprimkit.nets import labelled_nets, on_net
 
 NWELL = (31, 0)
 
@@ -114,19 +116,19 @@ def main(argv):
                                                  f"of a contacted pSD-PWell tie (rule LU.b).")
     parser.add_argument("file", metavar="FILE.gds")
     parser.add_argument("cell", metavar="CELL", nargs="?", help="cell to check, the only top cell by default")
+    parser.add_argument("--net", default="VSS", metavar="NAME", help="label of the ties' net, VSS by default")
     parser.add_argument("--passive", action="store_true",
                         help="pass a cell that holds no N+Activ, such as a passive test cell")
     arguments = parser.parse_args(argv)
+    if not arguments.net.strip():
+        fail("empty net name, give the ties' net label with --net NAME")
+    net = arguments.net
     layout, top = load(arguments.file, arguments.cell)
     if top.bbox().empty():
         fail(f"cell {top.name} is empty")
 
-    # Regions in a unit of 1 nm or finer, so that the circle's vertices round by a nanometre at most
-    scale = scale_of(layout.dbu)
-    unit = layout.dbu / scale
-
     def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).transformed(db.ICplxTrans(scale))
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
 
     # The deck also takes nSD:block out of N+Activ and PWell:block out of PWell, which this check leaves out
     nwell = region(NWELL)
@@ -142,13 +144,42 @@ def main(argv):
 
     # A tie without a contact leaves its Activ unconnected, so it ties nothing and does not count
     all_ties = ((activ & psd) - nwell).merged()
-    ties = all_ties.overlapping(region(rules.CONT))
-    uncontacted = all_ties.count() - ties.count()
-    print(f"{top.name}: {counted(n_plus.count(), 'N+Activ polygon')} in PWell, "
-          f"{counted(ties.count(), 'pSD-PWell tie')} with a contact"
-          + (f", {uncontacted} without, not counted" if uncontacted else ""))
-    if ties.is_empty():
+    contacts = region(rules.CONT)
+    contacted = all_ties.overlapping(contacts)
+    uncontacted = all_ties.count() - contacted.count()
+
+    def summary(tie_count, off_net):
+        print(f"{top.name}: {counted(n_plus.count(), 'N+Activ polygon')} in PWell, "
+              f"{counted(tie_count, 'pSD-PWell tie')} with a contact on {net}"
+              + (f", {uncontacted} without, not counted" if uncontacted else "")
+              + (f", {off_net} contacted but off {net}, not counted" if off_net else ""))
+
+    if contacted.is_empty():
+        summary(0, 0)
         fail(f"N+Activ in PWell but no pSD-PWell tie with a contact in cell {top.name}")
+
+    # A contacted tie whose Metal1 joins nothing passes LVS, since its Activ is on the substrate net, so
+    # it counts only where the Metal1 over a contact is on the net. Its Activ joins all its contacts,
+    # so one contact on the net ties the whole tie.
+    extractor, metal1_layer, labelled = labelled_nets(layout, top, net)
+    if not labelled:
+        fail(f"no {net} label on a metal in cell {top.name}, so no tie can be judged; "
+             f"give the ties' net label with --net NAME")
+    tie_contacts = contacts.overlapping(contacted)
+    ties = db.Region()
+    for tie in contacted.each():
+        held = tie_contacts.overlapping(db.Region(tie)).each()
+        if any(on_net(extractor, metal1_layer, labelled, contact.bbox().center()) for contact in held):
+            ties.insert(tie)
+    summary(ties.count(), contacted.count() - ties.count())
+    if ties.is_empty():
+        fail(f"N+Activ in PWell but no pSD-PWell tie with a contact on {net} in cell {top.name}")
+
+    # Growth in a unit of 1 nm or finer, so that the circle's vertices round by a nanometre at most
+    scale = scale_of(layout.dbu)
+    unit = layout.dbu / scale
+    n_plus = n_plus.transformed(db.ICplxTrans(scale))
+    ties = ties.transformed(db.ICplxTrans(scale))
 
     radius = math.floor(rules.LU_B / unit + 1e-6)
     beyond = (n_plus - grown(ties, radius)).merged()

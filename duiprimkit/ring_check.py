@@ -12,15 +12,10 @@ import klayout.db as db
 
 from duiprimkit import rules
 from duiprimkit.layout_input import LayoutError, flat_top
+from duiprimkit.nets import labelled_nets, on_net
 
 # Channels closer than twice this distance belong to one array
 ARRAY_MERGE = 1.0
-
-# Conductors from Metal1 to TopMetal2, each cut between its two metals, so that a ring tied to VSS
-# only through the upper metals of a whole stage counts as tied
-METALS = [rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3, rules.VIA3, rules.METAL4, rules.VIA4,
-          rules.METAL5, rules.TOPVIA1, rules.TOPMETAL1, rules.TOPVIA2, rules.TOPMETAL2]
-LABELLED = [rules.METAL1, rules.METAL2, rules.METAL3, rules.METAL4, rules.METAL5, rules.TOPMETAL1, rules.TOPMETAL2]
 
 
 def fail(message):
@@ -38,28 +33,6 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
 
 
-def labelled_nets(layout, top, net):
-    """Net extraction over Metal1 to TopMetal2, returning the extractor and the cluster ids of nets labelled net."""
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = [extractor.make_layer(layout.layer(*layer), f"{layer[0]}_{layer[1]}") for layer in METALS]
-    for lower, upper in zip(layers, layers[1:]):
-        extractor.connect(lower, upper)
-    for conductor in layers:
-        extractor.connect(conductor)
-    extractor.extract_netlist()
-
-    # A label counts only where it lies on its own metal
-    labelled = set()
-    for metal in LABELLED:
-        conductor = layers[METALS.index(metal)]
-        for text in db.Texts(top.begin_shapes_rec(layout.layer(*rules.TEXT_OF[metal]))).each():
-            if text.string == net:
-                found = extractor.probe_net(conductor, text.position())
-                if found is not None:
-                    labelled.add(found.cluster_id)
-    return extractor, layers[0], labelled
-
-
 def ring_fault(ring, contacts, metal1, extractor, metal1_layer, labelled, net):
     """Reason why a ring is not tied to the net, or None when it is."""
     ring_contacts = contacts.interacting(ring)
@@ -68,8 +41,7 @@ def ring_fault(ring, contacts, metal1, extractor, metal1_layer, labelled, net):
     if not (ring_contacts - metal1).is_empty():
         return "ring contacts not covered by Metal1"
     for contact in ring_contacts.each():
-        found = extractor.probe_net(metal1_layer, contact.bbox().center())
-        if found is None or found.cluster_id not in labelled:
+        if not on_net(extractor, metal1_layer, labelled, contact.bbox().center()):
             return f"ring Metal1 not connected to a {net} label"
     return None
 

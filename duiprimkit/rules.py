@@ -142,6 +142,7 @@ JMAXM1 = 1.0    # Metal1 wider than 0.36 um
 IMAXMN = 0.6    # Metal2 to Metal5 line of 0.2 to 0.3 um
 JMAXMN = 2.0    # Metal2 to Metal5 wider than 0.3 um
 JMAXTM1 = 15.0  # TopMetal1
+JMAXTM2 = 16.0  # TopMetal2
 JMAXTV1 = 1.4   # per TopVia1
 JMAXCNT = 0.3   # per Cont
 JMAXVIA = 0.4   # per Via1 to Via4

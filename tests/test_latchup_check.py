@@ -43,7 +43,7 @@ def areas(out):
 
 def test_tie_within_20um(tmp_path):
     out = passes(latchup_cases.tie_at(tmp_path / "near.gds", 19.9))
-    assert out.splitlines()[0] == "top: 1 N+Activ polygon in PWell, 1 pSD-PWell tie with a contact"
+    assert out.splitlines()[0] == "top: 1 N+Activ polygon in PWell, 1 pSD-PWell tie with a contact on VSS"
 
 
 def test_tie_beyond_20um(tmp_path):
@@ -133,7 +133,7 @@ def test_p_plus_in_nwell_is_no_tie(tmp_path, nwell):
 @pytest.mark.parametrize("left, right", [(5.0, 30.0), (30.0, 5.0), (17.9, 25.0), (25.0, 17.9)])
 def test_nearer_of_two_ties(tmp_path, left, right):
     out = passes(latchup_cases.two_ties(tmp_path / "two.gds", left, right))
-    assert "2 pSD-PWell ties with a contact" in out
+    assert "2 pSD-PWell ties with a contact on VSS" in out
 
 
 def test_both_ties_beyond(tmp_path):
@@ -149,10 +149,57 @@ def test_hierarchy_flattened(tmp_path):
     assert area[:4] == (20.0, 22.0, 0.0, 2.0)
 
 
+# A tie counts only where its contacts' Metal1 is on the net (Design review of the plan, Sixth review, case L3)
+
+def test_two_blocks_without_strip(tmp_path):
+    # The inner side of each block is 35.5 um from the ring's nearer side and 42.5 um from its farther one
+    out = fails(latchup_cases.two_blocks(tmp_path / "blocks.gds"))
+    assert areas(out) == [(20.0, 88.0, 20.0, 35.5, pytest.approx(35.5, abs=0.003)),
+                          (20.0, 88.0, 42.5, 58.0, pytest.approx(35.5, abs=0.003))]
+
+
+@pytest.mark.parametrize("strip", ["floating", "bare"])
+def test_two_blocks_with_strip_off_vss(tmp_path, strip):
+    out = fails(latchup_cases.two_blocks(tmp_path / "blocks.gds", strip=strip))
+    assert out.splitlines()[0] == ("top: 2 N+Activ polygons in PWell, 1 pSD-PWell tie with a contact on VSS, "
+                                   "1 contacted but off VSS, not counted")
+    assert [area[4] for area in areas(out)] == [pytest.approx(35.5, abs=0.003)] * 2
+
+
+def test_two_blocks_with_strip_on_vss(tmp_path):
+    out = passes(latchup_cases.two_blocks(tmp_path / "blocks.gds", strip="wired"))
+    assert "2 pSD-PWell ties with a contact on VSS" in out
+
+
+@pytest.mark.parametrize("wired", ["lower", "upper"])
+def test_one_of_two_contacts_on_vss(tmp_path, wired):
+    passes(latchup_cases.two_contacts(tmp_path / "contacts.gds", wired))
+
+
+def test_ties_on_another_net(tmp_path):
+    path = latchup_cases.tie_at(tmp_path / "bulk.gds", 5.0, net="B", vss_line=True)
+    out = fails(path)
+    assert "0 pSD-PWell ties with a contact on VSS, 1 contacted but off VSS, not counted" in out
+    assert "no pSD-PWell tie with a contact on VSS" in out
+    assert "1 pSD-PWell tie with a contact on B" in passes(path, "--net", "B")
+
+
+@pytest.mark.parametrize("net, arguments, missing", [(None, [], "VSS"), ("VSS", ["--net", "B"], "B")])
+def test_no_label_of_the_net(tmp_path, net, arguments, missing):
+    path = latchup_cases.tie_at(tmp_path / "nolabel.gds", 5.0, net=net)
+    assert f"no {missing} label on a metal in cell top" in fails(path, *arguments)
+
+
+@pytest.mark.parametrize("net", ["", " "])
+def test_empty_net(tmp_path, net):
+    assert "empty net name" in fails(latchup_cases.tie_at(tmp_path / "near.gds", 5.0), "--net", net)
+
+
 # Cells with nothing to judge
 
-def test_passive_cell(tmp_path):
-    path = latchup_cases.passive(tmp_path / "passive.gds")
+@pytest.mark.parametrize("net", ["VSS", None])
+def test_passive_cell(tmp_path, net):
+    path = latchup_cases.passive(tmp_path / "passive.gds", net=net)
     out = passes(path, "--passive")
     assert out.splitlines()[0] == "top: no N+Activ in PWell, nothing to judge"
     assert "give --passive" in fails(path)

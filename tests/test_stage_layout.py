@@ -1,34 +1,29 @@
-import gdstk
 import klayout.db as db
 import pytest
 
+from cases import bus_cases
 from cases.primitive_cases import load_block
 from duiprimkit import rules
 
 stage = load_block("stage")
 PINS = ["RFIN", "RFOUT", "VDD", "VSS", "ENA", "ENB", "ENC", "TEMP_P", "TEMP_N", "PROC"]
+# Inner nets labelled where the benches read them
+PROBES = ["gate400", "gate300", "gate175"]
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    top, places = stage.draw()
-    path = tmp_path_factory.mktemp("stage") / "pa_stage.gds"
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(path)
-    layout = db.Layout()
-    layout.read(str(path))
-    return top, layout, places
+    return bus_cases.drawn_stage(stage, tmp_path_factory.mktemp("stage") / "pa_stage.gds")
 
 
-def test_every_pin_labelled_once_on_its_metal_in_the_top_cell(drawn):
+def test_every_pin_and_probe_labelled_once_on_its_metal_in_the_top_cell(drawn):
     top, layout, _ = drawn
     texts = {layer: metal for metal, layer in rules.TEXT_OF.items()}
     found = {}
     for text in top.labels:
         metal = texts[(text.layer, text.texttype)]
         found.setdefault(text.text, []).append((metal, text.origin))
-    assert sorted(found) == sorted(PINS)
+    assert sorted(found) == sorted(PINS + PROBES)
     cell = layout.cell("pa_stage")
     for name, places in found.items():
         [(metal, (x, y))] = places

@@ -18,3 +18,14 @@ def test_a_device_without_its_probe_is_found():
 def test_a_probe_of_the_wrong_kind_is_found():
     deck = DECK.read_text().replace("hvclamp_", "lvclamp_")
     assert stage_cases.unprobed(deck) == [("hv", "xdut.cg", "xdut.xcascode.sense", "0")]
+
+
+# The post script's --off-gates names the cells of a code's bits in order, and the deck writes their gates
+def test_gates_file_holds_the_cells_of_the_post_options():
+    deck = DECK.read_text()
+    assert re.search(r"^wrdata \$gates rfin gate400 gate300 gate175$", deck, re.MULTILINE)
+    for cell in ("400", "300", "175"):
+        assert re.search(rf"^let gate{cell} = v\(xdut\.gate{cell}\)$", deck, re.MULTILINE)
+    config = (DECK.parents[1] / "signoff" / "pa_stage.toml").read_text()
+    assert "--off-gates 400,300,175" in config
+    assert re.search(r"^Vena ENA 0 .*\nVenb ENB 0 .*\nVenc ENC 0 ", deck, re.MULTILINE)

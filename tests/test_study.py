@@ -126,8 +126,8 @@ def test_drawn_stage_counts_its_fingers():
     cells = [path.read_text() for path in study.cell_netlists("schematic")]
     stage = (study.ROOT / "blocks" / "pa_stage" / "pa_stage.spice").read_text()
     split = study.device_count(cells + [study.split_fingers(stage)])
-    # The cells' LV arrays stay one instance each beside 35 clamp fingers, 3 replicas and the diode
-    assert split["sg13_lv_nmos"] == 3 + 35 + 3 + 1
+    # The cells' LV arrays stay one instance each beside 79 clamp fingers, 3 replicas and the diode
+    assert split["sg13_lv_nmos"] == 3 + 36 + 27 + 16 + 3 + 1
     # 35 HV instances of the cells, 170 decoupling fingers, and the cascode clamp and 3 inverters of two fingers
     assert split["sg13_hv_nmos"] == 35 + 170 + 2 + 3 * 2
 

@@ -109,15 +109,15 @@ XMI OFF EN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=2
 
 .subckt gate_clamp_400 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=300u l=0.13u ng=16
+XMS GATE off VSS VSS sg13_lv_nmos w=450u l=0.13u ng=36
 .ends gate_clamp_400
 
 .subckt gate_clamp_300 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=225u l=0.13u ng=12
+XMS GATE off VSS VSS sg13_lv_nmos w=337.5u l=0.13u ng=27
 .ends gate_clamp_300
 
 .subckt gate_clamp_175 VDD EN GATE VSS
 Xinverter VDD EN off VSS enable_inverter
-XMS GATE off VSS VSS sg13_lv_nmos w=131.25u l=0.13u ng=7
+XMS GATE off VSS VSS sg13_lv_nmos w=200u l=0.13u ng=16
 .ends gate_clamp_175

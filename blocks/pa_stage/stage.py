@@ -1,19 +1,21 @@
 """Draws the whole programmable stage, pa_stage, into build/gds/pa_stage.gds.
 
 The three power cells stand side by side with a channel on the left of each, where the gate and the
-cascode gate leave the cell on Metal4. The RF input runs below the cells on Metal2 and Metal3 and
-feeds the DC blocks under them, the output is collected on TopMetal1 over the drain straps and
-joined on TopMetal2, the decoupling of the cascode gate lies above the cells and the bias and gate
-clamps at the left side. The hand-written blocks/pa_stage/pa_stage.spice is the LVS reference.
+cascode gate leave the cell on Metal4, and each cell's gate clamp lies right under it. The RF input
+runs below the clamps on Metal2 and Metal3 and feeds the DC blocks under them, the output is collected
+on TopMetal1 over the drain straps and joined on TopMetal2, the decoupling of the cascode gate lies
+above the cells and the bias groups below the DC blocks. The hand-written
+blocks/pa_stage/pa_stage.spice is the LVS reference.
 """
 
 import argparse
+import math
 import pathlib
 import sys
 
 import gdstk
 
-from blocks.pa_stage import power_cells
+from blocks.pa_stage import buses, power_cells
 from duiprimkit import rules
 from duiprimkit.cmim_bank import cmim_bank
 from duiprimkit.guard_ring import guard_ring
@@ -29,7 +31,7 @@ ENABLE = {"400": "ENA", "300": "ENB", "175": "ENC"}
 # Sizes of the hand-written schematic. Each long rppd is drawn as a string of equal bodies, which the
 # schematic writes body by body.
 DC_BLOCK = {"400": 36.0, "300": 31.0, "175": 24.0}
-CLAMP = {"400": (300.0, 16), "300": (225.0, 12), "175": (131.25, 7)}
+CLAMP = {"400": (450.0, 36), "300": (337.5, 27), "175": (200.0, 16)}
 INVERTER = (40.0, 0.45, 2)
 REPLICA = (5.0, 0.13, 1)
 REPLICA_CAPACITOR = 10.0
@@ -43,6 +45,8 @@ STABILITY_RESISTORS = {"XRS": (6.0, 2.25), "XRF": (3.0, 6.0), "XRD": (8.0, 1.75)
 STABILITY_CAPACITOR = 18.0
 
 CHANNEL = 3.0           # between neighbouring rings of the power cells
+CLAMP_GAP = 1.2         # between a cell's ring and its gate clamp's ring below
+CLAMP_STRAP = 2.0       # strap height of a gate clamp, which holds TopVia1 on its source strap
 GAP = 2.4               # between rings of small arrays, room for a gate via stack
 TRACK = 0.5             # Metal3 net track of a bias group
 TRACK_PITCH = 1.2
@@ -84,19 +88,29 @@ class Module:
         return self.bbox[3] - self.bbox[1]
 
 
+def turned(module, name):
+    """The module turned by half a turn about its origin, so that its right side faces left."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(module.cell, rotation=math.pi))
+    pins = {key: (layer, (-box[2], -box[3], -box[0], -box[1])) for key, (layer, box) in module.pins.items()}
+    x0, y0, x1, y1 = module.bbox
+    return Module(cell, pins, (-x1, -y1, -x0, -y0))
+
+
 def without_labels(cell, name):
     copy = cell.copy(name)
     copy.remove(*copy.labels)
     return copy
 
 
-def ringed_array(name, device, w, l, ng, tied=("s",), reach=0.8, exit_reach=0.8):
+def ringed_array(name, device, w, l, ng, tied=("s",), reach=0.8, exit_reach=0.8, **options):
     """An NMOS array in its own ring, with the tied straps run onto the ring.
 
     The gate leaves on Metal2 through the ring's left side, and an untied drain or source leaves in
-    its strap's metals through the right side, reach and exit_reach um past the ring.
+    its strap's metals through the right side, reach and exit_reach um past the ring. options go to
+    nmos_array.
     """
-    array = nmos_array(device, w, l, ng, name=f"{name}_array")
+    array = nmos_array(device, w, l, ng, name=f"{name}_array", **options)
     ring = guard_ring(array.geometry["bbox"], name=f"{name}_ring")
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(array.cell))
@@ -234,9 +248,10 @@ def place_cells(top):
         geometry["channel"] = (snap(x), snap(x + CHANNEL))
         placed[SUFFIX[name]] = geometry
 
-        # The next channel keeps clear of this cell's DC block, which dc_blocks puts at the channel
+        # The next channel keeps clear of this cell's DC block, which dc_blocks puts at the channel, and
+        # of the clamp's gate line beside the block
         block_end = x + CHANNEL / 2 + rules.TM1_A / 2 + 0.6 + DC_BLOCK[SUFFIX[name]] + 2 * (rules.MIM_C + 2.0)
-        x = snap(max(ring[2], block_end + 1.0))
+        x = snap(max(ring[2], block_end + 4.0))
     return placed
 
 
@@ -257,10 +272,46 @@ def gate_exits(top, placed):
             geometry[exit_name] = stack(top, exit_box, rules.METAL2, rules.METAL4)
 
 
+def covered(boxes, x):
+    """Merged height of the boxes over the vertical line at x."""
+    spans = sorted((box[1], box[3]) for box in boxes if box[0] <= x <= box[2])
+    total, reach = 0.0, -float("inf")
+    for y0, y1 in spans:
+        if y1 > reach:
+            total += y1 - max(y0, reach)
+            reach = y1
+    return total
+
+
+def sized_bus(top, placed, strap, tm1_boxes, label_x, span, edge, base, upward):
+    """A TopMetal2 bus from span[0] to span[1], in pieces between the cells' ring edges.
+
+    Each piece reaches from edge up or down as far as the greatest current across it needs beside the
+    TopMetal1 under it, with 0.1 um to spare and at least base, so that the bus carries the cells'
+    design current to the label.
+    The piece that holds the label carries the greater of the currents from its two sides.
+    """
+    spans = {name: (placed[suffix][strap][0], placed[suffix][strap][2])
+             for name, suffix in SUFFIX.items()}
+    currents = buses.cell_currents()
+    edges = {x for geometry in placed.values() for x in geometry["ring"][0::2] if span[0] < x < span[1]}
+    marks = sorted({span[0], span[1]} | edges)
+    pieces = []
+    for start, end in zip(marks, marks[1:]):
+        needed = max(buses.topmetal2_needed(buses.cut_current(x, spans, currents, label_x), covered(tm1_boxes, x))
+                     for x in buses.cuts(start, end, label_x))
+        height = max(base, math.ceil(needed / 0.1 - 1e-6) * 0.1 + 0.1)
+        box = (start, edge, end, snap(edge + height)) if upward else (start, snap(edge - height), end, edge)
+        pieces.append(wire(top, rules.TOPMETAL2, box))
+    return pieces
+
+
 def output_and_ground(top, placed, left, right):
     """The cells' TopMetal1 over their drain and source straps, joined on TopMetal2 and, for VSS, on TopMetal1.
 
     A strap too short for TopVia2 gets its TopMetal1 widened away from the cell's arrays, over the ring.
+    The TopMetal2 buses are sized for the cells' design current on its way to the labels in the 300
+    cell, which splits the stage's current most evenly between its two sides.
     """
     reach = rules.TV2_A + 2 * rules.TV2_C
     drains = [wire(top, rules.TOPMETAL1, (box[0], box[1], box[2], max(box[3], snap(box[1] + reach))))
@@ -268,13 +319,19 @@ def output_and_ground(top, placed, left, right):
     ties = [wire(top, rules.TOPMETAL1, (box[0], min(box[1], snap(box[3] - reach)), box[2], box[3]))
             for box in (geometry["tie"] for geometry in placed.values())]
     first, last = placed["400"]["ring"][0], placed["175"]["ring"][2]
-    output = wire(top, rules.TOPMETAL2, (left, min(b[1] for b in drains), right, max(b[3] for b in drains)))
-    wire(top, rules.TOPMETAL2, (first, min(b[1] for b in ties), last, max(b[3] for b in ties)))
     ground_tm1 = wire(top, rules.TOPMETAL1, (0.0, placed["400"]["tie"][1], last,
                                              min(geometry["tie"][3] for geometry in placed.values())))
+
+    output_label, ground_label = centre(placed["300"]["drain_strap"])[0], centre(placed["300"]["tie"])[0]
+    top_edge = max(b[3] for b in drains)
+    outputs = sized_bus(top, placed, "drain_strap", drains, output_label, (left, right), top_edge,
+                        top_edge - min(b[1] for b in drains), upward=False)
+    bottom_edge = min(b[1] for b in ties)
+    sized_bus(top, placed, "source_strap", ties + [ground_tm1], ground_label, (first, last), bottom_edge,
+              max(b[3] for b in ties) - bottom_edge, upward=True)
     for box in drains + ties:
         top_vias(top, box, rules.TOPVIA2)
-    return output, ground_tm1
+    return outputs[-1], ground_tm1
 
 
 def dc_blocks(top, placed, rfin):
@@ -303,9 +360,17 @@ def dc_blocks(top, placed, rfin):
     return blocks
 
 
-def row_of(top, modules, x, y, gap=GAP):
-    """Place modules left to right from x, their rings or bodies standing on y."""
+def clear_of(lane, x, width):
+    """x, or the right side of lane where width um from x would reach into it."""
+    if lane and x < lane[1] and x + width > lane[0]:
+        return snap(lane[1])
+    return x
+
+
+def row_of(top, modules, x, y, gap=GAP, lane=None):
+    """Place modules left to right from x, their rings or bodies standing on y, none within lane."""
     for module in modules:
+        x = clear_of(lane, x, module.width)
         floor = module.pins["ring"][1][1] if "ring" in module.pins else module.bbox[1]
         module.place(top, x, y - (floor - module.bbox[1]))
         x = module.bbox[2] + gap
@@ -319,24 +384,50 @@ def exit_up(top, pin):
     return stack(top, pad, rules.METAL2, rules.TOPMETAL1)
 
 
-def bias_group(top, suffix, x, y):
-    """Enable-fed replica bias and off-cell gate clamp of one power cell, rings and bodies on y.
+def gate_clamp(top, geometry, suffix):
+    """The off-cell gate clamp right under its cell, so that an off cell's gate sees the clamp alone.
 
-    Returns the router, whose tracks lie under the group, and the TopMetal1 pad of the gate.
+    The clamp is turned, so that its source strap faces the cell's VSS tie and its drain strap runs
+    left into the channel onto the gate line. Its source strap is joined to the cell's tie on
+    TopMetal1. Returns the clamp and the Metal2 end of its gate stub.
     """
     width, fingers = CLAMP[suffix]
-    clamp = ringed_array(f"gate_clamp_{suffix}", "sg13_lv_nmos", width, 0.13, fingers, exit_reach=2.4)
+    line_x0 = snap(sum(geometry["channel"]) / 2 - GATE_LINE / 2)
+    ring_x0 = geometry["ring"][0]
+    array = ringed_array(f"gate_clamp_{suffix}", "sg13_lv_nmos", width, 0.13, fingers,
+                         exit_reach=snap(ring_x0 - line_x0), strap=CLAMP_STRAP)
+    clamp = turned(array, f"gate_clamp_{suffix}_turned")
+    ring = clamp.pins["ring"][1]
+    clamp.place(top, ring_x0 - (ring[0] - clamp.bbox[0]), -CLAMP_GAP - (ring[3] - clamp.bbox[1]))
+
+    source = clamp.pins["s"][1]
+    stack(top, source, rules.METAL5, rules.TOPMETAL1)
+    wire(top, rules.TOPMETAL1, (source[0], source[1], source[2], snap(geometry["tie"][1] + 1.0)))
+    return clamp, clamp.pins["g"][1]
+
+
+def bias_group(top, suffix, x, y, lane):
+    """Enable-fed replica bias and the enable inverter of one power cell, rings and bodies on y.
+
+    No module lies within lane = (x0, x1), where the clamp's gate line comes down to the off track.
+    Returns the router, whose tracks lie under the group, and the TopMetal1 pad of the gate.
+    """
     inverter = ringed_array(f"enable_inverter_{suffix}", "sg13_hv_nmos", *INVERTER)
     replica = ringed_array(f"replica_{suffix}", "sg13_lv_nmos", *REPLICA)
     strings = {name: resistor_string(f"bias_{name.lower()}_{suffix}", *size) for name, size in BIAS_STRINGS.items()}
-    end = row_of(top, [clamp, inverter, replica] + [strings[name] for name in ("XRD", "XRU", "XRS", "XRF")], x, y)
+    gate_pad = stack(top, (x, y, snap(x + rules.TM1_A), snap(y + rules.TM1_A)), rules.METAL4, rules.TOPMETAL1)
+    end = row_of(top, [inverter, replica, strings["XRD"], strings["XRU"]], snap(gate_pad[2] + GAP), y, lane=lane)
+
+    # The replica capacitor lies over the feed bodies and reaches past them, so both keep clear of the lane
+    capacitor_module = capacitor(f"replica_capacitor_{suffix}", REPLICA_CAPACITOR)
+    feeds = strings["XRS"].width + GAP + strings["XRF"].width
+    end = row_of(top, [strings["XRS"], strings["XRF"]], clear_of(lane, end, max(feeds, capacitor_module.width)), y)
 
     router = Router(top, snap(y - 3.0))
     for net in ("gate", "replica", "off", "enable", "VDD", "VSS"):
         router.track(net)
-    gate_pad = exit_up(top, clamp.pins["d"])
     router.connect("gate", gate_pad, rules.METAL4, x=gate_pad[0] + 0.3, joined=True)
-    for module, gate, drain in ((clamp, "off", None), (inverter, "enable", "off"), (replica, "replica", "replica")):
+    for module, gate, drain in ((inverter, "enable", "off"), (replica, "replica", "replica")):
         router.connect(gate, module.pins["g"][1])
         if drain:
             router.connect(drain, module.pins["d"][1], rules.METAL4)
@@ -348,7 +439,6 @@ def bias_group(top, suffix, x, y):
         router.connect(low, strings[name].pins["bottom"][1])
 
     # replica capacitor over the feed bodies, its plates led down to the replica and VSS tracks
-    capacitor_module = capacitor(f"replica_capacitor_{suffix}", REPLICA_CAPACITOR)
     bodies = strings["XRS"].bbox
     capacitor_module.place(top, bodies[0], snap(bodies[3] - capacitor_module.height - 1.0))
     plate = capacitor_module.pins["top"][1]
@@ -489,7 +579,9 @@ def draw():
     gate_exits(top, placed)
     right = placed["175"]["ring"][2]
     output, ground_tm1 = output_and_ground(top, placed, 0.0, snap(right + 6.0))
-    rfin = stack(top, (0.0, -1.0 - RFIN_HEIGHT, right, -1.0), rules.METAL2, rules.METAL3)
+    clamps = {suffix: gate_clamp(top, geometry, suffix) for suffix, geometry in placed.items()}
+    rfin_top = snap(min(clamp.bbox[1] for clamp, _ in clamps.values()) - 1.0)
+    rfin = stack(top, (0.0, rfin_top - RFIN_HEIGHT, right, rfin_top), rules.METAL2, rules.METAL3)
     blocks = dc_blocks(top, placed, rfin)
 
     # Bias groups under the DC blocks. Each gate pad rises on TopMetal1 to its plate, with a jog on a
@@ -500,8 +592,19 @@ def draw():
     start = -4.0
     for level, (suffix, block) in enumerate(blocks.items()):
         plate = block["plate"]
-        router, pad, start = bias_group(top, suffix, snap(max(start, plate[0] - 8.0)), snap(floor - 26.0))
+        # The clamp's gate runs right on Metal2 past the DC block, and down on Metal4 through a lane
+        # in the bias group to its off track.
+        off_x = snap(block["bbox"][2] + 1.5)
+        following = [geometry["channel"][0] for geometry in placed.values() if geometry["channel"][0] > off_x]
+        limit = min(following, default=right + 8.0) - 1.5
+        if off_x > limit:
+            raise ValueError(f"the {suffix} clamp's gate line at x = {off_x} um would reach the next channel")
+        router, pad, start = bias_group(top, suffix, snap(max(start, plate[0] - 8.0)), snap(floor - 26.0),
+                                        (snap(off_x - 1.2), snap(off_x + 1.2)))
         routers[suffix] = router
+        stub = clamps[suffix][1]
+        foot = wire(top, rules.METAL2, (stub[0], stub[1], snap(off_x + 0.5), snap(stub[1] + 1.0)))
+        router.connect("off", (snap(off_x - 0.5), foot[1], snap(off_x + 0.5), foot[3]), rules.METAL4, x=off_x)
         skirt = wire(top, rules.TOPMETAL1, (plate[0], snap(plate[1] - 1.2), plate[2], snap(plate[1] + 0.5)))
         target = min(max(pad[0], plate[0]), snap(plate[2] - rules.TM1_A))
         if target == pad[0]:
@@ -578,6 +681,9 @@ def draw():
                                        snap(monitor[0] + 3.0 + 3.0 * index), snap(monitor[1] + 3.0)))
         label(top, rules.METAL2, name, *centre(pin))
 
+    for suffix, geometry in placed.items():
+        bar = geometry["lv_gate_bar"]
+        label(top, rules.METAL2, f"gate{suffix}", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
     label(top, rules.TOPMETAL1, "RFOUT", *centre(placed["300"]["drain_strap"]))
     label(top, rules.TOPMETAL1, "VSS", *centre(placed["300"]["tie"]))
     label(top, rules.METAL3, "RFIN", *centre(rfin))

@@ -1,7 +1,8 @@
 """Small layouts for the latch-up check tests, drawn with gdstk.
 
 They are written on the 5 nm grid of the cells we draw, so that the check's growth runs in its
-scaled space of 1 nm. Lengths are in um.
+scaled space of 1 nm. Each tie carries Metal1 with a VSS label unless a case says otherwise. Lengths
+are in um.
 """
 
 import gdstk
@@ -17,6 +18,12 @@ NPLUS = 2.0
 TIE = 1.0
 RING_WIDTH = 0.5
 
+# Blocks of case L3 of the Sixth review and their space from each other and from the ring
+BLOCK_WIDTH = 104.0
+BLOCK_HEIGHT = 33.5
+BLOCK_SPACE = 7.0
+BLOCK_MARGIN = 2.0
+
 
 def layer(cell, spec, box):
     (x0, y0), (x1, y1) = box
@@ -30,26 +37,40 @@ def n_plus(cell, box):
     return box
 
 
-def tie(cell, box, contact=True):
-    """A pSD-PWell tie: Activ under pSD, with one Cont at its centre unless contact is False."""
+def label(cell, net, point, text_layer=rules.METAL1_TEXT):
+    cell.add(gdstk.Label(net, point, layer=text_layer[0], texttype=text_layer[1]))
+
+
+def contact_at(cell, point):
+    x, y, half = *point, rules.CNT_A / 2
+    layer(cell, rules.CONT, ((x - half, y - half), (x + half, y + half)))
+
+
+def tie(cell, box, contact=True, metal=True, net="VSS"):
+    """A pSD-PWell tie: Activ under pSD, with one Cont at its centre unless contact is False, and
+    Metal1 over the whole tie unless metal is False, labelled net at its centre unless net is None."""
     (x0, y0), (x1, y1) = box
     layer(cell, rules.ACTIV, box)
     enclosure = rules.PSD_C1
     layer(cell, rules.PSD, ((x0 - enclosure, y0 - enclosure), (x1 + enclosure, y1 + enclosure)))
+    centre = ((x0 + x1) / 2, (y0 + y1) / 2)
     if contact:
-        x, y, half = (x0 + x1) / 2, (y0 + y1) / 2, rules.CNT_A / 2
-        layer(cell, rules.CONT, ((x - half, y - half), (x + half, y + half)))
+        contact_at(cell, centre)
+    if metal:
+        layer(cell, rules.METAL1, box)
+        if net:
+            label(cell, net, centre)
     return box
 
 
-def ring(cell, hole, contact=True):
+def ring(cell, hole, contact=True, net="VSS"):
     """A closed tie ring around the box hole, with one Cont on its left side only."""
     (x0, y0), (x1, y1) = hole
     w = RING_WIDTH
     sides = [((x0 - w, y0 - w), (x1 + w, y0)), ((x0 - w, y1), (x1 + w, y1 + w)),
              ((x0 - w, y0), (x0, y1)), ((x1, y0), (x1 + w, y1))]
     for number, side in enumerate(sides):
-        tie(cell, side, contact=contact and number == 2)
+        tie(cell, side, contact=contact and number == 2, net=net)
 
 
 def write(path, *cells, precision=PRECISION):
@@ -59,11 +80,16 @@ def write(path, *cells, precision=PRECISION):
     return path
 
 
-def tie_at(path, reach, contact=True):
-    """N+Activ and a tall tie to its right, reach from the N+Activ's far side."""
+def tie_at(path, reach, contact=True, net="VSS", vss_line=False):
+    """N+Activ and a tall tie to its right, reach from the N+Activ's far side, whose Metal1 is labelled
+    net. A Metal1 line labelled VSS that joins nothing lies 10 um left of the N+Activ when vss_line is
+    True."""
     top = gdstk.Cell("top")
     n_plus(top, ((0, 0), (NPLUS, NPLUS)))
-    tie(top, ((reach, -10.0), (reach + TIE, NPLUS + 10.0)), contact=contact)
+    tie(top, ((reach, -10.0), (reach + TIE, NPLUS + 10.0)), contact=contact, net=net)
+    if vss_line:
+        layer(top, rules.METAL1, ((-10.0 - TIE, 0), (-10.0, NPLUS)))
+        label(top, "VSS", (-10.0 - TIE / 2, NPLUS / 2))
     return write(path, top)
 
 
@@ -136,10 +162,10 @@ def two_ties(path, left, right):
     return write(path, top)
 
 
-def passive(path, with_n_plus=False):
+def passive(path, with_n_plus=False, net="VSS"):
     """A ring with no N+Activ inside, or with N+Activ 30 um from it when with_n_plus is True."""
     top = gdstk.Cell("top")
-    ring(top, ((0, 0), (10.0, 10.0)))
+    ring(top, ((0, 0), (10.0, 10.0)), net=net)
     if with_n_plus:
         n_plus(top, ((40.0, 0), (40.0 + NPLUS, NPLUS)))
     return write(path, top)
@@ -171,6 +197,43 @@ def two_tops(path):
 
 def no_cell(path):
     return write(path)
+
+
+def two_blocks(path, strip=None):
+    """Case L3 of the Sixth review: two N+Activ blocks, BLOCK_WIDTH by BLOCK_HEIGHT and BLOCK_SPACE
+    apart one above the other, BLOCK_MARGIN inside a ring tied to VSS. strip draws a contacted tie along
+    the middle of the space between them, of the blocks' width so that its Activ stays clear of the
+    ring. Its Metal1 is a line that joins nothing for "floating", runs on to the ring's left side for
+    "wired", and is left out for "bare"."""
+    top = gdstk.Cell("top")
+    width = BLOCK_WIDTH + 2 * BLOCK_MARGIN
+    height = 2 * (BLOCK_HEIGHT + BLOCK_MARGIN) + BLOCK_SPACE
+    ring(top, ((0, 0), (width, height)))
+    low = n_plus(top, ((BLOCK_MARGIN, BLOCK_MARGIN), (width - BLOCK_MARGIN, BLOCK_MARGIN + BLOCK_HEIGHT)))
+    n_plus(top, ((BLOCK_MARGIN, height - BLOCK_MARGIN - BLOCK_HEIGHT), (width - BLOCK_MARGIN, height - BLOCK_MARGIN)))
+    if strip:
+        middle = height / 2
+        (x0, _), (x1, _) = low
+        tie(top, ((x0, middle - TIE / 2), (x1, middle + TIE / 2)), metal=strip != "bare", net=None)
+        if strip == "wired":
+            layer(top, rules.METAL1, ((0, middle - TIE / 2), (x0, middle + TIE / 2)))
+    return write(path, top)
+
+
+def two_contacts(path, wired):
+    """A tie 5 um left of the N+Activ with two contacts, 8 um apart, each under a Metal1 piece of its
+    own. Only the piece of the contact that wired names, "lower" or "upper", carries a VSS label."""
+    top = gdstk.Cell("top")
+    n_plus(top, ((0, 0), (NPLUS, NPLUS)))
+    x0, x1 = -5.0 - TIE, -5.0
+    tie(top, ((x0, 0), (x1, 10 * TIE)), contact=False, metal=False)
+    for name, y in [("lower", TIE), ("upper", 9 * TIE)]:
+        centre = ((x0 + x1) / 2, y)
+        contact_at(top, centre)
+        layer(top, rules.METAL1, ((x0, y - TIE / 2), (x1, y + TIE / 2)))
+        if name == wired:
+            label(top, "VSS", centre)
+    return write(path, top)
 
 
 def power_cell(path, name):

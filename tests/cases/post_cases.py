@@ -123,6 +123,16 @@ def rppd_file(folder, code, currents, cycles=6.0):
     return write_table(Path(folder) / f"rppd_{code}.txt", rppd_columns(currents, cycles))
 
 
+def gates_file(folder, code, rfin, gates, cycles=6.0, harmonic=0.0):
+    """RFIN and the cells' gates {cell: (offset, amplitude, degrees)} in V, each with a second harmonic
+    of harmonic V, which the carrier's amplitude must leave out."""
+    time = uneven_times(cycles * PERIOD)
+    second = harmonic * np.sin(4 * math.pi * FREQUENCY * time)
+    columns = {"time": time, "rfin": sine(time, *rfin) + second}
+    columns.update({f"gate{cell}": sine(time, *gate) + second for cell, gate in gates.items()})
+    return write_table(Path(folder) / f"gates_{code}.txt", columns)
+
+
 def rms_of_sine(offset, amplitude):
     return math.sqrt(offset ** 2 + amplitude ** 2 / 2)
 

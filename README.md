@@ -51,7 +51,7 @@ Python 3.9 or newer with gdstk, numpy, klayout, pytest and scikit-rf is needed, 
 | `make primitives` | draws every size of the primitive sweep into build/primitives/gds, its schematic into build/primitives/spice and its bench decks into build/primitives/benches, and fails if signoff/primitives.toml is not the one that the sizes give |
 | `make primitives-config` | rewrites signoff/primitives.toml from the sizes and the locked corners |
 | `make ring-check` | requires a closed p+ ring around every NMOS array of each power cell, of the whole stage and of each cascode pair of the sweep, tied to VSS through any metal up to TopMetal2, and of each lone array of the sweep, tied to its bulk pin B |
-| `make latchup-check` | requires every portion of N+Activ in PWell of each power cell, of the whole stage, of each passive test cell and of each cell of the sweep to lie within 20 um (rule LU.b) of a pSD-PWell tie that holds a contact, checks the passive cells and the sweep's banks and dividers with `--passive`, and fails on a GDS in build/gds or build/primitives/gds that it does not check |
+| `make latchup-check` | requires every portion of N+Activ in PWell of each power cell, of the whole stage, of each passive test cell and of each cell of the sweep to lie within 20 um (rule LU.b) of a pSD-PWell tie that holds a contact on VSS, or on B for the sweep's lone arrays, checks the passive cells and the sweep's banks and dividers with `--passive`, and fails on a GDS in build/gds or build/primitives/gds that it does not check |
 | `make unit` | runs the unit tests alone |
 | `make pcell-xor` | draws each size of blocks/primitives/pcell_xor.toml with nmos_array and with the kit's PCell, XORs them and writes doc/pcell_xor.md |
 | `make pcell-xor-check` | recomputes that report and fails if a channel differs or a table has changed |

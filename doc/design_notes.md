@@ -44,7 +44,7 @@ The ring is p+ Activ with a row of contacts and a closed Metal1 loop over it. A 
 
 A second tie runs between the two arrays. It is a strip of p+ Activ, 0.30 um tall, with a row of contacts under Metal1, and it crosses the whole cell under the middle strap and joins the ring on both sides. Without it the ring was the only tie, and the middle of the HV array of pa_cell_400 lay up to 20.8 um from it, over the 20 um that rule LU.b allows between N+Activ and a substrate tie (SG13G2 Layout Rules, section 7.2). The kit's DRC deck that signoff runs passed the cell, since it judges each N+Activ polygon as a whole, while Magic's IHP rules flagged the strip in 31 boxes. The strip fits in the space that the gate straps and the middle strap already leave, M1.e from the gate straps' Metal1, Gat.d from the LV gate poly and TGO.b from the HV array's thick oxide, so every cell keeps its outline. power_cell draws it in all three power cells and in the sweep's cascode pairs, so that the cells stay alike. It adds 3 fF from MID to VSS in pa_cell_400 and leaves MID to OUT as it was (section Couplings of the cells). With it, the farthest N+Activ of each power cell lies 12.77 um from a tie by hand from the drawn boxes, midway between the tie and the top of the ring, and Magic's DRC in its full style finds no error in pa_cell_400 of 75d03a2, in a run from a script outside the repository.
 
-`make latchup-check` runs our own check of LU.b, duiprimkit/latchup_check.py, on every cell we draw. It grows every contacted p+ tie by a 20 um circle and fails wherever any portion of N+Activ lies outside. The check stands in for the kit's deck here, and signoff/pending holds the row latchup_check:drc:LU.b while the deck reads the rule per polygon.
+`make latchup-check` runs our own check of LU.b, duiprimkit/latchup_check.py, on every cell we draw. It grows every contacted p+ tie by a 20 um circle and fails wherever any portion of N+Activ lies outside. A tie counts only where the Metal1 over one of its contacts is on VSS, or on B for the sweep's lone arrays, which tie their rings to their bulk pin. We count no other tie, since a contacted tie whose Metal1 joins nothing passes LVS on the substrate net and yet ties nothing (Design review of the plan, Sixth review, case L3). Every cell we draw still passes with the rule, the 31 cells of `make latchup-check` on the drawing of 41fc23c and again on the stage with its clamps under the cells. The check stands in for the kit's deck here, and signoff/pending holds the row latchup_check:drc:LU.b while the deck reads the rule per polygon.
 
 ## Current density
 
@@ -333,7 +333,7 @@ blocks/pa_stage/pa_stage.spice is the hand-written schematic of the whole stage.
 |---|---|---|
 | DC block of each cell, RFIN to the cell's IN | cap_cmim of 36 x 36, 31 x 31 and 24 x 24 um | 1.95, 1.45 and 0.87 pF |
 | Common-source bias of each cell | diode-connected sg13_lv_nmos of 5 / 0.13 um fed from the cell's enable through four rppd of 1 x 16 um, and two rppd of 1 x 9.5 um to IN | 16.7 kohm and 5.0 kohm |
-| Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of three quarters of the cell's LV width, 300, 225 and 131.25 um at l = 0.13 um in 16, 12 and 7 fingers of 18.75 um, with its gate on an inverted enable | |
+| Off-cell clamp of each cell | sg13_lv_nmos from IN to VSS of nine eighths of the cell's LV width, 450, 337.5 and 200 um at l = 0.13 um in 36, 27 and 16 fingers of 12.5 um, with its gate on an inverted enable | |
 | Inverted enable of each cell | sg13_hv_nmos of 40 / 0.45 um in two fingers under four rppd of 1 x 20 um, with six rppd of 1 x 20 um to VSS | 20.8 and 31.3 kohm |
 | Cascode bias | sg13_hv_nmos of 30 / 0.45 um in two fingers under two rppd of 1 x 4 um from VDD, its gate on four rppd of 1 x 12 um from VDD over two rppd of 1 x 6 um and a diode-connected sg13_lv_nmos of 16 / 0.13 um | 2.20, 12.6 and 3.2 kohm |
 | Cascode gate decoupling | 170 sg13_hv_nmos fingers of 20 / 2 um, one instance a finger, gate on CG | 31.1 pF at 1 MHz, 0.31 - j2.13 ohm at 2.4 GHz |
@@ -347,7 +347,7 @@ Each cell is switched by its common-source bias, and all three cascode gates sta
 
 That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.066 of it at tt on 09e6d67. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
 
-The clamps were first half the cell's width with their gates at 0.75 of VDD. Once the stress bench probed them, an off clamp's |Vgd| was the LV peak, 1.525 V at ss, 1.98 V and 125 C, because its gate sat at 1.485 V while the RF input pulled its drain below VSS. At 0.6 of VDD the clamp of half width let the off gate follow 0.104 of the RF input, over the test's 0.1, so the clamps were widened to three quarters.
+The clamps were first half the cell's width with their gates at 0.75 of VDD. Once the stress bench probed them, an off clamp's |Vgd| was the LV peak, 1.525 V at ss, 1.98 V and 125 C, because its gate sat at 1.485 V while the RF input pulled its drain below VSS. At 0.6 of VDD the clamp of half width let the off gate follow 0.104 of the RF input, over the test's 0.1, so the clamps were widened to three quarters. Once the stage was drawn they moved under the cells and grew to nine eighths of the cell's width, to hold the off gates on the extracted stage at every stress point (section Gate clamps under the cells).
 
 The inverter's device was first 10 / 0.45 um, and its low output sat at 28 mV. At ff and 125 C the clamp of an on cell then leaks from that cell's gate, 4.7 uA in the 400 cell at its quiescent bias, where it leaks about a thousand times less at -40 C. Under drive the weakly held clamp gate followed about 0.31 of the cell's gate swing through the clamp's gate-drain capacitance, so the clamp's current peaked at the top of every cycle and its mean grew to 23 uA. That current pulled the cell's gate bias down through the 4.9 kohm feed with a time constant of about 31 cycles, from 0.447 V to 0.334 V for code 100 at ff, 1.98 V and 125 C. The kit's PSP cards carry no thermal network, so the drift is not self-heating. With the inverter's device at 40 / 0.45 um the low output is 7 mV and the clamp's gate swings by 0.046 V where it swung by 0.134 V. The table gives the output power of code 100 at that point after 12 and 120 cycles of the ladder deck, on the schematic of af8f1fc with the variant written in, from scripts outside the repository.
 
@@ -443,14 +443,15 @@ blocks/pa_stage/stage.py draws the whole stage into build/gds/pa_stage.gds, and 
 | Power cells 400, 300 and 175 | side by side, rings on one line, each with a channel of 3 um on its left | gate and cascode gate bars covered in Metal2 and led into the channel, then down and up on Metal4 |
 | RF input | below the cells on Metal2 and Metal3, 4 um wide | the bus reaches each DC block's bottom plate through a Metal5 neck and the stability network at the right |
 | DC blocks | under each cell at its channel | top plate, the gate, led left over the plate's whole side to a stack from the channel's Metal4 line |
-| Output | TopMetal1 over each drain strap, joined on TopMetal2 | RFOUT comes down on TopMetal2 at the right onto the feedback capacitor |
-| VSS | TopMetal1 over each source strap, a TopMetal1 bus along the cells' bottom and TopMetal2 over it | Metal4 risers at both sides from the bias groups' Metal3 rail, and Metal2 droppers from the decoupling onto the cells' rings |
-| Bias groups, one a cell, and the cascode bias | in a row under the DC blocks | pins led straight down to Metal3 tracks, a track a net, and each clamp's drain up on TopMetal1 to its DC block's plate |
+| Output | TopMetal1 over each drain strap, joined on TopMetal2 sized for the cells' current (section Buses between the cells) | RFOUT comes down on TopMetal2 at the right onto the feedback capacitor |
+| VSS | TopMetal1 over each source strap, a TopMetal1 bus along the cells' bottom and TopMetal2 over it, sized as the output | Metal4 risers at both sides from the bias groups' Metal3 rail, and Metal2 droppers from the decoupling onto the cells' rings |
+| Off-cell gate clamps | right under each cell, turned so that the source strap faces the cell's tie (section Gate clamps under the cells) | drain strap into the channel onto the gate line, source strap on TopMetal1 onto the cell's VSS tie, gate led right past the DC block and down on Metal4 through a lane in the bias group to its off track |
+| Bias groups, one a cell, and the cascode bias | in a row under the DC blocks | pins led straight down to Metal3 tracks, a track a net, and a TopMetal1 pad of the gate track up to the DC block's plate |
 | Cascode gate decoupling | 17 rings of ten 20 / 2 um fingers in three rows above the cells | rings of a row share VSS rails in Metal2 to Metal5, gates led to TopMetal1 strips down to a TopMetal1 bus over the cells' tops |
 | Stability network | right of the last DC block | the two capacitors in a column with the rppd beside them |
 | Monitor | a room of 50 um by the tallest cell's height right of the cells | its three pins stand there on Metal2 until issue 30 draws it |
 
-Each pin is labelled on metal in the top cell: RFIN on Metal3, RFOUT and VSS on TopMetal1 over the 300 cell's straps, VDD and the three enables on their Metal3 tracks, and the monitor's pins on Metal2 in its room. The schematic was changed in three places to say what is drawn. Each rppd longer than 20 um is a string of equal bodies, since a bias group is no taller than its clamp, which adds one head pair a body, 1 to 1.4 % of each string's resistance. The cascode clamp has two fingers of 15 um, since nmos_array draws no finger over 20 um. The DC blocks and the feedback capacitor carry the node of the drawn top plate first, as LVS reads a MIM, which swaps the plates of the written XCB and XCF (the kit's model differs only by 55 mohm on its first pin).
+Each pin is labelled on metal in the top cell: RFIN on Metal3, RFOUT and VSS on TopMetal1 over the 300 cell's straps, VDD and the three enables on their Metal3 tracks, and the monitor's pins on Metal2 in its room. The gates gate400, gate300 and gate175 are labelled on the Metal2 over each cell's LV gate bar, so that the extraction names the node there, where the benches read the gate. Without the labels the extraction gave the name to another node of the net, the DC block's plate on 41fc23c and one clamp drain once the clamps moved. The schematic was changed in three places to say what is drawn. Each rppd longer than 20 um is a string of equal bodies, since a bias group is no taller than its clamp, which adds one head pair a body, 1 to 1.4 % of each string's resistance. The cascode clamp has two fingers of 15 um, since nmos_array draws no finger over 20 um. The DC blocks and the feedback capacitor carry the node of the drawn top plate first, as LVS reads a MIM, which swaps the plates of the written XCB and XCF (the kit's model differs only by 55 mohm on its first pin).
 
 On cfab835 `signoff run signoff/pa_stage.toml` passed drc, lvs and pex with rc on the stage and its three cells, simulated every bench on the extracted stage and caught all four faults, and both `make ring-check` and `make latchup-check` pass on the stage. A narrower 300 cell, as the finger fault draws it, leaves a gap before the next channel, so that its DC block keeps clear of the next cell's gate line, and tests/test_stage_layout.py draws that stage too.
 
@@ -466,9 +467,31 @@ The supply and output currents leave each cell on TopMetal1 over its source and 
 
 The three cells gain 1241.5 um2. The heights and areas are those that `make cells` printed on cfab835, and the TopVia1 counts those of power_cell's geometry on the same commit, read in a Python session outside the repository. A strap shorter than TopVia2 needs has its TopMetal1 widened over the ring in the stage, where TopMetal2 joins the cells.
 
+### Buses between the cells
+
+The RFOUT and VSS labels stand over the 300 cell's drain and source straps, and the benches' output and ground nodes stand there. The middle cell splits the stage's current most evenly between the two sides of a label. Each cell's design current, 0.15 mA per um of LV width, enters its bus evenly along the cell's strap, so a cut across a bus carries the design current of the strap lengths beyond it, on the side away from the label, and at the label the greater of its two sides. blocks/pa_stage/buses.py works the current out, and stage.py draws each bus's TopMetal2 in pieces between the cells' ring edges, each as tall as its greatest current needs beside the TopMetal1 under it, with 0.1 um to spare. A cut holds 0.5 x (15 mA/um of TopMetal1 + 16 mA/um of TopMetal2), the ratings of the SG13G2 Process Specification, section 2.15, at 105 C with the factor for 125 C that the cells' straps take. Before this change the RFOUT bus crossed the channel between the 400 and 300 cells on 3.58 um of TopMetal2 alone, 60 mA at the design current, 16.8 mA/um (Design review of the plan, Sixth review, case L2).
+
+| Net | Piece | Greatest current | TopMetal1 at the tightest cut | TopMetal2 | Rating there |
+|---|---|---|---|---|---|
+| RFOUT | over the 400 cell and the channel to the 300 cell | 60.00 mA | none in the channel | 7.60 um | 60.80 mA |
+| RFOUT | over the 300 cell, holding the label | 82.50 mA | 2.16 um | 8.40 um | 83.40 mA |
+| RFOUT | channel to the 175 cell and over it | 26.25 mA | none in the channel | 3.58 um | 28.64 mA |
+| VSS | over the 400 cell | 60.00 mA | 2.61 um | 5.20 um | 61.17 mA |
+| VSS | channel between the 400 and 300 cells | 60.00 mA | 1.64 um | 6.10 um | 61.10 mA |
+| VSS | over the 300 cell, holding the label | 82.52 mA | 2.16 um | 8.40 um | 83.40 mA |
+| VSS | channel to the 175 cell and over it | 26.25 mA | 1.64 um | 2.87 um | 35.26 mA |
+
+The figures are those of buses.bus_cuts on the stage that `make cells` drew from the working tree of this change, read in a Python session outside the repository. The TopMetal2 of RFOUT reaches down over the HV arrays and that of VSS up over the LV arrays, where no other net uses TopMetal2. tests/test_buses.py measures every cut of both buses in the drawn stage, 0.05 um apart, against its current, from the metal joined to the net's label. Its cases hold a bus just too narrow, the label between two sides of unequal current in both orders, and TopMetal1 that counts only when joined to the net. The RF currents of the clamps and of the stability network are not counted, since they are carried only at the carrier and the rating is for average current.
+
+### Gate clamps under the cells
+
+On 41fc23c the clamps stood in the bias groups below the DC blocks, and an off cell's gate current reached them through Metal3 tracks of 0.5 um and returned to VSS through the groups' rail. An AC run of the extracted stage at tt, the deck of tests/test_stage.py on build/extracted/pa_stage.spice from a script outside the repository, put the 400 cell's plate at 0.266 of RFIN with every cell off, and the cells' gates at 0.266, 0.230 and 0.184, where the schematic gives 0.066 (Design review of the plan, Sixth review, case L4). Each clamp now sits right under its cell. Its drain strap runs into the channel onto the gate line just below the cell, so that the gate line from the DC block carries the RF current to the clamp and the gate itself hangs off the clamp's end. Its source strap faces the cell's tie and joins it on TopMetal1, so the current returns on the stage's VSS bus. The clamp's gate runs right on Metal2 past the DC block and down on Metal4 through a lane that its bias group keeps free, to the group's off track.
+
+Moved at three quarters of the cell's width, the clamps held the gates at 0.094, 0.088 and 0.087 of RFIN at tt with every cell off, and at 0.110, 0.104 and 0.103 at ss, 1.98 V and 125 C with worst-case passives, over the 0.1 of the row off_gate_ratio. The clamps are therefore nine eighths of the cell's width, 450, 337.5 and 200 um in fingers of 12.5 um, and the same runs give 0.071, 0.064 and 0.062 at tt and 0.083, 0.076 and 0.073 at ss, 1.98 V and 125 C. These figures are from AC runs at 2.4 GHz on the extraction of `signoff extract signoff/pa_stage.toml pa_stage`, at the gate labels, from scripts outside the repository. The wider clamps load an on cell's gate, which took 0.578 of RFIN for code 011 at tt against 0.615 with the clamps of three quarters. The stress bench reads the off gates at the rated drive (section Stress). The clamps' 79 fingers bring the extraction that signoff simulates to 541 MOS devices and 10531 resistors, where 41fc23c had 497 and 9090.
+
 ### Area of the stage
 
-The stage's bounding box, as `make cells` printed it on cfab835, is 246.830 x 206.455 um, 50959.3 um2, against the stretch goal of 15000 um2, and stands in signoff/pending as unbuilt:row:area_stage. The decoupling's 17 rings, each 27.47 x 25.08 um with its gate's lead, fill a box of 210.3 x 77.2 um, 16243 um2, read from stage.py's drawing on cfab835 in a Python session outside the repository, and the cells take 5301.2 um2. Two levers are left. The plan lets the DC blocks and the stability capacitors sit over the decoupling once its lines stop at Metal2, which would free the 105 x 44 um of the DC blocks' row, and the bias groups fit in the gaps of that row. The monitor's room is kept free whatever is moved.
+The stage's bounding box, as `make cells` printed it on the working tree of this change, is 246.190 x 227.205 um, 55935.6 um2, against the stretch goal of 15000 um2, and stands in signoff/pending as unbuilt:row:area_stage. On cfab835 it was 246.830 x 206.455 um, 50959.3 um2. The clamps under the cells push the input bus and all below it down by 20.75 um. The decoupling's 17 rings, each 27.47 x 25.08 um with its gate's lead, fill a box of 210.3 x 77.2 um, 16243 um2, read from stage.py's drawing on cfab835 in a Python session outside the repository, and the cells take 5301.2 um2. Two levers are left. The plan lets the DC blocks and the stability capacitors sit over the decoupling once its lines stop at Metal2, which would free the 105 x 44 um of the DC blocks' row, and the bias groups fit in the gaps of that row. The monitor's room is kept free whatever is moved.
 
 ## Benches of the stage
 
@@ -502,7 +525,24 @@ signoff simulates every bench on the stage as it extracts the layout with rc, 49
 | current_density_power | 0.1187 mA/um | 0.1169 mA/um | 0.0971 mA/um | 0.0969 mA/um | fast |
 | current_density_ladder | 0.0796 mA/um | 0.0759 mA/um | 0.0653 mA/um | 0.0669 mA/um | fast |
 
-The second extracted run at each corner is below. The stress rows and rppd_current are the greater of the two temperatures at 1.98 V.
+The review repairs moved the clamps under the cells, widened them to nine eighths of each cell's width, sized the buses and raised the rated drive to 8.85 dBm, with the networks of the second run. The table gives each row at each corner on that layout, from `signoff run signoff/pa_stage.toml` on the working tree of the review repairs. Its power runs at the slow and fast corners passed signoff's 30 minutes there, so their code 111 is that run's and their code 001 was run again from the same decks outside signoff, by a script outside the repository, and read with benches/power_post.py. The stress rows and rppd_current are the greater of the two temperatures at 1.98 V.
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| p1db_111 | 14.383 dBm | 10.879 dBm | 15.497 dBm |
+| p1db_001 | 3.335 dBm | -1.730 dBm | 4.736 dBm |
+| pae_p1db_111 | 23.84 % | 11.64 % | 27.69 % |
+| pout_monotonic | 1.635 dB | 1.771 dB | 1.507 dB |
+| stability | 1.0548 | 1.0548 | 1.0548 |
+| stability_bare | 1.0502 | 1.0636 | 1.0394 |
+| lv_stress | 1.329 V | 1.369 V | 1.306 V |
+| hv_stress | 2.181 V | 2.165 V | 2.203 V |
+| rppd_current | 1.037 mA/um | 0.991 mA/um | 1.116 mA/um |
+| off_gate_ratio | 0.0744 | 0.0832 | 0.0676 |
+| current_density_power | 0.0836 mA/um | 0.0503 mA/um | 0.0956 mA/um |
+| current_density_ladder | 0.0572 mA/um | 0.0411 mA/um | 0.0669 mA/um |
+
+The five mismatch samples at tt gave 14.447, 14.422, 14.319, 14.358 and 14.307 dBm, and rated_drive_margin was 0.521 dB at tt. Against the second run, code 111 lost 0.016 dB of P1dB and 1.24 points of PAE at the slow corner, and code 001 lost 0.79 dB of P1dB there, which leaves it 1.27 dB above the specification's -3 dBm. We have not split these losses between the clamps, the buses and the labels. On the second run the per-corner figures were these.
 
 | Row | tt | slow | fast |
 |---|---|---|---|
@@ -578,6 +618,8 @@ On the layout of cfab835, `python3 blocks/pa_stage/networks.py --cells extracted
 | Output admittance | 7.159 + j26.629 mS | 8.940 + j27.933 mS |
 | Input impedance | 23.20 - j30.82 ohm | 15.87 - j28.76 ohm |
 
+With the clamps under the cells, `python3 blocks/pa_stage/networks.py --cells stage` on the working tree of this change gives an input impedance of 14.32 - j27.53 ohm and an output admittance of 8.199 + j27.606 mS, and from them an input shunt of 2.23 nH, an input series inductor of 0.15 nH and a choke of 2.40 nH, with the output's capacitor and shunt as they are. The benches keep the networks above. The wider clamps lower the gain at the gate more than the networks move it, and every row holds with them (section Figures on the extracted stage), so we leave the networks to be designed again once the compact stage changes the layout.
+
 ### Power sweep
 
 The available input power starts with one reference step well below compression and then rises in 1 dB steps. Code 111 starts at -9 dBm and goes from 4 dBm to 11 dBm, and code 001 starts at -4 dBm and goes from 11 dBm to 19 dBm, since its gain is about 18 dB lower. On the extracted stage of cfab835 the input compression of code 111 lay at 7.10 to 7.69 dBm and that of code 001 at 14.11 to 15.38 dBm over the three corners, so each sweep starts about 3 dB below the least and ends at least 3.3 dB above the greatest. The sweeps rose from 0 dBm and from 8 dBm until the whole stage was laid out, and the 1 dB steps below 4 dBm and 11 dBm were dropped to bring CI within the specification's hour on two cores (section CI time). Where the reference step lies further below the first 1 dB step than the steps lie apart, the post script fails a run whose gain is already 1 dB down at that first step, since the crossing would be read off a line across the jump. The reference step is held 16 cycles, each step of code 111 8 cycles and each step of code 001 16 cycles, which makes 80 cycles for code 111 and 160 for code 001. The post script takes the fundamental of the load voltage and the mean supply power over the last two cycles of each step. P1dB is interpolated where the gain has fallen 1 dB below that of the first step, and a sweep that ends before that fails. The supply power counts VDD and the three enables.
@@ -624,13 +666,15 @@ The unit tests drive a hard clipper in ngspice, whose compression has a closed f
 
 ### Rated drive
 
-The stress and ladder benches drive the stage at a fixed 8.30 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). The row is judged on the extracted stage.
+The stress and ladder benches drive the stage at a fixed 8.85 dBm of available power. The power bench's post script reads that drive from benches/stress.sp and benches/ladder.sp, fails the run when the two differ, and prints rated_drive_margin_db, the drive less pin_p1db_111_dbm. The row rated_drive_margin of our own configuration holds it within 0 to 1 dB at tt alone, as Design review of the plan, finding S3 asks, and it replaced a goal that signoff could not read (finding V5). The row is judged on the extracted stage.
 
 The drive was 6.1 dBm until the networks were designed on the hybrid, where the input P1dB of code 111 at tt rose to 7.399 dBm. On the schematic with the same networks it is 6.658 dBm. We set the drive to 7.55 dBm, which lay 0.151 dB above the hybrid's and 0.892 dB above the schematic's.
 
 The replicas' capacitors and the reference step of 16 cycles raised the input P1dB of code 111 at tt to 7.576 dBm on the hybrid and to 6.866 dBm on the schematic, in `python3 blocks/pa_stage/study.py bench --cells extracted` and `signoff run signoff/pa_stage.toml --only spec` on fc961da, so the hybrid's margin fell to -0.026 dB. We set the drive to 7.72 dBm, midway between the least drive that holds the row on the hybrid and the greatest that holds it on the schematic (section Sizing study). The window is 1 dB wide and the two lay 0.71 dB apart, so the drive was set again on the extracted stage.
 
 On the first run of the laid-out stage, `signoff run signoff/pa_stage.toml --only spec` on the layout of cfab835 with the networks of the hybrid, the input P1dB of code 111 at tt was 7.804 dBm and the margin -0.084 dB. We set the drive to 8.30 dBm, 0.5 dB above it. With the networks designed again on the extracted stage (section Networks), `signoff sim signoff/pa_stage.toml power --corner tt` gave an input P1dB of 7.743 dBm and a margin of 0.557 dB, so the drive stayed. The drive is no longer held on the schematic or on the hybrid.
+
+The clamps under the cells, nine eighths of each cell's width, load the gates, so the input P1dB of code 111 at tt rose to 8.330 dBm and the margin fell to -0.030 dB in `signoff run signoff/pa_stage.toml` on the working tree of the review repairs. The drive is now 8.85 dBm, and the next run of the same command gave a margin of 0.521 dB.
 
 ### Stress
 
@@ -650,6 +694,19 @@ The table gives the greatest RMS current per um of each body over the eight code
 | ff, 1.98 V, 125 C | 0.9390 | 0.9213 | 0.8042 | 0.9371 | 0.8886 | 0.7317 |
 
 The figures are in mA/um. The greatest is 1.0809 mA/um in XRD at ss, 1.98 V and -40 C on the schematic, 0.119 mA/um under the rating, and 1.0317 mA/um in XRF at ff, 1.98 V and -40 C on the hybrid, 0.168 mA/um under it. The same hybrid run on 9349734, whose power cells carry the substrate tie between their arrays, moved the greatest figure of each point by at most 0.0001 mA/um. The cold points carry the most in XRF and XRD, and XRS changes little with temperature. The peaks of the same runs are those of section Sizing study to the digit. `signoff run signoff/pa_stage.toml --only spec -j 2` on 509a45b read the row's schematic item as 1.080874 mA/um at the slow corner, 1.98 V and -40 C, as the study did, and the row stands open in signoff/pending until the stage is laid out. With the replicas' capacitors and the rated drive of 7.72 dBm, on d73500b, the greatest is 1.0914 mA/um in XRD at ss, 1.98 V and -40 C on the schematic, 0.109 mA/um under the rating, in `signoff run signoff/pa_stage.toml --only spec`, and 1.0466 mA/um in XRF at ff, 1.98 V and -40 C on the hybrid, 0.153 mA/um under it, in `python3 blocks/pa_stage/study.py bench --cells extracted --bench stress`. Code 111 still gives the greatest at every point.
+
+The bench also writes RFIN and the three cells' gates into gates_CODE.txt. With `--off-gates 400,300,175`, the cells in the order of a code's bits, the post script takes the carrier's amplitude at each off cell's gate over the last four cycles as a fraction of that at RFIN, and prints the greatest over the off cells of each code and over all codes as off_gate_ratio (Design review of the plan, Sixth review, case L4). The row off_gate_ratio of our own configuration holds it at 0.1, the bound of the unit test of the off-cell gates on the schematic, at the six stress points. The gates are read at the labels where each gate bar leaves its cell (section The stage layout). tests/test_stress_off_gates.py checks the post script against sines with offsets and harmonics, and against sines that ngspice sampled, whose ratio it read within 0.2 %. The table is from `signoff run signoff/pa_stage.toml` on the working tree of the review repairs, at the rated drive of 8.85 dBm.
+
+| Point | off_gate_ratio | LV peak | HV peak | rppd_current |
+|---|---|---|---|---|
+| tt, 1.98 V, -40 C | 0.0619 | 1.301 V | 2.181 V | 1.028 mA/um |
+| tt, 1.98 V, 125 C | 0.0744 | 1.329 V | 2.146 V | 1.037 mA/um |
+| ss, 1.98 V, -40 C | 0.0689 | 1.364 V | 2.165 V | 0.991 mA/um |
+| ss, 1.98 V, 125 C | 0.0832 | 1.369 V | 2.159 V | 0.973 mA/um |
+| ff, 1.98 V, -40 C | 0.0560 | 1.231 V | 2.203 V | 1.103 mA/um |
+| ff, 1.98 V, 125 C | 0.0676 | 1.306 V | 2.133 V | 1.116 mA/um |
+
+The 400 cell with every cell off gives the greatest ratio at every point, 0.017 under the row at ss, 1.98 V and 125 C. An off clamp holds its gate with its channel, whose resistance rises with temperature and at the slow corner. The LV peaks are lower than on 1248a26 (section Figures on the extracted stage), since an off cell's gate swings less with the wider clamps, and the bench now reads each gate at its gate bar, where it read the DC block's plate before.
 
 The bias nodes hold their charge through large resistors, so a short run could read the stress before the drive has shifted them (Design review of the plan, finding T6). `python3 blocks/pa_stage/study.py settling` runs the stress deck at 12 cycles and at ten times as many. The first runs on 6da0859 took the two points of the finding, the runs on adb4b01 added ff, 1.98 V and 125 C, and the runs on the schematic of 71a71b4 took the two hot, fast points again after the enable inverter was widened.
 
