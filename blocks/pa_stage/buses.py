@@ -68,7 +68,10 @@ def cuts(x0, x1, label_x):
 
 
 def net_metals(layout, cell, net):
-    """TopMetal1 and TopMetal2 regions of the net joined to the label net on either metal."""
+    """TopMetal1 and TopMetal2 regions of the net joined to the net's label, and the label's x in um.
+
+    The label must lie on TopMetal1 or TopMetal2 metal, and the last such label found is the one used.
+    """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = [extractor.make_layer(layout.layer(*layer), f"{layer[0]}_{layer[1]}") for layer in METALS]
     extractor.connect(layers[0], layers[1])
@@ -83,19 +86,12 @@ def net_metals(layout, cell, net):
             if text.string == net:
                 probed = extractor.probe_net(layers[index], text.position())
                 if probed is not None:
-                    found = probed
+                    found = probed, text.position().x * layout.dbu
     if found is None:
         raise BusError(f"no {net} label on TopMetal1 or TopMetal2 metal in cell {cell.name}")
-    return {metal: extractor.shapes_of_net(found, layers[index], True)
-            for index, metal in ((0, rules.TOPMETAL1), (2, rules.TOPMETAL2))}, found
-
-
-def label_x(layout, cell, net):
-    for metal in (rules.TOPMETAL1, rules.TOPMETAL2):
-        for text in db.Texts(cell.begin_shapes_rec(layout.layer(*rules.TEXT_OF[metal]))).each():
-            if text.string == net:
-                return text.position().x * layout.dbu
-    raise BusError(f"no {net} label on TopMetal1 or TopMetal2 in cell {cell.name}")
+    metals = {metal: extractor.shapes_of_net(found[0], layers[index], True)
+              for index, metal in ((0, rules.TOPMETAL1), (2, rules.TOPMETAL2))}
+    return metals, found[1]
 
 
 def width_on_cut(region, x, band, dbu):
@@ -106,8 +102,7 @@ def width_on_cut(region, x, band, dbu):
 
 def bus_cuts(layout, cell, net, spans, currents, band):
     """Every cut of the net's bus over the cells' straps, as (x, current, TopMetal1, TopMetal2, capacity)."""
-    metals, _ = net_metals(layout, cell, net)
-    label = label_x(layout, cell, net)
+    metals, label = net_metals(layout, cell, net)
     x0 = min(span[0] for span in spans.values())
     x1 = max(span[1] for span in spans.values())
     rows = []

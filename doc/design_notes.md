@@ -485,9 +485,9 @@ The figures are those of buses.bus_cuts on the stage that `make cells` drew from
 
 ### Gate clamps under the cells
 
-On 41fc23c the clamps stood in the bias groups below the DC blocks, and an off cell's gate current reached them through Metal3 tracks of 0.5 um and returned to VSS through the groups' rail. An AC run of the extracted stage at tt, the deck of tests/test_stage.py on build/extracted/pa_stage.spice from a script outside the repository, put the 400 cell's plate at 0.266 of RFIN with every cell off, and the cells' gates at 0.266, 0.230 and 0.184, where the schematic gives 0.066 (Design review of the plan, Sixth review, case L4). Each clamp now sits right under its cell. Its drain strap runs into the channel onto the gate line just below the cell, so that the gate line from the DC block carries the RF current to the clamp and the gate itself hangs off the clamp's end. Its source strap faces the cell's tie and joins it on TopMetal1, so the current returns on the stage's VSS bus. The clamp's gate runs right on Metal2 past the DC block and down on Metal4 through a lane that its bias group keeps free, to the group's off track.
+On 41fc23c the clamps stood in the bias groups below the DC blocks, and an off cell's gate current reached them through Metal3 tracks of 0.5 um and returned to VSS through the groups' rail. An AC run of the extracted stage of 41fc23c at tt, the deck of tests/test_stage.py on build/extracted/pa_stage.spice from a script outside the repository, put the 400 cell's plate at 0.266 of RFIN with every cell off, and the cells' gates at 0.266, 0.230 and 0.184, where the schematic gives 0.066 (Design review of the plan, Sixth review, case L4). Each clamp now sits right under its cell. Its drain strap runs into the channel onto the gate line just below the cell, so that the gate line from the DC block carries the RF current to the clamp and the gate itself hangs off the clamp's end. Its source strap faces the cell's tie and joins it on TopMetal1, so the current returns on the stage's VSS bus. The clamp's gate runs right on Metal2 past the DC block and down on Metal4 through a lane that its bias group keeps free, to the group's off track.
 
-Moved at three quarters of the cell's width, the clamps held the gates at 0.094, 0.088 and 0.087 of RFIN at tt with every cell off, and at 0.110, 0.104 and 0.103 at ss, 1.98 V and 125 C with worst-case passives, over the 0.1 of the row off_gate_ratio. The clamps are therefore nine eighths of the cell's width, 450, 337.5 and 200 um in fingers of 12.5 um, and the same runs give 0.071, 0.064 and 0.062 at tt and 0.083, 0.076 and 0.073 at ss, 1.98 V and 125 C. These figures are from AC runs at 2.4 GHz on the extraction of `signoff extract signoff/pa_stage.toml pa_stage`, at the gate labels, from scripts outside the repository. The wider clamps load an on cell's gate, which took 0.578 of RFIN for code 011 at tt against 0.615 with the clamps of three quarters. The stress bench reads the off gates at the rated drive (section Stress). The clamps' 79 fingers bring the extraction that signoff simulates to 541 MOS devices and 10531 resistors, where 41fc23c had 497 and 9090.
+Moved at three quarters of the cell's width, the clamps held the gates at 0.094, 0.088 and 0.087 of RFIN at tt with every cell off, and at 0.110, 0.104 and 0.103 at ss, 1.98 V and 125 C with worst-case passives, over the 0.1 of the row off_gate_ratio. The clamps are therefore nine eighths of the cell's width, 450, 337.5 and 200 um in fingers of 12.5 um, and the same runs give 0.071, 0.064 and 0.062 at tt and 0.083, 0.076 and 0.073 at ss, 1.98 V and 125 C. These figures are from AC runs at 2.4 GHz on the extraction of `signoff extract signoff/pa_stage.toml pa_stage` on the working tree of the review repairs, at the gate labels, from scripts outside the repository. The wider clamps load an on cell's gate, which took 0.578 of RFIN for code 011 at tt against 0.615 with the clamps of three quarters. The stress bench reads the off gates at the rated drive (section Stress). The clamps' 79 fingers bring the extraction that signoff simulates to 541 MOS devices and 10531 resistors, where 41fc23c had 497 and 9090.
 
 ### Area of the stage
 
