@@ -365,8 +365,8 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The budget of CI on two cores rested on a lever with no measured yield, and the only measured change to the decoupling's metals raised the VSS resistors of the extraction from 5923 to 6747.
      - serious
      - Each lever is tried on a trial layout, extracted with ``signoff extract`` and timed over ten cycles of one power run before it is adopted.
-     - Held open for the issue on the compact stage that follows the review repairs.
-       The clamps under the cells and the sized buses raised the resistors of the extraction that signoff simulates from the review's 9090 to 10531, in `signoff run signoff/pa_stage.toml` on the working tree of the review repairs.
+     - The trials of Design notes for the power cells and the primitives, section The compact stage, each extracted with ``signoff extract signoff/pa_stage.toml pa_stage`` and timed over ten cycles of code 111 at tt, one ngspice thread a run.
+       The decoupling in one block with its lines at Metal3 cut the resistors from 10531 to 8839 and the ten cycles from 54.0 s to 38.1 s and from 72.0 s to 38.9 s in two pairs run side by side, and lines at Metal2 gave 8859 resistors and no measurable change.
    * - L2
      - The RFOUT bus crossed the channel between the 400 and 300 cells on 3.58 um of TopMetal2 alone and carried the 400 cell's supply current to the label, 60 mA at the design current, 16.8 mA/um against 16 mA/um at 105 C and 8 mA/um at 125 C.
        The VSS crossing, 1.64 um of TopMetal1 under 2.87 um of TopMetal2, carried the same current back, and the rows on current density bound only the current per um inside each cell.
@@ -392,7 +392,7 @@ Each row names the test, run or check that covers the case now, or else the key 
      - The stretch row area_stage cannot be met with 31 pF of MOS decoupling, since the cells, the decoupling's gate area and the monitor's room come to 13727 um2 before clamps, bias strings, rings and lines.
      - minor
      - The design notes are to state this floor beside the missed figure, and each attempt on the area to say which of the decoupling, the cells or the monitor it moves.
-     - Held open for the issue on the compact stage, with the figure in ``unbuilt:row:area_stage``.
+     - Design notes for the power cells and the primitives, section Area of the stage, which states the floor and records the first attempt, 37907.3 um2 from ``make cells`` and ``signoff run signoff/pa_stage.toml`` on the commit of the compact stage, with the figure in ``unbuilt:row:area_stage``.
 
 Open cases
 ----------

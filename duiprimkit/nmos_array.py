@@ -2,7 +2,8 @@
 
 The fingers are vertical and share diffusion. Every source and drain line carries Metal1 over its
 contacts and Metal2 to Metal5 over stacked Via1 to Via4, and the lines end in a source strap below
-and a drain strap above, each of Metal2 to Metal5. Poly gate straps run at both ends of the fingers
+and a drain strap above, each of Metal2 to Metal5. A MOS capacitor may stop its lines and straps at a
+lower metal. Poly gate straps run at both ends of the fingers
 and are joined by a Metal1 bar on the left. Line widths, strap heights and via counts follow from
 the array's average drain current. A line may narrow in steps away from its strap, where it carries
 less, which leaves more space to the neighbouring lines of the other terminal.
@@ -115,14 +116,15 @@ def lateral_current(feeds):
     return largest
 
 
-def draw_strap(cell, box, vias=True):
-    """Metal2 to Metal5 over box, with Via2 to Via4 over the whole of it; returns the cut counts."""
-    for layer in STRAP_METALS:
+def draw_strap(cell, box, vias=True, top_metal=rules.METAL5):
+    """Metal2 to top_metal over box, with the vias between them over the whole of it; returns the cut counts."""
+    metals = STRAP_METALS[:STRAP_METALS.index(top_metal) + 1]
+    for layer in metals:
         rect(cell, layer, *box)
     if not vias:
         return {}
     inside = (box[0] + rules.VN_C1, box[1] + rules.VN_C1, box[2] - rules.VN_C1, box[3] - rules.VN_C1)
-    return {kind: square_array(cell, layer, inside, rules.VN_A, rules.VN_B1) for kind, layer in STRAP_CUTS}
+    return {kind: square_array(cell, layer, inside, rules.VN_A, rules.VN_B1) for kind, layer in STRAP_CUTS[:len(metals) - 1]}
 
 
 def check_parameters(device, w, l, ng):
@@ -182,7 +184,7 @@ def runs(widths, bounds):
 
 
 def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vias=("s", "d"), strap_current=None,
-               taper=1, metal1_width=None, pitch=None, backed=()):
+               taper=1, metal1_width=None, pitch=None, backed=(), top_metal=rules.METAL5):
     """Draw an array of total width w (um), length l and ng fingers.
 
     current_ma is the largest average drain current over all corners. The straps are sized for half
@@ -196,11 +198,20 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     it carries needs. metal1_width draws Metal1 of one width under every step, and pitch is the least
     finger pitch, which lets a tapered array keep the pitch of a neighbour and turn the narrowing into
     space between its lines.
+
+    top_metal is the highest metal of the lines and straps. The current rules above count on Metal2 to
+    Metal5, so an array whose lines stop lower must carry no current, as a MOS capacitor does.
     """
     finger = check_parameters(device, w, l, ng)
     if not current_ma >= 0:
         raise ValueError(f"current must not be negative, not {current_ma}")
     check_lines(taper, metal1_width, pitch)
+    if top_metal not in STRAP_METALS:
+        raise ValueError(f"top_metal must be one of Metal2 to Metal5, not {top_metal}")
+    if top_metal != rules.METAL5 and (current_ma or strap_current or backed):
+        raise ValueError("an array whose lines stop below Metal5 carries no current")
+    strap_metals = STRAP_METALS[:STRAP_METALS.index(top_metal) + 1]
+    line_cuts = LINE_CUTS[:len(strap_metals)]
     name = name or f"{device}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
     cell = gdstk.Cell(name)
 
@@ -305,7 +316,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
     source_box = (snap(x_low), snap(source_y1 - heights["s"]), snap(x_high), snap(source_y1))
     strap_cuts = {}
     for terminal, box in (("d", drain_box), ("s", source_box)):
-        cuts = draw_strap(cell, box, vias=terminal in strap_vias)
+        cuts = draw_strap(cell, box, vias=terminal in strap_vias, top_metal=top_metal)
         if cuts:
             strap_cuts[terminal] = cuts
 
@@ -339,7 +350,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
         upper, lower = widths[terminal], metal1_widths[terminal]
         low = rules.CNT_C if index == 0 else gates[index - 1] + l + rules.CNT_F
         high = activ_x1 - rules.CNT_C if index == ng else gates[index] - rules.CNT_F
-        counts = dict.fromkeys(["contact"] + [kind for kind, _ in LINE_CUTS], 0)
+        counts = dict.fromkeys(["contact"] + [kind for kind, _ in line_cuts], 0)
         for stretch in runs(lower, bounds):
             half = stretch[2] / 2
             y0, y1 = inside(stretch, rules.M1_C1, rules.CNT_B)
@@ -348,7 +359,7 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
                                    rules.CNT_A, rules.CNT_B, CONTACT_COLUMNS)
             check_cuts(count, "contact", load(terminal, stretch, False))
             counts["contact"] += count
-        for kind, layer in LINE_CUTS:
+        for kind, layer in line_cuts:
             size, space, side, endcap = (rules.V1_A, rules.V1_B, rules.V1_C, rules.V1_C1) if layer == rules.VIA1 \
                 else (rules.VN_A, rules.VN_B, rules.VN_C, rules.VN_C1)
             enclosing = [min(both) for both in zip(lower, upper)] if layer == rules.VIA1 else upper
@@ -360,14 +371,14 @@ def nmos_array(device, w, l, ng, current_ma=0.0, name=None, strap=None, strap_vi
                 counts[kind] += count
         for step in range(taper):
             rect(cell, rules.METAL1, x - lower[step] / 2, bounds[step], x + lower[step] / 2, bounds[step + 1])
-            for layer in STRAP_METALS:
+            for layer in strap_metals:
                 rect(cell, layer, x - upper[step] / 2, bounds[step], x + upper[step] / 2, bounds[step + 1])
         half = line_width / 2
         if terminal == "s":
             gap_box = (x - half, source_box[3] - rules.GRID, x + half, line_y0)
         else:
             gap_box = (x - half, line_y1, x + half, drain_box[1] + rules.GRID)
-        for layer in STRAP_METALS:
+        for layer in strap_metals:
             rect(cell, layer, *gap_box)
         fingers_on_line = (index > 0) + (index < ng)
         lines.append((x, terminal, fingers_on_line * finger_current))

@@ -46,6 +46,10 @@ def strap_capacity(height):
     ("sg13_lv_nmos", 10.0, 0.13, 2.5, {}, "whole number of at least 1"),
     ("sg13_lv_nmos", 10.0, 0.13, True, {}, "whole number of at least 1"),
     ("sg13_lv_nmos", 10.0, 0.13, 4, {"current_ma": -0.1}, "current must not be negative"),
+    ("sg13_hv_nmos", 20.0, 2.0, 2, {"top_metal": rules.METAL3, "current_ma": 0.01}, "carries no current"),
+    ("sg13_hv_nmos", 20.0, 2.0, 2, {"top_metal": rules.METAL3, "strap_current": {"s": 0.5}}, "carries no current"),
+    ("sg13_hv_nmos", 20.0, 2.0, 2, {"top_metal": rules.METAL1}, "one of Metal2 to Metal5"),
+    ("sg13_hv_nmos", 20.0, 2.0, 2, {"top_metal": rules.TOPMETAL1}, "one of Metal2 to Metal5"),
 ])
 def test_illegal_parameters_refused(device, w, l, ng, options, message):
     with pytest.raises(ValueError, match=message):
@@ -151,6 +155,18 @@ def test_every_line_has_upper_metals(device, w, l, ng, current):
         for cut, metal in zip(cuts, metals):
             assert not cut.inside(below & metal).is_empty()
             below = below & metal
+
+
+@pytest.mark.parametrize("top_metal, kept", [(rules.METAL2, 1), (rules.METAL3, 2), (rules.METAL4, 3), (rules.METAL5, 4)])
+def test_capacitor_lines_stop_at_top_metal(top_metal, kept):
+    array = nmos_array("sg13_hv_nmos", 40.0, 2.0, 2, top_metal=top_metal)
+    metals = STRAP_METALS[:kept]
+    cuts = (rules.VIA1, rules.VIA2, rules.VIA3, rules.VIA4)
+    for layer in metals + cuts[:kept]:
+        assert not cases.region(array.cell, layer).is_empty(), f"{layer} missing"
+    for layer in STRAP_METALS[kept:] + cuts[kept:]:
+        assert cases.region(array.cell, layer).is_empty(), f"{layer} drawn above {top_metal}"
+    assert sorted(array.geometry["line_cuts"]) == sorted(["contact"] + [f"Via{n}" for n in range(1, kept + 1)])
 
 
 # Hand calculation from the sheet resistance of section 2.13: Metal1 at 85 mohm/sq against four

@@ -52,3 +52,33 @@ def test_stage_drawn_with_a_narrower_cell(monkeypatch):
     monkeypatch.setitem(stage.power_cells.RATIO, "pa_cell_300", 6)
     top, _ = stage.draw()
     assert top.bounding_box() is not None
+
+
+def test_capacitors_lie_over_the_decoupling_and_its_lines_stop_below_metal5(drawn):
+    _, layout, places = drawn
+    x0, y0, x1, y1 = places["decoupling"]
+    assert len(places["capacitors"]) == 4
+    for box in places["capacitors"]:
+        assert x0 <= box[0] and box[2] <= x1 and y0 <= box[1] and box[3] <= y1, f"{box} reaches off the decoupling"
+    array = layout.cell("decoupling_array")
+    for layer in (rules.METAL4, rules.METAL5, rules.VIA3, rules.VIA4):
+        assert db.Region(array.begin_shapes_rec(layout.layer(*layer))).is_empty()
+    fingers = sum(1 for instance in layout.cell("pa_stage").each_inst() if instance.cell.name == "decoupling_array")
+    assert fingers * stage.DECOUPLING[2] == 170
+
+
+# Worked by hand: columns of 2 um from 0 to 10 um, 5 um apart, stepping on by 0.5 um past a blocked span
+@pytest.mark.parametrize("blocked, columns", [
+    ([], [0.0, 5.0]),
+    ([(3.0, 4.0)], [0.0, 5.0]),
+    ([(2.0, 3.0)], [0.0, 5.0]),
+    ([(1.99, 3.0)], [3.0, 8.0]),
+    ([(-1.0, 11.0)], []),
+    ([(6.0, 7.0), (1.0, 2.0)], [2.0, 7.0]),
+    ([(1.0, 2.0), (6.0, 7.0)], [2.0, 7.0]),
+    ([(1.0, 2.0), (6.01, 7.0)], [2.0, 7.0]),
+    ([(1.0, 2.0), (5.99, 7.0)], [2.0, 7.0]),
+    ([(1.0, 2.0), (3.99, 7.0)], [7.0]),
+])
+def test_free_columns_keep_off_blocked_spans(blocked, columns):
+    assert stage.free_columns(blocked, 0.0, 10.0, 2.0, 5.0) == columns

@@ -18,7 +18,7 @@ import gdstk
 from blocks.pa_stage import buses, power_cells
 from duiprimkit import rules
 from duiprimkit.cmim_bank import cmim_bank
-from duiprimkit.guard_ring import guard_ring
+from duiprimkit.guard_ring import CLEARANCE, RING_WIDTH, guard_ring
 from duiprimkit.nmos_array import draw_strap, nmos_array
 from duiprimkit.rppd_divider import rppd_divider
 from duiprimkit.shapes import centre, label, rect, snap, square_array, square_column, square_row
@@ -40,7 +40,10 @@ CASCODE_STRINGS = {"XRL": (1.0, 4.0, 2), "XRA": (1.0, 12.0, 4), "XRB": (1.0, 6.0
 CASCODE_CLAMP = (30.0, 0.45, 2)
 CASCODE_DIODE = (16.0, 0.13, 1)
 DECOUPLING = (200.0, 2.0, 10)
-DECOUPLING_ROWS = 17
+DECOUPLING_ARRAYS = 17
+DECOUPLING_ROWS = 2
+DECOUPLING_COLUMNS = 9
+DECOUPLING_PITCH = 25.8
 STABILITY_RESISTORS = {"XRS": (6.0, 2.25), "XRF": (3.0, 6.0), "XRD": (8.0, 1.75)}
 STABILITY_CAPACITOR = 18.0
 
@@ -475,102 +478,160 @@ def cascode_group(top, x, y):
     return router, end
 
 
-def decoupling_block(top, x, y, right, rail_x):
-    """The cascode gate's MOS decoupling in rows of rings above the cells.
+def decoupling_block(top, x, y_top):
+    """The cascode gate's MOS decoupling as one block in one ring, its rows split by a substrate tie.
 
-    Neighbouring rings in a row share VSS rails in all four strap metals, run left to rail_x, and each
-    gate leaves left into the gap to a TopMetal1 pad under a TopMetal1 strip down to the CG bus.
-    Returns the rails, the strips and the block's box.
+    Each row holds arrays of ten fingers side by side. Their lines and straps stop at Metal3, so that the
+    DC blocks and the stability network's capacitors lie over them on Metal5 and TopMetal1. Each array's
+    gate leaves left on Metal2 into the gap before it and rises to a Metal4 bar along the row's middle.
+    Returns the block's ring box, the rows' Metal4 bars and the tie's box.
     """
-    pitch = None
-    arrays = []
-    for index in range(DECOUPLING_ROWS):
-        module = ringed_array(f"decoupling_{index + 1}", "sg13_hv_nmos", *DECOUPLING, tied=("s", "d"))
-        pitch = pitch or (snap(module.width + 3.0), snap(module.height + 1.0))
-        columns = max(1, int((right - x + 3.0) // pitch[0]))
-        row, column = divmod(index, columns)
-        module.place(top, snap(x + column * pitch[0]), snap(y + row * pitch[1]))
-        arrays.append((row, column, module))
+    width, length, fingers = DECOUPLING
+    array = nmos_array("sg13_hv_nmos", width, length, fingers, name="decoupling_array", top_metal=rules.METAL3)
+    bbox = array.geometry["bbox"]
+    bar = array.geometry["gate_bar"]
+    strap_low, strap_high = array.geometry["source_strap"], array.geometry["drain_strap"]
+    row_height = snap(bbox[3] - bbox[1])
+    row_pitch = snap(row_height + 2 * CLEARANCE + RING_WIDTH)
+    stack_width = 0.62
+    inner_x0 = snap(x + RING_WIDTH + CLEARANCE)
+    first_x = snap(inner_x0 - min(bbox[0], bar[0] - stack_width))
+    inner_top = snap(y_top - RING_WIDTH - CLEARANCE)
 
-    pads = {}
-    for row, column, module in arrays:
-        stub = module.pins["g"][1]
-        middle = (stub[1] + stub[3]) / 2
-        pad = (snap(stub[0] - 1.24), snap(middle - rules.TM1_A / 2), snap(stub[0] + LINE), snap(middle + rules.TM1_A / 2))
-        pads.setdefault(column, []).append(stack(top, pad, rules.METAL2, rules.TOPMETAL1))
-    rails = []
-    for row in sorted({row for row, _, _ in arrays}):
-        members = [module for r, _, module in arrays if r == row]
-        for terminal in ("s", "d"):
-            boxes = [module.pins[terminal][1] for module in members]
-            rail = (rail_x, boxes[0][1], max(box[2] for box in boxes), boxes[0][3])
-            draw_strap(top, rail, vias=False)
-            rails.append(rail)
-    strips = [wire(top, rules.TOPMETAL1, (column_pads[0][0], y, column_pads[0][2], max(p[3] for p in column_pads)))
-              for column_pads in pads.values()]
-    boxes = [module.bbox for _, _, module in arrays]
-    block = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-    return rails, strips, block
+    rows = []
+    placed = 0
+    for row in range(DECOUPLING_ROWS):
+        row_y = snap(inner_top - row * row_pitch - bbox[3])
+        count = min(DECOUPLING_COLUMNS, DECOUPLING_ARRAYS - placed)
+        origins = [snap(first_x + column * DECOUPLING_PITCH) for column in range(count)]
+        for origin in origins:
+            top.add(gdstk.Reference(array.cell, (origin, row_y)))
+            # gate bar covered in Metal2 and led left to a stack up to the row's Metal4 bar
+            low, high = snap(row_y + array.geometry["gate_straps"][0][1]), snap(row_y + array.geometry["gate_straps"][1][3])
+            rect(top, rules.METAL2, snap(origin + bar[0]), low, snap(origin + bar[2]), high)
+            square_column(top, rules.VIA1, origin + (bar[0] + bar[2]) / 2, low + rules.V1_C1, high - rules.V1_C1,
+                          rules.V1_A, rules.V1_B)
+            middle = snap(row_y + (bar[1] + bar[3]) / 2)
+            stack(top, (snap(origin + bar[0] - stack_width), snap(middle - 1.0), snap(origin + bar[0]), snap(middle + 1.0)),
+                  rules.METAL2, rules.METAL4)
+        placed += count
+        rows.append((row_y, origins))
+
+    # the ring about every row, and the tie between the rows
+    last_right = max(snap(origins[-1] + bbox[2]) for _, origins in rows)
+    inner = (inner_x0, snap(rows[-1][0] + bbox[1]), last_right, inner_top)
+    ring = guard_ring(inner, name="decoupling_ring")
+    top.add(gdstk.Reference(ring.cell))
+    outer = ring.geometry["outer"]
+    ties = []
+    for upper, lower in zip(rows, rows[1:]):
+        y0 = snap(lower[0] + bbox[3] + CLEARANCE)
+        tie = (snap(outer[0] + RING_WIDTH / 2), y0, snap(outer[2] - RING_WIDTH / 2), snap(y0 + RING_WIDTH))
+        for layer in (rules.ACTIV, rules.METAL1):
+            rect(top, layer, *tie)
+        rect(top, rules.PSD, tie[0], snap(tie[1] - rules.PSD_C1), tie[2], snap(tie[3] + rules.PSD_C1))
+        square_row(top, rules.CONT, (tie[1] + tie[3]) / 2, snap(outer[0] + RING_WIDTH + 0.2),
+                   snap(outer[2] - RING_WIDTH - 0.2), rules.CNT_A, rules.CNT_B)
+        ties.append(tie)
+
+    # source and drain rails of each row across the whole ring, onto its sides
+    bars = []
+    for row_y, origins in rows:
+        for strap in (strap_low, strap_high):
+            rail = (outer[0], snap(row_y + strap[1]), outer[2], snap(row_y + strap[3]))
+            draw_strap(top, rail, vias=False, top_metal=rules.METAL3)
+            for side in (outer[0] + RING_WIDTH / 2, outer[2] - RING_WIDTH / 2):
+                square_column(top, rules.VIA1, side, rail[1] + rules.MN_C1, rail[3] - rules.MN_C1, rules.V1_A, rules.V1_B)
+        middle = snap(row_y + (bar[1] + bar[3]) / 2)
+        bars.append(wire(top, rules.METAL4, (snap(origins[0] + bar[0] - stack_width), snap(middle - 1.0),
+                                             snap(origins[-1] + bbox[2]), snap(middle + 1.0))))
+    return outer, bars, ties
 
 
-def stability_network(top, x, y, rfin, output, vss_rail, riser_x):
+def stability_network(top, x, y, rfin, output, vss_rail, riser_x, column_x):
     """The series RC feedback from the output to the input and the RC damping of the output.
 
-    The two capacitors stand in a column from y down, with the rppd beside them. The output comes
-    down on TopMetal2 onto the feedback capacitor's top plate, and VSS on a Metal4 riser at riser_x
-    from the groups' rail, which lies right of every bias group.
+    The two capacitors stand in a column from y down over the decoupling, and the three rppd stand in a
+    row above the input bus right of column_x, under the monitor's room. The output comes down on
+    TopMetal2 at column_x, turns right over the rppd onto XRD and comes down again onto the feedback
+    capacitor's top plate. VSS comes up on a Metal4 riser at riser_x from the groups' rail.
+    Returns the riser's right side, the capacitors' box, the rppd row's right side and the x span of
+    the damping node's TopMetal1 lead.
     """
     feedback = capacitor("feedback_capacitor", STABILITY_CAPACITOR).place(top, x, snap(y - 19.2))
     damping = capacitor("damping_capacitor", STABILITY_CAPACITOR).place(top, x, snap(feedback.bbox[1] - 1.5 - 19.2))
     resistors = {name: resistor_string(f"stability_{name.lower()}", w, l, 1) for name, (w, l) in STABILITY_RESISTORS.items()}
-    column = snap(feedback.bbox[2] + 3.0)
-    resistors["XRF"].place(top, column, snap(y - 1.0 - resistors["XRF"].height))
-    resistors["XRS"].place(top, snap(resistors["XRF"].bbox[2] + 1.5), snap(y - 1.0 - resistors["XRS"].height))
-    resistors["XRD"].place(top, column, snap(resistors["XRF"].bbox[1] - 3.0 - resistors["XRD"].height))
+    turn = (snap(rfin[3] + 18.0), snap(rfin[3] + 18.0 + TM2_LINE))
+    row_top = snap(turn[0] - 1.0)
+    place = snap(column_x + TM2_LINE + 2.0)
+    for name in ("XRF", "XRD", "XRS"):
+        resistors[name].place(top, place, snap(row_top - resistors[name].height))
+        place = snap(resistors[name].bbox[2] + 2.0)
 
-    # input ends of XRF and XRS up onto the input bus
+    # input ends of XRF and XRS down onto the input bus
     for name in ("XRF", "XRS"):
-        head = resistors[name].pins["top_head"][1]
-        wire(top, rules.METAL2, (head[0], head[1], head[2], rfin[1] + 0.5))
+        head = resistors[name].pins["bottom_head"][1]
+        wire(top, rules.METAL2, (head[0], snap(rfin[3] - 0.5), head[2], head[3]))
 
-    # output onto the feedback capacitor's top plate and XRD's top head
+    # output down at column_x, right over XRD's top head and down onto the feedback capacitor's top plate
     plate = feedback.pins["top"][1]
-    drop = (snap(x - 2.0 - TM2_LINE), plate[1], snap(x - 2.0), output[1] + 1.0)
+    drop = (snap(x - 2.0 - TM2_LINE), plate[1], snap(x - 2.0), turn[1])
     wire(top, rules.TOPMETAL2, drop)
-    over = wire(top, rules.TOPMETAL2, (drop[0], plate[1], plate[2], plate[3]))
-    top_vias(top, (plate[0], plate[1], plate[2], plate[3]), rules.TOPVIA2)
+    wire(top, rules.TOPMETAL2, (column_x, turn[0], drop[2], turn[1]))
+    wire(top, rules.TOPMETAL2, (column_x, turn[0], snap(column_x + TM2_LINE), output[1] + 1.0))
+    wire(top, rules.TOPMETAL2, (drop[0], plate[1], plate[2], plate[3]))
+    top_vias(top, plate, rules.TOPVIA2)
     head = resistors["XRD"].pins["top_head"][1]
-    landing = stack(top, (head[0], head[1], head[2], snap(head[1] + TM2_LINE)), rules.METAL2, rules.TOPMETAL2)
-    wire(top, rules.TOPMETAL2, (over[2] - 1.0, landing[1], landing[2], over[3]))
+    landing = stack(top, (head[0], head[1], snap(head[0] + TM2_LINE), snap(head[1] + TM2_LINE)), rules.METAL2,
+                    rules.TOPMETAL2)
+    wire(top, rules.TOPMETAL2, (landing[0], landing[1], landing[2], turn[1]))
 
-    # feedback node: XRF's lower head onto the feedback capacitor's bottom plate
-    head = resistors["XRF"].pins["bottom_head"][1]
-    tab = feedback.pins["right_tab"][1]
-    wire(top, rules.METAL2, (tab[0], head[1], head[2], head[3] + 0.2))
-    stack(top, (tab[0], head[1], tab[2], snap(head[1] + 1.0)), rules.METAL2, rules.METAL5)
+    # feedback node: XRF's top head down on Metal4 and across onto the feedback capacitor's left tab
+    head = resistors["XRF"].pins["top_head"][1]
+    tab = feedback.pins["left_tab"][1]
+    riser = stack(top, (head[0], head[1], snap(head[0] + 1.0), snap(head[1] + 1.0)), rules.METAL2, rules.METAL4)
+    across = (riser[0], snap(tab[3] - 3.0), tab[2], snap(tab[3] - 1.0))
+    wire(top, rules.METAL4, (riser[0], across[1], riser[2], riser[3]))
+    wire(top, rules.METAL4, across)
+    stack(top, (tab[0], across[1], tab[2], across[3]), rules.METAL4, rules.METAL5)
 
-    # damping node: XRD's lower head onto the damping capacitor's top plate, led in from its right side
+    # damping node: XRD's bottom head down on TopMetal1 and across onto the damping capacitor's top plate
     head = resistors["XRD"].pins["bottom_head"][1]
     plate = damping.pins["top"][1]
-    landing = stack(top, (head[0], snap(head[3] - rules.TM1_A), snap(head[0] + rules.TM1_A), head[3]), rules.METAL2,
+    lead_x = snap(min(head[2], drop[0] - 0.5) - rules.TM1_A)
+    landing = stack(top, (lead_x, snap(head[3] - rules.TM1_A), snap(lead_x + rules.TM1_A), head[3]), rules.METAL2,
                     rules.TOPMETAL1)
-    wire(top, rules.TOPMETAL1, (landing[0], plate[1], landing[2], landing[3]))
-    wire(top, rules.TOPMETAL1, (plate[2] - 1.0, plate[1], landing[2], plate[3]))
+    middle = snap((plate[1] + plate[3]) / 2)
+    wire(top, rules.TOPMETAL1, (landing[0], snap(middle - 1.0), landing[2], landing[3]))
+    wire(top, rules.TOPMETAL1, (landing[0], snap(middle - 1.0), snap(plate[0] + 1.0), snap(middle + 1.0)))
 
-    # VSS: XRS's lower head and the damping capacitor's bottom plate onto a riser from the groups' rail
-    head = resistors["XRS"].pins["bottom_head"][1]
-    if riser_x < resistors["XRS"].bbox[2] + 1.0:
+    # VSS: XRS's top head and the damping capacitor's bottom plate onto a riser from the groups' rail
+    head = resistors["XRS"].pins["top_head"][1]
+    if riser_x < resistors["XRS"].bbox[2] + 1.0 or riser_x < damping.bbox[2] + 1.0:
         raise ValueError(f"the stability network's VSS riser at x = {riser_x} um would cross it")
-    riser = (riser_x, vss_rail[0], snap(riser_x + 2.0), head[3])
+    riser = (riser_x, vss_rail[0], snap(riser_x + 2.0), snap(head[1] + 1.0))
     wire(top, rules.METAL4, riser)
     stack(top, (riser[0], vss_rail[0], riser[2], vss_rail[1]), rules.METAL3, rules.METAL4)
-    wire(top, rules.METAL2, (head[0], head[1], riser[2], head[3] + 0.2))
+    wire(top, rules.METAL2, (head[0], head[1], riser[2], snap(head[3] + 0.2)))
     stack(top, (riser[0], head[1], riser[2], snap(head[1] + 1.0)), rules.METAL2, rules.METAL4)
-    tab = damping.pins["left_tab"][1]
+    tab = damping.pins["right_tab"][1]
     foot = stack(top, (tab[0], tab[1], tab[2], snap(tab[1] + 2.0)), rules.METAL4, rules.METAL5)
-    wire(top, rules.METAL4, (foot[0], snap(foot[1] - 2.0), riser[2], snap(foot[1] - 1.0)))
-    wire(top, rules.METAL4, (foot[0], snap(foot[1] - 2.0), foot[2], foot[3]))
-    return riser[2]
+    wire(top, rules.METAL4, (foot[0], foot[1], riser[2], foot[3]))
+    boxes = (feedback.bbox[0], damping.bbox[1], feedback.bbox[2], feedback.bbox[3])
+    return riser[2], boxes, resistors["XRS"].bbox[2], (landing[0], snap(plate[0] + 1.0))
+
+
+def free_columns(blocked, x0, x1, width, step):
+    """Left edges of columns width um wide from x0 to x1, step um apart, that meet no blocked (x0, x1)."""
+    columns = []
+    x = x0
+    while x + width <= x1:
+        if all(x + width <= low or x >= high for low, high in blocked):
+            columns.append(snap(x))
+            x += step
+        else:
+            x += 0.5
+    return columns
 
 
 def draw():
@@ -583,30 +644,50 @@ def draw():
     rfin_top = snap(min(clamp.bbox[1] for clamp, _ in clamps.values()) - 1.0)
     rfin = stack(top, (0.0, rfin_top - RFIN_HEIGHT, right, rfin_top), rules.METAL2, rules.METAL3)
     blocks = dc_blocks(top, placed, rfin)
+    monitor = (snap(right + 8.0), 0.0, snap(right + 8.0 + MONITOR_WIDTH), max(g["ring"][3] for g in placed.values()))
+    riser_x = -7.0
 
-    # Bias groups under the DC blocks. Each gate pad rises on TopMetal1 to its plate, with a jog on a
+    # decoupling under the DC blocks, its ring joined to the clamps' rings above on Metal1 under the input bus
+    ring, bars, ties = decoupling_block(top, -3.0, snap(rfin[1] - 1.5))
+    cascode_x = snap(max(monitor[2] + 4.0, ring[2] + 6.0))
+    for clamp, _ in clamps.values():
+        clamp_ring = clamp.pins["ring"][1]
+        for x in range(int(clamp_ring[0]) + 2, int(clamp_ring[2]) - 2, 6):
+            wire(top, rules.METAL1, (float(x), ring[3] - RING_WIDTH, float(x + 1), clamp_ring[1] + RING_WIDTH))
+
+    # Bias groups under the decoupling. Each gate pad rises on TopMetal1 to its plate, with a jog on a
     # level of its own where the pad does not lie under the plate. Later groups jog higher, so that no
     # jog crosses a rise of another group.
-    floor = snap(min(block["bbox"][1] for block in blocks.values()) - 14.0)
+    group_y = snap(ring[1] - 1.5 - 25.1)
     routers = {}
+    blocked = []
     start = -4.0
     for level, (suffix, block) in enumerate(blocks.items()):
         plate = block["plate"]
-        # The clamp's gate runs right on Metal2 past the DC block, and down on Metal4 through a lane
-        # in the bias group to its off track.
+        blocked.append((block["bbox"][0] - 2.0, block["bbox"][2] + 2.0))
+        # The clamp's gate runs right on Metal2 past the DC block, down on TopMetal1 over the decoupling,
+        # and on Metal4 through a lane in the bias group to its off track.
         off_x = snap(block["bbox"][2] + 1.5)
         following = [geometry["channel"][0] for geometry in placed.values() if geometry["channel"][0] > off_x]
         limit = min(following, default=right + 8.0) - 1.5
         if off_x > limit:
             raise ValueError(f"the {suffix} clamp's gate line at x = {off_x} um would reach the next channel")
-        router, pad, start = bias_group(top, suffix, snap(max(start, plate[0] - 8.0)), snap(floor - 26.0),
+        router, pad, start = bias_group(top, suffix, snap(max(start, plate[0] - 8.0)), group_y,
                                         (snap(off_x - 1.2), snap(off_x + 1.2)))
         routers[suffix] = router
         stub = clamps[suffix][1]
-        foot = wire(top, rules.METAL2, (stub[0], stub[1], snap(off_x + 0.5), snap(stub[1] + 1.0)))
-        router.connect("off", (snap(off_x - 0.5), foot[1], snap(off_x + 0.5), foot[3]), rules.METAL4, x=off_x)
+        lane = (snap(off_x - rules.TM1_A / 2), snap(off_x + rules.TM1_A / 2))
+        wire(top, rules.METAL2, (stub[0], stub[1], lane[1], snap(stub[1] + 1.0)))
+        stack(top, (lane[0], snap(stub[1] - 0.64), lane[1], snap(stub[1] + 1.0)), rules.METAL2, rules.TOPMETAL1)
+        below = (lane[0], snap(ring[1] - 1.0 - rules.TM1_A), lane[1], snap(ring[1] - 1.0))
+        wire(top, rules.TOPMETAL1, (lane[0], below[1], lane[1], stub[1]))
+        stack(top, below, rules.METAL4, rules.TOPMETAL1)
+        router.connect("off", below, rules.METAL4, x=off_x, joined=True)
+        blocked.append((lane[0] - 2.0, lane[1] + 2.0))
+
         skirt = wire(top, rules.TOPMETAL1, (plate[0], snap(plate[1] - 1.2), plate[2], snap(plate[1] + 0.5)))
         target = min(max(pad[0], plate[0]), snap(plate[2] - rules.TM1_A))
+        blocked.append((min(pad[0], target) - 2.0, max(pad[2], target + rules.TM1_A) + 2.0))
         if target == pad[0]:
             wire(top, rules.TOPMETAL1, (pad[0], pad[1], pad[2], skirt[3]))
             continue
@@ -615,10 +696,9 @@ def draw():
         wire(top, rules.TOPMETAL1, (min(pad[0], target), jog, max(pad[2], snap(target + rules.TM1_A)),
                                     snap(jog + rules.TM1_A)))
         wire(top, rules.TOPMETAL1, (target, jog, snap(target + rules.TM1_A), skirt[3]))
-    routers["cascode"], start = cascode_group(top, start, snap(floor - 26.0))
+    routers["cascode"], start = cascode_group(top, start, group_y)
 
     # VDD and VSS rails under every group, and the enable tracks' pins
-    riser_x = -7.0
     for net in ("VDD", "VSS"):
         spans = [x for router in routers.values() for x in [s for span in router.nets.get(net, []) for s in span]]
         y0, y1 = routers["400"].track(net)
@@ -630,50 +710,56 @@ def draw():
     vdd = tracks["400"]["VDD"]
     label(top, rules.METAL3, "VDD", vdd[0] + 0.3, (vdd[1] + vdd[3]) / 2)
 
-    # cascode gate: bus above the cells, the channels' lines up to it, and the bias group's riser
+    # stability network over the decoupling's right end, its resistors right of the ring
+    vss_rail = routers["400"].track("VSS")
+    wire(top, rules.METAL3, (snap(rail_end - 1.0), vss_rail[0], snap(cascode_x - 1.0), vss_rail[1]))
+    network_x = snap(ring[2] - 2.0 - 23.2)
+    _, network, rfin_end, lead = stability_network(top, network_x, snap(rfin[1] - 1.5), rfin, output, vss_rail,
+                                                   snap(cascode_x - 3.0), snap(right + 4.0))
+    blocked += [(network[0] - 2.0, network[2] + 2.0), (lead[0] - 2.0, lead[1] + 2.0)]
+    for layer in (rules.METAL2, rules.METAL3):
+        wire(top, layer, (rfin[2] - 1.0, rfin[1], rfin_end, rfin[3]))
+    stack(top, (snap(rfin[2] + 0.3), rfin[1], rfin_end, rfin[3]), rules.METAL2, rules.METAL3)
+
+    # Cascode gate: a TopMetal1 bus with TopMetal2 over it above the cells, the channels' lines up to
+    # it, and TopMetal2 risers at both ends down to the decoupling's collector, the right one from the
+    # cascode bias.
+    # The bus's TopMetal2 keeps 5 um from the output's, as TM2.bR asks of wide lines side by side.
     bus_y = snap(max(geometry["ring"][3] for geometry in placed.values()) + 1.0)
-    monitor = (snap(right + 8.0), 0.0, snap(right + 8.0 + MONITOR_WIDTH), max(g["ring"][3] for g in placed.values()))
-    cascode_x = snap(max(start + 3.0, monitor[2] + 4.0))
-    bus = wire(top, rules.TOPMETAL1, (-4.5, bus_y, snap(cascode_x + TM1_LINE), snap(bus_y + TM1_LINE)))
+    left_riser = (-6.0, -2.0)
+    right_riser = (cascode_x, snap(cascode_x + 4.0))
+    upper = wire(top, rules.TOPMETAL2, (left_riser[0], snap(output[3] + 5.0), right_riser[1], snap(output[3] + 8.0)))
+    bus = wire(top, rules.TOPMETAL1, (left_riser[0], bus_y, right_riser[1], upper[3]))
+    top_vias(top, upper, rules.TOPVIA2)
     for geometry in placed.values():
         line = geometry["cg_exit"]
         wire(top, rules.METAL4, (line[0], line[1], line[2], bus[3]))
         stack(top, (snap(line[0] - 0.07), bus[1], snap(line[2] + 0.07), bus[3]), rules.METAL4, rules.TOPMETAL1)
+    middle = snap((ties[0][1] + ties[0][3]) / 2)
+    collector = wire(top, rules.TOPMETAL2, (left_riser[0], snap(middle - 2.5), right_riser[1], snap(middle + 2.5)))
+    for riser in (left_riser, right_riser):
+        wire(top, rules.TOPMETAL2, (riser[0], collector[1], riser[1], upper[3]))
     cg_track = tracks["cascode"]["CG"]
-    foot = (cascode_x, cg_track[1] - 0.6, snap(cascode_x + TM1_LINE), cg_track[3] + 0.6)
+    foot = (right_riser[0], snap(cg_track[1] - 0.45), right_riser[1], snap(cg_track[1] + 1.55))
     wire(top, rules.METAL3, (cg_track[2] - 0.5, cg_track[1], foot[2], cg_track[3]))
-    stack(top, foot, rules.METAL3, rules.TOPMETAL1)
-    wire(top, rules.TOPMETAL1, (foot[0], foot[1], foot[2], bus[3]))
+    stack(top, foot, rules.METAL3, rules.TOPMETAL2)
+    wire(top, rules.TOPMETAL2, (foot[0], foot[1], foot[2], collector[3]))
 
-    # decoupling above the CG bus, its strips down onto the bus, its bottom rail down onto the cells' rings
-    rails, strips, decoupling = decoupling_block(top, -3.0, snap(bus[3] + 0.5), cascode_x - 2.0, riser_x)
-    for strip in strips:
-        wire(top, rules.TOPMETAL1, (strip[0], bus[1], strip[2], strip[3]))
-    bottom_rail = min(rails, key=lambda rail: rail[1])
-    for geometry in placed.values():
-        ring = geometry["ring"]
-        for x in range(int(ring[0]) + 4, int(ring[2]) - 4, 10):
-            dropper = (float(x), snap(ring[3] - 0.36), float(x + 1), bottom_rail[3])
-            wire(top, rules.METAL2, dropper)
-            square_row(top, rules.VIA1, ring[3] - 0.18, x + 0.05, x + 0.95, rules.V1_A, rules.V1_B)
+    # collector taps: Metal4 across both rows' bars, up to TopMetal2 where no capacitor or line lies over
+    for x in free_columns(blocked, ring[0] + 1.0, ring[2] - 4.0, 3.0, 12.0):
+        wire(top, rules.METAL4, (x, bars[-1][1], snap(x + 3.0), bars[0][3]))
+        stack(top, (x, collector[1], snap(x + 3.0), collector[3]), rules.METAL4, rules.TOPMETAL2)
 
-    # VSS riser at the left, from the groups' rail to the cells' TopMetal1 bus and on to the decoupling
+    # VSS riser at the left, from the groups' rail to the cells' TopMetal1 bus, and the decoupling's ring onto it
     rail = routers["400"].track("VSS")
-    riser = (riser_x, rail[0], snap(riser_x + 2.0), max(r[3] for r in rails))
+    riser = (riser_x, rail[0], snap(riser_x + 2.0), ground_tm1[3])
     wire(top, rules.METAL4, riser)
     stack(top, (riser[0], rail[0], riser[2], rail[1]), rules.METAL3, rules.METAL4)
     stack(top, (riser[0], ground_tm1[1], riser[2], ground_tm1[3]), rules.METAL4, rules.TOPMETAL1)
     wire(top, rules.TOPMETAL1, (riser[0], ground_tm1[1], ground_tm1[0] + 1.0, ground_tm1[3]))
-
-    # stability network under the monitor's place, right of the last DC block
-    vss_rail = routers["400"].track("VSS")
-    wire(top, rules.METAL3, (snap(rail_end - 1.0), vss_rail[0], snap(cascode_x - 1.0), vss_rail[1]))
-    stability = stability_network(top, snap(right + 8.0), snap(rfin[1] - 1.5), rfin, output, routers["400"].track("VSS"),
-                                  snap(cascode_x - 3.0))
-    # input bus on to the network, its Via2 array set back from the first one's
-    for layer in (rules.METAL2, rules.METAL3):
-        wire(top, layer, (rfin[2] - 1.0, rfin[1], stability, rfin[3]))
-    stack(top, (snap(rfin[2] + 0.3), rfin[1], stability, rfin[3]), rules.METAL2, rules.METAL3)
+    for tie in ties:
+        stack(top, (riser[0], tie[1] - 0.5, riser[2], tie[3] + 0.5), rules.METAL1, rules.METAL4)
+        wire(top, rules.METAL1, (riser[0], tie[1], tie[0] + 1.0, tie[3]))
 
     # The monitor's pins stand in its place on Metal2 until the monitor is drawn there
     for index, name in enumerate(("TEMP_P", "TEMP_N", "PROC")):
@@ -687,7 +773,8 @@ def draw():
     label(top, rules.TOPMETAL1, "RFOUT", *centre(placed["300"]["drain_strap"]))
     label(top, rules.TOPMETAL1, "VSS", *centre(placed["300"]["tie"]))
     label(top, rules.METAL3, "RFIN", *centre(rfin))
-    return top, {"monitor": monitor}
+    capacitors = [block["bbox"] for block in blocks.values()] + [network]
+    return top, {"monitor": monitor, "decoupling": ring, "capacitors": capacitors}
 
 
 def main():

@@ -132,6 +132,18 @@ def cell_netlists(cells):
     return netlists
 
 
+def stage_netlist(path, cells):
+    """A netlist given with --netlist as the whole extracted stage, which must hold .subckt pa_stage."""
+    if cells != "schematic":
+        raise SystemExit(f"--netlist gives the whole stage and cannot go with --cells {cells}")
+    path = path.resolve()
+    if not path.is_file():
+        raise SystemExit(f"--netlist {path} is no file")
+    if not re.search(r"^\.subckt pa_stage\s", path.read_text(), re.MULTILINE | re.IGNORECASE):
+        raise SystemExit(f"--netlist {path} holds no subcircuit pa_stage")
+    return path
+
+
 # Netlists of the power cells that every run includes, set by --cells
 CELL_NETLISTS = cell_netlists("schematic")
 
@@ -700,14 +712,20 @@ def main():
     parser.add_argument("--cells", choices=["schematic", "extracted", "stage"], default="schematic",
                         help="the power cells' schematics, their netlists from signoff extract (the hybrid), or the "
                              "whole extracted stage")
+    parser.add_argument("--netlist", type=Path, help="a netlist of the whole extracted stage, used in place of "
+                                                       "extracting it")
     parser.add_argument("--spice-options", help="ngspice options of every run in place of the configuration's [spice] options")
     parser.add_argument("--stage", type=Path, help="with study cost: a stage netlist in place of the drawn schematic")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "study")
     arguments = parser.parse_args()
     arguments.out = arguments.out.resolve()
-    global CELL_NETLISTS, SPICE_OPTIONS
-    CELL_NETLISTS = cell_netlists(arguments.cells)
+    global CELL_NETLISTS, SPICE_OPTIONS, EXTRACTED_STAGE
+    if arguments.netlist:
+        EXTRACTED_STAGE = stage_netlist(arguments.netlist, arguments.cells)
+        CELL_NETLISTS = [EXTRACTED_STAGE]
+    else:
+        CELL_NETLISTS = cell_netlists(arguments.cells)
     if arguments.spice_options is not None:
         SPICE_OPTIONS = arguments.spice_options
     globals()[arguments.study](arguments)

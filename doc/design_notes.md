@@ -441,14 +441,14 @@ blocks/pa_stage/stage.py draws the whole stage into build/gds/pa_stage.gds, and 
 | Part | Place | Wiring |
 |---|---|---|
 | Power cells 400, 300 and 175 | side by side, rings on one line, each with a channel of 3 um on its left | gate and cascode gate bars covered in Metal2 and led into the channel, then down and up on Metal4 |
-| RF input | below the cells on Metal2 and Metal3, 4 um wide | the bus reaches each DC block's bottom plate through a Metal5 neck and the stability network at the right |
-| DC blocks | under each cell at its channel | top plate, the gate, led left over the plate's whole side to a stack from the channel's Metal4 line |
+| RF input | below the clamps on Metal2 and Metal3, 4 um wide | the bus reaches each DC block's bottom plate through a Metal5 neck and the stability network's rppd at the right |
+| DC blocks | over the decoupling, under each cell at its channel | top plate, the gate, led left over the plate's whole side to a stack from the channel's Metal4 line |
 | Output | TopMetal1 over each drain strap, joined on TopMetal2 sized for the cells' current (section Buses between the cells) | RFOUT comes down on TopMetal2 at the right onto the feedback capacitor |
-| VSS | TopMetal1 over each source strap, a TopMetal1 bus along the cells' bottom and TopMetal2 over it, sized as the output | Metal4 risers at both sides from the bias groups' Metal3 rail, and Metal2 droppers from the decoupling onto the cells' rings |
-| Off-cell gate clamps | right under each cell, turned so that the source strap faces the cell's tie (section Gate clamps under the cells) | drain strap into the channel onto the gate line, source strap on TopMetal1 onto the cell's VSS tie, gate led right past the DC block and down on Metal4 through a lane in the bias group to its off track |
-| Bias groups, one a cell, and the cascode bias | in a row under the DC blocks | pins led straight down to Metal3 tracks, a track a net, and a TopMetal1 pad of the gate track up to the DC block's plate |
-| Cascode gate decoupling | 17 rings of ten 20 / 2 um fingers in three rows above the cells | rings of a row share VSS rails in Metal2 to Metal5, gates led to TopMetal1 strips down to a TopMetal1 bus over the cells' tops |
-| Stability network | right of the last DC block | the two capacitors in a column with the rppd beside them |
+| VSS | TopMetal1 over each source strap, a TopMetal1 bus along the cells' bottom and TopMetal2 over it, sized as the output | Metal4 risers at both sides from the bias groups' Metal3 rail, and Metal1 droppers under the input bus from the decoupling's ring onto the clamps' rings |
+| Off-cell gate clamps | right under each cell, turned so that the source strap faces the cell's tie (section Gate clamps under the cells) | drain strap into the channel onto the gate line, source strap on TopMetal1 onto the cell's VSS tie, gate led right past the DC block, down on TopMetal1 over the decoupling and on Metal4 through a lane in the bias group to its off track |
+| Bias groups, one a cell, and the cascode bias | in a row under the decoupling | pins led straight down to Metal3 tracks, a track a net, and a TopMetal1 pad of the gate track up to the DC block's plate |
+| Cascode gate decoupling | one block under the input bus, 17 arrays of ten 20 / 2 um fingers in two rows in one ring, a substrate tie between the rows (section The compact stage) | lines and straps stop at Metal3, gates rise to a Metal4 bar along each row, taps up to a TopMetal2 collector over the tie, and TopMetal2 risers at both ends to the cascode gate's bus above the cells |
+| Stability network | capacitors over the decoupling's right end, rppd under the monitor's room | the output comes down on TopMetal2 beside the 175 cell and turns right over the rppd onto the feedback capacitor |
 | Monitor | a room of 50 um by the tallest cell's height right of the cells | its three pins stand there on Metal2 until issue 30 draws it |
 
 Each pin is labelled on metal in the top cell: RFIN on Metal3, RFOUT and VSS on TopMetal1 over the 300 cell's straps, VDD and the three enables on their Metal3 tracks, and the monitor's pins on Metal2 in its room. The gates gate400, gate300 and gate175 are labelled on the Metal2 over each cell's LV gate bar, so that the extraction names the node there, where the benches read the gate. Without the labels the extraction gave the name to another node of the net, the DC block's plate on 41fc23c and one clamp drain once the clamps moved. The schematic was changed in three places to say what is drawn. Each rppd longer than 20 um is a string of equal bodies, since a bias group is no taller than its clamp, which adds one head pair a body, 1 to 1.4 % of each string's resistance. The cascode clamp has two fingers of 15 um, since nmos_array draws no finger over 20 um. The DC blocks and the feedback capacitor carry the node of the drawn top plate first, as LVS reads a MIM, which swaps the plates of the written XCB and XCF (the kit's model differs only by 55 mohm on its first pin).
@@ -489,9 +489,92 @@ On 41fc23c the clamps stood in the bias groups below the DC blocks, and an off c
 
 Moved at three quarters of the cell's width, the clamps held the gates at 0.094, 0.088 and 0.087 of RFIN at tt with every cell off, and at 0.110, 0.104 and 0.103 at ss, 1.98 V and 125 C with worst-case passives, over the 0.1 of the row off_gate_ratio. The clamps are therefore nine eighths of the cell's width, 450, 337.5 and 200 um in fingers of 12.5 um, and the same runs give 0.071, 0.064 and 0.062 at tt and 0.083, 0.076 and 0.073 at ss, 1.98 V and 125 C. These figures are from AC runs at 2.4 GHz on the extraction of `signoff extract signoff/pa_stage.toml pa_stage` on the working tree of the review repairs, at the gate labels, from scripts outside the repository. The wider clamps load an on cell's gate, which took 0.578 of RFIN for code 011 at tt against 0.615 with the clamps of three quarters. The stress bench reads the off gates at the rated drive (section Stress). The clamps' 79 fingers bring the extraction that signoff simulates to 541 MOS devices and 10531 resistors, where 41fc23c had 497 and 9090.
 
+### The compact stage
+
+The plan's section 6 puts the decoupling in one block under the DC blocks and the stability network's capacitors. The decoupling is now 17 arrays of ten fingers of 20 / 2 um, nine in the upper row and eight in the lower, side by side 25.8 um apart in one ring under the input bus. A substrate tie runs between the rows, so that no N+ Activ lies more than 20 um from a tie, and its Metal1 joins the ring at both ends on VSS. The arrays' lines and straps stop at Metal3 (the nmos_array option top_metal, which refuses any current), so that the capacitors' Metal5 and TopMetal1 lie over them. Each array's gate leaves left on Metal2 into the gap before it and rises to a Metal4 bar along its row. Metal4 taps join the two bars and rise to a TopMetal2 collector over the tie, where no capacitor, clamp lane or bias line lies over them, and TopMetal2 risers at both ends of the block join the collector to the cascode gate's bus above the cells. That bus is TopMetal1 with TopMetal2 over its upper part, 5 um from the output's TopMetal2, as TM2.bR asks. The cascode bias feeds the right riser. The clamps' gate lines cross the decoupling on TopMetal1. The bias groups stand under the decoupling as before. The stability network's rppd stand above the input bus under the monitor's room, and its capacitors over the decoupling's right end.
+
+On the commit of this change `signoff run signoff/pa_stage.toml` passed drc, lvs, pex, all 15 rows and faults 4 of 4 (spec in 2236 s, faults in 847 s, on eight cores shared with the loss split below), and `make ring-check` and `make latchup-check` pass on the stage. The latch-up check counts 15 ties on VSS for 34 N+ Activ polygons.
+
+#### Resistors of the extraction
+
+The table counts the wire resistors of `signoff extract signoff/pa_stage.toml pa_stage` by net and by part, before the change (99964c5) and after. A resistor joins the part whose device terminal lies nearest to it in its net's resistor graph, counted by a script outside the repository, so the buses count with the cells that they join. Resistors between nodes of two differently named nets, 322 before and 342 after, are left out. The three cells extracted alone hold 1469 resistors on VSS, 884 on the output and 1873 on the middle nodes.
+
+| Net | Cells | Clamps | Decoupling | DC blocks | Bias groups | Stability network | Total before | Total after |
+|---|---|---|---|---|---|---|---|---|
+| VSS | 3430 / 2931 | 1391 / 1425 | 1157 / 561 | 0 / 0 | 1010 / 314 | 15 / 14 | 7003 | 5245 |
+| RFOUT | 799 / 741 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 3 / 1 | 802 | 742 |
+| mid400, mid300, mid175 | 1815 / 1838 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1815 | 1838 |
+| gate400, gate300, gate175 | 89 / 135 | 352 / 318 | 0 / 0 | 6 / 5 | 3 / 3 | 0 / 0 | 450 | 461 |
+| RFIN | 0 / 0 | 0 / 0 | 0 / 0 | 18 / 43 | 0 / 0 | 1 / 1 | 19 | 44 |
+| cg | 21 / 52 | 0 / 0 | 27 / 56 | 0 / 0 | 1 / 7 | 0 / 0 | 49 | 115 |
+| other nets | 0 / 0 | 3 / 3 | 0 / 0 | 0 / 0 | 66 / 67 | 2 / 2 | 71 | 72 |
+
+Each cell gives the count before and after. VSS still holds most of the pieces, twice the cells' own on the cells' side and 1425 at the clamps, whose 79 fingers cost 364 VSS resistors in the 400 clamp extracted alone.
+
+#### Trials
+
+Each lever was drawn, extracted with `signoff extract signoff/pa_stage.toml pa_stage` and timed over ten cycles of code 111 at tt in one ngspice thread, with the power bench's sources, networks and load, from a deck outside the repository. This machine's speed wandered by a third between runs, so the trials ran in pairs side by side.
+
+| Trial | Resistors | Ten cycles, first pair | Ten cycles, second pair |
+|---|---|---|---|
+| 99964c5, 17 rings above the cells | 10531 | 54.0 s | 72.0 s |
+| one block, lines at Metal3 | 8839 | 38.1 s | 38.9 s |
+| one block, lines at Metal3, against lines at Metal2 | 8839 against 8859 | 54.6 s against 54.6 s | 50.9 s against 41.5 s |
+
+The block with lines at Metal3 cost about 0.6 of the old stage's time, more than its resistor count alone suggests. Lines at Metal2 gave no measurable gain and would leave Metal3 unused, so the block keeps Metal3.
+
+#### Where the layout loses power
+
+blocks/pa_stage/wiring_split.py takes an extracted stage and gives back the same netlist with the wire resistors of the named nets removed and each such net joined into one node, as the schematic has it. `python3 blocks/pa_stage/study.py bench --bench power --points slow --netlist NETLIST` ran the power bench at the slow corner on each variant. The RFOUT and VSS labels stand at the middle of the 300 cell's drain strap and source tie. The bench's ground node is that one point of the tie, where every return of the bench meets, and its output node is that point of the drain strap, where the choke and the series capacitor join. No pad, bond or path to the board's ground is drawn.
+
+| Wiring joined into one node | Resistors removed, before / after | P1dB of code 111 before | after | PAE before | after | P1dB of code 001 after |
+|---|---|---|---|---|---|---|
+| none, as extracted | 0 / 0 | 10.879 dBm | 10.850 dBm | 11.64 % | 11.55 % | -1.592 dBm |
+| RFOUT | 821 / 770 | 10.934 dBm | 10.912 dBm | 11.80 % | 11.74 % | -1.529 dBm |
+| VSS | 7048 / 5285 | 11.152 dBm | 11.273 dBm | 12.10 % | 12.11 % | -1.299 dBm |
+| RFIN and the three gates | 501 / 543 | 10.822 dBm | 10.797 dBm | 12.29 % | 12.23 % | -1.725 dBm |
+| the three middle nodes | 1917 / 1937 | 10.960 dBm | 10.931 dBm | 11.80 % | 11.70 % | -1.472 dBm |
+| all of these | 10287 / 8535 | 11.226 dBm | 11.373 dBm | 13.09 % | 13.25 % | -1.193 dBm |
+
+The parts add up to the whole within 0.01 dB and 0.02 points before the change. The VSS wiring costs the most output power, 0.42 dB after the change against 0.27 dB before, and the input and gate lines cost gain and 0.7 points of PAE while they raise the drive at compression. The old decoupling's rails met the cells' rings from above, and the new block meets only the clamps' rings below, which we take to explain the VSS wiring's larger share. This change did not mend it. A second VSS path along the cells' top is the next lever, and the labels stay where they are, since the stage has no pad yet.
+
+#### Figures after the change
+
+The rows of `signoff run signoff/pa_stage.toml` on the commit of this change, beside those of the review repairs.
+
+| Row | tt | slow | fast | tt before | slow before | fast before |
+|---|---|---|---|---|---|---|
+| p1db_111 | 14.339 dBm | 10.850 dBm | 15.424 dBm | 14.383 dBm | 10.879 dBm | 15.497 dBm |
+| p1db_001 | 3.463 dBm | -1.592 dBm | 4.834 dBm | 3.335 dBm | -1.730 dBm | 4.736 dBm |
+| pae_p1db_111 | 23.74 % | 11.55 % | 27.52 % | 23.84 % | 11.64 % | 27.69 % |
+| pout_monotonic | 1.674 dB | 1.767 dB | 1.538 dB | 1.635 dB | 1.771 dB | 1.507 dB |
+| stability | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0548 | 1.0548 |
+| stability_bare | 1.0513 | 1.0640 | 1.0431 | 1.0502 | 1.0636 | 1.0394 |
+| lv_stress | 1.329 V | 1.368 V | 1.307 V | 1.329 V | 1.369 V | 1.306 V |
+| hv_stress | 2.164 V | 2.147 V | 2.187 V | 2.181 V | 2.165 V | 2.203 V |
+| rppd_current | 1.043 mA/um | 1.052 mA/um | 1.124 mA/um | 1.037 mA/um | 0.991 mA/um | 1.116 mA/um |
+| off_gate_ratio | 0.0743 | 0.0831 | 0.0676 | 0.0744 | 0.0832 | 0.0676 |
+| current_density_power | 0.0848 mA/um | 0.0510 mA/um | 0.0965 mA/um | 0.0836 mA/um | 0.0503 mA/um | 0.0956 mA/um |
+| current_density_ladder | 0.0569 mA/um | 0.0410 mA/um | 0.0662 mA/um | 0.0572 mA/um | 0.0411 mA/um | 0.0669 mA/um |
+
+The five mismatch samples at tt gave 14.363, 14.297, 14.032, 14.416 and 14.273 dBm, and rated_drive_margin was 0.573 dB. The buses and the clamps were not changed, so their currents and the off-gate ratios stand as in sections Buses between the cells and Gate clamps under the cells.
+
+The cascode gate's range over the last four cycles of code 111 in that run's stress bench, read from its stress_111.txt by a script outside the repository, is wider than the range of section Decoupling for 170 fingers at every stress point, by 4 to 16 mV.
+
+| Point | Cascode gate after the change | Swing | Swing of section Decoupling, 170 fingers |
+|---|---|---|---|
+| tt, 1.98 V, -40 C | 1.575 to 1.716 V | 0.140 V | 0.124 V |
+| tt, 1.98 V, 125 C | 1.623 to 1.743 V | 0.120 V | 0.111 V |
+| ss, 1.98 V, -40 C | 1.666 to 1.809 V | 0.143 V | 0.127 V |
+| ss, 1.98 V, 125 C | 1.679 to 1.796 V | 0.117 V | 0.113 V |
+| ff, 1.98 V, -40 C | 1.473 to 1.608 V | 0.135 V | 0.119 V |
+| ff, 1.98 V, 125 C | 1.554 to 1.673 V | 0.118 V | 0.106 V |
+
+That table was made on the schematic at an earlier drive, and the stage before this change was not read the same way, so we cannot yet say how much of the wider swing the block's longer path to the cells adds. It stays an open item.
+
 ### Area of the stage
 
-The stage's bounding box, as `make cells` printed it on the working tree of this change, is 246.190 x 227.205 um, 55935.6 um2, against the stretch goal of 15000 um2, and stands in signoff/pending as unbuilt:row:area_stage. On cfab835 it was 246.830 x 206.455 um, 50959.3 um2. The clamps under the cells push the input bus and all below it down by 20.75 um. The decoupling's 17 rings, each 27.47 x 25.08 um with its gate's lead, fill a box of 210.3 x 77.2 um, 16243 um2, read from stage.py's drawing on cfab835 in a Python session outside the repository, and the cells take 5301.2 um2. Two levers are left. The plan lets the DC blocks and the stability capacitors sit over the decoupling once its lines stop at Metal2, which would free the 105 x 44 um of the DC blocks' row, and the bias groups fit in the gaps of that row. The monitor's room is kept free whatever is moved.
+The cells (5301 um2), the decoupling's gate area (6800 um2) and the monitor's room (1625 um2) come to 13727 um2 before clamps, bias strings, rings and lines, so the stretch row area_stage of 15000 um2 cannot be met while the stage keeps 31 pF of MOS decoupling (Design review of the plan, Sixth review, case L5). The first attempt on the row is the compact stage above. It moves the decoupling alone: one block under the DC blocks and the stability network's capacitors in place of 17 rings above the cells and a row of DC blocks. The stage's bounding box, as `make cells` printed it on the commit of this change, is 248.190 x 152.735 um, 37907.3 um2, against 55935.6 um2 on 99964c5 and 50959.3 um2 on cfab835, and stands in signoff/pending as unbuilt:row:area_stage. A second attempt would put the bias groups beside the decoupling and the stability network's rppd into the clamps' row, which moves neither the cells nor the decoupling. A third would take MIM capacitance over the MOS decoupling in parallel with it, so that fewer fingers give the same 31 pF. The monitor's room is kept free in every attempt.
 
 ## Benches of the stage
 
