@@ -5,11 +5,11 @@ make         # installs the Python dependencies and builds every layout and netl
 make test    # runs the unit tests, the ring check, the latch-up check, the XOR against the kit's PCells, signoff run signoff/pa_stage.toml and signoff run signoff/primitives.toml
 ```
 
-duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the whole stage, drawn by blocks/pa_stage/stage.py from those cells and primitives, with its hand-written schematic and its power, power_mc, stress, ladder and stability benches. signoff holds the stage's layout, extracted with rc, to the specification's rows. The temperature and process monitor is not drawn yet, and a room beside the power cells is kept for it.
+duiprimkit is a Python library that draws compact primitives for the IHP SG13G2 kit with gdstk, each with its SPICE subcircuit. Its first block is the programmable power stage of a 2.4 GHz cascode PA. The code is changed only with the RF drive off. This release holds the NMOS array, cascode pair, guard ring, cap_cmim bank and rppd divider primitives, the stage's three power cells, a test cell for each passive primitive, and the whole stage, drawn by blocks/pa_stage/stage.py from those cells and primitives, with its hand-written schematic and its power, power_mc, stress, ladder and stability benches. signoff holds the stage's layout, extracted with rc, to the specification's rows. The temperature and process monitor is not drawn yet, and a room beside the power cells is kept for it.
 
 ## Using the library
 
-Each primitive is a function of its sizes that returns the drawn gdstk cell, its ports and its SPICE subcircuit. The example below draws an sg13_lv_nmos array of eight fingers whose lines and straps carry 4 mA, and writes its layout and subcircuit. It is run by tests/test_readme.py.
+Each primitive is a function of its sizes that returns the drawn gdstk cell, its ports and its SPICE subcircuit. The example below draws an sg13_lv_nmos array of eight fingers whose lines and straps carry 4 mA, and writes its layout and subcircuit. It is run by tests/test_readme.py. The cell carries no pin labels and no substrate tie. The level above labels each port of `ports` on its layer and ties the bulk, as the primitive sweep does.
 
 ```python
 import gdstk

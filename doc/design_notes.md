@@ -345,7 +345,9 @@ The rppd values are the hand values of section rppd divider and the cap_cmim val
 
 Each cell is switched by its common-source bias, and all three cascode gates stay biased, which is the second way of duiprimkit architecture, section 1. An enable at VDD feeds the cell's LV replica through its rppd, so the replica sets the cell's gate near 0.55 V at a current density that follows the process, and the feed resistor of about 5 kohm passes the bias to the gate behind the cell's DC block. An enable at VSS takes the replica's current and the bias away.
 
-That alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.066 of it at tt on 09e6d67. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
+The code is changed with the RF drive off, and the drive returns once the new code's bias has settled. A cell switched on while the stage is driven takes its LV device over the card's 1.6 V for a fraction of a cycle, because its gate swings with the input before its bias arrives while its middle node is still pumped high.
+
+The enable alone does not keep an off cell off. The first power runs of code 001 showed the gain rising by 4 dB from 8 dBm of input on, to 16 dBm of output at tt, because the RF input reaches each off cell's gate through its DC block and turns the cell on over the top of each cycle. Each cell therefore has a clamp, an LV device of three quarters of the cell's width from its gate to VSS, which an inverted enable turns on when the cell is off. The inverter is an HV device under an rppd load with a second rppd to VSS, so its output is 0.6 of VDD and the LV clamp's gate stays well within the card's 1.6 V. tests/test_stage.py holds an off cell's gate under 0.1 of the RF input at 2.4 GHz, and it reads 0.066 of it at tt on 09e6d67. With the clamps in, code 001 compresses at 4.9 dBm of output at tt.
 
 The clamps were first half the cell's width with their gates at 0.75 of VDD. Once the stress bench probed them, an off clamp's |Vgd| was the LV peak, 1.525 V at ss, 1.98 V and 125 C, because its gate sat at 1.485 V while the RF input pulled its drain below VSS. At 0.6 of VDD the clamp of half width let the off gate follow 0.104 of the RF input, over the test's 0.1, so the clamps were widened to three quarters. Once the stage was drawn they moved under the cells and grew to nine eighths of the cell's width, to hold the off gates on the extracted stage at every stress point (section Gate clamps under the cells).
 
@@ -761,7 +763,7 @@ The clamps under the cells, nine eighths of each cell's width, load the gates, s
 
 ### Stress
 
-The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells, the bias, the clamps and the decoupling included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. tests/test_stress_probes.py flattens the schematic and fails if a device has no probe or a probe of the other kind. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
+The stress bench probes the three terminals of every LV and HV device of the stage under the schematic's names, the off cells, the bias, the clamps and the decoupling included, and takes the largest of |Vds|, |Vgs| and |Vgd| over the last four of its 12 cycles. The bench starts each code from its own DC point, so the stress rows hold for steady codes and for a code changed with the drive off. A change of code under drive fails the LV limit. tests/test_stress_probes.py flattens the schematic and fails if a device has no probe or a probe of the other kind. The unit tests check the post script against sinusoids of known amplitude in ngspice, which it read to within 2 uV.
 
 The bench also writes the body current of each rppd of the stability network, XRS, XRF and XRD, into rppd_CODE.txt for each code. ngspice gives it as the OSDI vector ibody of the r3_cmc device NR1 inside the kit's rppd subcircuit, such as `@n.xdut.xrs.nr1[ibody]`, which a transient keeps only under a .save line, and the deck saves all beside the three vectors, so that every voltage it wrote before is still there. In a scratch run at tt the deck of 207e0e8 wrote stress files byte for byte equal to those of the deck of 4b8c2a7 for all eight codes. The post script takes each body's RMS current over the same last four cycles as the peaks, divides it by the drawn width that the post command gives with `--rppd XRS=6 --rppd XRF=3 --rppd XRD=8`, and prints the greatest over the bodies and codes as rppd_current_ma_per_um, with each code's as rppd_current_CODE_ma_per_um, and names the resistor and code on stderr. A missing file, column or width, a garbled value, an unknown resistor or a width given twice fails the run, and without any `--rppd` the script reads the peaks alone. The stress and crossings studies of blocks/pa_stage/study.py give it the configured widths. tests/test_stress_rppd.py holds the post command's widths equal to the w of the same instances in blocks/pa_stage/pa_stage.spice and to the deck's saved vectors. It runs the deck for code 111 at tt on the schematic with the voltage across each body written beside its current, and the body currents' RMS agreed with that of V / R, with R the hand value of section rppd divider, within 0.014 %, where the test allows 0.1 %. signoff's help says that it renumbers the devices of an extracted netlist, so that a device vector needs --schematic, and the deck's three vectors will have to be read another way once the stage is laid out.
 
